@@ -1,0 +1,70 @@
+MALVA conversion at 5 GS/s
+.include $ROOT/circuits/malva.sp
+.include $ROOT/circuits/frontend.sp
+.include $ROOT/circuits/comparators.sp
+.include $ROOT/circuits/clock.sp
+.include $ROOT/circuits/gray_tree.sp
+.include $ROOT/build/stress/malva.inc
+
+* supply and bias current
+vcc vcc 0 {vdd}
+ibs vcc ibx 100u
+rbs ibx ibias 50
+
+* ladder references, set once so the ladder spans 200 mV at tt
+vrts vrtx 0 1.575
+rrt vrtx vrt 50
+vrbs vrbx 0 1.325
+rrb vrbx vrb 50
+
+* clock, 1 Vpp differential EMF so the terminated pins see 500 mVpp
+vckp ckpx 0 pulse({vdd-0.5} {vdd} 100p 20p 20p 80p 200p)
+rckp ckpx ckp 50
+vckn cknx 0 pulse({vdd} {vdd-0.5} 100p 20p 20p 80p 200p)
+rckn cknx ckn 50
+
+* input: above full scale, a step below it at 2.04 ns, then a 90% sine at 31/64 fs from 3 ns
+* The source EMF is twice the pin voltage because the pins are terminated in 50 ohm.
+vsp1 np1 0 pwl(0 {vdd-0.2+0.3} 2.03n {vdd-0.2+0.3} 2.05n {vdd-0.2-0.3} 2.98n {vdd-0.2-0.3} 3.0n {vdd-0.2})
+vsp2 vinpx np1 sin(0 0.18 2.421875g 3.0n)
+rsp vinpx vinp 50
+vsn1 nn1 0 pwl(0 {vdd-0.2-0.3} 2.03n {vdd-0.2-0.3} 2.05n {vdd-0.2+0.3} 2.98n {vdd-0.2+0.3} 3.0n {vdd-0.2})
+vsn2 vinnx nn1 sin(0 -0.18 2.421875g 3.0n)
+rsn vinnx vinn 50
+
+* converter
+xdut vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0 malva
+
+* outputs into 100 ohm differential and 50 fF
+rl0 g0p g0n 100
+cl0p g0p 0 50f
+cl0n g0n 0 50f
+rl1 g1p g1n 100
+cl1p g1p 0 50f
+cl1n g1n 0 50f
+rl2 g2p g2n 100
+cl2p g2p 0 50f
+cl2n g2n 0 50f
+rl3 g3p g3n 100
+cl3p g3p 0 50f
+cl3n g3n 0 50f
+rlc clkoutp clkoutn 100
+clcp clkoutp 0 50f
+clcn clkoutn 0 50f
+
+.save v(g0p) v(g0n) v(g1p) v(g1n) v(g2p) v(g2n) v(g3p) v(g3n) v(clkoutp) v(clkoutn) i(vcc) v(vcc)
+.options method=gear reltol=1e-4
+
+.control
+tran 1p 30n 0 2p
+wrdata conversion.txt v(g0p)-v(g0n) v(g1p)-v(g1n) v(g2p)-v(g2n) v(g3p)-v(g3n) v(clkoutp)-v(clkoutn)
+meas tran supply_ma avg i(vcc) from=3n to=30n
+meas tran supply_v avg v(vcc) from=3n to=30n
+let power = -supply_ma*supply_v*1000
+echo "power_mw = $&power"
+source $ROOT/build/stress/malva
+echo "vce_max_v = $&vce_max"
+echo "lv_vds_max_v = $&lv_vds_max"
+rusage totaltime
+.endc
+.end

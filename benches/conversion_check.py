@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Codes, latency and code error of the conversion run."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from malva_measure import code_error, code_from_gray, read_wrdata, sample_bits  # noqa: E402
+
+# Bench timing, as set in benches/conversion.sp
+PERIOD = 200e-12
+FIRST_EDGE = 110e-12        # clock source crosses its mid-level here, then every period
+STEP = 2.04e-9              # input steps from above to below full scale
+SINE = 3.0e-9               # sine starts
+FREQUENCY = 31 / 64
+SAMPLES = 128
+CHECKED = 4                 # overrange words checked on each side of the step
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    names = ["g0", "g1", "g2", "g3", "clkout"]
+
+    # sample the outputs at the eye centre
+    try:
+        time, waves = read_wrdata(folder / "conversion.txt", names)
+        instants, bits = sample_bits(time, waves, PERIOD, start=1.0e-9)
+    except ValueError as error:
+        sys.exit(f"conversion: {error}")
+    codes = np.array([code_from_gray(bits["g3"][n], bits["g2"][n], bits["g1"][n], bits["g0"][n])
+                      for n in range(len(instants))])
+
+    # find the latency from the overrange step
+    edges = FIRST_EDGE + PERIOD * np.arange(int(time[-1] / PERIOD) + 2)
+    step_edge = edges[edges > STEP][0]
+    low = np.nonzero((codes == 0) & (instants > step_edge))[0]
+    if low.size == 0:
+        sys.exit("conversion: the outputs never show 0000 after the input steps below full scale")
+    first_low = low[0]
+    latency = int(round((instants[first_low] - step_edge) / PERIOD))
+    if latency < 1:
+        sys.exit(f"conversion: latency of {latency} cycles is not causal")
+
+    # check the words on both sides of the step
+    before = codes[first_low - CHECKED:first_low]
+    after = codes[first_low:first_low + CHECKED]
+    overrange_errors = int(np.count_nonzero(before != 15) + np.count_nonzero(after != 0))
+
+    # take 128 words of the sine after latency
+    sine_edge = edges[edges > SINE + PERIOD][0]
+    first = int(np.argmin(np.abs(instants - (sine_edge + latency * PERIOD))))
+    record = codes[first:first + SAMPLES]
+    if record.size < SAMPLES:
+        sys.exit(f"conversion: {record.size} words after latency, {SAMPLES} needed")
+    try:
+        error = code_error(record, FREQUENCY)
+    except ValueError as problem:
+        sys.exit(f"conversion: {problem}")
+
+    # report
+    print("codes: " + " ".join(str(c) for c in record))
+    print(f"latency_cycles = {latency}")
+    print(f"overrange_errors = {overrange_errors}")
+    print(f"code_error_lsb = {error:g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,48 @@
+MALVA with open clock and input pins
+.include $ROOT/circuits/malva.sp
+.include $ROOT/circuits/frontend.sp
+.include $ROOT/circuits/comparators.sp
+.include $ROOT/circuits/clock.sp
+.include $ROOT/circuits/gray_tree.sp
+.include $ROOT/build/stress/malva.inc
+
+* supply, bias current and ladder references only
+* The clock and input pins are left unconnected, as with a missing or AC-coupled source.
+vcc vcc 0 {vdd}
+ibs vcc ibx 100u
+rbs ibx ibias 50
+vrts vrtx 0 1.575
+rrt vrtx vrt 50
+vrbs vrbx 0 1.325
+rrb vrbx vrb 50
+
+* converter
+xdut vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0 malva
+
+* outputs into 100 ohm differential and 50 fF
+rl0 g0p g0n 100
+rl1 g1p g1n 100
+rl2 g2p g2n 100
+rl3 g3p g3n 100
+rlc clkoutp clkoutn 100
+cl0p g0p 0 50f
+cl0n g0n 0 50f
+cl1p g1p 0 50f
+cl1n g1n 0 50f
+cl2p g2p 0 50f
+cl2n g2n 0 50f
+cl3p g3p 0 50f
+cl3n g3n 0 50f
+clcp clkoutp 0 50f
+clcn clkoutn 0 50f
+.options method=gear reltol=1e-4
+
+.control
+tran 2p 2n 0 5p
+source $ROOT/build/stress/malva
+echo "vce_max_v = $&vce_max"
+echo "lv_vds_max_v = $&lv_vds_max"
+meas tran pin_ckp avg v(ckp) from=1n to=2n
+meas tran pin_vinp avg v(vinp) from=1n to=2n
+.endc
+.end

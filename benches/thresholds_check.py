@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""Thresholds, INL and DNL from the comparator sweep."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from malva_measure import extract_thresholds, read_wrdata, threshold_linearity  # noqa: E402
+
+COMPARATORS = 15
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    names = ["vin"] + [f"out{k}" for k in range(1, COMPARATORS + 1)]
+
+    # read the sweep
+    try:
+        _, values = read_wrdata(folder / "thresholds.txt", names)
+        thresholds = extract_thresholds(values["vin"], [values[f"out{k}"] for k in range(1, COMPARATORS + 1)])
+        result = threshold_linearity(thresholds)
+    except ValueError as error:
+        sys.exit(f"thresholds: {error}")
+
+    # report
+    for k, value in enumerate(thresholds, start=1):
+        print(f"threshold{k}_mv = {value * 1e3:.3f}")
+    print(f"inl_lsb = {result.inl_lsb:.4f}")
+    print(f"dnl_lsb = {result.dnl_lsb:.4f}")
+    print(f"missing_codes = {result.missing_codes}")
+    print(f"lsb_mv = {result.lsb_mv:.3f}")
+
+
+if __name__ == "__main__":
+    main()

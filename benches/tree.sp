@@ -1,0 +1,737 @@
+Gray tree testbench
+.include $ROOT/circuits/gray_tree.sp
+
+* feed the supply and the bias cell
+vcc vcc 0 {vdd}
+ib vcc ibp 100u
+rb ibp ib 50
+xb ib vbn vbnh vcas vcc 0 bias
+
+* place the tree
+xdut t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n ckp ckn dvp dvn g0p g0n g1p g1n g2p g2n g3p g3n rcp rcn vbn vbnh vcc 0 gray_tree
+
+* drive the 5 GHz clock at level 0 and take it to level 1 through a clock branch buffer
+vckp cksp vcc pulse(-0.25 0 0 20p 20p 80p 200p)
+vckn cksn vcc pulse(0 -0.25 0 20p 20p 80p 200p)
+rckp cksp ckbp 50
+rckn cksn ckbn 50
+xck ckbp ckbn ckp ckn vbnh vcc 0 clkbuf
+
+* drive the half-rate clock, which the divider switches after the falling clock edge
+vdvp dvsp vcc pulse(0 -0.3 140p 20p 20p 180p 400p)
+vdvn dvsn vcc pulse(-0.3 0 140p 20p 20p 180p 400p)
+rdvp dvsp dvp 50
+rdvn dvsn dvn 50
+
+* apply 4 settling cycles, the 16 codes, the 240 single bubbles and 6 flushing cycles, one a cycle,
+* switching 40 ps after the rising source edge as the comparators' slave latches do
+vt1p t1sp vcc pwl(0p -0.3 1040p -0.3 1060p 0 4240p 0 4260p -0.3 7240p -0.3 7260p 0 10040p 0 10060p -0.3
++ 10240p -0.3 10260p 0 13040p 0 13060p -0.3 13240p -0.3 13260p 0 16040p 0 16060p -0.3 16240p -0.3 16260p 0
++ 19040p 0 19060p -0.3 19240p -0.3 19260p 0 22040p 0 22060p -0.3 22240p -0.3 22260p 0 25040p 0 25060p -0.3
++ 25240p -0.3 25260p 0 28040p 0 28060p -0.3 28240p -0.3 28260p 0 31040p 0 31060p -0.3 31240p -0.3 31260p 0
++ 34040p 0 34060p -0.3 34240p -0.3 34260p 0 37040p 0 37060p -0.3 37240p -0.3 37260p 0 40040p 0 40060p -0.3
++ 40240p -0.3 40260p 0 43040p 0 43060p -0.3 43240p -0.3 43260p 0 46040p 0 46060p -0.3 46240p -0.3 46260p 0
++ 49040p 0 49060p -0.3 49240p -0.3 49260p 0)
+vt1n t1sn vcc pwl(0p 0 1040p 0 1060p -0.3 4240p -0.3 4260p 0 7240p 0 7260p -0.3 10040p -0.3 10060p 0 10240p 0
++ 10260p -0.3 13040p -0.3 13060p 0 13240p 0 13260p -0.3 16040p -0.3 16060p 0 16240p 0 16260p -0.3 19040p -0.3
++ 19060p 0 19240p 0 19260p -0.3 22040p -0.3 22060p 0 22240p 0 22260p -0.3 25040p -0.3 25060p 0 25240p 0
++ 25260p -0.3 28040p -0.3 28060p 0 28240p 0 28260p -0.3 31040p -0.3 31060p 0 31240p 0 31260p -0.3 34040p -0.3
++ 34060p 0 34240p 0 34260p -0.3 37040p -0.3 37060p 0 37240p 0 37260p -0.3 40040p -0.3 40060p 0 40240p 0
++ 40260p -0.3 43040p -0.3 43060p 0 43240p 0 43260p -0.3 46040p -0.3 46060p 0 46240p 0 46260p -0.3 49040p -0.3
++ 49060p 0 49240p 0 49260p -0.3)
+rt1p t1sp t1p 50
+rt1n t1sn t1n 50
+vt2p t2sp vcc pwl(0p -0.3 1240p -0.3 1260p 0 4040p 0 4060p -0.3 4240p -0.3 4260p 0 4440p 0 4460p -0.3
++ 7240p -0.3 7260p 0 7440p 0 7460p -0.3 10040p -0.3 10060p 0 10240p 0 10260p -0.3 10440p -0.3 10460p 0
++ 13240p 0 13260p -0.3 13440p -0.3 13460p 0 16240p 0 16260p -0.3 16440p -0.3 16460p 0 19240p 0 19260p -0.3
++ 19440p -0.3 19460p 0 22240p 0 22260p -0.3 22440p -0.3 22460p 0 25240p 0 25260p -0.3 25440p -0.3 25460p 0
++ 28240p 0 28260p -0.3 28440p -0.3 28460p 0 31240p 0 31260p -0.3 31440p -0.3 31460p 0 34240p 0 34260p -0.3
++ 34440p -0.3 34460p 0 37240p 0 37260p -0.3 37440p -0.3 37460p 0 40240p 0 40260p -0.3 40440p -0.3 40460p 0
++ 43240p 0 43260p -0.3 43440p -0.3 43460p 0 46240p 0 46260p -0.3 46440p -0.3 46460p 0 49240p 0 49260p -0.3
++ 49440p -0.3 49460p 0)
+vt2n t2sn vcc pwl(0p 0 1240p 0 1260p -0.3 4040p -0.3 4060p 0 4240p 0 4260p -0.3 4440p -0.3 4460p 0 7240p 0
++ 7260p -0.3 7440p -0.3 7460p 0 10040p 0 10060p -0.3 10240p -0.3 10260p 0 10440p 0 10460p -0.3 13240p -0.3
++ 13260p 0 13440p 0 13460p -0.3 16240p -0.3 16260p 0 16440p 0 16460p -0.3 19240p -0.3 19260p 0 19440p 0
++ 19460p -0.3 22240p -0.3 22260p 0 22440p 0 22460p -0.3 25240p -0.3 25260p 0 25440p 0 25460p -0.3 28240p -0.3
++ 28260p 0 28440p 0 28460p -0.3 31240p -0.3 31260p 0 31440p 0 31460p -0.3 34240p -0.3 34260p 0 34440p 0
++ 34460p -0.3 37240p -0.3 37260p 0 37440p 0 37460p -0.3 40240p -0.3 40260p 0 40440p 0 40460p -0.3 43240p -0.3
++ 43260p 0 43440p 0 43460p -0.3 46240p -0.3 46260p 0 46440p 0 46460p -0.3 49240p -0.3 49260p 0 49440p 0
++ 49460p -0.3)
+rt2p t2sp t2p 50
+rt2n t2sn t2n 50
+vt3p t3sp vcc pwl(0p -0.3 1440p -0.3 1460p 0 4040p 0 4060p -0.3 4440p -0.3 4460p 0 4640p 0 4660p -0.3
++ 7440p -0.3 7460p 0 7640p 0 7660p -0.3 10440p -0.3 10460p 0 10640p 0 10660p -0.3 13040p -0.3 13060p 0
++ 13440p 0 13460p -0.3 13640p -0.3 13660p 0 16440p 0 16460p -0.3 16640p -0.3 16660p 0 19440p 0 19460p -0.3
++ 19640p -0.3 19660p 0 22440p 0 22460p -0.3 22640p -0.3 22660p 0 25440p 0 25460p -0.3 25640p -0.3 25660p 0
++ 28440p 0 28460p -0.3 28640p -0.3 28660p 0 31440p 0 31460p -0.3 31640p -0.3 31660p 0 34440p 0 34460p -0.3
++ 34640p -0.3 34660p 0 37440p 0 37460p -0.3 37640p -0.3 37660p 0 40440p 0 40460p -0.3 40640p -0.3 40660p 0
++ 43440p 0 43460p -0.3 43640p -0.3 43660p 0 46440p 0 46460p -0.3 46640p -0.3 46660p 0 49440p 0 49460p -0.3
++ 49640p -0.3 49660p 0)
+vt3n t3sn vcc pwl(0p 0 1440p 0 1460p -0.3 4040p -0.3 4060p 0 4440p 0 4460p -0.3 4640p -0.3 4660p 0 7440p 0
++ 7460p -0.3 7640p -0.3 7660p 0 10440p 0 10460p -0.3 10640p -0.3 10660p 0 13040p 0 13060p -0.3 13440p -0.3
++ 13460p 0 13640p 0 13660p -0.3 16440p -0.3 16460p 0 16640p 0 16660p -0.3 19440p -0.3 19460p 0 19640p 0
++ 19660p -0.3 22440p -0.3 22460p 0 22640p 0 22660p -0.3 25440p -0.3 25460p 0 25640p 0 25660p -0.3 28440p -0.3
++ 28460p 0 28640p 0 28660p -0.3 31440p -0.3 31460p 0 31640p 0 31660p -0.3 34440p -0.3 34460p 0 34640p 0
++ 34660p -0.3 37440p -0.3 37460p 0 37640p 0 37660p -0.3 40440p -0.3 40460p 0 40640p 0 40660p -0.3 43440p -0.3
++ 43460p 0 43640p 0 43660p -0.3 46440p -0.3 46460p 0 46640p 0 46660p -0.3 49440p -0.3 49460p 0 49640p 0
++ 49660p -0.3)
+rt3p t3sp t3p 50
+rt3n t3sn t3n 50
+vt4p t4sp vcc pwl(0p -0.3 1640p -0.3 1660p 0 4040p 0 4060p -0.3 4640p -0.3 4660p 0 4840p 0 4860p -0.3
++ 7640p -0.3 7660p 0 7840p 0 7860p -0.3 10640p -0.3 10660p 0 10840p 0 10860p -0.3 13640p -0.3 13660p 0
++ 13840p 0 13860p -0.3 16040p -0.3 16060p 0 16640p 0 16660p -0.3 16840p -0.3 16860p 0 19640p 0 19660p -0.3
++ 19840p -0.3 19860p 0 22640p 0 22660p -0.3 22840p -0.3 22860p 0 25640p 0 25660p -0.3 25840p -0.3 25860p 0
++ 28640p 0 28660p -0.3 28840p -0.3 28860p 0 31640p 0 31660p -0.3 31840p -0.3 31860p 0 34640p 0 34660p -0.3
++ 34840p -0.3 34860p 0 37640p 0 37660p -0.3 37840p -0.3 37860p 0 40640p 0 40660p -0.3 40840p -0.3 40860p 0
++ 43640p 0 43660p -0.3 43840p -0.3 43860p 0 46640p 0 46660p -0.3 46840p -0.3 46860p 0 49640p 0 49660p -0.3
++ 49840p -0.3 49860p 0)
+vt4n t4sn vcc pwl(0p 0 1640p 0 1660p -0.3 4040p -0.3 4060p 0 4640p 0 4660p -0.3 4840p -0.3 4860p 0 7640p 0
++ 7660p -0.3 7840p -0.3 7860p 0 10640p 0 10660p -0.3 10840p -0.3 10860p 0 13640p 0 13660p -0.3 13840p -0.3
++ 13860p 0 16040p 0 16060p -0.3 16640p -0.3 16660p 0 16840p 0 16860p -0.3 19640p -0.3 19660p 0 19840p 0
++ 19860p -0.3 22640p -0.3 22660p 0 22840p 0 22860p -0.3 25640p -0.3 25660p 0 25840p 0 25860p -0.3 28640p -0.3
++ 28660p 0 28840p 0 28860p -0.3 31640p -0.3 31660p 0 31840p 0 31860p -0.3 34640p -0.3 34660p 0 34840p 0
++ 34860p -0.3 37640p -0.3 37660p 0 37840p 0 37860p -0.3 40640p -0.3 40660p 0 40840p 0 40860p -0.3 43640p -0.3
++ 43660p 0 43840p 0 43860p -0.3 46640p -0.3 46660p 0 46840p 0 46860p -0.3 49640p -0.3 49660p 0 49840p 0
++ 49860p -0.3)
+rt4p t4sp t4p 50
+rt4n t4sn t4n 50
+vt5p t5sp vcc pwl(0p -0.3 1840p -0.3 1860p 0 4040p 0 4060p -0.3 4840p -0.3 4860p 0 5040p 0 5060p -0.3
++ 7840p -0.3 7860p 0 8040p 0 8060p -0.3 10840p -0.3 10860p 0 11040p 0 11060p -0.3 13840p -0.3 13860p 0
++ 14040p 0 14060p -0.3 16840p -0.3 16860p 0 17040p 0 17060p -0.3 19040p -0.3 19060p 0 19840p 0 19860p -0.3
++ 20040p -0.3 20060p 0 22840p 0 22860p -0.3 23040p -0.3 23060p 0 25840p 0 25860p -0.3 26040p -0.3 26060p 0
++ 28840p 0 28860p -0.3 29040p -0.3 29060p 0 31840p 0 31860p -0.3 32040p -0.3 32060p 0 34840p 0 34860p -0.3
++ 35040p -0.3 35060p 0 37840p 0 37860p -0.3 38040p -0.3 38060p 0 40840p 0 40860p -0.3 41040p -0.3 41060p 0
++ 43840p 0 43860p -0.3 44040p -0.3 44060p 0 46840p 0 46860p -0.3 47040p -0.3 47060p 0 49840p 0 49860p -0.3
++ 50040p -0.3 50060p 0)
+vt5n t5sn vcc pwl(0p 0 1840p 0 1860p -0.3 4040p -0.3 4060p 0 4840p 0 4860p -0.3 5040p -0.3 5060p 0 7840p 0
++ 7860p -0.3 8040p -0.3 8060p 0 10840p 0 10860p -0.3 11040p -0.3 11060p 0 13840p 0 13860p -0.3 14040p -0.3
++ 14060p 0 16840p 0 16860p -0.3 17040p -0.3 17060p 0 19040p 0 19060p -0.3 19840p -0.3 19860p 0 20040p 0
++ 20060p -0.3 22840p -0.3 22860p 0 23040p 0 23060p -0.3 25840p -0.3 25860p 0 26040p 0 26060p -0.3 28840p -0.3
++ 28860p 0 29040p 0 29060p -0.3 31840p -0.3 31860p 0 32040p 0 32060p -0.3 34840p -0.3 34860p 0 35040p 0
++ 35060p -0.3 37840p -0.3 37860p 0 38040p 0 38060p -0.3 40840p -0.3 40860p 0 41040p 0 41060p -0.3 43840p -0.3
++ 43860p 0 44040p 0 44060p -0.3 46840p -0.3 46860p 0 47040p 0 47060p -0.3 49840p -0.3 49860p 0 50040p 0
++ 50060p -0.3)
+rt5p t5sp t5p 50
+rt5n t5sn t5n 50
+vt6p t6sp vcc pwl(0p -0.3 2040p -0.3 2060p 0 4040p 0 4060p -0.3 5040p -0.3 5060p 0 5240p 0 5260p -0.3
++ 8040p -0.3 8060p 0 8240p 0 8260p -0.3 11040p -0.3 11060p 0 11240p 0 11260p -0.3 14040p -0.3 14060p 0
++ 14240p 0 14260p -0.3 17040p -0.3 17060p 0 17240p 0 17260p -0.3 20040p -0.3 20060p 0 20240p 0 20260p -0.3
++ 22040p -0.3 22060p 0 23040p 0 23060p -0.3 23240p -0.3 23260p 0 26040p 0 26060p -0.3 26240p -0.3 26260p 0
++ 29040p 0 29060p -0.3 29240p -0.3 29260p 0 32040p 0 32060p -0.3 32240p -0.3 32260p 0 35040p 0 35060p -0.3
++ 35240p -0.3 35260p 0 38040p 0 38060p -0.3 38240p -0.3 38260p 0 41040p 0 41060p -0.3 41240p -0.3 41260p 0
++ 44040p 0 44060p -0.3 44240p -0.3 44260p 0 47040p 0 47060p -0.3 47240p -0.3 47260p 0 50040p 0 50060p -0.3
++ 50240p -0.3 50260p 0)
+vt6n t6sn vcc pwl(0p 0 2040p 0 2060p -0.3 4040p -0.3 4060p 0 5040p 0 5060p -0.3 5240p -0.3 5260p 0 8040p 0
++ 8060p -0.3 8240p -0.3 8260p 0 11040p 0 11060p -0.3 11240p -0.3 11260p 0 14040p 0 14060p -0.3 14240p -0.3
++ 14260p 0 17040p 0 17060p -0.3 17240p -0.3 17260p 0 20040p 0 20060p -0.3 20240p -0.3 20260p 0 22040p 0
++ 22060p -0.3 23040p -0.3 23060p 0 23240p 0 23260p -0.3 26040p -0.3 26060p 0 26240p 0 26260p -0.3 29040p -0.3
++ 29060p 0 29240p 0 29260p -0.3 32040p -0.3 32060p 0 32240p 0 32260p -0.3 35040p -0.3 35060p 0 35240p 0
++ 35260p -0.3 38040p -0.3 38060p 0 38240p 0 38260p -0.3 41040p -0.3 41060p 0 41240p 0 41260p -0.3 44040p -0.3
++ 44060p 0 44240p 0 44260p -0.3 47040p -0.3 47060p 0 47240p 0 47260p -0.3 50040p -0.3 50060p 0 50240p 0
++ 50260p -0.3)
+rt6p t6sp t6p 50
+rt6n t6sn t6n 50
+vt7p t7sp vcc pwl(0p -0.3 2240p -0.3 2260p 0 4040p 0 4060p -0.3 5240p -0.3 5260p 0 5440p 0 5460p -0.3
++ 8240p -0.3 8260p 0 8440p 0 8460p -0.3 11240p -0.3 11260p 0 11440p 0 11460p -0.3 14240p -0.3 14260p 0
++ 14440p 0 14460p -0.3 17240p -0.3 17260p 0 17440p 0 17460p -0.3 20240p -0.3 20260p 0 20440p 0 20460p -0.3
++ 23240p -0.3 23260p 0 23440p 0 23460p -0.3 25040p -0.3 25060p 0 26240p 0 26260p -0.3 26440p -0.3 26460p 0
++ 29240p 0 29260p -0.3 29440p -0.3 29460p 0 32240p 0 32260p -0.3 32440p -0.3 32460p 0 35240p 0 35260p -0.3
++ 35440p -0.3 35460p 0 38240p 0 38260p -0.3 38440p -0.3 38460p 0 41240p 0 41260p -0.3 41440p -0.3 41460p 0
++ 44240p 0 44260p -0.3 44440p -0.3 44460p 0 47240p 0 47260p -0.3 47440p -0.3 47460p 0 50240p 0 50260p -0.3
++ 50440p -0.3 50460p 0)
+vt7n t7sn vcc pwl(0p 0 2240p 0 2260p -0.3 4040p -0.3 4060p 0 5240p 0 5260p -0.3 5440p -0.3 5460p 0 8240p 0
++ 8260p -0.3 8440p -0.3 8460p 0 11240p 0 11260p -0.3 11440p -0.3 11460p 0 14240p 0 14260p -0.3 14440p -0.3
++ 14460p 0 17240p 0 17260p -0.3 17440p -0.3 17460p 0 20240p 0 20260p -0.3 20440p -0.3 20460p 0 23240p 0
++ 23260p -0.3 23440p -0.3 23460p 0 25040p 0 25060p -0.3 26240p -0.3 26260p 0 26440p 0 26460p -0.3 29240p -0.3
++ 29260p 0 29440p 0 29460p -0.3 32240p -0.3 32260p 0 32440p 0 32460p -0.3 35240p -0.3 35260p 0 35440p 0
++ 35460p -0.3 38240p -0.3 38260p 0 38440p 0 38460p -0.3 41240p -0.3 41260p 0 41440p 0 41460p -0.3 44240p -0.3
++ 44260p 0 44440p 0 44460p -0.3 47240p -0.3 47260p 0 47440p 0 47460p -0.3 50240p -0.3 50260p 0 50440p 0
++ 50460p -0.3)
+rt7p t7sp t7p 50
+rt7n t7sn t7n 50
+vt8p t8sp vcc pwl(0p -0.3 2440p -0.3 2460p 0 4040p 0 4060p -0.3 5440p -0.3 5460p 0 5640p 0 5660p -0.3
++ 8440p -0.3 8460p 0 8640p 0 8660p -0.3 11440p -0.3 11460p 0 11640p 0 11660p -0.3 14440p -0.3 14460p 0
++ 14640p 0 14660p -0.3 17440p -0.3 17460p 0 17640p 0 17660p -0.3 20440p -0.3 20460p 0 20640p 0 20660p -0.3
++ 23440p -0.3 23460p 0 23640p 0 23660p -0.3 26440p -0.3 26460p 0 26640p 0 26660p -0.3 28040p -0.3 28060p 0
++ 29440p 0 29460p -0.3 29640p -0.3 29660p 0 32440p 0 32460p -0.3 32640p -0.3 32660p 0 35440p 0 35460p -0.3
++ 35640p -0.3 35660p 0 38440p 0 38460p -0.3 38640p -0.3 38660p 0 41440p 0 41460p -0.3 41640p -0.3 41660p 0
++ 44440p 0 44460p -0.3 44640p -0.3 44660p 0 47440p 0 47460p -0.3 47640p -0.3 47660p 0 50440p 0 50460p -0.3
++ 50640p -0.3 50660p 0)
+vt8n t8sn vcc pwl(0p 0 2440p 0 2460p -0.3 4040p -0.3 4060p 0 5440p 0 5460p -0.3 5640p -0.3 5660p 0 8440p 0
++ 8460p -0.3 8640p -0.3 8660p 0 11440p 0 11460p -0.3 11640p -0.3 11660p 0 14440p 0 14460p -0.3 14640p -0.3
++ 14660p 0 17440p 0 17460p -0.3 17640p -0.3 17660p 0 20440p 0 20460p -0.3 20640p -0.3 20660p 0 23440p 0
++ 23460p -0.3 23640p -0.3 23660p 0 26440p 0 26460p -0.3 26640p -0.3 26660p 0 28040p 0 28060p -0.3 29440p -0.3
++ 29460p 0 29640p 0 29660p -0.3 32440p -0.3 32460p 0 32640p 0 32660p -0.3 35440p -0.3 35460p 0 35640p 0
++ 35660p -0.3 38440p -0.3 38460p 0 38640p 0 38660p -0.3 41440p -0.3 41460p 0 41640p 0 41660p -0.3 44440p -0.3
++ 44460p 0 44640p 0 44660p -0.3 47440p -0.3 47460p 0 47640p 0 47660p -0.3 50440p -0.3 50460p 0 50640p 0
++ 50660p -0.3)
+rt8p t8sp t8p 50
+rt8n t8sn t8n 50
+vt9p t9sp vcc pwl(0p -0.3 2640p -0.3 2660p 0 4040p 0 4060p -0.3 5640p -0.3 5660p 0 5840p 0 5860p -0.3
++ 8640p -0.3 8660p 0 8840p 0 8860p -0.3 11640p -0.3 11660p 0 11840p 0 11860p -0.3 14640p -0.3 14660p 0
++ 14840p 0 14860p -0.3 17640p -0.3 17660p 0 17840p 0 17860p -0.3 20640p -0.3 20660p 0 20840p 0 20860p -0.3
++ 23640p -0.3 23660p 0 23840p 0 23860p -0.3 26640p -0.3 26660p 0 26840p 0 26860p -0.3 29640p -0.3 29660p 0
++ 29840p 0 29860p -0.3 31040p -0.3 31060p 0 32640p 0 32660p -0.3 32840p -0.3 32860p 0 35640p 0 35660p -0.3
++ 35840p -0.3 35860p 0 38640p 0 38660p -0.3 38840p -0.3 38860p 0 41640p 0 41660p -0.3 41840p -0.3 41860p 0
++ 44640p 0 44660p -0.3 44840p -0.3 44860p 0 47640p 0 47660p -0.3 47840p -0.3 47860p 0 50640p 0 50660p -0.3
++ 50840p -0.3 50860p 0)
+vt9n t9sn vcc pwl(0p 0 2640p 0 2660p -0.3 4040p -0.3 4060p 0 5640p 0 5660p -0.3 5840p -0.3 5860p 0 8640p 0
++ 8660p -0.3 8840p -0.3 8860p 0 11640p 0 11660p -0.3 11840p -0.3 11860p 0 14640p 0 14660p -0.3 14840p -0.3
++ 14860p 0 17640p 0 17660p -0.3 17840p -0.3 17860p 0 20640p 0 20660p -0.3 20840p -0.3 20860p 0 23640p 0
++ 23660p -0.3 23840p -0.3 23860p 0 26640p 0 26660p -0.3 26840p -0.3 26860p 0 29640p 0 29660p -0.3 29840p -0.3
++ 29860p 0 31040p 0 31060p -0.3 32640p -0.3 32660p 0 32840p 0 32860p -0.3 35640p -0.3 35660p 0 35840p 0
++ 35860p -0.3 38640p -0.3 38660p 0 38840p 0 38860p -0.3 41640p -0.3 41660p 0 41840p 0 41860p -0.3 44640p -0.3
++ 44660p 0 44840p 0 44860p -0.3 47640p -0.3 47660p 0 47840p 0 47860p -0.3 50640p -0.3 50660p 0 50840p 0
++ 50860p -0.3)
+rt9p t9sp t9p 50
+rt9n t9sn t9n 50
+vt10p t10sp vcc pwl(0p -0.3 2840p -0.3 2860p 0 4040p 0 4060p -0.3 5840p -0.3 5860p 0 6040p 0 6060p -0.3
++ 8840p -0.3 8860p 0 9040p 0 9060p -0.3 11840p -0.3 11860p 0 12040p 0 12060p -0.3 14840p -0.3 14860p 0
++ 15040p 0 15060p -0.3 17840p -0.3 17860p 0 18040p 0 18060p -0.3 20840p -0.3 20860p 0 21040p 0 21060p -0.3
++ 23840p -0.3 23860p 0 24040p 0 24060p -0.3 26840p -0.3 26860p 0 27040p 0 27060p -0.3 29840p -0.3 29860p 0
++ 30040p 0 30060p -0.3 32840p -0.3 32860p 0 33040p 0 33060p -0.3 34040p -0.3 34060p 0 35840p 0 35860p -0.3
++ 36040p -0.3 36060p 0 38840p 0 38860p -0.3 39040p -0.3 39060p 0 41840p 0 41860p -0.3 42040p -0.3 42060p 0
++ 44840p 0 44860p -0.3 45040p -0.3 45060p 0 47840p 0 47860p -0.3 48040p -0.3 48060p 0 50840p 0 50860p -0.3
++ 51040p -0.3 51060p 0)
+vt10n t10sn vcc pwl(0p 0 2840p 0 2860p -0.3 4040p -0.3 4060p 0 5840p 0 5860p -0.3 6040p -0.3 6060p 0 8840p 0
++ 8860p -0.3 9040p -0.3 9060p 0 11840p 0 11860p -0.3 12040p -0.3 12060p 0 14840p 0 14860p -0.3 15040p -0.3
++ 15060p 0 17840p 0 17860p -0.3 18040p -0.3 18060p 0 20840p 0 20860p -0.3 21040p -0.3 21060p 0 23840p 0
++ 23860p -0.3 24040p -0.3 24060p 0 26840p 0 26860p -0.3 27040p -0.3 27060p 0 29840p 0 29860p -0.3 30040p -0.3
++ 30060p 0 32840p 0 32860p -0.3 33040p -0.3 33060p 0 34040p 0 34060p -0.3 35840p -0.3 35860p 0 36040p 0
++ 36060p -0.3 38840p -0.3 38860p 0 39040p 0 39060p -0.3 41840p -0.3 41860p 0 42040p 0 42060p -0.3 44840p -0.3
++ 44860p 0 45040p 0 45060p -0.3 47840p -0.3 47860p 0 48040p 0 48060p -0.3 50840p -0.3 50860p 0 51040p 0
++ 51060p -0.3)
+rt10p t10sp t10p 50
+rt10n t10sn t10n 50
+vt11p t11sp vcc pwl(0p -0.3 3040p -0.3 3060p 0 4040p 0 4060p -0.3 6040p -0.3 6060p 0 6240p 0 6260p -0.3
++ 9040p -0.3 9060p 0 9240p 0 9260p -0.3 12040p -0.3 12060p 0 12240p 0 12260p -0.3 15040p -0.3 15060p 0
++ 15240p 0 15260p -0.3 18040p -0.3 18060p 0 18240p 0 18260p -0.3 21040p -0.3 21060p 0 21240p 0 21260p -0.3
++ 24040p -0.3 24060p 0 24240p 0 24260p -0.3 27040p -0.3 27060p 0 27240p 0 27260p -0.3 30040p -0.3 30060p 0
++ 30240p 0 30260p -0.3 33040p -0.3 33060p 0 33240p 0 33260p -0.3 36040p -0.3 36060p 0 36240p 0 36260p -0.3
++ 37040p -0.3 37060p 0 39040p 0 39060p -0.3 39240p -0.3 39260p 0 42040p 0 42060p -0.3 42240p -0.3 42260p 0
++ 45040p 0 45060p -0.3 45240p -0.3 45260p 0 48040p 0 48060p -0.3 48240p -0.3 48260p 0 51040p 0 51060p -0.3
++ 51240p -0.3 51260p 0)
+vt11n t11sn vcc pwl(0p 0 3040p 0 3060p -0.3 4040p -0.3 4060p 0 6040p 0 6060p -0.3 6240p -0.3 6260p 0 9040p 0
++ 9060p -0.3 9240p -0.3 9260p 0 12040p 0 12060p -0.3 12240p -0.3 12260p 0 15040p 0 15060p -0.3 15240p -0.3
++ 15260p 0 18040p 0 18060p -0.3 18240p -0.3 18260p 0 21040p 0 21060p -0.3 21240p -0.3 21260p 0 24040p 0
++ 24060p -0.3 24240p -0.3 24260p 0 27040p 0 27060p -0.3 27240p -0.3 27260p 0 30040p 0 30060p -0.3 30240p -0.3
++ 30260p 0 33040p 0 33060p -0.3 33240p -0.3 33260p 0 36040p 0 36060p -0.3 36240p -0.3 36260p 0 37040p 0
++ 37060p -0.3 39040p -0.3 39060p 0 39240p 0 39260p -0.3 42040p -0.3 42060p 0 42240p 0 42260p -0.3 45040p -0.3
++ 45060p 0 45240p 0 45260p -0.3 48040p -0.3 48060p 0 48240p 0 48260p -0.3 51040p -0.3 51060p 0 51240p 0
++ 51260p -0.3)
+rt11p t11sp t11p 50
+rt11n t11sn t11n 50
+vt12p t12sp vcc pwl(0p -0.3 3240p -0.3 3260p 0 4040p 0 4060p -0.3 6240p -0.3 6260p 0 6440p 0 6460p -0.3
++ 9240p -0.3 9260p 0 9440p 0 9460p -0.3 12240p -0.3 12260p 0 12440p 0 12460p -0.3 15240p -0.3 15260p 0
++ 15440p 0 15460p -0.3 18240p -0.3 18260p 0 18440p 0 18460p -0.3 21240p -0.3 21260p 0 21440p 0 21460p -0.3
++ 24240p -0.3 24260p 0 24440p 0 24460p -0.3 27240p -0.3 27260p 0 27440p 0 27460p -0.3 30240p -0.3 30260p 0
++ 30440p 0 30460p -0.3 33240p -0.3 33260p 0 33440p 0 33460p -0.3 36240p -0.3 36260p 0 36440p 0 36460p -0.3
++ 39240p -0.3 39260p 0 39440p 0 39460p -0.3 40040p -0.3 40060p 0 42240p 0 42260p -0.3 42440p -0.3 42460p 0
++ 45240p 0 45260p -0.3 45440p -0.3 45460p 0 48240p 0 48260p -0.3 48440p -0.3 48460p 0 51240p 0 51260p -0.3
++ 51440p -0.3 51460p 0)
+vt12n t12sn vcc pwl(0p 0 3240p 0 3260p -0.3 4040p -0.3 4060p 0 6240p 0 6260p -0.3 6440p -0.3 6460p 0 9240p 0
++ 9260p -0.3 9440p -0.3 9460p 0 12240p 0 12260p -0.3 12440p -0.3 12460p 0 15240p 0 15260p -0.3 15440p -0.3
++ 15460p 0 18240p 0 18260p -0.3 18440p -0.3 18460p 0 21240p 0 21260p -0.3 21440p -0.3 21460p 0 24240p 0
++ 24260p -0.3 24440p -0.3 24460p 0 27240p 0 27260p -0.3 27440p -0.3 27460p 0 30240p 0 30260p -0.3 30440p -0.3
++ 30460p 0 33240p 0 33260p -0.3 33440p -0.3 33460p 0 36240p 0 36260p -0.3 36440p -0.3 36460p 0 39240p 0
++ 39260p -0.3 39440p -0.3 39460p 0 40040p 0 40060p -0.3 42240p -0.3 42260p 0 42440p 0 42460p -0.3 45240p -0.3
++ 45260p 0 45440p 0 45460p -0.3 48240p -0.3 48260p 0 48440p 0 48460p -0.3 51240p -0.3 51260p 0 51440p 0
++ 51460p -0.3)
+rt12p t12sp t12p 50
+rt12n t12sn t12n 50
+vt13p t13sp vcc pwl(0p -0.3 3440p -0.3 3460p 0 4040p 0 4060p -0.3 6440p -0.3 6460p 0 6640p 0 6660p -0.3
++ 9440p -0.3 9460p 0 9640p 0 9660p -0.3 12440p -0.3 12460p 0 12640p 0 12660p -0.3 15440p -0.3 15460p 0
++ 15640p 0 15660p -0.3 18440p -0.3 18460p 0 18640p 0 18660p -0.3 21440p -0.3 21460p 0 21640p 0 21660p -0.3
++ 24440p -0.3 24460p 0 24640p 0 24660p -0.3 27440p -0.3 27460p 0 27640p 0 27660p -0.3 30440p -0.3 30460p 0
++ 30640p 0 30660p -0.3 33440p -0.3 33460p 0 33640p 0 33660p -0.3 36440p -0.3 36460p 0 36640p 0 36660p -0.3
++ 39440p -0.3 39460p 0 39640p 0 39660p -0.3 42440p -0.3 42460p 0 42640p 0 42660p -0.3 43040p -0.3 43060p 0
++ 45440p 0 45460p -0.3 45640p -0.3 45660p 0 48440p 0 48460p -0.3 48640p -0.3 48660p 0 51440p 0 51460p -0.3
++ 51640p -0.3 51660p 0)
+vt13n t13sn vcc pwl(0p 0 3440p 0 3460p -0.3 4040p -0.3 4060p 0 6440p 0 6460p -0.3 6640p -0.3 6660p 0 9440p 0
++ 9460p -0.3 9640p -0.3 9660p 0 12440p 0 12460p -0.3 12640p -0.3 12660p 0 15440p 0 15460p -0.3 15640p -0.3
++ 15660p 0 18440p 0 18460p -0.3 18640p -0.3 18660p 0 21440p 0 21460p -0.3 21640p -0.3 21660p 0 24440p 0
++ 24460p -0.3 24640p -0.3 24660p 0 27440p 0 27460p -0.3 27640p -0.3 27660p 0 30440p 0 30460p -0.3 30640p -0.3
++ 30660p 0 33440p 0 33460p -0.3 33640p -0.3 33660p 0 36440p 0 36460p -0.3 36640p -0.3 36660p 0 39440p 0
++ 39460p -0.3 39640p -0.3 39660p 0 42440p 0 42460p -0.3 42640p -0.3 42660p 0 43040p 0 43060p -0.3 45440p -0.3
++ 45460p 0 45640p 0 45660p -0.3 48440p -0.3 48460p 0 48640p 0 48660p -0.3 51440p -0.3 51460p 0 51640p 0
++ 51660p -0.3)
+rt13p t13sp t13p 50
+rt13n t13sn t13n 50
+vt14p t14sp vcc pwl(0p -0.3 3640p -0.3 3660p 0 4040p 0 4060p -0.3 6640p -0.3 6660p 0 6840p 0 6860p -0.3
++ 9640p -0.3 9660p 0 9840p 0 9860p -0.3 12640p -0.3 12660p 0 12840p 0 12860p -0.3 15640p -0.3 15660p 0
++ 15840p 0 15860p -0.3 18640p -0.3 18660p 0 18840p 0 18860p -0.3 21640p -0.3 21660p 0 21840p 0 21860p -0.3
++ 24640p -0.3 24660p 0 24840p 0 24860p -0.3 27640p -0.3 27660p 0 27840p 0 27860p -0.3 30640p -0.3 30660p 0
++ 30840p 0 30860p -0.3 33640p -0.3 33660p 0 33840p 0 33860p -0.3 36640p -0.3 36660p 0 36840p 0 36860p -0.3
++ 39640p -0.3 39660p 0 39840p 0 39860p -0.3 42640p -0.3 42660p 0 42840p 0 42860p -0.3 45640p -0.3 45660p 0
++ 45840p 0 45860p -0.3 46040p -0.3 46060p 0 48640p 0 48660p -0.3 48840p -0.3 48860p 0 51640p 0 51660p -0.3
++ 51840p -0.3 51860p 0)
+vt14n t14sn vcc pwl(0p 0 3640p 0 3660p -0.3 4040p -0.3 4060p 0 6640p 0 6660p -0.3 6840p -0.3 6860p 0 9640p 0
++ 9660p -0.3 9840p -0.3 9860p 0 12640p 0 12660p -0.3 12840p -0.3 12860p 0 15640p 0 15660p -0.3 15840p -0.3
++ 15860p 0 18640p 0 18660p -0.3 18840p -0.3 18860p 0 21640p 0 21660p -0.3 21840p -0.3 21860p 0 24640p 0
++ 24660p -0.3 24840p -0.3 24860p 0 27640p 0 27660p -0.3 27840p -0.3 27860p 0 30640p 0 30660p -0.3 30840p -0.3
++ 30860p 0 33640p 0 33660p -0.3 33840p -0.3 33860p 0 36640p 0 36660p -0.3 36840p -0.3 36860p 0 39640p 0
++ 39660p -0.3 39840p -0.3 39860p 0 42640p 0 42660p -0.3 42840p -0.3 42860p 0 45640p 0 45660p -0.3 45840p -0.3
++ 45860p 0 46040p 0 46060p -0.3 48640p -0.3 48660p 0 48840p 0 48860p -0.3 51640p -0.3 51660p 0 51840p 0
++ 51860p -0.3)
+rt14p t14sp t14p 50
+rt14n t14sn t14n 50
+vt15p t15sp vcc pwl(0p -0.3 3840p -0.3 3860p 0 4040p 0 4060p -0.3 6840p -0.3 6860p 0 7040p 0 7060p -0.3
++ 9840p -0.3 9860p 0 10040p 0 10060p -0.3 12840p -0.3 12860p 0 13040p 0 13060p -0.3 15840p -0.3 15860p 0
++ 16040p 0 16060p -0.3 18840p -0.3 18860p 0 19040p 0 19060p -0.3 21840p -0.3 21860p 0 22040p 0 22060p -0.3
++ 24840p -0.3 24860p 0 25040p 0 25060p -0.3 27840p -0.3 27860p 0 28040p 0 28060p -0.3 30840p -0.3 30860p 0
++ 31040p 0 31060p -0.3 33840p -0.3 33860p 0 34040p 0 34060p -0.3 36840p -0.3 36860p 0 37040p 0 37060p -0.3
++ 39840p -0.3 39860p 0 40040p 0 40060p -0.3 42840p -0.3 42860p 0 43040p 0 43060p -0.3 45840p -0.3 45860p 0
++ 46040p 0 46060p -0.3 48840p -0.3 48860p 0 51840p 0 51860p -0.3)
+vt15n t15sn vcc pwl(0p 0 3840p 0 3860p -0.3 4040p -0.3 4060p 0 6840p 0 6860p -0.3 7040p -0.3 7060p 0 9840p 0
++ 9860p -0.3 10040p -0.3 10060p 0 12840p 0 12860p -0.3 13040p -0.3 13060p 0 15840p 0 15860p -0.3 16040p -0.3
++ 16060p 0 18840p 0 18860p -0.3 19040p -0.3 19060p 0 21840p 0 21860p -0.3 22040p -0.3 22060p 0 24840p 0
++ 24860p -0.3 25040p -0.3 25060p 0 27840p 0 27860p -0.3 28040p -0.3 28060p 0 30840p 0 30860p -0.3 31040p -0.3
++ 31060p 0 33840p 0 33860p -0.3 34040p -0.3 34060p 0 36840p 0 36860p -0.3 37040p -0.3 37060p 0 39840p 0
++ 39860p -0.3 40040p -0.3 40060p 0 42840p 0 42860p -0.3 43040p -0.3 43060p 0 45840p 0 45860p -0.3 46040p -0.3
++ 46060p 0 48840p 0 48860p -0.3 51840p -0.3 51860p 0)
+rt15p t15sp t15p 50
+rt15n t15sn t15n 50
+
+* load each output with its run to the pad and an output driver into 100 ohm and 50 fF
+cwog0p g0p 0 30f
+cwog0n g0n 0 30f
+xog0 g0p g0n og0p og0n vbnh vcc 0 outdrv
+rlog0 og0p og0n 100
+clog0p og0p 0 50f
+clog0n og0n 0 50f
+cwog1p g1p 0 30f
+cwog1n g1n 0 30f
+xog1 g1p g1n og1p og1n vbnh vcc 0 outdrv
+rlog1 og1p og1n 100
+clog1p og1p 0 50f
+clog1n og1n 0 50f
+cwog2p g2p 0 30f
+cwog2n g2n 0 30f
+xog2 g2p g2n og2p og2n vbnh vcc 0 outdrv
+rlog2 og2p og2n 100
+clog2p og2p 0 50f
+clog2n og2n 0 50f
+cwog3p g3p 0 30f
+cwog3n g3n 0 30f
+xog3 g3p g3n og3p og3n vbnh vcc 0 outdrv
+rlog3 og3p og3n 100
+clog3p og3p 0 50f
+clog3n og3n 0 50f
+cworcp rcp 0 30f
+cworcn rcn 0 30f
+xorc rcp rcn orcp orcn vbnh vcc 0 outdrv
+rlorc orcp orcn 100
+clorcp orcp 0 50f
+clorcn orcn 0 50f
+
+* save the waveforms and every tree HBT's collector and emitter
+.save v(vcc) v(ckp) v(ckn) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(t4p) v(t4n) v(t5p) v(t5n) v(t6p) v(t6n)
++ v(t7p) v(t7n) v(t8p) v(t8n) v(t9p) v(t9n) v(t10p) v(t10n) v(t11p) v(t11n) v(t12p) v(t12n) v(t13p) v(t13n)
++ v(t14p) v(t14n) v(t15p) v(t15n) v(g0p) v(g0n) v(g1p) v(g1n) v(g2p) v(g2n) v(g3p) v(g3n) v(rcp) v(rcn)
++ v(xdut.b1g0ap) v(xdut.b1g0an) v(xdut.y1g0ap) v(xdut.xx1g0a.e1) v(xdut.y1g0an) v(xdut.xx1g0a.e2)
++ v(xdut.xx1g0a.es) v(xdut.l1g0an) v(xdut.xl1g0a.et) v(xdut.l1g0ap) v(xdut.xl1g0a.eh) v(xdut.xl1g0a.es)
++ v(xdut.b1g0bp) v(xdut.b1g0bn) v(xdut.y1g0bp) v(xdut.xx1g0b.e1) v(xdut.y1g0bn) v(xdut.xx1g0b.e2)
++ v(xdut.xx1g0b.es) v(xdut.l1g0bn) v(xdut.xl1g0b.et) v(xdut.l1g0bp) v(xdut.xl1g0b.eh) v(xdut.xl1g0b.es)
++ v(xdut.b1g0cp) v(xdut.b1g0cn) v(xdut.y1g0cp) v(xdut.xx1g0c.e1) v(xdut.y1g0cn) v(xdut.xx1g0c.e2)
++ v(xdut.xx1g0c.es) v(xdut.l1g0cn) v(xdut.xl1g0c.et) v(xdut.l1g0cp) v(xdut.xl1g0c.eh) v(xdut.xl1g0c.es)
++ v(xdut.b1g0dp) v(xdut.b1g0dn) v(xdut.y1g0dp) v(xdut.xx1g0d.e1) v(xdut.y1g0dn) v(xdut.xx1g0d.e2)
++ v(xdut.xx1g0d.es) v(xdut.l1g0dn) v(xdut.xl1g0d.et) v(xdut.l1g0dp) v(xdut.xl1g0d.eh) v(xdut.xl1g0d.es)
++ v(xdut.b1g1ap) v(xdut.b1g1an) v(xdut.y1g1ap) v(xdut.xx1g1a.e1) v(xdut.y1g1an) v(xdut.xx1g1a.e2)
++ v(xdut.xx1g1a.es) v(xdut.l1g1an) v(xdut.xl1g1a.et) v(xdut.l1g1ap) v(xdut.xl1g1a.eh) v(xdut.xl1g1a.es)
++ v(xdut.b1g1bp) v(xdut.b1g1bn) v(xdut.y1g1bp) v(xdut.xx1g1b.e1) v(xdut.y1g1bn) v(xdut.xx1g1b.e2)
++ v(xdut.xx1g1b.es) v(xdut.l1g1bn) v(xdut.xl1g1b.et) v(xdut.l1g1bp) v(xdut.xl1g1b.eh) v(xdut.xl1g1b.es)
++ v(xdut.b1g2p) v(xdut.b1g2n) v(xdut.y1g2p) v(xdut.xx1g2.e1) v(xdut.y1g2n) v(xdut.xx1g2.e2) v(xdut.xx1g2.es)
++ v(xdut.l1g2n) v(xdut.xl1g2.et) v(xdut.l1g2p) v(xdut.xl1g2.eh) v(xdut.xl1g2.es) v(xdut.l1g3n)
++ v(xdut.xl1g3.et) v(xdut.l1g3p) v(xdut.xl1g3.eh) v(xdut.xl1g3.es) v(xdut.b2g0ap) v(xdut.b2g0an)
++ v(xdut.y2g0ap) v(xdut.xx2g0a.e1) v(xdut.y2g0an) v(xdut.xx2g0a.e2) v(xdut.xx2g0a.es) v(xdut.l2g0an)
++ v(xdut.xl2g0a.et) v(xdut.l2g0ap) v(xdut.xl2g0a.eh) v(xdut.xl2g0a.es) v(xdut.b2g0bp) v(xdut.b2g0bn)
++ v(xdut.y2g0bp) v(xdut.xx2g0b.e1) v(xdut.y2g0bn) v(xdut.xx2g0b.e2) v(xdut.xx2g0b.es) v(xdut.l2g0bn)
++ v(xdut.xl2g0b.et) v(xdut.l2g0bp) v(xdut.xl2g0b.eh) v(xdut.xl2g0b.es) v(xdut.b2g1p) v(xdut.b2g1n)
++ v(xdut.y2g1p) v(xdut.xx2g1.e1) v(xdut.y2g1n) v(xdut.xx2g1.e2) v(xdut.xx2g1.es) v(xdut.l2g1n)
++ v(xdut.xl2g1.et) v(xdut.l2g1p) v(xdut.xl2g1.eh) v(xdut.xl2g1.es) v(xdut.l2g2n) v(xdut.xl2g2.et)
++ v(xdut.l2g2p) v(xdut.xl2g2.eh) v(xdut.xl2g2.es) v(xdut.l2g3n) v(xdut.xl2g3.et) v(xdut.l2g3p)
++ v(xdut.xl2g3.eh) v(xdut.xl2g3.es) v(xdut.b3g0p) v(xdut.b3g0n) v(xdut.y3g0p) v(xdut.xx3g0.e1) v(xdut.y3g0n)
++ v(xdut.xx3g0.e2) v(xdut.xx3g0.es) v(xdut.l3g0n) v(xdut.xl3g0.et) v(xdut.l3g0p) v(xdut.xl3g0.eh)
++ v(xdut.xl3g0.es) v(xdut.l3g1n) v(xdut.xl3g1.et) v(xdut.l3g1p) v(xdut.xl3g1.eh) v(xdut.xl3g1.es)
++ v(xdut.l3g2n) v(xdut.xl3g2.et) v(xdut.l3g2p) v(xdut.xl3g2.eh) v(xdut.xl3g2.es) v(xdut.l3g3n)
++ v(xdut.xl3g3.et) v(xdut.l3g3p) v(xdut.xl3g3.eh) v(xdut.xl3g3.es) v(xdut.mg0n) v(xdut.xmg0.et) v(xdut.mg0p)
++ v(xdut.xmg0.eh) v(xdut.xmg0.es) v(xdut.mg1n) v(xdut.xmg1.et) v(xdut.mg1p) v(xdut.xmg1.eh) v(xdut.xmg1.es)
++ v(xdut.mg2n) v(xdut.xmg2.et) v(xdut.mg2p) v(xdut.xmg2.eh) v(xdut.xmg2.es) v(xdut.mg3n) v(xdut.xmg3.et)
++ v(xdut.mg3p) v(xdut.xmg3.eh) v(xdut.xmg3.es) v(xdut.mrcn) v(xdut.xmrc.et) v(xdut.mrcp) v(xdut.xmrc.eh)
++ v(xdut.xmrc.es) v(xdut.xsg0.et) v(xdut.xsg0.eh) v(xdut.xsg0.es) v(xdut.xsg1.et) v(xdut.xsg1.eh)
++ v(xdut.xsg1.es) v(xdut.xsg2.et) v(xdut.xsg2.eh) v(xdut.xsg2.es) v(xdut.xsg3.et) v(xdut.xsg3.eh)
++ v(xdut.xsg3.es) v(xdut.xsrc.et) v(xdut.xsrc.eh) v(xdut.xsrc.es)
+
+* start the bias lines near their levels, because the operating point does not converge from zero
+.nodeset v(vbn)=0.6 v(vbnh)=0.97
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+tran 2p 53.2n 0 10p
+
+* write the differential waves for the checker
+set wr_singlescale
+set wr_vecnames
+let ck = v(ckp) - v(ckn)
+let t1 = v(t1p) - v(t1n)
+let t2 = v(t2p) - v(t2n)
+let t3 = v(t3p) - v(t3n)
+let t4 = v(t4p) - v(t4n)
+let t5 = v(t5p) - v(t5n)
+let t6 = v(t6p) - v(t6n)
+let t7 = v(t7p) - v(t7n)
+let t8 = v(t8p) - v(t8n)
+let t9 = v(t9p) - v(t9n)
+let t10 = v(t10p) - v(t10n)
+let t11 = v(t11p) - v(t11n)
+let t12 = v(t12p) - v(t12n)
+let t13 = v(t13p) - v(t13n)
+let t14 = v(t14p) - v(t14n)
+let t15 = v(t15p) - v(t15n)
+let g0 = v(g0p) - v(g0n)
+let g1 = v(g1p) - v(g1n)
+let g2 = v(g2p) - v(g2n)
+let g3 = v(g3p) - v(g3n)
+let rc = v(rcp) - v(rcn)
+linearize ck t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 g0 g1 g2 g3 rc
+wrdata tree.dat ck t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 g0 g1 g2 g3 rc
+
+* find the largest collector-emitter voltage of each tree HBT
+setplot tran1
+let vce = vector(250) * 0
+let vce[0] = vecmax(v(vcc) - v(xdut.b1g0ap))
+let vce[1] = vecmax(v(vcc) - v(xdut.b1g0an))
+let vce[2] = vecmax(v(xdut.y1g0ap) - v(xdut.xx1g0a.e1))
+let vce[3] = vecmax(v(xdut.y1g0an) - v(xdut.xx1g0a.e1))
+let vce[4] = vecmax(v(xdut.y1g0an) - v(xdut.xx1g0a.e2))
+let vce[5] = vecmax(v(xdut.y1g0ap) - v(xdut.xx1g0a.e2))
+let vce[6] = vecmax(v(xdut.xx1g0a.e1) - v(xdut.xx1g0a.es))
+let vce[7] = vecmax(v(xdut.xx1g0a.e2) - v(xdut.xx1g0a.es))
+let vce[8] = vecmax(v(xdut.l1g0an) - v(xdut.xl1g0a.et))
+let vce[9] = vecmax(v(xdut.l1g0ap) - v(xdut.xl1g0a.et))
+let vce[10] = vecmax(v(xdut.l1g0an) - v(xdut.xl1g0a.eh))
+let vce[11] = vecmax(v(xdut.l1g0ap) - v(xdut.xl1g0a.eh))
+let vce[12] = vecmax(v(xdut.xl1g0a.et) - v(xdut.xl1g0a.es))
+let vce[13] = vecmax(v(xdut.xl1g0a.eh) - v(xdut.xl1g0a.es))
+let vce[14] = vecmax(v(vcc) - v(xdut.b1g0bp))
+let vce[15] = vecmax(v(vcc) - v(xdut.b1g0bn))
+let vce[16] = vecmax(v(xdut.y1g0bp) - v(xdut.xx1g0b.e1))
+let vce[17] = vecmax(v(xdut.y1g0bn) - v(xdut.xx1g0b.e1))
+let vce[18] = vecmax(v(xdut.y1g0bn) - v(xdut.xx1g0b.e2))
+let vce[19] = vecmax(v(xdut.y1g0bp) - v(xdut.xx1g0b.e2))
+let vce[20] = vecmax(v(xdut.xx1g0b.e1) - v(xdut.xx1g0b.es))
+let vce[21] = vecmax(v(xdut.xx1g0b.e2) - v(xdut.xx1g0b.es))
+let vce[22] = vecmax(v(xdut.l1g0bn) - v(xdut.xl1g0b.et))
+let vce[23] = vecmax(v(xdut.l1g0bp) - v(xdut.xl1g0b.et))
+let vce[24] = vecmax(v(xdut.l1g0bn) - v(xdut.xl1g0b.eh))
+let vce[25] = vecmax(v(xdut.l1g0bp) - v(xdut.xl1g0b.eh))
+let vce[26] = vecmax(v(xdut.xl1g0b.et) - v(xdut.xl1g0b.es))
+let vce[27] = vecmax(v(xdut.xl1g0b.eh) - v(xdut.xl1g0b.es))
+let vce[28] = vecmax(v(vcc) - v(xdut.b1g0cp))
+let vce[29] = vecmax(v(vcc) - v(xdut.b1g0cn))
+let vce[30] = vecmax(v(xdut.y1g0cp) - v(xdut.xx1g0c.e1))
+let vce[31] = vecmax(v(xdut.y1g0cn) - v(xdut.xx1g0c.e1))
+let vce[32] = vecmax(v(xdut.y1g0cn) - v(xdut.xx1g0c.e2))
+let vce[33] = vecmax(v(xdut.y1g0cp) - v(xdut.xx1g0c.e2))
+let vce[34] = vecmax(v(xdut.xx1g0c.e1) - v(xdut.xx1g0c.es))
+let vce[35] = vecmax(v(xdut.xx1g0c.e2) - v(xdut.xx1g0c.es))
+let vce[36] = vecmax(v(xdut.l1g0cn) - v(xdut.xl1g0c.et))
+let vce[37] = vecmax(v(xdut.l1g0cp) - v(xdut.xl1g0c.et))
+let vce[38] = vecmax(v(xdut.l1g0cn) - v(xdut.xl1g0c.eh))
+let vce[39] = vecmax(v(xdut.l1g0cp) - v(xdut.xl1g0c.eh))
+let vce[40] = vecmax(v(xdut.xl1g0c.et) - v(xdut.xl1g0c.es))
+let vce[41] = vecmax(v(xdut.xl1g0c.eh) - v(xdut.xl1g0c.es))
+let vce[42] = vecmax(v(vcc) - v(xdut.b1g0dp))
+let vce[43] = vecmax(v(vcc) - v(xdut.b1g0dn))
+let vce[44] = vecmax(v(xdut.y1g0dp) - v(xdut.xx1g0d.e1))
+let vce[45] = vecmax(v(xdut.y1g0dn) - v(xdut.xx1g0d.e1))
+let vce[46] = vecmax(v(xdut.y1g0dn) - v(xdut.xx1g0d.e2))
+let vce[47] = vecmax(v(xdut.y1g0dp) - v(xdut.xx1g0d.e2))
+let vce[48] = vecmax(v(xdut.xx1g0d.e1) - v(xdut.xx1g0d.es))
+let vce[49] = vecmax(v(xdut.xx1g0d.e2) - v(xdut.xx1g0d.es))
+let vce[50] = vecmax(v(xdut.l1g0dn) - v(xdut.xl1g0d.et))
+let vce[51] = vecmax(v(xdut.l1g0dp) - v(xdut.xl1g0d.et))
+let vce[52] = vecmax(v(xdut.l1g0dn) - v(xdut.xl1g0d.eh))
+let vce[53] = vecmax(v(xdut.l1g0dp) - v(xdut.xl1g0d.eh))
+let vce[54] = vecmax(v(xdut.xl1g0d.et) - v(xdut.xl1g0d.es))
+let vce[55] = vecmax(v(xdut.xl1g0d.eh) - v(xdut.xl1g0d.es))
+let vce[56] = vecmax(v(vcc) - v(xdut.b1g1ap))
+let vce[57] = vecmax(v(vcc) - v(xdut.b1g1an))
+let vce[58] = vecmax(v(xdut.y1g1ap) - v(xdut.xx1g1a.e1))
+let vce[59] = vecmax(v(xdut.y1g1an) - v(xdut.xx1g1a.e1))
+let vce[60] = vecmax(v(xdut.y1g1an) - v(xdut.xx1g1a.e2))
+let vce[61] = vecmax(v(xdut.y1g1ap) - v(xdut.xx1g1a.e2))
+let vce[62] = vecmax(v(xdut.xx1g1a.e1) - v(xdut.xx1g1a.es))
+let vce[63] = vecmax(v(xdut.xx1g1a.e2) - v(xdut.xx1g1a.es))
+let vce[64] = vecmax(v(xdut.l1g1an) - v(xdut.xl1g1a.et))
+let vce[65] = vecmax(v(xdut.l1g1ap) - v(xdut.xl1g1a.et))
+let vce[66] = vecmax(v(xdut.l1g1an) - v(xdut.xl1g1a.eh))
+let vce[67] = vecmax(v(xdut.l1g1ap) - v(xdut.xl1g1a.eh))
+let vce[68] = vecmax(v(xdut.xl1g1a.et) - v(xdut.xl1g1a.es))
+let vce[69] = vecmax(v(xdut.xl1g1a.eh) - v(xdut.xl1g1a.es))
+let vce[70] = vecmax(v(vcc) - v(xdut.b1g1bp))
+let vce[71] = vecmax(v(vcc) - v(xdut.b1g1bn))
+let vce[72] = vecmax(v(xdut.y1g1bp) - v(xdut.xx1g1b.e1))
+let vce[73] = vecmax(v(xdut.y1g1bn) - v(xdut.xx1g1b.e1))
+let vce[74] = vecmax(v(xdut.y1g1bn) - v(xdut.xx1g1b.e2))
+let vce[75] = vecmax(v(xdut.y1g1bp) - v(xdut.xx1g1b.e2))
+let vce[76] = vecmax(v(xdut.xx1g1b.e1) - v(xdut.xx1g1b.es))
+let vce[77] = vecmax(v(xdut.xx1g1b.e2) - v(xdut.xx1g1b.es))
+let vce[78] = vecmax(v(xdut.l1g1bn) - v(xdut.xl1g1b.et))
+let vce[79] = vecmax(v(xdut.l1g1bp) - v(xdut.xl1g1b.et))
+let vce[80] = vecmax(v(xdut.l1g1bn) - v(xdut.xl1g1b.eh))
+let vce[81] = vecmax(v(xdut.l1g1bp) - v(xdut.xl1g1b.eh))
+let vce[82] = vecmax(v(xdut.xl1g1b.et) - v(xdut.xl1g1b.es))
+let vce[83] = vecmax(v(xdut.xl1g1b.eh) - v(xdut.xl1g1b.es))
+let vce[84] = vecmax(v(vcc) - v(xdut.b1g2p))
+let vce[85] = vecmax(v(vcc) - v(xdut.b1g2n))
+let vce[86] = vecmax(v(xdut.y1g2p) - v(xdut.xx1g2.e1))
+let vce[87] = vecmax(v(xdut.y1g2n) - v(xdut.xx1g2.e1))
+let vce[88] = vecmax(v(xdut.y1g2n) - v(xdut.xx1g2.e2))
+let vce[89] = vecmax(v(xdut.y1g2p) - v(xdut.xx1g2.e2))
+let vce[90] = vecmax(v(xdut.xx1g2.e1) - v(xdut.xx1g2.es))
+let vce[91] = vecmax(v(xdut.xx1g2.e2) - v(xdut.xx1g2.es))
+let vce[92] = vecmax(v(xdut.l1g2n) - v(xdut.xl1g2.et))
+let vce[93] = vecmax(v(xdut.l1g2p) - v(xdut.xl1g2.et))
+let vce[94] = vecmax(v(xdut.l1g2n) - v(xdut.xl1g2.eh))
+let vce[95] = vecmax(v(xdut.l1g2p) - v(xdut.xl1g2.eh))
+let vce[96] = vecmax(v(xdut.xl1g2.et) - v(xdut.xl1g2.es))
+let vce[97] = vecmax(v(xdut.xl1g2.eh) - v(xdut.xl1g2.es))
+let vce[98] = vecmax(v(xdut.l1g3n) - v(xdut.xl1g3.et))
+let vce[99] = vecmax(v(xdut.l1g3p) - v(xdut.xl1g3.et))
+let vce[100] = vecmax(v(xdut.l1g3n) - v(xdut.xl1g3.eh))
+let vce[101] = vecmax(v(xdut.l1g3p) - v(xdut.xl1g3.eh))
+let vce[102] = vecmax(v(xdut.xl1g3.et) - v(xdut.xl1g3.es))
+let vce[103] = vecmax(v(xdut.xl1g3.eh) - v(xdut.xl1g3.es))
+let vce[104] = vecmax(v(vcc) - v(xdut.b2g0ap))
+let vce[105] = vecmax(v(vcc) - v(xdut.b2g0an))
+let vce[106] = vecmax(v(xdut.y2g0ap) - v(xdut.xx2g0a.e1))
+let vce[107] = vecmax(v(xdut.y2g0an) - v(xdut.xx2g0a.e1))
+let vce[108] = vecmax(v(xdut.y2g0an) - v(xdut.xx2g0a.e2))
+let vce[109] = vecmax(v(xdut.y2g0ap) - v(xdut.xx2g0a.e2))
+let vce[110] = vecmax(v(xdut.xx2g0a.e1) - v(xdut.xx2g0a.es))
+let vce[111] = vecmax(v(xdut.xx2g0a.e2) - v(xdut.xx2g0a.es))
+let vce[112] = vecmax(v(xdut.l2g0an) - v(xdut.xl2g0a.et))
+let vce[113] = vecmax(v(xdut.l2g0ap) - v(xdut.xl2g0a.et))
+let vce[114] = vecmax(v(xdut.l2g0an) - v(xdut.xl2g0a.eh))
+let vce[115] = vecmax(v(xdut.l2g0ap) - v(xdut.xl2g0a.eh))
+let vce[116] = vecmax(v(xdut.xl2g0a.et) - v(xdut.xl2g0a.es))
+let vce[117] = vecmax(v(xdut.xl2g0a.eh) - v(xdut.xl2g0a.es))
+let vce[118] = vecmax(v(vcc) - v(xdut.b2g0bp))
+let vce[119] = vecmax(v(vcc) - v(xdut.b2g0bn))
+let vce[120] = vecmax(v(xdut.y2g0bp) - v(xdut.xx2g0b.e1))
+let vce[121] = vecmax(v(xdut.y2g0bn) - v(xdut.xx2g0b.e1))
+let vce[122] = vecmax(v(xdut.y2g0bn) - v(xdut.xx2g0b.e2))
+let vce[123] = vecmax(v(xdut.y2g0bp) - v(xdut.xx2g0b.e2))
+let vce[124] = vecmax(v(xdut.xx2g0b.e1) - v(xdut.xx2g0b.es))
+let vce[125] = vecmax(v(xdut.xx2g0b.e2) - v(xdut.xx2g0b.es))
+let vce[126] = vecmax(v(xdut.l2g0bn) - v(xdut.xl2g0b.et))
+let vce[127] = vecmax(v(xdut.l2g0bp) - v(xdut.xl2g0b.et))
+let vce[128] = vecmax(v(xdut.l2g0bn) - v(xdut.xl2g0b.eh))
+let vce[129] = vecmax(v(xdut.l2g0bp) - v(xdut.xl2g0b.eh))
+let vce[130] = vecmax(v(xdut.xl2g0b.et) - v(xdut.xl2g0b.es))
+let vce[131] = vecmax(v(xdut.xl2g0b.eh) - v(xdut.xl2g0b.es))
+let vce[132] = vecmax(v(vcc) - v(xdut.b2g1p))
+let vce[133] = vecmax(v(vcc) - v(xdut.b2g1n))
+let vce[134] = vecmax(v(xdut.y2g1p) - v(xdut.xx2g1.e1))
+let vce[135] = vecmax(v(xdut.y2g1n) - v(xdut.xx2g1.e1))
+let vce[136] = vecmax(v(xdut.y2g1n) - v(xdut.xx2g1.e2))
+let vce[137] = vecmax(v(xdut.y2g1p) - v(xdut.xx2g1.e2))
+let vce[138] = vecmax(v(xdut.xx2g1.e1) - v(xdut.xx2g1.es))
+let vce[139] = vecmax(v(xdut.xx2g1.e2) - v(xdut.xx2g1.es))
+let vce[140] = vecmax(v(xdut.l2g1n) - v(xdut.xl2g1.et))
+let vce[141] = vecmax(v(xdut.l2g1p) - v(xdut.xl2g1.et))
+let vce[142] = vecmax(v(xdut.l2g1n) - v(xdut.xl2g1.eh))
+let vce[143] = vecmax(v(xdut.l2g1p) - v(xdut.xl2g1.eh))
+let vce[144] = vecmax(v(xdut.xl2g1.et) - v(xdut.xl2g1.es))
+let vce[145] = vecmax(v(xdut.xl2g1.eh) - v(xdut.xl2g1.es))
+let vce[146] = vecmax(v(xdut.l2g2n) - v(xdut.xl2g2.et))
+let vce[147] = vecmax(v(xdut.l2g2p) - v(xdut.xl2g2.et))
+let vce[148] = vecmax(v(xdut.l2g2n) - v(xdut.xl2g2.eh))
+let vce[149] = vecmax(v(xdut.l2g2p) - v(xdut.xl2g2.eh))
+let vce[150] = vecmax(v(xdut.xl2g2.et) - v(xdut.xl2g2.es))
+let vce[151] = vecmax(v(xdut.xl2g2.eh) - v(xdut.xl2g2.es))
+let vce[152] = vecmax(v(xdut.l2g3n) - v(xdut.xl2g3.et))
+let vce[153] = vecmax(v(xdut.l2g3p) - v(xdut.xl2g3.et))
+let vce[154] = vecmax(v(xdut.l2g3n) - v(xdut.xl2g3.eh))
+let vce[155] = vecmax(v(xdut.l2g3p) - v(xdut.xl2g3.eh))
+let vce[156] = vecmax(v(xdut.xl2g3.et) - v(xdut.xl2g3.es))
+let vce[157] = vecmax(v(xdut.xl2g3.eh) - v(xdut.xl2g3.es))
+let vce[158] = vecmax(v(vcc) - v(xdut.b3g0p))
+let vce[159] = vecmax(v(vcc) - v(xdut.b3g0n))
+let vce[160] = vecmax(v(xdut.y3g0p) - v(xdut.xx3g0.e1))
+let vce[161] = vecmax(v(xdut.y3g0n) - v(xdut.xx3g0.e1))
+let vce[162] = vecmax(v(xdut.y3g0n) - v(xdut.xx3g0.e2))
+let vce[163] = vecmax(v(xdut.y3g0p) - v(xdut.xx3g0.e2))
+let vce[164] = vecmax(v(xdut.xx3g0.e1) - v(xdut.xx3g0.es))
+let vce[165] = vecmax(v(xdut.xx3g0.e2) - v(xdut.xx3g0.es))
+let vce[166] = vecmax(v(xdut.l3g0n) - v(xdut.xl3g0.et))
+let vce[167] = vecmax(v(xdut.l3g0p) - v(xdut.xl3g0.et))
+let vce[168] = vecmax(v(xdut.l3g0n) - v(xdut.xl3g0.eh))
+let vce[169] = vecmax(v(xdut.l3g0p) - v(xdut.xl3g0.eh))
+let vce[170] = vecmax(v(xdut.xl3g0.et) - v(xdut.xl3g0.es))
+let vce[171] = vecmax(v(xdut.xl3g0.eh) - v(xdut.xl3g0.es))
+let vce[172] = vecmax(v(xdut.l3g1n) - v(xdut.xl3g1.et))
+let vce[173] = vecmax(v(xdut.l3g1p) - v(xdut.xl3g1.et))
+let vce[174] = vecmax(v(xdut.l3g1n) - v(xdut.xl3g1.eh))
+let vce[175] = vecmax(v(xdut.l3g1p) - v(xdut.xl3g1.eh))
+let vce[176] = vecmax(v(xdut.xl3g1.et) - v(xdut.xl3g1.es))
+let vce[177] = vecmax(v(xdut.xl3g1.eh) - v(xdut.xl3g1.es))
+let vce[178] = vecmax(v(xdut.l3g2n) - v(xdut.xl3g2.et))
+let vce[179] = vecmax(v(xdut.l3g2p) - v(xdut.xl3g2.et))
+let vce[180] = vecmax(v(xdut.l3g2n) - v(xdut.xl3g2.eh))
+let vce[181] = vecmax(v(xdut.l3g2p) - v(xdut.xl3g2.eh))
+let vce[182] = vecmax(v(xdut.xl3g2.et) - v(xdut.xl3g2.es))
+let vce[183] = vecmax(v(xdut.xl3g2.eh) - v(xdut.xl3g2.es))
+let vce[184] = vecmax(v(xdut.l3g3n) - v(xdut.xl3g3.et))
+let vce[185] = vecmax(v(xdut.l3g3p) - v(xdut.xl3g3.et))
+let vce[186] = vecmax(v(xdut.l3g3n) - v(xdut.xl3g3.eh))
+let vce[187] = vecmax(v(xdut.l3g3p) - v(xdut.xl3g3.eh))
+let vce[188] = vecmax(v(xdut.xl3g3.et) - v(xdut.xl3g3.es))
+let vce[189] = vecmax(v(xdut.xl3g3.eh) - v(xdut.xl3g3.es))
+let vce[190] = vecmax(v(xdut.mg0n) - v(xdut.xmg0.et))
+let vce[191] = vecmax(v(xdut.mg0p) - v(xdut.xmg0.et))
+let vce[192] = vecmax(v(xdut.mg0n) - v(xdut.xmg0.eh))
+let vce[193] = vecmax(v(xdut.mg0p) - v(xdut.xmg0.eh))
+let vce[194] = vecmax(v(xdut.xmg0.et) - v(xdut.xmg0.es))
+let vce[195] = vecmax(v(xdut.xmg0.eh) - v(xdut.xmg0.es))
+let vce[196] = vecmax(v(xdut.mg1n) - v(xdut.xmg1.et))
+let vce[197] = vecmax(v(xdut.mg1p) - v(xdut.xmg1.et))
+let vce[198] = vecmax(v(xdut.mg1n) - v(xdut.xmg1.eh))
+let vce[199] = vecmax(v(xdut.mg1p) - v(xdut.xmg1.eh))
+let vce[200] = vecmax(v(xdut.xmg1.et) - v(xdut.xmg1.es))
+let vce[201] = vecmax(v(xdut.xmg1.eh) - v(xdut.xmg1.es))
+let vce[202] = vecmax(v(xdut.mg2n) - v(xdut.xmg2.et))
+let vce[203] = vecmax(v(xdut.mg2p) - v(xdut.xmg2.et))
+let vce[204] = vecmax(v(xdut.mg2n) - v(xdut.xmg2.eh))
+let vce[205] = vecmax(v(xdut.mg2p) - v(xdut.xmg2.eh))
+let vce[206] = vecmax(v(xdut.xmg2.et) - v(xdut.xmg2.es))
+let vce[207] = vecmax(v(xdut.xmg2.eh) - v(xdut.xmg2.es))
+let vce[208] = vecmax(v(xdut.mg3n) - v(xdut.xmg3.et))
+let vce[209] = vecmax(v(xdut.mg3p) - v(xdut.xmg3.et))
+let vce[210] = vecmax(v(xdut.mg3n) - v(xdut.xmg3.eh))
+let vce[211] = vecmax(v(xdut.mg3p) - v(xdut.xmg3.eh))
+let vce[212] = vecmax(v(xdut.xmg3.et) - v(xdut.xmg3.es))
+let vce[213] = vecmax(v(xdut.xmg3.eh) - v(xdut.xmg3.es))
+let vce[214] = vecmax(v(xdut.mrcn) - v(xdut.xmrc.et))
+let vce[215] = vecmax(v(xdut.mrcp) - v(xdut.xmrc.et))
+let vce[216] = vecmax(v(xdut.mrcn) - v(xdut.xmrc.eh))
+let vce[217] = vecmax(v(xdut.mrcp) - v(xdut.xmrc.eh))
+let vce[218] = vecmax(v(xdut.xmrc.et) - v(xdut.xmrc.es))
+let vce[219] = vecmax(v(xdut.xmrc.eh) - v(xdut.xmrc.es))
+let vce[220] = vecmax(v(g0n) - v(xdut.xsg0.et))
+let vce[221] = vecmax(v(g0p) - v(xdut.xsg0.et))
+let vce[222] = vecmax(v(g0n) - v(xdut.xsg0.eh))
+let vce[223] = vecmax(v(g0p) - v(xdut.xsg0.eh))
+let vce[224] = vecmax(v(xdut.xsg0.et) - v(xdut.xsg0.es))
+let vce[225] = vecmax(v(xdut.xsg0.eh) - v(xdut.xsg0.es))
+let vce[226] = vecmax(v(g1n) - v(xdut.xsg1.et))
+let vce[227] = vecmax(v(g1p) - v(xdut.xsg1.et))
+let vce[228] = vecmax(v(g1n) - v(xdut.xsg1.eh))
+let vce[229] = vecmax(v(g1p) - v(xdut.xsg1.eh))
+let vce[230] = vecmax(v(xdut.xsg1.et) - v(xdut.xsg1.es))
+let vce[231] = vecmax(v(xdut.xsg1.eh) - v(xdut.xsg1.es))
+let vce[232] = vecmax(v(g2n) - v(xdut.xsg2.et))
+let vce[233] = vecmax(v(g2p) - v(xdut.xsg2.et))
+let vce[234] = vecmax(v(g2n) - v(xdut.xsg2.eh))
+let vce[235] = vecmax(v(g2p) - v(xdut.xsg2.eh))
+let vce[236] = vecmax(v(xdut.xsg2.et) - v(xdut.xsg2.es))
+let vce[237] = vecmax(v(xdut.xsg2.eh) - v(xdut.xsg2.es))
+let vce[238] = vecmax(v(g3n) - v(xdut.xsg3.et))
+let vce[239] = vecmax(v(g3p) - v(xdut.xsg3.et))
+let vce[240] = vecmax(v(g3n) - v(xdut.xsg3.eh))
+let vce[241] = vecmax(v(g3p) - v(xdut.xsg3.eh))
+let vce[242] = vecmax(v(xdut.xsg3.et) - v(xdut.xsg3.es))
+let vce[243] = vecmax(v(xdut.xsg3.eh) - v(xdut.xsg3.es))
+let vce[244] = vecmax(v(rcn) - v(xdut.xsrc.et))
+let vce[245] = vecmax(v(rcp) - v(xdut.xsrc.et))
+let vce[246] = vecmax(v(rcn) - v(xdut.xsrc.eh))
+let vce[247] = vecmax(v(rcp) - v(xdut.xsrc.eh))
+let vce[248] = vecmax(v(xdut.xsrc.et) - v(xdut.xsrc.es))
+let vce[249] = vecmax(v(xdut.xsrc.eh) - v(xdut.xsrc.es))
+echo "$&vce" > vce.txt
+
+* find the lowest and highest drain voltage of each lv tail
+let drain_low = vector(38) * 0
+let drain_high = vector(38) * 0
+let drain_low[0] = vecmin(v(xdut.xx1g0a.es))
+let drain_high[0] = vecmax(v(xdut.xx1g0a.es))
+let drain_low[1] = vecmin(v(xdut.xl1g0a.es))
+let drain_high[1] = vecmax(v(xdut.xl1g0a.es))
+let drain_low[2] = vecmin(v(xdut.xx1g0b.es))
+let drain_high[2] = vecmax(v(xdut.xx1g0b.es))
+let drain_low[3] = vecmin(v(xdut.xl1g0b.es))
+let drain_high[3] = vecmax(v(xdut.xl1g0b.es))
+let drain_low[4] = vecmin(v(xdut.xx1g0c.es))
+let drain_high[4] = vecmax(v(xdut.xx1g0c.es))
+let drain_low[5] = vecmin(v(xdut.xl1g0c.es))
+let drain_high[5] = vecmax(v(xdut.xl1g0c.es))
+let drain_low[6] = vecmin(v(xdut.xx1g0d.es))
+let drain_high[6] = vecmax(v(xdut.xx1g0d.es))
+let drain_low[7] = vecmin(v(xdut.xl1g0d.es))
+let drain_high[7] = vecmax(v(xdut.xl1g0d.es))
+let drain_low[8] = vecmin(v(xdut.xx1g1a.es))
+let drain_high[8] = vecmax(v(xdut.xx1g1a.es))
+let drain_low[9] = vecmin(v(xdut.xl1g1a.es))
+let drain_high[9] = vecmax(v(xdut.xl1g1a.es))
+let drain_low[10] = vecmin(v(xdut.xx1g1b.es))
+let drain_high[10] = vecmax(v(xdut.xx1g1b.es))
+let drain_low[11] = vecmin(v(xdut.xl1g1b.es))
+let drain_high[11] = vecmax(v(xdut.xl1g1b.es))
+let drain_low[12] = vecmin(v(xdut.xx1g2.es))
+let drain_high[12] = vecmax(v(xdut.xx1g2.es))
+let drain_low[13] = vecmin(v(xdut.xl1g2.es))
+let drain_high[13] = vecmax(v(xdut.xl1g2.es))
+let drain_low[14] = vecmin(v(xdut.xl1g3.es))
+let drain_high[14] = vecmax(v(xdut.xl1g3.es))
+let drain_low[15] = vecmin(v(xdut.xx2g0a.es))
+let drain_high[15] = vecmax(v(xdut.xx2g0a.es))
+let drain_low[16] = vecmin(v(xdut.xl2g0a.es))
+let drain_high[16] = vecmax(v(xdut.xl2g0a.es))
+let drain_low[17] = vecmin(v(xdut.xx2g0b.es))
+let drain_high[17] = vecmax(v(xdut.xx2g0b.es))
+let drain_low[18] = vecmin(v(xdut.xl2g0b.es))
+let drain_high[18] = vecmax(v(xdut.xl2g0b.es))
+let drain_low[19] = vecmin(v(xdut.xx2g1.es))
+let drain_high[19] = vecmax(v(xdut.xx2g1.es))
+let drain_low[20] = vecmin(v(xdut.xl2g1.es))
+let drain_high[20] = vecmax(v(xdut.xl2g1.es))
+let drain_low[21] = vecmin(v(xdut.xl2g2.es))
+let drain_high[21] = vecmax(v(xdut.xl2g2.es))
+let drain_low[22] = vecmin(v(xdut.xl2g3.es))
+let drain_high[22] = vecmax(v(xdut.xl2g3.es))
+let drain_low[23] = vecmin(v(xdut.xx3g0.es))
+let drain_high[23] = vecmax(v(xdut.xx3g0.es))
+let drain_low[24] = vecmin(v(xdut.xl3g0.es))
+let drain_high[24] = vecmax(v(xdut.xl3g0.es))
+let drain_low[25] = vecmin(v(xdut.xl3g1.es))
+let drain_high[25] = vecmax(v(xdut.xl3g1.es))
+let drain_low[26] = vecmin(v(xdut.xl3g2.es))
+let drain_high[26] = vecmax(v(xdut.xl3g2.es))
+let drain_low[27] = vecmin(v(xdut.xl3g3.es))
+let drain_high[27] = vecmax(v(xdut.xl3g3.es))
+let drain_low[28] = vecmin(v(xdut.xmg0.es))
+let drain_high[28] = vecmax(v(xdut.xmg0.es))
+let drain_low[29] = vecmin(v(xdut.xmg1.es))
+let drain_high[29] = vecmax(v(xdut.xmg1.es))
+let drain_low[30] = vecmin(v(xdut.xmg2.es))
+let drain_high[30] = vecmax(v(xdut.xmg2.es))
+let drain_low[31] = vecmin(v(xdut.xmg3.es))
+let drain_high[31] = vecmax(v(xdut.xmg3.es))
+let drain_low[32] = vecmin(v(xdut.xmrc.es))
+let drain_high[32] = vecmax(v(xdut.xmrc.es))
+let drain_low[33] = vecmin(v(xdut.xsg0.es))
+let drain_high[33] = vecmax(v(xdut.xsg0.es))
+let drain_low[34] = vecmin(v(xdut.xsg1.es))
+let drain_high[34] = vecmax(v(xdut.xsg1.es))
+let drain_low[35] = vecmin(v(xdut.xsg2.es))
+let drain_high[35] = vecmax(v(xdut.xsg2.es))
+let drain_low[36] = vecmin(v(xdut.xsg3.es))
+let drain_high[36] = vecmax(v(xdut.xsg3.es))
+let drain_low[37] = vecmin(v(xdut.xsrc.es))
+let drain_high[37] = vecmax(v(xdut.xsrc.es))
+echo "$&drain_low" > drains.txt
+echo "$&drain_high" >> drains.txt
+.endc
+.end

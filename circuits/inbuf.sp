@@ -1,0 +1,18 @@
+* input buffer
+.subckt inbuf vinp vinn bufp bufn vbnh vcc vss
+
+* termination and centre tap
+xrtp vinp ctap vss rppd w=6u l=1.02u ; 50 ohm, head resistance included
+xrtn vinn ctap vss rppd w=6u l=1.02u
+xrb1 vcc ctap vss rppd w=1u l=1.8u ; 500 ohm and 5.7 kohm hold the tap at vcc - 0.2 V when the source is open
+xrb2 ctap vss vss rppd w=1u l=21.8u
+xct ctap vss cap_cmim w=25u l=25u ; 0.94 pF keeps the tap quiet at the clock rate
+
+* follower pair
+xqp vcc vinp bufp vss npn13G2 Nx=4 ; 4 mA, 1 mA per emitter unit, near peak fT
+xqn vcc vinn bufn vss npn13G2 Nx=4
+
+* pull-downs
+xmp bufp vbnh vss vss sg13_hv_nmos w=16u l=1u ng=2 m=40 as=8.5e-12 ad=4.8e-12 ps=35.4e-6 pd=17.2e-6 ; 40 hv units
+xmn bufn vbnh vss vss sg13_hv_nmos w=16u l=1u ng=2 m=40 as=8.5e-12 ad=4.8e-12 ps=35.4e-6 pd=17.2e-6
+.ends inbuf

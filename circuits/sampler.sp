@@ -1,0 +1,34 @@
+* sampler
+.subckt sampler dp dn ckp ckn qp qn vbn vcc vss
+
+* track pair
+xqtp1 qn dp et vss npn13G2 Nx=1 ; eight separate instances a side cut the referred offset to 1.3 mV
+xqtp2 qn dp et vss npn13G2 Nx=1
+xqtp3 qn dp et vss npn13G2 Nx=1
+xqtp4 qn dp et vss npn13G2 Nx=1
+xqtp5 qn dp et vss npn13G2 Nx=1
+xqtp6 qn dp et vss npn13G2 Nx=1
+xqtp7 qn dp et vss npn13G2 Nx=1
+xqtp8 qn dp et vss npn13G2 Nx=1
+xqtn1 qp dn et vss npn13G2 Nx=1 ; 
+xqtn2 qp dn et vss npn13G2 Nx=1
+xqtn3 qp dn et vss npn13G2 Nx=1
+xqtn4 qp dn et vss npn13G2 Nx=1
+xqtn5 qp dn et vss npn13G2 Nx=1
+xqtn6 qp dn et vss npn13G2 Nx=1
+xqtn7 qp dn et vss npn13G2 Nx=1
+xqtn8 qp dn et vss npn13G2 Nx=1
+
+* hold pair
+xqhp qn qp eh vss npn13G2 Nx=1 ; 0.8 mA in hold, below peak-fT current
+xqhn qp qn eh vss npn13G2 Nx=1
+
+* clock pair and tail
+xqcp et ckp tail vss npn13G2 Nx=1
+xqcn eh ckn tail vss npn13G2 Nx=1
+xmt tail vbn vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=8 as=5.4e-12 ad=3.0e-12 ps=22.8e-6 pd=11.2e-6 ; 0.8 mA, eight lv units
+
+* loads
+xrlp vcc qp vss rppd w=4u l=5.6u ; 375 ohm, 0.3 V swing
+xrln vcc qn vss rppd w=4u l=5.6u
+.ends sampler

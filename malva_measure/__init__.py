@@ -1,0 +1,24 @@
+# MALVA measurement package
+
+from .gray import code_from_gray, gray_from_thermometer, read_gray_record
+from .linearity import Linearity, extract_thresholds, threshold_linearity
+from .sampling import eye_phase, sample_bits
+from .sine import SineFit, code_error, enob, fit_sine, sinad_db
+from .wrdata import read_wrdata
+
+__all__ = [
+    "Linearity",
+    "SineFit",
+    "code_error",
+    "code_from_gray",
+    "enob",
+    "extract_thresholds",
+    "eye_phase",
+    "fit_sine",
+    "gray_from_thermometer",
+    "read_gray_record",
+    "read_wrdata",
+    "sample_bits",
+    "sinad_db",
+    "threshold_linearity",
+]

@@ -1,0 +1,79 @@
+# Thresholds, INL and DNL
+
+from typing import NamedTuple
+
+import numpy as np
+
+COMPARATORS = 15
+
+
+class Linearity(NamedTuple):
+    inl_lsb: float
+    dnl_lsb: float
+    missing_codes: int
+    lsb_mv: float
+
+
+def extract_thresholds(vin, outputs):
+    """Input voltage at which each comparator output rises through zero.
+
+    vin is the swept differential input (strictly monotonic), outputs holds
+    one row of differential outputs for each of the 15 comparators. A row
+    must change sign exactly once, from negative to positive as vin rises.
+    """
+    vin = np.asarray(vin, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if vin.ndim != 1 or vin.size < 2:
+        raise ValueError("input sweep needs two or more points")
+    if outputs.shape != (COMPARATORS, vin.size):
+        raise ValueError(f"outputs have shape {outputs.shape}, expected ({COMPARATORS}, {vin.size})")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(outputs))):
+        raise ValueError("sweep holds a non-finite value")
+
+    # Turn a falling sweep around
+    steps = np.diff(vin)
+    if np.all(steps < 0):
+        vin, outputs = vin[::-1], outputs[:, ::-1]
+    elif not np.all(steps > 0):
+        raise ValueError("input sweep is not strictly monotonic")
+
+    thresholds = np.empty(COMPARATORS)
+    for row, output in enumerate(outputs):
+        comparator = row + 1
+        high = output > 0
+        changes = np.nonzero(high[:-1] != high[1:])[0]
+        if changes.size == 0:
+            raise ValueError(f"comparator {comparator} output never crosses zero")
+        if changes.size > 1:
+            raise ValueError(f"comparator {comparator} output changes sign {changes.size} times")
+        i = changes[0]
+        if high[i]:
+            raise ValueError(f"comparator {comparator} output falls through zero (inverted)")
+
+        # Interpolate between the bracketing points
+        thresholds[row] = vin[i] - output[i] * (vin[i + 1] - vin[i]) / (output[i + 1] - output[i])
+    return thresholds
+
+
+def threshold_linearity(thresholds):
+    """Largest |INL| and |DNL| in LSB, missing codes and LSB in mV from 15 thresholds in volts.
+
+    The LSB is the slope of the least-squares line through the thresholds.
+    """
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape != (COMPARATORS,):
+        raise ValueError(f"need {COMPARATORS} thresholds, got {thresholds.size}")
+    if not np.all(np.isfinite(thresholds)):
+        raise ValueError("thresholds hold a non-finite value")
+
+    # Fit the line
+    k = np.arange(1, COMPARATORS + 1)
+    lsb, intercept = np.polyfit(k, thresholds, 1)
+    if not lsb > 0:
+        raise ValueError(f"thresholds fall with k (slope {lsb:g} V)")
+
+    inl = (thresholds - (intercept + lsb * k)) / lsb
+    widths = np.diff(thresholds)
+    dnl = widths / lsb - 1
+    missing = int(np.count_nonzero(widths <= 0))
+    return Linearity(float(np.max(np.abs(inl))), float(np.max(np.abs(dnl))), missing, float(lsb * 1e3))
