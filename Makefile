@@ -4,9 +4,13 @@ PYTHON ?= python3
 CONFIG := signoff/malva.toml
 MALVA_PORTS := vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0
 
-.PHONY: all build convert test signoff check sizing clean
+.PHONY: all setup build convert test signoff check sizing clean
 
 all: build
+
+# Python packages that the checks import
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # stress checks for the whole-converter benches
 build: build/stress/malva
@@ -15,18 +19,18 @@ build/stress/malva: benches/stress.py $(wildcard circuits/*.sp)
 	$(PYTHON) benches/stress.py --top malva --instance xdut --nodes "$(MALVA_PORTS)" --out $@
 
 # whole converter at tt, printing its codes and code error
-convert: build
+convert: setup build
 	signoff sim $(CONFIG) conversion --corner tt
 
 # unit tests of the measurement code and the checkers
-test:
+test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every bench at every corner of its rows
 signoff: build
 	signoff run $(CONFIG)
 
-check: test signoff
+check: setup test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -56,6 +56,10 @@ clcn clkoutn 0 50f
 .options method=gear reltol=1e-4
 
 .control
+* find the operating point by a 2 us transient from rest, because gmin and
+* source stepping fail on the self-heating HBTs, and the bias diodes need
+* that long to charge the tail gates on vbn and vbnh
+optran 0 0 0 1n 2u 0
 tran 1p 30n 0 2p
 wrdata conversion.txt v(g0p)-v(g0n) v(g1p)-v(g1n) v(g2p)-v(g2n) v(g3p)-v(g3n) v(clkoutp)-v(clkoutn)
 meas tran supply_ma avg i(vcc) from=3n to=30n

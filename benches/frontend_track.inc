@@ -35,8 +35,24 @@ xcmp o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n o10
 xclk ckp ckn c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n dvp dvn vbn vbnh vcc 0 clock
 
 * starting point
-* The operating point fails from zero bias current and from balanced latches.
-.nodeset v(vbn)=0.6 v(vbnh)=0.97 v(vcas)=2.34
+* The operating point fails from zero bias current, from balanced latches and
+* from preamplifier cascodes that start saturated on the vcas divider.
+.nodeset v(ibias)=1.07 v(vbn)=0.6 v(vbnh)=0.97 v(vcas)=2.34
+.nodeset v(o1p)=2.26 v(o1n)=2.26 v(xfe.xp1.cp)=1.45 v(xfe.xp1.cn)=1.45
+.nodeset v(o2p)=2.26 v(o2n)=2.26 v(xfe.xp2.cp)=1.45 v(xfe.xp2.cn)=1.45
+.nodeset v(o3p)=2.26 v(o3n)=2.26 v(xfe.xp3.cp)=1.45 v(xfe.xp3.cn)=1.45
+.nodeset v(o4p)=2.26 v(o4n)=2.26 v(xfe.xp4.cp)=1.45 v(xfe.xp4.cn)=1.45
+.nodeset v(o5p)=2.26 v(o5n)=2.26 v(xfe.xp5.cp)=1.45 v(xfe.xp5.cn)=1.45
+.nodeset v(o6p)=2.26 v(o6n)=2.26 v(xfe.xp6.cp)=1.45 v(xfe.xp6.cn)=1.45
+.nodeset v(o7p)=2.26 v(o7n)=2.26 v(xfe.xp7.cp)=1.45 v(xfe.xp7.cn)=1.45
+.nodeset v(o8p)=2.26 v(o8n)=2.26 v(xfe.xp8.cp)=1.45 v(xfe.xp8.cn)=1.45
+.nodeset v(o9p)=2.26 v(o9n)=2.26 v(xfe.xp9.cp)=1.45 v(xfe.xp9.cn)=1.45
+.nodeset v(o10p)=2.26 v(o10n)=2.26 v(xfe.xp10.cp)=1.45 v(xfe.xp10.cn)=1.45
+.nodeset v(o11p)=2.26 v(o11n)=2.26 v(xfe.xp11.cp)=1.45 v(xfe.xp11.cn)=1.45
+.nodeset v(o12p)=2.26 v(o12n)=2.26 v(xfe.xp12.cp)=1.45 v(xfe.xp12.cn)=1.45
+.nodeset v(o13p)=2.26 v(o13n)=2.26 v(xfe.xp13.cp)=1.45 v(xfe.xp13.cn)=1.45
+.nodeset v(o14p)=2.26 v(o14n)=2.26 v(xfe.xp14.cp)=1.45 v(xfe.xp14.cn)=1.45
+.nodeset v(o15p)=2.26 v(o15n)=2.26 v(xfe.xp15.cp)=1.45 v(xfe.xp15.cn)=1.45
 .nodeset v(t1p)=2.5 v(t1n)=2.2
 .nodeset v(t2p)=2.5 v(t2n)=2.2
 .nodeset v(t3p)=2.5 v(t3n)=2.2
@@ -52,5 +68,6 @@ xclk ckp ckn c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n dvp dvn vbn vbnh vcc 0 cloc
 .nodeset v(t13p)=2.5 v(t13n)=2.2
 .nodeset v(t14p)=2.5 v(t14n)=2.2
 .nodeset v(t15p)=2.5 v(t15n)=2.2
+.nodeset v(xclk.cp)=2.2 v(xclk.cn)=2.5 v(c1p)=1.29 v(c1n)=1.62 v(c2p)=1.29 v(c2n)=1.62 v(c3p)=1.29 v(c3n)=1.62 v(c4p)=1.29 v(c4n)=1.62 v(c5p)=1.29 v(c5n)=1.62
 .nodeset v(xclk.xp)=2.5 v(xclk.xn)=2.2 v(dvp)=2.2 v(dvn)=2.5
 .options method=gear reltol=1e-4

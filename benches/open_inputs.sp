@@ -38,11 +38,13 @@ clcn clkoutn 0 50f
 .options method=gear reltol=1e-4
 
 .control
+* find the operating point by a 2 us transient from rest, because gmin and
+* source stepping fail on the self-heating HBTs, and the bias diodes need
+* that long to charge the tail gates on vbn and vbnh
+optran 0 0 0 1n 2u 0
 tran 2p 2n 0 5p
 source $ROOT/build/stress/malva
 echo "vce_max_v = $&vce_max"
 echo "lv_vds_max_v = $&lv_vds_max"
-meas tran pin_ckp avg v(ckp) from=1n to=2n
-meas tran pin_vinp avg v(vinp) from=1n to=2n
 .endc
 .end

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from malva_measure import extract_thresholds, read_wrdata, threshold_linearity  # noqa: E402
 
 COMPARATORS = 15
+RAMP_START = 2.5e-9         # the input ramp of benches/thresholds.sp starts at 2 ns
 
 
 def main():
@@ -16,8 +17,9 @@ def main():
 
     # read the sweep
     try:
-        _, values = read_wrdata(folder / "thresholds.txt", names)
-        thresholds = extract_thresholds(values["vin"], [values[f"out{k}"] for k in range(1, COMPARATORS + 1)])
+        time, values = read_wrdata(folder / "thresholds.txt", names)
+        ramp = time > RAMP_START
+        thresholds = extract_thresholds(values["vin"][ramp], [values[f"out{k}"][ramp] for k in range(1, COMPARATORS + 1)])
         result = threshold_linearity(thresholds)
     except ValueError as error:
         sys.exit(f"thresholds: {error}")
