@@ -4,10 +4,10 @@ vd dpos 0 dc 0 ac 1
 .include $ROOT/benches/frontend_track.inc
 
 .control
-* find the operating point by a 2 us transient from rest, because gmin and
-* source stepping fail on the self-heating HBTs, and the bias diodes need
-* that long to charge the tail gates on vbn and vbnh
-optran 0 0 0 1n 2u 0
+* find the operating point by Newton iteration and gmin stepping first, because
+* the AC analysis linearizes a transient operating point wrongly (the gain came
+* out 34 dB low). The transient from rest stays as the last resort.
+optran 1 1 1 100p 200n 0
 * find the -3 dB point of the mid-scale preamplifier
 ac dec 40 100meg 40g
 let gain = db(v(o8p)-v(o8n))

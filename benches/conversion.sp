@@ -23,12 +23,13 @@ rckp ckpx ckp 50
 vckn cknx 0 pulse({vdd} {vdd-0.5} 100p 20p 20p 80p 200p)
 rckn cknx ckn 50
 
-* input: above full scale, a step below it at 2.04 ns, then a 90% sine at 31/64 fs from 3 ns
+* input: above full scale, a step below it at 1.96 ns, just after a sampling edge so
+* that it settles before the next, then a 90% sine at 31/64 fs from 3 ns
 * The source EMF is twice the pin voltage because the pins are terminated in 50 ohm.
-vsp1 np1 0 pwl(0 {vdd-0.2+0.3} 2.03n {vdd-0.2+0.3} 2.05n {vdd-0.2-0.3} 2.98n {vdd-0.2-0.3} 3.0n {vdd-0.2})
+vsp1 np1 0 pwl(0 {vdd-0.2+0.3} 1.95n {vdd-0.2+0.3} 1.97n {vdd-0.2-0.3} 2.98n {vdd-0.2-0.3} 3.0n {vdd-0.2})
 vsp2 vinpx np1 sin(0 0.18 2.421875g 3.0n)
 rsp vinpx vinp 50
-vsn1 nn1 0 pwl(0 {vdd-0.2-0.3} 2.03n {vdd-0.2-0.3} 2.05n {vdd-0.2+0.3} 2.98n {vdd-0.2+0.3} 3.0n {vdd-0.2})
+vsn1 nn1 0 pwl(0 {vdd-0.2-0.3} 1.95n {vdd-0.2-0.3} 1.97n {vdd-0.2+0.3} 2.98n {vdd-0.2+0.3} 3.0n {vdd-0.2})
 vsn2 vinnx nn1 sin(0 -0.18 2.421875g 3.0n)
 rsn vinnx vinn 50
 
@@ -56,10 +57,10 @@ clcn clkoutn 0 50f
 .options method=gear reltol=1e-4
 
 .control
-* find the operating point by a 2 us transient from rest, because gmin and
-* source stepping fail on the self-heating HBTs, and the bias diodes need
-* that long to charge the tail gates on vbn and vbnh
-optran 0 0 0 1n 2u 0
+* find the operating point by a 200 ns transient from rest, because gmin and
+* source stepping fail on the self-heating HBTs. The bias diodes charge the
+* tail gates on vbn within it, and steps above 100 ps stall at some corners.
+optran 0 0 0 100p 200n 0
 tran 1p 30n 0 2p
 wrdata conversion.txt v(g0p)-v(g0n) v(g1p)-v(g1n) v(g2p)-v(g2n) v(g3p)-v(g3n) v(clkoutp)-v(clkoutn)
 meas tran supply_ma avg i(vcc) from=3n to=30n

@@ -12,7 +12,7 @@ from malva_measure import code_error, code_from_gray, read_wrdata, sample_bits  
 # Bench timing, as set in benches/conversion.sp
 PERIOD = 200e-12
 FIRST_EDGE = 110e-12        # clock source crosses its mid-level here, then every period
-STEP = 2.04e-9              # input steps from above to below full scale
+STEP = 1.96e-9              # input steps from above to below full scale
 SINE = 3.0e-9               # sine starts
 FREQUENCY = 31 / 64
 SAMPLES = 128

@@ -1,6 +1,8 @@
 * front end held in track
 * Included by the thresholds, bandwidth and ripple benches. The clock pins sit
-* still with ckp low, so every sampler tracks and every slave latch holds.
+* still with ckp low, so every sampler tracks. The slave latches get their
+* branch inverted and are transparent too, because fifteen held latches start
+* balanced from rest and stall the simulator when they resolve together.
 .include $ROOT/circuits/frontend.sp
 .include $ROOT/circuits/comparators.sp
 .include $ROOT/circuits/clock.sp
@@ -29,10 +31,10 @@ en vinnx cm dpos 0 -0.5
 rsp vinpx vinp 50
 rsn vinnx vinn 50
 
-* front end, comparators and clock
+* front end, comparators and clock, without the divider
 xfe vinp vinn vrt vrb o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n o10p o10n o11p o11n o12p o12n o13p o13n o14p o14n o15p o15n vbn vbnh vcas vcc 0 frontend
-xcmp o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n o10p o10n o11p o11n o12p o12n o13p o13n o14p o14n o15p o15n c1p c1n c2p c2n c3p c3n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n vbn vcc 0 comparators
-xclk ckp ckn c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n dvp dvn vbn vbnh vcc 0 clock
+xcmp o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n o10p o10n o11p o11n o12p o12n o13p o13n o14p o14n o15p o15n c1p c1n c2p c2n c3n c3p t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n vbn vcc 0 comparators
+xclk ckp ckn c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n vbnh vcc 0 clock
 
 * starting point
 * The operating point fails from zero bias current, from balanced latches and
@@ -53,21 +55,5 @@ xclk ckp ckn c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n dvp dvn vbn vbnh vcc 0 cloc
 .nodeset v(o13p)=2.26 v(o13n)=2.26 v(xfe.xp13.cp)=1.45 v(xfe.xp13.cn)=1.45
 .nodeset v(o14p)=2.26 v(o14n)=2.26 v(xfe.xp14.cp)=1.45 v(xfe.xp14.cn)=1.45
 .nodeset v(o15p)=2.26 v(o15n)=2.26 v(xfe.xp15.cp)=1.45 v(xfe.xp15.cn)=1.45
-.nodeset v(t1p)=2.5 v(t1n)=2.2
-.nodeset v(t2p)=2.5 v(t2n)=2.2
-.nodeset v(t3p)=2.5 v(t3n)=2.2
-.nodeset v(t4p)=2.5 v(t4n)=2.2
-.nodeset v(t5p)=2.5 v(t5n)=2.2
-.nodeset v(t6p)=2.5 v(t6n)=2.2
-.nodeset v(t7p)=2.5 v(t7n)=2.2
-.nodeset v(t8p)=2.5 v(t8n)=2.2
-.nodeset v(t9p)=2.5 v(t9n)=2.2
-.nodeset v(t10p)=2.5 v(t10n)=2.2
-.nodeset v(t11p)=2.5 v(t11n)=2.2
-.nodeset v(t12p)=2.5 v(t12n)=2.2
-.nodeset v(t13p)=2.5 v(t13n)=2.2
-.nodeset v(t14p)=2.5 v(t14n)=2.2
-.nodeset v(t15p)=2.5 v(t15n)=2.2
 .nodeset v(xclk.cp)=2.2 v(xclk.cn)=2.5 v(c1p)=1.29 v(c1n)=1.62 v(c2p)=1.29 v(c2n)=1.62 v(c3p)=1.29 v(c3n)=1.62 v(c4p)=1.29 v(c4n)=1.62 v(c5p)=1.29 v(c5n)=1.62
-.nodeset v(xclk.xp)=2.5 v(xclk.xn)=2.2 v(dvp)=2.2 v(dvn)=2.5
 .options method=gear reltol=1e-4

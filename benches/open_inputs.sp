@@ -38,10 +38,10 @@ clcn clkoutn 0 50f
 .options method=gear reltol=1e-4
 
 .control
-* find the operating point by a 2 us transient from rest, because gmin and
-* source stepping fail on the self-heating HBTs, and the bias diodes need
-* that long to charge the tail gates on vbn and vbnh
-optran 0 0 0 1n 2u 0
+* find the operating point by a 200 ns transient from rest, because gmin and
+* source stepping fail on the self-heating HBTs. With every latch balanced by
+* the open clock pins, steps of 1 ns stall, so they are held to 100 ps.
+optran 0 0 0 100p 200n 0
 tran 2p 2n 0 5p
 source $ROOT/build/stress/malva
 echo "vce_max_v = $&vce_max"

@@ -367,10 +367,10 @@ clorcn orcn 0 50f
 .options method=gear reltol=1e-4
 
 .control
-* find the operating point by a 2 us transient from rest, because gmin and
-* source stepping fail on the self-heating HBTs, and the bias diodes need
-* that long to charge the tail gates on vbn and vbnh
-optran 0 0 0 1n 2u 0
+* find the operating point by a 200 ns transient from rest, because gmin and
+* source stepping fail on the self-heating HBTs. The bias diodes charge the
+* tail gates on vbn within it, and steps above 100 ps stall at some corners.
+optran 0 0 0 100p 200n 0
 set num_threads=1
 tran 2p 53.2n 0 10p
 

@@ -1,5 +1,5 @@
 * clock input, branches and divider
-.subckt clock ckp ckn c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n dvp dvn vbn vbnh vcc vss
+.subckt clock ckp ckn c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n vbnh vcc vss
 
 * limiting stage
 xin ckp ckn cp cn vbnh vcc vss clkin
@@ -11,14 +11,20 @@ xb3 cp cn c3p c3n vbnh vcc vss clkbuf
 xb4 cp cn c4p c4n vbnh vcc vss clkbuf
 xb5 cp cn c5p c5n vbnh vcc vss clkbuf
 
-* divide by two
-* Two latches close an inverting loop, so dv toggles once a period and gives the half-rate clock.
-xda dvn dvp c5p c5n xp xn vbn vcc vss latch
-xdb xp xn c5n c5p dvp dvn vbn vcc vss latch
-
 * wire estimates
 cwcp cp vss 40f
 cwcn cn vss 40f
+.ends clock
+
+* divide by two
+* Two latches close an inverting loop, so dv toggles once a period and gives
+* the half-rate clock. It is a block of its own because, with the clock held
+* still, it sits at its metastable point and stalls the simulator.
+.subckt div2 ckp ckn dvp dvn vbn vcc vss
+xda dvn dvp ckp ckn xp xn vbn vcc vss latch
+xdb xp xn ckn ckp dvp dvn vbn vcc vss latch
+
+* wire estimates
 cwdp dvp vss 20f
 cwdn dvn vss 20f
-.ends clock
+.ends div2

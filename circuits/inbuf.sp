@@ -13,6 +13,6 @@ xqp vcc vinp bufp vss npn13G2 Nx=4 ; 4 mA, 1 mA per emitter unit, near peak fT
 xqn vcc vinn bufn vss npn13G2 Nx=4
 
 * pull-downs
-xmp bufp vbnh vss vss sg13_hv_nmos w=16u l=1u ng=2 m=40 as=8.5e-12 ad=4.8e-12 ps=35.4e-6 pd=17.2e-6 ; 40 hv units
+xmp bufp vbnh vss vss sg13_hv_nmos w=16u l=1u ng=2 m=40 as=8.5e-12 ad=4.8e-12 ps=35.4e-6 pd=17.2e-6 ; 40 hv units (nmos_hv rows 53-54)
 xmn bufn vbnh vss vss sg13_hv_nmos w=16u l=1u ng=2 m=40 as=8.5e-12 ad=4.8e-12 ps=35.4e-6 pd=17.2e-6
 .ends inbuf

@@ -9,7 +9,8 @@ xfe vinp vinn vrt vrb o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8
 xcmp o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n o10p o10n o11p o11n o12p o12n o13p o13n o14p o14n o15p o15n c1p c1n c2p c2n c3p c3n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n vbn vcc vss comparators
 
 * clock
-xclk ckp ckn c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n dvp dvn vbn vbnh vcc vss clock
+xclk ckp ckn c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n vbnh vcc vss clock
+xdiv c5p c5n dvp dvn vbn vcc vss div2
 
 * Gray tree
 xtree t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n c4p c4n dvp dvn q0p q0n q1p q1n q2p q2n q3p q3n qcp qcn vbn vbnh vcc vss gray_tree

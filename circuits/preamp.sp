@@ -2,7 +2,7 @@
 .subckt preamp inp inn refp refn outp outn vcas vbn vcc vss
 
 * input pair, split tails
-xqip1 cn inp eip vss npn13G2 Nx=1 ; twelve separate instances a side average the emitter-area spread, 33 uA each
+xqip1 cn inp eip vss npn13G2 Nx=1 ; twelve separate instances a side average the emitter-area spread, 75 uA and 75 GHz each (hbt_ft rows 9-10)
 xqip2 cn inp eip vss npn13G2 Nx=1
 xqip3 cn inp eip vss npn13G2 Nx=1
 xqip4 cn inp eip vss npn13G2 Nx=1
@@ -26,9 +26,9 @@ xqin9 cp inn ein vss npn13G2 Nx=1
 xqin10 cp inn ein vss npn13G2 Nx=1
 xqin11 cp inn ein vss npn13G2 Nx=1
 xqin12 cp inn ein vss npn13G2 Nx=1
-xrei eip ein vss rppd w=6.4u l=8u ; 330 ohm, 51 um2, keeps half the centre gain at thresholds 1 and 15
-xmtip eip vbn vss vss sg13_lv_nmos w=40u l=2.5u ng=4 as=7.2e-12 ad=4.8e-12 ps=49.4e-6 pd=32.8e-6 ; 0.4 mA, four lv units in 100 um2
-xmtin ein vbn vss vss sg13_lv_nmos w=40u l=2.5u ng=4 as=7.2e-12 ad=4.8e-12 ps=49.4e-6 pd=32.8e-6
+xrei eip ein vss rppd w=10u l=5.385u ; 147 ohm, 54 um2, keeps half the centre gain at thresholds 1 and 15
+xmtip eip vbn vss vss sg13_lv_nmos w=90u l=2.5u ng=18 as=15.0e-12 ad=12.0e-12 ps=106.0e-6 pd=84.0e-6 ; 0.9 mA, nine lv units in 225 um2 (nmos_lv rows 39-40)
+xmtin ein vbn vss vss sg13_lv_nmos w=90u l=2.5u ng=18 as=15.0e-12 ad=12.0e-12 ps=106.0e-6 pd=84.0e-6
 
 * reference pair, split tails
 xqrp1 cp refp erp vss npn13G2 Nx=1 ; same as the input pair, so the zero crossing is exact
@@ -55,15 +55,15 @@ xqrn9 cn refn ern vss npn13G2 Nx=1
 xqrn10 cn refn ern vss npn13G2 Nx=1
 xqrn11 cn refn ern vss npn13G2 Nx=1
 xqrn12 cn refn ern vss npn13G2 Nx=1
-xrer erp ern vss rppd w=6.4u l=8u
-xmtrp erp vbn vss vss sg13_lv_nmos w=40u l=2.5u ng=4 as=7.2e-12 ad=4.8e-12 ps=49.4e-6 pd=32.8e-6
-xmtrn ern vbn vss vss sg13_lv_nmos w=40u l=2.5u ng=4 as=7.2e-12 ad=4.8e-12 ps=49.4e-6 pd=32.8e-6
+xrer erp ern vss rppd w=10u l=5.385u
+xmtrp erp vbn vss vss sg13_lv_nmos w=90u l=2.5u ng=18 as=15.0e-12 ad=12.0e-12 ps=106.0e-6 pd=84.0e-6
+xmtrn ern vbn vss vss sg13_lv_nmos w=90u l=2.5u ng=18 as=15.0e-12 ad=12.0e-12 ps=106.0e-6 pd=84.0e-6
 
 * cascodes
-xqcp outp vcas cp vss npn13G2 Nx=2 ; 0.8 mA, takes the input pair's excess vce and the sampler's kickback
-xqcn outn vcas cn vss npn13G2 Nx=2
+xqcp outp vcas cp vss npn13G2 Nx=1 ; 1.8 mA near peak fT, takes the input pair's excess vce and the sampler's kickback, one emitter for the least collector capacitance
+xqcn outn vcas cn vss npn13G2 Nx=1
 
 * loads
-xrlp vcc outp vss rppd w=6.8u l=7.7u ; 300 ohm, 52 um2, 0.24 V drop at 0.8 mA
-xrln vcc outn vss rppd w=6.8u l=7.7u
+xrlp vcc outp vss rppd w=10.5u l=5.1u ; 133 ohm, 54 um2, 0.24 V drop at 1.8 mA, low enough for a 4 GHz pole into the sampler at slow
+xrln vcc outn vss rppd w=10.5u l=5.1u
 .ends preamp

@@ -20,15 +20,15 @@ xqtn7 qp dn et vss npn13G2 Nx=1
 xqtn8 qp dn et vss npn13G2 Nx=1
 
 * hold pair
-xqhp qn qp eh vss npn13G2 Nx=1 ; 0.8 mA in hold, below peak-fT current
+xqhp qn qp eh vss npn13G2 Nx=1 ; 0.8 mA in hold, 221 GHz at 0.4 mA a side (hbt_ft row 17)
 xqhn qp qn eh vss npn13G2 Nx=1
 
 * clock pair and tail
 xqcp et ckp tail vss npn13G2 Nx=1
 xqcn eh ckn tail vss npn13G2 Nx=1
-xmt tail vbn vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=8 as=5.4e-12 ad=3.0e-12 ps=22.8e-6 pd=11.2e-6 ; 0.8 mA, eight lv units
+xmt tail vbn vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=8 as=5.4e-12 ad=3.0e-12 ps=22.8e-6 pd=11.2e-6 ; 0.8 mA, eight lv units (nmos_lv rows 39-40)
 
 * loads
-xrlp vcc qp vss rppd w=4u l=5.6u ; 375 ohm, 0.3 V swing
+xrlp vcc qp vss rppd w=4u l=5.6u ; 375 ohm, 0.3 V swing (cml_delay row 15)
 xrln vcc qn vss rppd w=4u l=5.6u
 .ends sampler

@@ -22,11 +22,14 @@ Cause
    started with its lines balanced made it fail again.
 
 Fix
-   Every bench starts from nodesets on the bias lines, the preamplifier outputs
-   and cascode emitters, the clock lines and every latch output, and finds its
-   operating point by a ramped transient (``optran 1 0 0 1n 400n 10n``) with
-   gmin and source stepping skipped. The whole-converter benches take their
-   nodesets from benches/stress.py, which reads the hierarchy.
+   Every bench finds its operating point by a transient from rest
+   (``optran 0 0 0 100p 200n 0``) with gmin and source stepping skipped. Steps
+   of 1 ns stalled in five of ten mismatch samples, and steps of 100 ps ran in
+   all ten. The benches keep nodesets on the bias lines, the preamplifier
+   outputs and cascode emitters, the clock lines and every latch output for
+   the bandwidth bench, which must start with Newton iteration (see below). The
+   whole-converter benches take their nodesets from benches/stress.py, which
+   reads the hierarchy.
 
 Slow start of the bias gate lines
 ---------------------------------
@@ -84,3 +87,75 @@ Fix
    bench), so they keep their current. The preamplifier input-pair tails sit
    near 0.3 V at slow_cold, and the threshold rows at that corner show the
    effect. A lower-density tail line for the preamplifiers is the candidate fix.
+
+Static-clock benches stalled on held latches
+--------------------------------------------
+
+What failed
+   The ripple bench stopped with "timestep too small" at 0.43 ns, each time at
+   the same instant whatever the options, first in the divider and then in a
+   clock follower.
+
+Cause
+   With the clock held still, the fifteen slave latches and the divider hold,
+   and a transient from rest leaves them balanced. They resolve together about
+   0.4 ns into the run and the step control collapses.
+
+Fix
+   The divider is a block of its own (div2, beside clock in the clock file), so
+   the static-clock benches leave it out. Those benches feed the slave latches
+   the inverted clock branch, so that they are transparent while the samplers
+   track, and no latch holds.
+
+AC analysis on a transient operating point
+------------------------------------------
+
+What failed
+   The bandwidth bench read a low-frequency gain of -37 dB from the source to
+   the mid-scale preamplifier output, where the DC transfer gives -3 dB.
+
+Cause
+   ngspice keeps the matrix of the transient operating point for the analysis
+   that follows. The AC analysis linearizes it wrongly.
+
+Fix
+   The bandwidth bench starts with Newton iteration and gmin stepping from its
+   nodesets (``optran 1 1 1``), which converged at slow, and keeps the transient
+   from rest as a last resort.
+
+Input bandwidth at the slow corner
+----------------------------------
+
+What failed
+   The -3 dB bandwidth from the 50 ohm source to the mid-scale preamplifier
+   output was 2.56 GHz at slow (``signoff sim signoff/malva.toml bandwidth
+   --corner slow``), against 4 GHz. At 4 GHz the input buffer lost 1.1 dB and
+   the preamplifier output 4.2 dB more.
+
+Cause
+   The preamplifier output node carries the sampler's eight-instance track pair,
+   whose collector-base capacitance is multiplied by the track gain, and the
+   cascode's collector capacitance. With 300 ohm loads (330 ohm at slow) the
+   pole fell near 3 GHz, not the 7 GHz of the plan.
+
+Fix
+   The preamplifier runs at 3.2 mA with 150 ohm loads and a 165 ohm
+   degeneration resistor, so the gain and the decision-point drop stay as they
+   were and the output pole doubles. The split tails are 200 um2 (eight units)
+   each. The converter draws 24 mA more.
+
+Transition word after the overrange step
+----------------------------------------
+
+What failed
+   The first conversion run read 2 instead of 0000 in the first word after the
+   input stepped from above to below full scale, so latency_cycles came out 4
+   and overrange_errors 1.
+
+Cause
+   The step was placed 90 ps before a sampling edge. A 600 mV step through the
+   input path does not settle in that time, and comparators 1 and 2 still saw
+   the input above their thresholds.
+
+Fix
+   The step now comes just after a sampling edge, 180 ps before the next one.

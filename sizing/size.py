@@ -24,12 +24,12 @@ CML_SWING = 0.3
 CML_DELAY_LIMIT = 18.0
 CML_LOAD_WIDTH = 2.0
 
-PREAMP_SIDE_CURRENT = 0.4e-3
+PREAMP_SIDE_CURRENT = 0.9e-3
 PREAMP_INSTANCES = 12
-PREAMP_LOAD = 300.0
-PREAMP_DEGENERATION = 330.0
+PREAMP_LOAD = 133.0
+PREAMP_DEGENERATION = 147.0
 RESISTOR_AREA = 50.0
-PREAMP_TAIL_WIDTH = 40.0
+PREAMP_TAIL_WIDTH = 90.0
 PREAMP_TAIL_LENGTH = 2.5
 PREAMP_TAIL_AREA = 100.0
 LV_UNIT_WIDTH = 10.0
@@ -43,7 +43,7 @@ LV_TAILS = [
     ("latch", "clock pair tail", 0.8e-3, 1),
     ("xor2", "tail", 0.8e-3, 1),
     ("sampler", "clock pair tail", 0.8e-3, 1),
-    ("preamp", "split tail", 0.4e-3, 4),
+    ("preamp", "split tail", 0.9e-3, 9),
 ]
 HV_SINKS = [
     ("ef", "follower pull-down", 0.3e-3, "per side"),
@@ -188,9 +188,9 @@ def preamp(sizes, hbt, lv):
     sizes.add("preamp", "side hbt", "instances", PREAMP_INSTANCES, "", "",
               "separate Nx=1 instances average the emitter-area spread")
     sizes.add("preamp", "side hbt", "Ic uA", f"{instance_current * 1e6:.1f}", "", "",
-              "0.4 mA per side shared by 12 instances")
+              f"{PREAMP_SIDE_CURRENT * 1e3:g} mA per side shared by {PREAMP_INSTANCES} instances")
     sizes.add("preamp", "side hbt", "fT GHz", f"{ft:.0f}", "hbt_ft", row,
-              "interpolated at 33 uA per instance")
+              f"interpolated at {instance_current * 1e6:.0f} uA per instance")
 
     for device, resistance, reason in (
             ("load", PREAMP_LOAD, "matched loads of 50 um2 or more"),
