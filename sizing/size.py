@@ -50,7 +50,7 @@ HV_SINKS = [
     ("clkbuf", "follower pull-down", 2e-3, "per side"),
     ("clkin", "limiting stage tail", 6e-3, "one tail"),
     ("outdrv", "driver tail", 7e-3, "one tail"),
-    ("inbuf", "follower pull-down", 4e-3, "per side"),
+    ("inbuf", "follower pull-down", 6e-3, "per side"),
 ]
 
 
