@@ -40,8 +40,8 @@ clcn clkoutn 0 50f
 .control
 * find the operating point by a 200 ns transient from rest, because gmin and
 * source stepping fail on the self-heating HBTs. With every latch balanced by
-* the open clock pins, steps of 1 ns stall, so they are held to 100 ps.
-optran 0 0 0 100p 200n 0
+* the open clock pins, steps of 100 ps stall at fast, so they are held to 50 ps.
+optran 0 0 0 50p 200n 0
 tran 2p 2n 0 5p
 source $ROOT/build/stress/malva
 echo "vce_max_v = $&vce_max"

@@ -25,7 +25,8 @@ Fix
    Every bench finds its operating point by a transient from rest
    (``optran 0 0 0 100p 200n 0``) with gmin and source stepping skipped. Steps
    of 1 ns stalled in five of ten mismatch samples, and steps of 100 ps ran in
-   all ten. The benches keep nodesets on the bias lines, the preamplifier
+   all ten. The open-pin bench, whose latches all sit balanced, stalled at
+   fast with 100 ps steps and runs with 50 ps. The benches keep nodesets on the bias lines, the preamplifier
    outputs and cascode emitters, the clock lines and every latch output for
    the bandwidth bench, which must start with Newton iteration (see below). The
    whole-converter benches take their nodesets from benches/stress.py, which
@@ -139,10 +140,15 @@ Cause
    pole fell near 3 GHz, not the 7 GHz of the plan.
 
 Fix
-   The preamplifier runs at 3.2 mA with 150 ohm loads and a 165 ohm
-   degeneration resistor, so the gain and the decision-point drop stay as they
-   were and the output pole doubles. The split tails are 200 um2 (eight units)
-   each. The converter draws 24 mA more.
+   The preamplifier runs at 3.6 mA with 133 ohm loads, a 147 ohm degeneration
+   resistor and one-emitter cascodes, so the gain and the decision-point drop
+   stay as they were and the output pole more than doubles. The split tails
+   are 225 um2 (nine units) each. That gave 3.98 GHz, with 1.3 dB of the loss
+   at 4 GHz in the input follower, which drives all fifteen input pairs. The
+   follower now runs at 6 mA with six emitters a side, and the bandwidth at
+   slow is 4.56 GHz on the schematic (same command). The extracted preamplifier
+   outputs will carry more capacitance than the wire estimate, so this margin
+   must be checked again on the drawn front end.
 
 Transition word after the overrange step
 ----------------------------------------
