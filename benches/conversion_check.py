@@ -19,42 +19,53 @@ SAMPLES = 128
 CHECKED = 4                 # overrange words checked on each side of the step
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    names = ["g0", "g1", "g2", "g3", "clkout"]
+def analyse(instants, codes, end):
+    """Latency, wrong overrange words and the 128 sine codes after latency.
 
-    # sample the outputs at the eye centre
-    try:
-        time, waves = read_wrdata(folder / "conversion.txt", names)
-        instants, bits = sample_bits(time, waves, PERIOD, start=1.0e-9)
-    except ValueError as error:
-        sys.exit(f"conversion: {error}")
-    codes = np.array([code_from_gray(bits["g3"][n], bits["g2"][n], bits["g1"][n], bits["g0"][n])
-                      for n in range(len(instants))])
+    instants are the eye-centre times of the output words, codes their
+    values, end the last time of the record. Raises ValueError when the
+    outputs never read 0000 after the step or the record is too short.
+    """
+    instants = np.asarray(instants, dtype=float)
+    codes = np.asarray(codes)
 
     # find the latency from the overrange step
-    edges = FIRST_EDGE + PERIOD * np.arange(int(time[-1] / PERIOD) + 2)
+    edges = FIRST_EDGE + PERIOD * np.arange(int(end / PERIOD) + 2)
     step_edge = edges[edges > STEP][0]
     low = np.nonzero((codes == 0) & (instants > step_edge))[0]
     if low.size == 0:
-        sys.exit("conversion: the outputs never show 0000 after the input steps below full scale")
+        raise ValueError("the outputs never show 0000 after the input steps below full scale")
     first_low = low[0]
     latency = int(round((instants[first_low] - step_edge) / PERIOD))
     if latency < 1:
-        sys.exit(f"conversion: latency of {latency} cycles is not causal")
+        raise ValueError(f"latency of {latency} cycles is not causal")
 
     # check the words on both sides of the step
-    before = codes[first_low - CHECKED:first_low]
+    before = codes[max(first_low - CHECKED, 0):first_low]
     after = codes[first_low:first_low + CHECKED]
-    overrange_errors = int(np.count_nonzero(before != 15) + np.count_nonzero(after != 0))
+    overrange_errors = int(np.count_nonzero(before != 15) + np.count_nonzero(after != 0)
+                           + (CHECKED - before.size) + (CHECKED - after.size))
 
     # take 128 words of the sine after latency
     sine_edge = edges[edges > SINE + PERIOD][0]
     first = int(np.argmin(np.abs(instants - (sine_edge + latency * PERIOD))))
     record = codes[first:first + SAMPLES]
     if record.size < SAMPLES:
-        sys.exit(f"conversion: {record.size} words after latency, {SAMPLES} needed")
+        raise ValueError(f"{record.size} words after latency, {SAMPLES} needed")
+    return latency, overrange_errors, record
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    names = ["g0", "g1", "g2", "g3", "clkout"]
+
+    # sample the outputs at the eye centre and judge them
     try:
+        time, waves = read_wrdata(folder / "conversion.txt", names)
+        instants, bits = sample_bits(time, waves, PERIOD, start=1.0e-9)
+        codes = [code_from_gray(bits["g3"][n], bits["g2"][n], bits["g1"][n], bits["g0"][n])
+                 for n in range(len(instants))]
+        latency, overrange_errors, record = analyse(instants, codes, time[-1])
         error = code_error(record, FREQUENCY)
     except ValueError as problem:
         sys.exit(f"conversion: {problem}")
