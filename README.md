@@ -29,26 +29,26 @@ ibias ─► bias ─► vbn (LV NMOS tails), vbnh (HV NMOS pull-downs), vcas (c
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated
-wire loads), as no block is drawn yet. The run column names the command that
-made it, run from the project root after `make build`.
+wire loads), as no block is drawn yet. The run column names the bench and the
+command that made it.
 
 | figure | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| code error, 128 codes of a 90% sine at 31/64 fs, 5 GS/s | at most 1 LSB | 1 LSB (1 at every corner) | all four | schematic | conversion bench, `signoff run` |
-| latency | | 3 cycles | all four | schematic | conversion bench, `signoff run` |
-| overrange words wrong (1000 before the step, 0000 after) | 0 | 0 | all four | schematic | conversion bench, `signoff run` |
-| highest HBT collector-emitter voltage | at most 1.5 V | 1.356 V | slow_cold | schematic | conversion bench, `signoff run` |
-| highest LV NMOS drain-source voltage | at most 1.2 V | 0.911 V | fast | schematic | conversion bench, `signoff run` |
-| power at 5 GS/s | at most 800 mW | 504 mW | tt | schematic | conversion bench, `signoff run` |
-| threshold INL | at most 0.3 LSB | 0.055 LSB | slow_cold | schematic | thresholds bench, `signoff run` |
-| threshold DNL | at most 0.3 LSB | 0.054 LSB | slow_cold | schematic | thresholds bench, `signoff run` |
-| missing codes | 0 | 0 | all four | schematic | thresholds bench, `signoff run` |
-| threshold INL under mismatch, 30 samples | at most 0.45 LSB | 0.256 LSB | tt, sample 22 | schematic | thresholds bench, `signoff run` |
-| -3 dB input bandwidth from 50 ohm | at least 4 GHz | 4.56 GHz | slow | schematic | bandwidth bench, `signoff run` |
-| mid-scale threshold shift, 20 mVpp 100 MHz supply ripple | at most 0.2 LSB | 4.2e-5 LSB | slow | schematic | ripple bench, `signoff run` |
-| Gray tree words wrong (16 codes, overranges, 240 single bubbles) | 0 | 0 | all four | schematic | tree bench, `signoff run` |
-| Gray tree output skew | at most 10 ps | 1.1 ps | slow | schematic | tree bench, `signoff run` |
-| HBT collector-emitter voltage, clock and input pins open | at most 1.5 V | not measured | fast | schematic | open_inputs bench, see the pending list |
+| code error, 128 codes of a 90% sine at 31/64 fs, 5 GS/s | at most 1 LSB | 1 LSB (1 at every corner) | all four | schematic | conversion bench, `signoff run` (CI) |
+| latency | | 3 cycles | all four | schematic | conversion bench, `signoff run` (CI) |
+| overrange words wrong (1000 before the step, 0000 after) | 0 | 0 | all four | schematic | conversion bench, `signoff run` (CI) |
+| highest HBT collector-emitter voltage | at most 1.5 V | 1.356 V | slow_cold | schematic | conversion bench, `signoff run` (CI) |
+| highest LV NMOS drain-source voltage | at most 1.2 V | 0.911 V | fast | schematic | conversion bench, `signoff run` (CI) |
+| power at 5 GS/s | at most 800 mW | 504 mW | tt | schematic | conversion bench, `signoff run` (CI) |
+| threshold INL | at most 0.3 LSB | 0.055 LSB | slow_cold | schematic | thresholds bench, `signoff run` (CI) |
+| threshold DNL | at most 0.3 LSB | 0.054 LSB | slow_cold | schematic | thresholds bench, `signoff run` (CI) |
+| missing codes | 0 | 0 | all four | schematic | thresholds bench, `signoff run` (CI) |
+| threshold INL under mismatch, 30 samples | at most 0.45 LSB | 0.256 LSB | tt, sample 22 | schematic | thresholds bench, `signoff run` (CI) |
+| -3 dB input bandwidth from 50 ohm | at least 4 GHz | 4.56 GHz | slow | schematic | bandwidth bench, `signoff run` (CI) |
+| mid-scale threshold shift, 20 mVpp 100 MHz supply ripple | at most 0.2 LSB | 4.2e-5 LSB | slow | schematic | ripple bench, `signoff run` (CI) |
+| Gray tree words wrong (16 codes, overranges, 240 single bubbles) | 0 | 0 | all four | schematic | tree bench, `signoff run` (CI) |
+| Gray tree output skew | at most 10 ps | 1.1 ps | slow | schematic | tree bench, `signoff run` (CI) |
+| HBT collector-emitter voltage, clock and input pins open | at most 1.5 V | 1.130 V | fast | schematic | open_inputs bench, `signoff run` (CI) |
 | model ENOB at 5 GS/s, and the model's thresholds against the transistors | at least 3.4 bit, within 0.1 LSB | not built | slow, every corner | model | see the pending list |
 | monitor logic bench, reset, slack and routing | 0, 0, at least 0 ns, 0 | not built | | | see the pending list |
 
@@ -63,9 +63,9 @@ at the ends. The fifteen thresholds also move together, with a sigma of
 8.6 mV. That input offset is bounded by no limit and its source is not yet
 found.
 
-One whole-converter run (30 ns, 1,426 HBTs) took 22 minutes of one core at
-tt when run alone, and about 26 minutes at each corner with the four corners
-run side by side in CI.
+One whole-converter run (30 ns, 1,426 HBTs, one ngspice thread) took 21 to
+24 minutes at each corner in that CI run, with the four corners side by side.
+The whole of `bash .ci/run` took 29 minutes on 8 cores.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints with the reason for each.
