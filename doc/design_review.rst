@@ -64,12 +64,15 @@ covers it.
      - CI had no time budget and cannot meet its 30-minute aim.
      - serious
      - A run plan of about 350 core-minutes. The tree fault aims at the short
-       tree bench. The 30-minute aim stays missed by one whole-converter run.
-     - README run-time table, from the signoff report
+       tree bench, and the thresholds bench ramps its input instead of solving
+       a DC sweep point by point.
+     - README, which gives the measured times (29 minutes for the whole CI
+       run on 8 cores)
    * - F8
      - The conversion run overran signoff's default 30-minute limit.
      - moderate
-     - The conversion bench sets minutes = 90.
+     - The conversion bench sets minutes = 60, from runs of 21 to 24
+       minutes a corner.
      - conversion rows, which fail on a time-out
    * - F9
      - The outer comparators lead mid-scale by 3 to 7 ps, which the skew
