@@ -66,8 +66,8 @@ covers it.
      - A run plan of about 350 core-minutes. The tree fault aims at the short
        tree bench, and the thresholds bench ramps its input instead of solving
        a DC sweep point by point.
-     - README, which gives the measured times (29 minutes for the whole CI
-       run on 8 cores)
+     - the Results section of the user guide, which gives the measured times
+       (29 minutes for the whole CI run on 8 cores)
    * - F8
      - The conversion run overran signoff's default 30-minute limit.
      - moderate

@@ -83,9 +83,10 @@ of a 90% full-scale sine at 31/64 of the sample rate and their code error:
 
     make convert
 
-Run the unit tests and the whole sign-off, as CI does:
+Run the unit tests and the whole sign-off, as CI does (`.ci/run` calls the same
+target after it has checked the tools):
 
-    bash .ci/run
+    make check
 
 Both commands install the Python packages that they import (`requirements.txt`).
 
