@@ -30,8 +30,8 @@ covers it.
      - The offset budget left out the loads, the tail ratio and the
        degeneration. A 300 ohm load of 4.6 um2 alone refers 4 mV at the ends.
      - serious
-     - Loads and degeneration of 50 um2 or more (52 and 51 um2 drawn), tails
-       of 100 um2, and a budget line for each term.
+     - Loads and degeneration of 50 um2 or more (54 um2 each as drawn), tails
+       of 100 um2 or more (225 um2 as drawn), and a budget line for each term.
      - threshold_inl_mismatch row
    * - F3
      - A clock limiting pair driven one follower lower sees 1.89 V across its

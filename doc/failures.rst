@@ -22,28 +22,34 @@ Cause
    started with its lines balanced made it fail again.
 
 Fix
-   Every bench finds its operating point by a transient from rest
-   (``optran 0 0 0 100p 200n 0``) with gmin and source stepping skipped. Steps
-   of 1 ns stalled in five of ten mismatch samples, and steps of 100 ps ran in
-   all ten. The open-pin bench, whose latches all sit balanced, stalled at
-   fast with 100 ps steps and runs with 50 ps. The benches keep nodesets on the bias lines, the preamplifier
-   outputs and cascode emitters, the clock lines and every latch output for
-   the bandwidth bench, which must start with Newton iteration (see below). The
-   whole-converter benches take their nodesets from benches/stress.py, which
-   reads the hierarchy.
+   Every transient bench finds its operating point by a transient from rest
+   (``optran 0 0 0 100p 200n 0``) with Newton iteration, gmin and source
+   stepping skipped. Steps of 1 ns stalled in five of ten mismatch samples of
+   the thresholds bench at tt (``signoff sim ... --samples 10``), and steps of
+   100 ps ran in all ten. The open-pin bench, whose latches all sit balanced,
+   stalled at fast with 100 ps steps and runs with 50 ps. The nodesets on the
+   bias lines, the preamplifier outputs and cascode emitters, the clock lines
+   and every latch output serve the bandwidth bench, which starts with Newton
+   iteration (see below). The whole-converter benches carry the same kind of
+   nodesets from benches/stress.py, which reads the hierarchy, for a Newton
+   start, although the transient from rest does not need them.
 
 Slow start of the bias gate lines
 ---------------------------------
 
 What failed
-   After a 3 ns and then a 20 ns transient operating point the comparators did
-   not respond to the input (sampler 8 moved 2 mV for a 230 mV input). vbn sat
-   at 0.16 V and vbnh at 0.41 V. With 2 us the lines reached only 0.49 V and
-   0.86 V.
+   In the thresholds bench at tt, run by ``signoff sim`` and then by hand from
+   its deck, the comparators did not respond to the input after a 3 ns and
+   then a 20 ns transient operating point (sampler 8 moved 2 mV for a 230 mV
+   input). vbn sat at 0.16 V and vbnh at 0.41 V. With 2 us the lines reached
+   only 0.49 V and 0.86 V.
 
 Cause
-   vbn carries about 160 pF of tail gates (sixty preamplifier tails of 100 um2
-   and the latch tails) and vbnh about 20 pF of pull-down gates. Both were
+   By estimate from the gate areas, vbn carried about 160 pF of tail gates
+   (sixty preamplifier tails of 100 um2 and the latch tails) and vbnh about
+   20 pF of pull-down gates. The faster preamplifier's 225 um2 tails since
+   roughly doubled the load on vbn, which the 200 ns operating-point transient
+   still settles in the CI runs. Both were
    charged from the 100 uA pin current through a diode of gm near 0.5 mS.
    The same slow start would hold the real chip off for microseconds after
    power-up and leave the gate lines soft against clock kickback.
