@@ -2,9 +2,12 @@
 
 PYTHON ?= python3
 CONFIG := signoff/malva.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+CROSSED := fast_hot_low,slow_cold_high,hbt_slow_mos_fast,hbt_fast_mos_slow,passives_slow_fast_devices,passives_fast_slow_devices
 MALVA_PORTS := vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0
 
-.PHONY: all setup build convert test signoff check sizing clean
+.PHONY: all setup build convert test signoff check sizing crossed clean
 
 all: build
 
@@ -26,9 +29,12 @@ convert: setup build
 test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# every bench at every corner of its rows
+# every configuration, every bench at every corner of its rows
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run -j $(JOBS) $$config"; \
+	  signoff run -j $(JOBS) $$config || status=1; \
+	done; exit $$status
 
 check: setup test signoff
 	@echo "signoff/pending:"
@@ -38,6 +44,10 @@ check: setup test signoff
 sizing:
 	$(PYTHON) sizing/sweep.py
 	$(PYTHON) sizing/size.py
+
+# short benches at the crossed corners, outside CI
+crossed: setup build
+	signoff sim -j $(JOBS) corners/crossed.toml thresholds bandwidth ripple tree open_inputs --corner $(CROSSED) --out build/crossed
 
 clean:
 	rm -rf build
