@@ -1,0 +1,411 @@
+#!/usr/bin/env python3
+# Front end layout
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+
+GRID = 0.005
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+POLY, CONT, THICK_OXIDE = (5, 0), (6, 0), (44, 0)
+LABEL = 25
+PAD = 0.195
+STRIP_PITCH = 0.8
+TRACK_PITCH = 0.6
+ROW_PITCH = 9.0
+COLUMN_PITCH = 7.2
+BUS_PITCH = 1.0
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# Netlists
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+\d.eE]+)(meg|[fpnumkg])?", text.lower())
+    return float(match[1]) * scale.get(match[2], 1) if match else None
+
+
+def read_subcircuits(paths):
+    cells = {}
+    for path in paths:
+        name = None
+        for raw in Path(path).read_text().splitlines():
+            line = raw.split(";")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                name = words[1].lower()
+                cells[name] = {"ports": [w.lower() for w in words[2:]], "devices": []}
+            elif head.startswith(".ends"):
+                name = None
+            elif name:
+                nodes = [w.lower() for w in words[1:] if "=" not in w]
+                params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+                cells[name]["devices"].append({"name": head, "nodes": nodes[:-1], "model": nodes[-1], "params": params})
+    return cells
+
+
+def units(device):
+    """A device's copies: m separate instances in the layout."""
+    return int(number(device["params"].get("m", "1")))
+
+
+# Kit cells
+
+def variant_of(device):
+    """(variant name, PCell, parameters) for a device drawn by a kit PCell; None for the fixed npn13G2."""
+    model, params = device["model"], device["params"]
+    if model == "npn13g2":
+        count = int(params.get("nx", "1"))
+        return None if count == 1 else (f"npn13G2_nx{count}", "npn13G2", {"Nx": count})
+    pcell = {"rsil": "rsil", "rppd": "rppd", "cap_cmim": "cmim", "sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmosHV"}.get(model)
+    if pcell is None:
+        sys.exit(f"frontend: no layout for {device['name']} ({model})")
+    keys = {"w": params["w"], "l": params["l"]} | ({"ng": params.get("ng", "1")} if "mos" in model else {})
+    name = pcell + "_" + "_".join(f"{key}{value}" for key, value in keys.items()).replace(".", "p")
+    return name, pcell, keys
+
+
+def make_variants(wanted, target):
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    listed = sorted({tuple(json.dumps(part) for part in one) for one in wanted})
+    spec = json.dumps([[json.loads(part) for part in one] for one in listed])
+    subprocess.run([python, str(ROOT / "layout" / "pcells.py"), str(target), spec], check=True)
+    return gdstk.read_gds(str(target))
+
+
+def rectangles(cell, layer):
+    return sorted(((snap(x0), snap(y0), snap(x1), snap(y1)) for (x0, y0), (x1, y1) in
+                   (polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer)),
+                  key=lambda box: (box[0], box[1]))
+
+
+class Drawing:
+    """A gdstk cell with wires, vias and placed kit cells."""
+
+    def __init__(self, library, name):
+        self.cell = library.new_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def pad(self, metal, x, y, half=PAD):
+        self.box(METAL[metal], x - half, y - half, x + half, y + half)
+
+    def stack(self, x, y, low, high):
+        for metal in range(low, high + 1):
+            self.pad(metal, x, y)
+        for cut in range(low, high):
+            self.box(CUT[cut], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def hwire(self, metal, x0, x1, y, width=0.3):
+        self.box(METAL[metal], x0, y - width / 2, x1, y + width / 2)
+
+    def vwire(self, metal, x, y0, y1, width=0.3):
+        self.box(METAL[metal], x - width / 2, y0, x + width / 2, y1)
+
+    def place(self, cell, x, y, rotation=0):
+        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation))
+
+    def label(self, metal, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL[metal][0], texttype=LABEL))
+
+
+class Strip:
+    """Vertical Metal4 lines, one a net, that every terminal of a block reaches by a horizontal wire and a via stack."""
+
+    def __init__(self, drawing, nets, x0):
+        self.drawing, self.x = drawing, {net: x0 + STRIP_PITCH * i for i, net in enumerate(nets)}
+        self.span = defaultdict(list)
+
+    def reach(self, net, metal, x_from, y):
+        x = self.x[net]
+        self.drawing.hwire(metal, x - PAD, x_from, y)
+        self.drawing.stack(x, y, metal, 4)
+        self.span[net].append(y)
+
+    def extend(self, net, y):
+        self.span[net].append(y)
+
+    def draw(self):
+        for net, ys in self.span.items():
+            self.drawing.vwire(4, self.x[net], min(ys) - PAD, max(ys) + PAD)
+
+
+# Devices
+
+class Kit:
+    def __init__(self, library, variants):
+        self.library, self.cells = library, {cell.name: cell for cell in variants.cells}
+        fixed = {cell.name: cell for cell in gdstk.read_gds(str(KIT_GDS)).cells}
+        self.npn = fixed["npn13G2"]
+        for cell in [self.npn, *self.npn.dependencies(True)]:
+            library.add(cell)
+        for cell in self.cells.values():
+            library.add(cell)
+
+    def of(self, device):
+        found = variant_of(device)
+        return self.npn if found is None else self.cells[found[0]]
+
+
+def draw_mos(drawing, cell, x, y, hv):
+    """A multi-finger NMOS with its gate bar below, source bar and substrate ties above and drain bar across.
+
+    Returns the y of the gate bar, the source bar and the drain bar, and the device's extent."""
+    drawing.place(cell, x, y)
+    stripes = [box for box in rectangles(cell, METAL[1])]
+    height = stripes[0][3] - stripes[0][1]
+    fingers = [box for box in rectangles(cell, POLY)]
+    left, right = fingers[0][0], fingers[-1][2]
+
+    # gate bar with contacts
+    for x0, y0, x1, _ in fingers:
+        drawing.box(POLY, x + x0, y - 0.6, x + x1, y + y0)
+        middle = x + (x0 + x1) / 2
+        drawing.box(CONT, middle - 0.08, y - 0.9, middle + 0.08, y - 0.74)
+    drawing.box(POLY, x + left, y - 1.04, x + right, y - 0.6)
+    drawing.box(METAL[1], x + left, y - 1.04, x + right, y - 0.6)
+    if hv:
+        drawing.box(THICK_OXIDE, x + stripes[0][0] - 0.34, y - 1.3, x + stripes[-1][2] + 0.34, y + height + 0.52)
+
+    # sources up to the source bar, drains to a Metal2 bar
+    top = y + height
+    for index, (x0, _, x1, _) in enumerate(stripes):
+        if index % 2 == 0:
+            drawing.box(METAL[1], x + x0, top, x + x1, top + 0.5)
+        else:
+            drawing.stack(x + (x0 + x1) / 2, y + height / 2, 1, 2)
+    drawing.box(METAL[1], x + stripes[0][0], top + 0.3, x + stripes[-1][2], top + 0.8)
+    drains = [box for index, box in enumerate(stripes) if index % 2]
+    drawing.box(METAL[2], x + drains[0][0] - 0.2, y + height / 2 - 0.2, x + drains[-1][2] + 0.2, y + height / 2 + 0.2)
+
+    # substrate ties every few microns along the source bar
+    gap = 0.9 if hv else 0.6
+    span = stripes[-1][2] - stripes[0][0]
+    count = max(2, math.ceil(span / 8) + 1)
+    for i in range(count):
+        tx = x + stripes[0][0] + (span - 1.0) * i / (count - 1)
+        drawing.place(KIT.cells["ptap"], tx, top + gap)
+        drawing.box(METAL[1], tx + 0.08, top + 0.3, tx + 0.92, top + gap + 0.5)
+    return {"gate": y - 0.82, "source": top + 0.55, "drain": y + height / 2,
+            "gate_left": x + left + 0.3, "source_left": x + stripes[0][0] + 0.3, "drain_left": x + drains[0][0],
+            "left": x + stripes[0][0], "right": x + stripes[-1][2], "bottom": y - 1.04, "top": top + gap + 1.03}
+
+
+def resistor_pins(cell):
+    pins = rectangles(cell, METAL[1])
+    pins.sort(key=lambda box: box[1])
+    return pins[0], pins[-1]
+
+
+# Preamplifier
+
+def common_centroid(sides, rows):
+    """Rows of side indices, point-symmetric about the array centre and interleaved."""
+    count = sum(len(side) for side in sides)
+    columns = count // rows
+    half = [[(row * 2 + column) % len(sides) for column in range(columns)] for row in range(rows // 2)]
+    grid = half + [list(reversed(row)) for row in reversed(half)]
+    for index in range(len(sides)):
+        if sum(row.count(index) for row in grid) != len(sides[index]):
+            sys.exit("frontend: the preamplifier's sides do not fill a common-centroid array")
+    return grid
+
+
+def build_preamp(library, cell):
+    devices, ports = cell["devices"], cell["ports"]
+    named = dict(zip(["inp", "inn", "refp", "refn", "outp", "outn", "vcas", "vbn", "vcc", "vss"], ports))
+    npns = [d for d in devices if d["model"] == "npn13g2"]
+    cascodes = [d for d in npns if d["nodes"][0] in ports]
+    quad = [d for d in npns if d not in cascodes]
+    bases = list(dict.fromkeys(d["nodes"][1] for d in quad))
+    sides = [[d for d in quad if d["nodes"][1] == base] for base in bases]
+    tails = [d for d in devices if d["model"] == "sg13_lv_nmos"]
+    loads = [d for d in devices if d["model"] == "rppd" and named["vcc"] in d["nodes"][:2]]
+    degeneration = [d for d in devices if d["model"] == "rppd" and d not in loads]
+    emitters = [side[0]["nodes"][2] for side in sides]
+
+    # tails ordered input, reference, reference, input so that each pair is centred
+    by_drain = {d["nodes"][0]: d for d in tails}
+    order = [emitters[0], emitters[2], emitters[3], emitters[1]]
+    tails = [by_drain[net] for net in order if net in by_drain] + [d for d in tails if d["nodes"][0] not in order]
+
+    drawing = Drawing(library, "preamp")
+    load_nets = [next(n for n in d["nodes"][:2] if n != named["vcc"]) for d in loads]
+    nets = [named["vss"], named["vbn"]] + [n for d in degeneration for n in d["nodes"][:2]]
+    nets += [d["nodes"][0] for d in quad] + bases + [d["nodes"][1] for d in cascodes] + load_nets
+    nets = list(dict.fromkeys(nets))
+    strip = Strip(drawing, nets, 1.0)
+    x0 = 1.0 + STRIP_PITCH * len(nets) + 1.0
+    rows = 8
+    grid = common_centroid(sides, rows)
+    columns = len(grid[0]) + 2
+    width = x0 + COLUMN_PITCH * columns
+    pitch = math.ceil(width + 1.0)
+
+    # ground rail
+    drawing.box(METAL[3], 0, 0, pitch, 3.0)
+    strip.reach(named["vss"], 3, strip.x[named["vss"]], 1.5)
+    y = 4.0
+
+    # tails
+    for device in tails:
+        cell_ = KIT.of(device)
+        tail_width = cell_.bounding_box()[1][0] - cell_.bounding_box()[0][0]
+        tx = x0 + (COLUMN_PITCH * columns - tail_width) / 2
+        got = draw_mos(drawing, cell_, tx, y + 1.34, hv=False)
+        drain, gate, source = device["nodes"][:3]
+        strip.reach(gate, 1, got["gate_left"], got["gate"])
+        strip.reach(source, 1, got["source_left"], got["source"])
+        strip.reach(drain, 2, got["drain_left"], got["drain"])
+        y = got["top"] + 0.3
+
+    # degeneration resistors side by side, the left one wired on Metal1, the right one on Metal2
+    def resistor_pair(pair, y):
+        top = y
+        for index, device in enumerate(pair):
+            cell_ = KIT.of(device)
+            (bx0, by0, bx1, by1), (tx0, ty0, tx1, ty1) = resistor_pins(cell_)
+            rx = x0 + 1.0 + index * (cell_.bounding_box()[1][0] + 1.5)
+            ry = y + 0.61 + 0.3
+            drawing.place(cell_, rx, ry)
+            ends = sorted(device["nodes"][:2], key=lambda node: node == named["vcc"])
+            for node, (px0, py0, px1, py1) in zip(ends, [(bx0, by0, bx1, by1), (tx0, ty0, tx1, ty1)]):
+                if node == named["vcc"]:
+                    continue
+                py = ry + (py0 + py1) / 2
+                if index:
+                    drawing.stack(rx + px0 + 0.3, py, 1, 2)
+                strip.reach(node, 1 + index, rx + px0 + 0.3, py)
+            top = max(top, ry + cell_.bounding_box()[1][1])
+        return top
+
+    y = resistor_pair(degeneration, y) + 0.3
+
+    # HBT rows and the channels between them
+    y_array = y + 7.6 + 0.3
+    channels = defaultdict(dict)
+    stubs = []
+
+    def npn(x, yc, device, row):
+        drawing.place(KIT.npn, x, yc)
+        if device is None:
+            # dummy: collector, base and emitter shorted on Metal1
+            drawing.box(METAL[1], x + 0.6, yc - 1.26, x + 0.9, yc + 1.25)
+            drawing.box(METAL[1], x + 0.3, yc - 0.2, x + 0.9, yc + 0.2)
+            return
+        collector, base, emitter = device["nodes"][:3]
+        drawing.box(METAL[1], x - 0.15, yc + 1.01, x + 0.15, yc + 1.46)
+        drawing.box(CUT[1], x - 0.095, yc + 1.17, x + 0.095, yc + 1.36)
+        stubs.append((x, yc + 1.12, row + 1, collector))
+        drawing.box(METAL[1], x + 0.45, yc - 1.46, x + 0.75, yc - 1.02)
+        drawing.box(CUT[1], x + 0.505, yc - 1.36, x + 0.695, yc - 1.17)
+        stubs.append((x + 0.6, yc - 1.12, row, base))
+        stubs.append((x - 0.75, yc, row, emitter))
+
+    for row, pattern in enumerate(grid):
+        yc = y_array + ROW_PITCH * row
+        for column in range(columns):
+            x = x0 + COLUMN_PITCH * (column + 0.5)
+            inner = 0 < column < columns - 1
+            npn(x, yc, sides[pattern[column - 1]].pop() if inner else None, row)
+    cascode_row = rows
+    yc = y_array + ROW_PITCH * cascode_row
+    middle = columns // 2
+    cascode_columns = list(range(middle - len(cascodes) // 2, middle + (len(cascodes) + 1) // 2))
+    for column in [cascode_columns[0] - 1, *cascode_columns, cascode_columns[-1] + 1]:
+        device = cascodes[column - cascode_columns[0]] if column in cascode_columns else None
+        npn(x0 + COLUMN_PITCH * (column + 0.5), yc, device, cascode_row)
+
+    # one Metal3 track a net in each channel, Metal2 stubs down or up to it
+    for x, y_from, channel, net in stubs:
+        channels[channel].setdefault(net, len(channels[channel]))
+    track_y = {}
+    for channel, tracks in channels.items():
+        for net, index in tracks.items():
+            track_y[channel, net] = y_array + ROW_PITCH * (channel - 1) + 1.6 + TRACK_PITCH * index
+    reach = defaultdict(list)
+    for x, y_from, channel, net in stubs:
+        ty = track_y[channel, net]
+        drawing.vwire(2, x, min(y_from, ty - 0.15), max(y_from, ty + 0.15))
+        drawing.box(CUT[2], x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+        reach[channel, net].append(x)
+    for (channel, net), xs in reach.items():
+        strip.reach(net, 3, max(xs) + 0.15, track_y[channel, net])
+    top_track = max(track_y.values()) + 0.15
+
+    # loads side by side under the supply rail
+    y = max(top_track + 0.3, yc + 3.78 + 0.3)
+    top = resistor_pair(loads, y)
+    rail = top - 0.61
+    drawing.box(METAL[3], 0, rail - 0.5, pitch, rail + 2.5)
+    for index, device in enumerate(loads):
+        cell_ = KIT.of(device)
+        _, (tx0, ty0, tx1, ty1) = resistor_pins(cell_)
+        rx = x0 + 1.0 + index * (cell_.bounding_box()[1][0] + 1.5)
+        ry = y + 0.61 + 0.3
+        for i in range(int((tx1 - tx0 - 0.6) // 2) + 1):
+            drawing.stack(rx + tx0 + 0.3 + 2 * i, ry + (ty0 + ty1) / 2, 1, 3)
+    height = rail + 2.5
+    for net in (named["outp"], named["outn"]):
+        strip.extend(net, height - PAD)
+    for net in (named["inp"], named["inn"], named["refp"], named["refn"], named["vcas"], named["vbn"]):
+        strip.extend(net, PAD)
+    strip.draw()
+
+    # port labels for checks of the cell alone
+    for port in ports:
+        if port in strip.span:
+            drawing.label(4, port, strip.x[port], min(strip.span[port]) if port not in load_nets else max(strip.span[port]))
+    drawing.label(3, named["vss"], pitch / 2, 1.5)
+    drawing.label(3, named["vcc"], pitch / 2, rail + 1.0)
+    return {"cell": drawing.cell, "pitch": pitch, "height": height, "x": strip.x, "rails": {"vss": (0, 3.0), "vcc": (rail - 0.5, height)}}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/layout/frontend.gds")
+    args = parser.parse_args()
+    out = ROOT / args.out
+    out.parent.mkdir(parents=True, exist_ok=True)
+    cells = read_subcircuits([ROOT / "circuits" / f"{name}.sp" for name in ("inbuf", "ladder", "preamp", "frontend")])
+
+    # kit variants for every device of the three leaf cells
+    wanted = [variant_of(d) for name in ("inbuf", "ladder", "preamp") for d in cells[name]["devices"]]
+    wanted = [one for one in wanted if one] + [("ptap", "ptap1", {"w": "1u", "l": "1u"})]
+    print(f"frontend: {len({one[0] for one in wanted})} PCell variants", flush=True)
+    library = gdstk.Library("frontend", unit=1e-6, precision=1e-9)
+    global KIT
+    KIT = Kit(library, make_variants(wanted, out.with_name("pcells.gds")))
+
+    print("frontend: preamplifier", flush=True)
+    preamp = build_preamp(library, cells["preamp"])
+    top = Drawing(library, "frontend")
+    for k in range(15):
+        top.place(preamp["cell"], k * preamp["pitch"], 0)
+    library.write_gds(str(out))
+    print(f"frontend: wrote {out}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
