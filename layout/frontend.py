@@ -168,14 +168,22 @@ class Kit:
         return self.npn if found is None else self.cells[found[0]]
 
 
-def draw_mos(drawing, cell, x, y, hv):
-    """A multi-finger NMOS with its gate bar below, source bar and substrate ties above and drain bar across.
+def draw_mos(drawing, cell, x, y, hv, count=1, spacing=1.0):
+    """A row of multi-finger NMOS with a gate bar below, a source bar and substrate ties above and a drain bar across.
 
-    Returns the y of the gate bar, the source bar and the drain bar, and the device's extent."""
-    drawing.place(cell, x, y)
-    stripes = [box for box in rectangles(cell, METAL[1])]
-    height = stripes[0][3] - stripes[0][1]
-    fingers = [box for box in rectangles(cell, POLY)]
+    Returns the y of the gate bar, the source bar and the drain bar, where the wires to them start, and the row's extent."""
+    one_stripes = rectangles(cell, METAL[1])
+    one_fingers = rectangles(cell, POLY)
+    unit = cell.bounding_box()[1][0] - cell.bounding_box()[0][0] + spacing
+    stripes, fingers, sources, drains = [], [], [], []
+    for i in range(count):
+        drawing.place(cell, x + unit * i, y)
+        shifted = [(x0 + unit * i, y0, x1 + unit * i, y1) for x0, y0, x1, y1 in one_stripes]
+        stripes += shifted
+        sources += shifted[0::2]
+        drains += shifted[1::2]
+        fingers += [(x0 + unit * i, y0, x1 + unit * i, y1) for x0, y0, x1, y1 in one_fingers]
+    height = one_stripes[0][3] - one_stripes[0][1]
     left, right = fingers[0][0], fingers[-1][2]
 
     # gate bar with contacts
@@ -190,26 +198,24 @@ def draw_mos(drawing, cell, x, y, hv):
 
     # sources up to the source bar, drains to a Metal2 bar
     top = y + height
-    for index, (x0, _, x1, _) in enumerate(stripes):
-        if index % 2 == 0:
-            drawing.box(METAL[1], x + x0, top, x + x1, top + 0.5)
-        else:
-            drawing.stack(x + (x0 + x1) / 2, y + height / 2, 1, 2)
+    for x0, _, x1, _ in sources:
+        drawing.box(METAL[1], x + x0, top, x + x1, top + 0.5)
+    for x0, _, x1, _ in drains:
+        drawing.stack(x + (x0 + x1) / 2, y + height / 2, 1, 2)
     drawing.box(METAL[1], x + stripes[0][0], top + 0.3, x + stripes[-1][2], top + 0.8)
-    drains = [box for index, box in enumerate(stripes) if index % 2]
     drawing.box(METAL[2], x + drains[0][0] - 0.2, y + height / 2 - 0.2, x + drains[-1][2] + 0.2, y + height / 2 + 0.2)
 
     # substrate ties every few microns along the source bar
     gap = 0.9 if hv else 0.6
     span = stripes[-1][2] - stripes[0][0]
-    count = max(2, math.ceil(span / 8) + 1)
-    for i in range(count):
-        tx = x + stripes[0][0] + (span - 1.0) * i / (count - 1)
+    ties = max(2, math.ceil(span / 8) + 1)
+    for i in range(ties):
+        tx = x + stripes[0][0] + (span - 1.0) * i / (ties - 1)
         drawing.place(KIT.cells["ptap"], tx, top + gap)
         drawing.box(METAL[1], tx + 0.08, top + 0.3, tx + 0.92, top + gap + 0.5)
     return {"gate": y - 0.82, "source": top + 0.55, "drain": y + height / 2,
             "gate_left": x + left + 0.3, "source_left": x + stripes[0][0] + 0.3, "drain_left": x + drains[0][0],
-            "left": x + stripes[0][0], "right": x + stripes[-1][2], "bottom": y - 1.04, "top": top + gap + 1.03}
+            "left": x + stripes[0][0], "right": x + stripes[-1][2], "bottom": y - (1.3 if hv else 1.04), "top": top + gap + 1.03}
 
 
 def resistor_pins(cell):
@@ -379,16 +385,182 @@ def build_preamp(library, cell):
             drawing.label(4, port, strip.x[port], min(strip.span[port]) if port not in load_nets else max(strip.span[port]))
     drawing.label(3, named["vss"], pitch / 2, 1.5)
     drawing.label(3, named["vcc"], pitch / 2, rail + 1.0)
-    return {"cell": drawing.cell, "pitch": pitch, "height": height, "x": strip.x, "rails": {"vss": (0, 3.0), "vcc": (rail - 0.5, height)}}
+    return {"cell": drawing.cell, "pitch": pitch, "height": height, "x": strip.x, "outputs": [named["outp"], named["outn"]], "rails": {"vss": (0, 3.0), "vcc": (rail - 0.5, height)}}
 
+
+# Ladder
+
+SEGMENT_PITCH = 16.0
+LADDER_ROWS = 6.5
+
+
+def build_ladder(library, cell):
+    """Sixteen segments folded in two rows, so that taps k and 16 - k lie one above the other."""
+    devices = [d for d in cell["devices"] if d["model"] == "rsil"]
+    for first, second in zip(devices, devices[1:]):
+        if first["nodes"][1] != second["nodes"][0]:
+            sys.exit(f"frontend: the ladder is no chain at {second['name']}")
+    half = len(devices) // 2
+    drawing = Drawing(library, "ladder")
+    taps = {}
+
+    # lower row left to right, upper row back from right to left
+    for index, device in enumerate(devices):
+        body = KIT.of(device)
+        if index < half:
+            column, y = index, 0.0
+            drawing.place(body, column * SEGMENT_PITCH + 0.5, y + 4.0, rotation=-math.pi / 2)
+        else:
+            column, y = len(devices) - 1 - index, LADDER_ROWS
+            drawing.place(body, column * SEGMENT_PITCH + 14.0, y, rotation=math.pi / 2)
+
+    # joints between neighbours in each row, with a via stack for the tap line
+    for column in range(1, half):
+        x = column * SEGMENT_PITCH
+        for row, y, offset in ((0, 0.0, -1.15), (1, LADDER_ROWS, -0.35)):
+            drawing.box(METAL[1], x - 1.93, y + 0.02, x + 0.43, y + 3.98)
+            drawing.stack(x + offset, y + 2.0, 1, 4)
+            net = devices[column - 1]["nodes"][1] if row == 0 else devices[len(devices) - 1 - column]["nodes"][1]
+            taps[net] = (x + offset, y + 2.0)
+
+    # fold at the right end
+    x = (half - 1) * SEGMENT_PITCH + 14.07
+    drawing.box(METAL[1], x, 0.02, x + 0.5, LADDER_ROWS + 3.98)
+    drawing.stack(x + 0.25, (4.0 + LADDER_ROWS) / 2, 1, 4)
+    taps[devices[half - 1]["nodes"][1]] = (x + 0.25, (4.0 + LADDER_ROWS) / 2)
+
+    # ends at the left
+    ends = {}
+    for net, y in ((devices[0]["nodes"][0], 0.0), (devices[-1]["nodes"][1], LADDER_ROWS)):
+        drawing.box(METAL[1], -0.8, y + 0.02, 0.43, y + 3.98)
+        drawing.stack(-0.4, y + 2.0, 1, 4)
+        ends[net] = (-0.4, y + 2.0)
+    return {"cell": drawing.cell, "taps": taps, "ends": ends, "width": half * SEGMENT_PITCH, "height": LADDER_ROWS + 4.0}
+
+
+# Input buffer
+
+def build_inbuf(library, cell, height):
+    devices, ports = cell["devices"], cell["ports"]
+    named = dict(zip(["vinp", "vinn", "bufp", "bufn", "vbnh", "vcc", "vss"], ports))
+    drawing = Drawing(library, "inbuf")
+    pulldowns = [d for d in devices if d["model"] == "sg13_hv_nmos"]
+    followers = [d for d in devices if d["model"] == "npn13g2"]
+    resistors = [d for d in devices if d["model"] == "rppd"]
+    caps = [d for d in devices if d["model"] == "cap_cmim"]
+    internal = sorted({n for d in devices for n in d["nodes"][:3]} - set(ports))
+    nets = [named["vss"], named["vbnh"], named["vcc"], *internal, named["vinp"], named["vinn"], named["bufp"], named["bufn"]]
+    strip = Strip(drawing, nets, 1.0)
+    x0 = 1.0 + STRIP_PITCH * len(nets) + 1.0
+    y = 4.5
+
+    # pull-downs, one row per side in turn, so both sides see the same gradient
+    per_row = 20
+    rows = []
+    for device in pulldowns:
+        left = units(device)
+        while left > 0:
+            rows.append((device, min(per_row, left)))
+            left -= per_row
+    rows = [row for pair in zip(rows[0::2], rows[1::2]) for row in pair] if len(rows) % 2 == 0 else rows
+    for device, count in rows:
+        got = draw_mos(drawing, KIT.of(device), x0 + 0.5, y + 1.6, hv=True, count=count)
+        drain, gate, source = device["nodes"][:3]
+        strip.reach(gate, 1, got["gate_left"], got["gate"])
+        strip.reach(source, 1, got["source_left"], got["source"])
+        strip.reach(drain, 2, got["drain_left"], got["drain"])
+        y = got["top"] + 0.3
+
+    # followers, one row per side
+    by_nets = defaultdict(list)
+    for device in followers:
+        by_nets[tuple(device["nodes"][:3])] += [device] * units(device)
+    for (collector, base, emitter), group in by_nets.items():
+        body = KIT.of(group[0])
+        box = body.bounding_box()
+        width = box[1][0] - box[0][0] + 0.6
+        yc = y + 3.33 + 0.3
+        for i in range(len(group)):
+            drawing.place(body, x0 + 3.5 + i * width, yc)
+        (cx0, cy0, cx1, cy1), (bx0, by0, bx1, by1) = rectangles(body, METAL[1])[-1], rectangles(body, METAL[1])[0]
+        pins = sorted(rectangles(body, METAL[1]), key=lambda b: b[1])
+        base_pin, collector_pin = pins[0], pins[-1]
+        emitter_pin = rectangles(body, METAL[2])[0]
+        last = x0 + 3.5 + (len(group) - 1) * width
+        drawing.box(METAL[1], x0 + 3.5 + base_pin[0], yc + base_pin[1], last + base_pin[2], yc + base_pin[3])
+        drawing.box(METAL[1], x0 + 3.5 + collector_pin[0], yc + collector_pin[1], last + collector_pin[2], yc + collector_pin[3])
+        drawing.box(METAL[2], x0 + 3.5 + emitter_pin[0], yc + emitter_pin[1], last + emitter_pin[2], yc + emitter_pin[3])
+        strip.reach(base, 1, x0 + 3.5 + base_pin[0] + 0.3, yc + (base_pin[1] + base_pin[3]) / 2)
+        strip.reach(collector, 1, x0 + 3.5 + collector_pin[0] + 0.3, yc + (collector_pin[1] + collector_pin[3]) / 2)
+        strip.reach(emitter, 2, x0 + 3.5 + emitter_pin[0] + 0.3, yc + (emitter_pin[1] + emitter_pin[3]) / 2)
+        y = yc + 3.78 + 0.3
+
+    # resistors in pairs, the left one wired on Metal1, the right one on Metal2
+    def pair(group, y, right_of=0.0):
+        top = y
+        for index, device in enumerate(group):
+            body = KIT.of(device)
+            (bx0, by0, bx1, by1), (tx0, ty0, tx1, ty1) = resistor_pins(body)
+            rx = x0 + 1.0 + right_of + index * (body.bounding_box()[1][0] + 2.0)
+            ry = y + 0.61 + 0.3
+            drawing.place(body, rx, ry)
+            for node, (px0, py0, px1, py1) in zip(device["nodes"][:2], [(bx0, by0, bx1, by1), (tx0, ty0, tx1, ty1)]):
+                py = ry + (py0 + py1) / 2
+                if index:
+                    drawing.stack(rx + px0 + 0.3, py, 1, 2)
+                strip.reach(node, 1 + index, rx + px0 + 0.3, py)
+            top = max(top, ry + body.bounding_box()[1][1])
+        return top
+
+    # termination first, then the bias divider beside the decoupling capacitor
+    terminations = [d for d in resistors if named["vinp"] in d["nodes"][:2] or named["vinn"] in d["nodes"][:2]]
+    dividers = [d for d in resistors if d not in terminations]
+    y = pair(terminations, y) + 0.5
+    # the shared tap sits on the lower pin of both divider resistors
+    tap = internal[0] if internal else None
+    for device in dividers:
+        device["nodes"][:2] = sorted(device["nodes"][:2], key=lambda n: n != tap)
+    top = pair(dividers, y)
+    right = x0 + 1.0 + sum(KIT.of(d).bounding_box()[1][0] + 2.0 for d in dividers) + 2.0
+    for device in caps:
+        body = KIT.of(device)
+        drawing.place(body, right + 0.6, y + 0.6)
+        plate_top, plate_bottom = device["nodes"][:2]
+        side = body.bounding_box()[1][0]
+        # top plate: a TopMetal1 strap to a via down to the strip
+        ty = y + 0.6 + side - 4.0
+        xs = strip.x[plate_top] + 1.0
+        drawing.box((126, 0), xs - 1.0, ty - 1.0, right + 0.6 + 2.0, ty + 1.0)
+        drawing.box((67, 0), xs - 0.6, ty - 0.6, xs + 0.6, ty + 0.6)
+        drawing.box((125, 0), xs - 0.21, ty - 0.21, xs + 0.21, ty + 0.21)
+        drawing.hwire(5, strip.x[plate_top] - PAD, xs + 0.6, ty, width=0.6)
+        drawing.box(CUT[4], strip.x[plate_top] - 0.095, ty - 0.095, strip.x[plate_top] + 0.095, ty + 0.095)
+        strip.extend(plate_top, ty)
+        # bottom plate: Metal5 to the strip
+        by = y + 0.6 + 2.0
+        drawing.hwire(5, strip.x[plate_bottom] - PAD, right + 1.0, by, width=0.6)
+        drawing.box(CUT[4], strip.x[plate_bottom] - 0.095, by - 0.095, strip.x[plate_bottom] + 0.095, by + 0.095)
+        strip.extend(plate_bottom, by)
+        top = max(top, y + 0.6 + side)
+    width = drawing.cell.bounding_box()[1][0]
+    strip.draw()
+    for net, ys in strip.span.items():
+        drawing.label(4, net, strip.x[net], max(ys))
+    if top > height:
+        sys.exit(f"frontend: the input buffer is {top:.1f} um tall, more than the row's {height:.1f} um")
+    return {"cell": drawing.cell, "strip": strip, "width": width, "named": named}
+
+
+# Top level
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/layout/frontend.gds")
     args = parser.parse_args()
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
     cells = read_subcircuits([ROOT / "circuits" / f"{name}.sp" for name in ("inbuf", "ladder", "preamp", "frontend")])
+    top_cell = cells["frontend"]
 
     # kit variants for every device of the three leaf cells
     wanted = [variant_of(d) for name in ("inbuf", "ladder", "preamp") for d in cells[name]["devices"]]
@@ -398,13 +570,105 @@ def main():
     global KIT
     KIT = Kit(library, make_variants(wanted, out.with_name("pcells.gds")))
 
-    print("frontend: preamplifier", flush=True)
+    # leaf cells
+    print("frontend: preamplifier, ladder and input buffer", flush=True)
     preamp = build_preamp(library, cells["preamp"])
+    ladder = build_ladder(library, cells["ladder"])
+    inbuf = build_inbuf(library, cells["inbuf"], preamp["rails"]["vcc"][0] - 0.5)
+    instances = {d["name"]: d for d in top_cell["devices"]}
+    amplifiers = [d for d in top_cell["devices"] if d["model"] == "preamp"]
+    buffer = next(d for d in top_cell["devices"] if d["model"] == "inbuf")
+    chain = next(d for d in top_cell["devices"] if d["model"] == "ladder")
     top = Drawing(library, "frontend")
-    for k in range(15):
-        top.place(preamp["cell"], k * preamp["pitch"], 0)
+    m4 = []
+
+    # input buffer at the left end, preamplifiers at one pitch in comparator order
+    x_row = math.ceil(inbuf["width"] + 4.0)
+    pitch = preamp["pitch"]
+    top.place(inbuf["cell"], 0, 0)
+    for k, device in enumerate(amplifiers):
+        top.place(preamp["cell"], x_row + k * pitch, 0)
+    right = x_row + len(amplifiers) * pitch
+
+    # supply rails through the whole row
+    vss_net, vcc_net = top_cell["ports"][-1], top_cell["ports"][-2]
+    low, high = preamp["rails"]["vss"], preamp["rails"]["vcc"]
+    top.box(METAL[3], 0, low[0], right, low[1])
+    top.box(METAL[3], 0, high[0], right, high[1])
+    top.label(3, vss_net, 2.0, (low[0] + low[1]) / 2)
+    top.label(3, vcc_net, 2.0, (high[0] + high[1]) / 2)
+    strip = inbuf["strip"]
+    names = dict(zip(cells["inbuf"]["ports"], buffer["nodes"]))
+    for port, (y0, y1) in ((inbuf["named"]["vss"], low), (inbuf["named"]["vcc"], high)):
+        x = strip.x[port]
+        top.vwire(4, x, (y0 + y1) / 2 - PAD, min(strip.span[port]))
+        top.stack(x, (y0 + y1) / 2, 3, 4)
+
+    # bus of Metal5 tracks under the row
+    bus = []
+    for device in amplifiers:
+        mapping = dict(zip(cells["preamp"]["ports"], device["nodes"]))
+        for port in cells["preamp"]["ports"]:
+            net = mapping[port]
+            if port in preamp["x"] and net not in (vss_net, vcc_net) and port not in preamp["outputs"]:
+                bus.append(net)
+    bus = list(dict.fromkeys(bus))
+    track = {net: -2.0 - BUS_PITCH * i for i, net in enumerate(bus)}
+    reach = defaultdict(list)
+
+    def drop(x, y_from, net):
+        top.vwire(4, x, track[net] - PAD, y_from)
+        top.stack(x, track[net], 4, 5)
+        reach[net].append(x)
+        m4.append((x, track[net] - PAD, y_from))
+
+    for k, device in enumerate(amplifiers):
+        mapping = dict(zip(cells["preamp"]["ports"], device["nodes"]))
+        x = x_row + k * pitch
+        for port, px in preamp["x"].items():
+            net = mapping.get(port)
+            if net in track:
+                drop(x + px, PAD, net)
+        for port in preamp["outputs"]:
+            top.label(4, mapping[port], x + preamp["x"][port], preamp["height"] - 0.3)
+    for port in (inbuf["named"]["bufp"], inbuf["named"]["bufn"]):
+        drop(strip.x[port], min(strip.span[port]), names[port])
+
+    # ladder under the bus, centred on the row, its taps up to their tracks
+    ladder_y = min(track.values()) - 3.0 - ladder["height"]
+    ladder_x = x_row + len(amplifiers) * pitch / 2 - ladder["width"] / 2
+    lad_names = dict(zip(cells["ladder"]["ports"], chain["nodes"]))
+
+    def clashes(shift):
+        for net, (tx, ty) in ladder["taps"].items():
+            x = ladder_x + shift + tx
+            if any(abs(x - other) < 0.8 and y0 < track[lad_names[net]] + 1 for other, y0, y1 in m4):
+                return True
+        return False
+
+    shift = next(s for s in (0.4 * i for i in range(200)) if not clashes(s))
+    ladder_x += shift
+    top.place(ladder["cell"], ladder_x, ladder_y)
+    for net, (tx, ty) in ladder["taps"].items():
+        drop(ladder_x + tx, ladder_y + ty, lad_names[net])
+    for net, (tx, ty) in ladder["ends"].items():
+        top.label(1, lad_names[net], ladder_x + tx, ladder_y + ty)
+    for net, xs in reach.items():
+        top.hwire(5, min(xs) - PAD, max(xs) + PAD, track[net], width=0.4)
+    for net in top_cell["ports"]:
+        if net in track:
+            top.label(5, net, min(reach[net]), track[net])
+
+    # input pins down to the bottom edge
+    bottom = ladder_y - 2.0
+    for port in (inbuf["named"]["vinp"], inbuf["named"]["vinn"], inbuf["named"]["vbnh"]):
+        x = strip.x[port]
+        top.vwire(4, x, bottom, min(strip.span[port]))
+        top.label(4, names[port], x, bottom + 0.3)
+
     library.write_gds(str(out))
-    print(f"frontend: wrote {out}", flush=True)
+    box = top.cell.bounding_box()
+    print(f"frontend: {box[1][0] - box[0][0]:.1f} um x {box[1][1] - box[0][1]:.1f} um, wrote {out}", flush=True)
 
 
 if __name__ == "__main__":
