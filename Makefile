@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/malva.toml
 MALVA_PORTS := vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0
 
-.PHONY: all setup build convert test signoff check sizing clean
+.PHONY: all setup build layout plot convert test signoff check sizing clean
 
 all: build
 
@@ -18,6 +18,19 @@ build: build/stress/malva
 build/stress/malva: benches/stress.py $(wildcard circuits/*.sp)
 	$(PYTHON) benches/stress.py --top malva --instance xdut --nodes "$(MALVA_PORTS)" --out $@
 
+# drawn front end, its kit PCells made one at a time in KLayout
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: layout/frontend.py layout/pcells.py circuits/frontend.sp circuits/inbuf.sp circuits/ladder.sp circuits/preamp.sp
+	$(PYTHON) layout/frontend.py --out $@
+
+# picture of the drawn front end for the documents
+plot: layout
+	$(PYTHON_EXE) layout/plot.py --gds build/layout/frontend.gds --out doc/frontend.png
+
 # whole converter at tt, printing its codes and code error
 convert: setup build
 	signoff sim $(CONFIG) conversion --corner tt
@@ -27,7 +40,8 @@ test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every bench at every corner of its rows
-signoff: build
+signoff: build layout
+	signoff run signoff/frontend.toml
 	signoff run $(CONFIG)
 
 check: setup test signoff
