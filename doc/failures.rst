@@ -171,3 +171,55 @@ Cause
 
 Fix
    The step now comes just after a sampling edge, 180 ps before the next one.
+
+Preamplifier loads drawn upside down
+------------------------------------
+
+What failed
+   The first LVS of the drawn preamplifier alone (``signoff run`` of a scratch
+   configuration holding only preamp, ``--only lvs``) reported outp, outn and
+   vcc shorted.
+
+Cause
+   The layout script put a resistor's first node on its lower pin. The loads
+   are written vcc first, so their supply end went to the lower pin, where the
+   output wire also landed, while the supply vias sat on the upper pin.
+
+Fix
+   The script puts the supply end of a load on its upper pin, under the supply
+   rail, whatever the order of its nodes. LVS of the preamplifier then matched.
+
+Tail wires that stopped short
+-----------------------------
+
+What failed
+   The next LVS of the preamplifier found the four tail gates unconnected from
+   vbn and the tail drains missing from the emitter nets.
+
+Cause
+   The wires from the net strip ended at the first source stripe of the NMOS,
+   but the gate bar starts at the first poly finger and the drain bar at the
+   first drain stripe, both further in. The wires never touched the bars.
+
+Fix
+   Each wire ends inside the bar that it feeds. The preamplifier matched (895
+   devices and 39 ports for the whole front end later).
+
+Input buffer over the first preamplifier
+----------------------------------------
+
+What failed
+   LVS of the whole front end (``signoff run signoff/frontend.toml --only lvs``)
+   reported vbn and vss shorted, through the substrate.
+
+Cause
+   The script took the input buffer's width from an estimate of 4.1 um a
+   pull-down unit, but a unit is 3.6 um wide plus 1 um of space. Its pull-down
+   rows reached 4 um into the first preamplifier and shorted its emitter and
+   bias lines to the pull-down sources. The buffer's net strip was also never
+   drawn, so its pins were open.
+
+Fix
+   The row starts after the buffer's drawn bounding box, and the buffer draws
+   its strip. A net check of the flattened GDS with KLayout, which probes every
+   top-level label, found no further short, and LVS matched.

@@ -23,10 +23,11 @@ POLY, CONT, THICK_OXIDE = (5, 0), (6, 0), (44, 0)
 LABEL = 25
 PAD = 0.195
 STRIP_PITCH = 0.8
+WIDE_STRIP_PITCH = 1.2
 TRACK_PITCH = 0.6
 ROW_PITCH = 9.0
 COLUMN_PITCH = 7.2
-BUS_PITCH = 1.0
+BUS_PITCH = 1.4
 
 
 def snap(value):
@@ -133,8 +134,8 @@ class Drawing:
 class Strip:
     """Vertical Metal4 lines, one a net, that every terminal of a block reaches by a horizontal wire and a via stack."""
 
-    def __init__(self, drawing, nets, x0):
-        self.drawing, self.x = drawing, {net: x0 + STRIP_PITCH * i for i, net in enumerate(nets)}
+    def __init__(self, drawing, nets, x0, pitch=STRIP_PITCH):
+        self.drawing, self.x = drawing, {net: x0 + pitch * i for i, net in enumerate(nets)}
         self.span = defaultdict(list)
 
     def reach(self, net, metal, x_from, y):
@@ -258,11 +259,16 @@ def build_preamp(library, cell):
 
     drawing = Drawing(library, "preamp")
     load_nets = [next(n for n in d["nodes"][:2] if n != named["vcc"]) for d in loads]
+    # strip order: the two input lines and the two collector nodes apart, with quiet nets between
+    collectors = [side[0]["nodes"][0] for side in sides]
     nets = [named["vss"], named["vbn"]] + [n for d in degeneration for n in d["nodes"][:2]]
-    nets += [d["nodes"][0] for d in quad] + bases + [d["nodes"][1] for d in cascodes] + load_nets
+    nets += [bases[0], collectors[0], bases[2], bases[3], collectors[1], bases[1]]
+    nets += [d["nodes"][1] for d in cascodes] + load_nets
     nets = list(dict.fromkeys(nets))
-    strip = Strip(drawing, nets, 1.0)
-    x0 = 1.0 + STRIP_PITCH * len(nets) + 1.0
+    # channel order: each input line beside its collector node and a reference line, emitters in the middle
+    ranking = [collectors[0], bases[0], bases[2], emitters[0], emitters[2], emitters[3], emitters[1], bases[3], bases[1], collectors[1]]
+    strip = Strip(drawing, nets, 1.0, pitch=WIDE_STRIP_PITCH)
+    x0 = 1.0 + WIDE_STRIP_PITCH * len(nets) + 1.0
     rows = 8
     grid = common_centroid(sides, rows)
     columns = len(grid[0]) + 2
@@ -348,7 +354,8 @@ def build_preamp(library, cell):
         channels[channel].setdefault(net, len(channels[channel]))
     track_y = {}
     for channel, tracks in channels.items():
-        for net, index in tracks.items():
+        ordered = sorted(tracks, key=lambda net: (ranking.index(net) if net in ranking else len(ranking), tracks[net]))
+        for index, net in enumerate(ordered):
             track_y[channel, net] = y_array + ROW_PITCH * (channel - 1) + 1.6 + TRACK_PITCH * index
     reach = defaultdict(list)
     for x, y_from, channel, net in stubs:
@@ -385,7 +392,8 @@ def build_preamp(library, cell):
             drawing.label(4, port, strip.x[port], min(strip.span[port]) if port not in load_nets else max(strip.span[port]))
     drawing.label(3, named["vss"], pitch / 2, 1.5)
     drawing.label(3, named["vcc"], pitch / 2, rail + 1.0)
-    return {"cell": drawing.cell, "pitch": pitch, "height": height, "x": strip.x, "outputs": [named["outp"], named["outn"]], "rails": {"vss": (0, 3.0), "vcc": (rail - 0.5, height)}}
+    return {"cell": drawing.cell, "pitch": pitch, "height": height, "x": strip.x, "outputs": [named["outp"], named["outn"]],
+            "inputs": [named["inp"], named["inn"]], "bias": [named["vcas"], named["vbn"]], "rails": {"vss": (0, 3.0), "vcc": (rail - 0.5, height)}}
 
 
 # Ladder
@@ -450,8 +458,8 @@ def build_inbuf(library, cell, height):
     caps = [d for d in devices if d["model"] == "cap_cmim"]
     internal = sorted({n for d in devices for n in d["nodes"][:3]} - set(ports))
     nets = [named["vss"], named["vbnh"], named["vcc"], *internal, named["vinp"], named["vinn"], named["bufp"], named["bufn"]]
-    strip = Strip(drawing, nets, 1.0)
-    x0 = 1.0 + STRIP_PITCH * len(nets) + 1.0
+    strip = Strip(drawing, nets, 1.0, pitch=WIDE_STRIP_PITCH)
+    x0 = 1.0 + WIDE_STRIP_PITCH * len(nets) + 1.0
     y = 4.5
 
     # pull-downs, one row per side in turn, so both sides see the same gradient
@@ -612,7 +620,10 @@ def main():
             net = mapping[port]
             if port in preamp["x"] and net not in (vss_net, vcc_net) and port not in preamp["outputs"]:
                 bus.append(net)
-    bus = list(dict.fromkeys(bus))
+    # each input line between quiet bias lines, then the taps
+    first = dict(zip(cells["preamp"]["ports"], amplifiers[0]["nodes"]))
+    quiet = [first[port] for port in (preamp["inputs"][0], preamp["bias"][0], preamp["inputs"][1], preamp["bias"][1])]
+    bus = list(dict.fromkeys(quiet + bus))
     track = {net: -2.0 - BUS_PITCH * i for i, net in enumerate(bus)}
     reach = defaultdict(list)
 
