@@ -15,7 +15,7 @@ setup:
 # stress checks for the whole-converter benches
 build: build/stress/malva
 
-build/stress/malva: benches/stress.py $(wildcard circuits/*.sp)
+build/stress/malva: benches/stress.py signoff/malva.toml $(wildcard circuits/*.sp)
 	$(PYTHON) benches/stress.py --top malva --instance xdut --nodes "$(MALVA_PORTS)" --out $@
 
 # drawn front end, its kit PCells made one at a time in KLayout

@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 KIT = {"npn13g2": ("hbt", 0, 2), "sg13_lv_nmos": ("lvnmos", 0, 2)}
@@ -32,30 +33,59 @@ def read_subcircuits(folder):
     return cells
 
 
-def expand(cells, cell, path, mapping, found):
+def drawn_cells(config):
+    """Cells with a layout in the models configuration: their benches simulate the extracted netlist."""
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    return {entry["name"].lower() for entry in settings.get("cell", []) if entry.get("layout")}
+
+
+def expand(cells, cell, path, mapping, found, drawn=frozenset(), inside=None):
+    """Walk the hierarchy below cell. Inside a drawn cell the names are flat, as in its extracted netlist:
+    xdut.xfe.xp1.cn becomes xdut.xfe.xp1_cn."""
     for instance, nodes, model in cells[cell]["instances"]:
         def net(node):
-            return mapping.get(node, f"{path}.{node}")
+            if node in mapping:
+                return mapping[node]
+            if inside is None:
+                return f"{path}.{node}"
+            root, below = inside
+            return f"{root}.{below}{node}"
         where = f"{path}.{instance}"
+        here = net(instance) if inside is not None else where
         if model in KIT:
             kind, high, low = KIT[model]
-            found.append((kind, where, net(nodes[high]), net(nodes[low])))
+            found.append((kind, here, net(nodes[high]), net(nodes[low])))
         elif model in cells:
             if model in STORES:
                 high, low = STORES[model]
-                found.append(("store", where, net(nodes[high]), net(nodes[low])))
-            if model == "bias":
-                found.append(("bias", where, [net(n) for n in nodes[:4]], None))
-            if model == "clkin":
-                found.append(("level0", where, [net(nodes[2]), net(nodes[3])], None))
-            if model == "clkbuf":
-                found.append(("level1", where, [net(nodes[2]), net(nodes[3])], None))
-            if model == "preamp":
-                found.append(("preamp", where, [net(nodes[4]), net(nodes[5]), f"{where}.cp", f"{where}.cn"], None))
+                found.append(("store", here, net(nodes[high]), net(nodes[low])))
             ports = cells[model]["ports"]
             if len(ports) != len(nodes):
                 sys.exit(f"stress: {where} has {len(nodes)} nodes, {model} has {len(ports)} ports")
-            expand(cells, model, where, {p: net(n) for p, n in zip(ports, nodes)}, found)
+            below = {p: net(n) for p, n in zip(ports, nodes)}
+            if inside is not None:
+                level = (inside[0], f"{inside[1]}{instance}_")
+            elif model in drawn:
+                level = (where, "")
+            else:
+                level = None
+
+            def inner(node):
+                if node in below:
+                    return below[node]
+                if level is None:
+                    return f"{where}.{node}"
+                return f"{level[0]}.{level[1]}{node}"
+            if model == "bias":
+                found.append(("bias", here, [inner(p) for p in ports[:4]], None))
+            if model == "clkin":
+                found.append(("level0", here, [inner(ports[2]), inner(ports[3])], None))
+            if model == "clkbuf":
+                found.append(("level1", here, [inner(ports[2]), inner(ports[3])], None))
+            if model == "preamp":
+                found.append(("preamp", here, [inner(ports[4]), inner(ports[5]), inner("cp"), inner("cn")], None))
+            expand(cells, model, where, below, found, drawn, level)
         elif model not in SKIP:
             sys.exit(f"stress: {where} uses unknown subcircuit {model}")
 
@@ -66,6 +96,8 @@ def main():
     parser.add_argument("--instance", required=True)
     parser.add_argument("--nodes", required=True, help="bench nodes on the top cell's ports, in order")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--config", default=str(Path(__file__).resolve().parent.parent / "signoff" / "malva.toml"),
+                        help="models configuration that names the drawn cells")
     args = parser.parse_args()
 
     # expand the hierarchy
@@ -77,7 +109,8 @@ def main():
     if len(outer) != len(cells[top]["ports"]):
         sys.exit(f"stress: {len(outer)} bench nodes for {len(cells[top]['ports'])} ports of {top}")
     found = []
-    expand(cells, top, args.instance.lower(), dict(zip(cells[top]["ports"], outer)), found)
+    drawn = drawn_cells(args.config)
+    expand(cells, top, args.instance.lower(), dict(zip(cells[top]["ports"], outer)), found, drawn)
     pairs = {kind: sorted({(high, low) for k, _, high, low in found if k == kind}) for kind in ("hbt", "lvnmos")}
     if not pairs["hbt"]:
         sys.exit("stress: no HBT found")

@@ -1,5 +1,7 @@
 # Stress-check generator
 
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -53,3 +55,40 @@ def test_unknown_subcircuit_fails(tmp_path):
 def test_port_count_mismatch_fails(tmp_path):
     with pytest.raises(SystemExit):
         expand(tmp_path, CELLS.replace("xp2 m n y z vbn vcc vss pair", "xp2 m n y z vcc vss pair"))
+
+
+ROOT = Path(__file__).resolve().parent.parent
+PORTS = "vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0"
+
+
+def test_drawn_cells_get_the_extracted_names(tmp_path):
+    # build the layout and extract it as the benches will
+    print("stress: building and extracting the front end", flush=True)
+    subprocess.run(["make", "-s", "layout"], cwd=ROOT, check=True)
+    subprocess.run(["signoff", "extract", "signoff/malva.toml", "frontend", "--to", str(tmp_path)], cwd=ROOT, check=True)
+    nets = set()
+    for line in (tmp_path / "frontend.spice").read_text().lower().splitlines():
+        words = line.split()
+        if words and words[0][0] in "xcrq" and not words[0].startswith("rfloat"):
+            nets.update(word for word in words[1:] if "=" not in word)
+
+    # every probe inside the drawn front end names a net of that netlist
+    out = tmp_path / "stress" / "malva"
+    subprocess.run([sys.executable, str(ROOT / "benches" / "stress.py"), "--top", "malva", "--instance", "xdut",
+                    "--nodes", PORTS, "--out", str(out)], check=True)
+    written = set()
+    for path in (out, out.with_suffix(".inc")):
+        written.update(re.findall(r"v\((xdut\.xfe\.[^)\s]+)\)", path.read_text()))
+    assert written, "no probe inside the front end"
+    missing = sorted(name for name in written if name.removeprefix("xdut.xfe.") not in nets)
+    assert not missing, f"{len(missing)} probes name no extracted net: {missing[:5]}"
+
+
+def test_a_drawn_cell_flattens_its_inner_names(tmp_path):
+    wrapped = CELLS + ".subckt outer a b y z vbn vcc vss\nxt a b y z vbn vcc vss top\n.ends outer\n"
+    (tmp_path / "cells.sp").write_text(wrapped)
+    cells = stress.read_subcircuits(tmp_path)
+    found = []
+    stress.expand(cells, "outer", "xdut", dict(zip(cells["outer"]["ports"], ["a", "b", "y", "z", "vbn", "vcc", "0"])), found, {"top"})
+    hbts = sorted((high, low) for kind, _, high, low in found if kind == "hbt")
+    assert hbts == [("xdut.xt.m", "xdut.xt.xp1_e"), ("xdut.xt.n", "xdut.xt.xp1_e"), ("y", "xdut.xt.xp2_e"), ("z", "xdut.xt.xp2_e")]
