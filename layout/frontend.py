@@ -266,7 +266,7 @@ def build_preamp(library, cell):
     nets += [d["nodes"][1] for d in cascodes] + load_nets
     nets = list(dict.fromkeys(nets))
     # channel order: each input line beside its collector node and a reference line, emitters in the middle
-    ranking = [collectors[0], bases[0], bases[2], emitters[0], emitters[2], emitters[3], emitters[1], bases[3], bases[1], collectors[1]]
+    ranking = [collectors[0], bases[0], bases[2], emitters[0], emitters[2], emitters[3], emitters[1], bases[3], bases[1], collectors[1], named["vss"]]
     strip = Strip(drawing, nets, 1.0, pitch=WIDE_STRIP_PITCH)
     x0 = 1.0 + WIDE_STRIP_PITCH * len(nets) + 1.0
     rows = 8
@@ -322,9 +322,12 @@ def build_preamp(library, cell):
     def npn(x, yc, device, row):
         drawing.place(KIT.npn, x, yc)
         if device is None:
-            # dummy: collector, base and emitter shorted on Metal1
+            # dummy: collector, base and emitter shorted on Metal1 and tied to ground, so no node floats
             drawing.box(METAL[1], x + 0.6, yc - 1.26, x + 0.9, yc + 1.25)
             drawing.box(METAL[1], x + 0.3, yc - 0.2, x + 0.9, yc + 0.2)
+            drawing.box(METAL[1], x + 0.45, yc - 1.46, x + 0.9, yc - 1.02)
+            drawing.box(CUT[1], x + 0.505, yc - 1.36, x + 0.695, yc - 1.17)
+            stubs.append((x + 0.6, yc - 1.12, row, named["vss"]))
             return
         collector, base, emitter = device["nodes"][:3]
         drawing.box(METAL[1], x - 0.15, yc + 1.01, x + 0.15, yc + 1.46)
@@ -360,7 +363,8 @@ def build_preamp(library, cell):
     reach = defaultdict(list)
     for x, y_from, channel, net in stubs:
         ty = track_y[channel, net]
-        drawing.vwire(2, x, min(y_from, ty - 0.15), max(y_from, ty + 0.15))
+        low, high = min(y_from, ty - 0.15), max(y_from, ty + 0.15)
+        drawing.vwire(2, x, min(low, high - 0.55), high)
         drawing.box(CUT[2], x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
         reach[channel, net].append(x)
     for (channel, net), xs in reach.items():
