@@ -141,7 +141,7 @@ class Strip:
     def reach(self, net, metal, x_from, y):
         x = self.x[net]
         self.drawing.hwire(metal, x - PAD, x_from, y)
-        self.drawing.stack(x, y, metal, 4)
+        self.drawing.stack(x, y, min(metal, 4), max(metal, 4))
         self.span[net].append(y)
 
     def extend(self, net, y):
@@ -266,7 +266,9 @@ def build_preamp(library, cell):
     nets += [d["nodes"][1] for d in cascodes] + load_nets
     nets = list(dict.fromkeys(nets))
     # channel order: each input line beside its collector node and a reference line, emitters in the middle
-    ranking = [collectors[0], bases[0], bases[2], emitters[0], emitters[2], emitters[3], emitters[1], bases[3], bases[1], collectors[1], named["vss"]]
+    # Bases run on Metal5, three slots apart, over the Metal3 tracks of the quiet nets.
+    ranking = [bases[0], collectors[0], emitters[0], bases[2], emitters[2], named["vss"], emitters[3], bases[3], emitters[1], collectors[1], bases[1]]
+    high = set(bases)
     strip = Strip(drawing, nets, 1.0, pitch=WIDE_STRIP_PITCH)
     x0 = 1.0 + WIDE_STRIP_PITCH * len(nets) + 1.0
     rows = 8
@@ -363,12 +365,15 @@ def build_preamp(library, cell):
     reach = defaultdict(list)
     for x, y_from, channel, net in stubs:
         ty = track_y[channel, net]
-        low, high = min(y_from, ty - 0.15), max(y_from, ty + 0.15)
-        drawing.vwire(2, x, min(low, high - 0.55), high)
-        drawing.box(CUT[2], x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+        bottom, top = min(y_from, ty - 0.15), max(y_from, ty + 0.15)
+        drawing.vwire(2, x, min(bottom, top - 0.55), top)
+        if net in high:
+            drawing.stack(x, ty, 2, 5)
+        else:
+            drawing.box(CUT[2], x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
         reach[channel, net].append(x)
     for (channel, net), xs in reach.items():
-        strip.reach(net, 3, max(xs) + 0.15, track_y[channel, net])
+        strip.reach(net, 5 if net in high else 3, max(xs) + 0.15, track_y[channel, net])
     top_track = max(track_y.values()) + 0.15
 
     # loads side by side under the supply rail
