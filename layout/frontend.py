@@ -321,31 +321,44 @@ def build_preamp(library, cell):
     channels = defaultdict(dict)
     stubs = []
 
-    def npn(x, yc, device, row):
-        drawing.place(KIT.npn, x, yc)
+    def npn(x, yc, device, row, mirrored=False):
+        """Place one npn13G2 and its Metal2 stubs. A mirrored one has its collector below and sends its
+        base and emitter up, into the channel that it shares with the row above; its stubs take other
+        columns of the device so that the two rows never share one."""
+        drawing.cell.add(gdstk.Reference(KIT.npn, (snap(x), snap(yc)), x_reflection=mirrored))
+        up = -1 if mirrored else 1
+        below, above = (row + 1, row) if mirrored else (row, row + 1)
+
+        def tap(x0, x1, y_pin):
+            # widen a pin on Metal1 and drop a via for its stub
+            drawing.box(METAL[1], x + x0, yc + up * y_pin, x + x1, yc + up * (y_pin + 0.44 * (1 if y_pin > 0 else -1)))
+            middle = (x0 + x1) / 2 if x1 - x0 < 0.5 else x1 - 0.15
+            drawing.box(CUT[1], x + middle - 0.095, yc + up * (1.265 if y_pin > 0 else -1.265) - 0.095,
+                        x + middle + 0.095, yc + up * (1.265 if y_pin > 0 else -1.265) + 0.095)
+            return x + middle, yc + up * (1.12 if y_pin > 0 else -1.12)
+
+        base_columns = (0.45, 1.35) if mirrored else (0.45, 0.75)
         if device is None:
             # dummy: collector, base and emitter shorted on Metal1 and tied to ground, so no node floats
-            drawing.box(METAL[1], x + 0.6, yc - 1.26, x + 0.9, yc + 1.25)
+            drawing.box(METAL[1], x + 0.6, yc - 1.26, x + 0.9, yc + 1.26)
             drawing.box(METAL[1], x + 0.3, yc - 0.2, x + 0.9, yc + 0.2)
-            drawing.box(METAL[1], x + 0.45, yc - 1.46, x + 0.9, yc - 1.02)
-            drawing.box(CUT[1], x + 0.505, yc - 1.36, x + 0.695, yc - 1.17)
-            stubs.append((x + 0.6, yc - 1.12, row, named["vss"]))
+            sx, sy = tap(*base_columns, -1.02)
+            stubs.append((sx, sy, below, named["vss"]))
             return
         collector, base, emitter = device["nodes"][:3]
-        drawing.box(METAL[1], x - 0.15, yc + 1.01, x + 0.15, yc + 1.46)
-        drawing.box(CUT[1], x - 0.095, yc + 1.17, x + 0.095, yc + 1.36)
-        stubs.append((x, yc + 1.12, row + 1, collector))
-        drawing.box(METAL[1], x + 0.45, yc - 1.46, x + 0.75, yc - 1.02)
-        drawing.box(CUT[1], x + 0.505, yc - 1.36, x + 0.695, yc - 1.17)
-        stubs.append((x + 0.6, yc - 1.12, row, base))
-        stubs.append((x - 0.75, yc, row, emitter))
+        sx, sy = tap(*((0.45, 0.75) if mirrored else (-0.15, 0.15)), 1.01)
+        stubs.append((sx, sy, above, collector))
+        sx, sy = tap(*base_columns, -1.02)
+        stubs.append((sx, sy, below, base))
+        stubs.append((x if mirrored else x - 0.75, yc, below, emitter))
 
+    # even rows mirrored, so that each pair of rows shares one channel for bases and emitters
     for row, pattern in enumerate(grid):
         yc = y_array + ROW_PITCH * row
         for column in range(columns):
             x = x0 + COLUMN_PITCH * (column + 0.5)
             inner = 0 < column < columns - 1
-            npn(x, yc, sides[pattern[column - 1]].pop() if inner else None, row)
+            npn(x, yc, sides[pattern[column - 1]].pop() if inner else None, row, mirrored=row % 2 == 0)
     cascode_row = rows
     yc = y_array + ROW_PITCH * cascode_row
     middle = columns // 2
@@ -359,8 +372,13 @@ def build_preamp(library, cell):
         channels[channel].setdefault(net, len(channels[channel]))
     track_y = {}
     for channel, tracks in channels.items():
+        # ranked nets keep their slot in every channel, so the base lines stay three slots apart
         ordered = sorted(tracks, key=lambda net: (ranking.index(net) if net in ranking else len(ranking), tracks[net]))
-        for index, net in enumerate(ordered):
+        free = iter(i for i in range(len(ranking) + len(tracks)) if i >= len(ranking) or ranking[i] not in tracks)
+        slots = {net: ranking.index(net) if net in ranking else next(free) for net in ordered}
+        if max(slots.values()) > len(ranking) - 1:
+            sys.exit(f"frontend: channel {channel} needs more than {len(ranking)} tracks")
+        for net, index in slots.items():
             track_y[channel, net] = y_array + ROW_PITCH * (channel - 1) + 1.6 + TRACK_PITCH * index
     reach = defaultdict(list)
     for x, y_from, channel, net in stubs:
