@@ -135,7 +135,7 @@ class Strip:
     """Vertical Metal4 lines, one a net, that every terminal of a block reaches by a horizontal wire and a via stack."""
 
     def __init__(self, drawing, nets, x0, pitch=STRIP_PITCH):
-        self.drawing, self.x = drawing, {net: x0 + pitch * i for i, net in enumerate(nets)}
+        self.drawing, self.x = drawing, {net: x0 + pitch * i for i, net in enumerate(nets) if net is not None}
         self.span = defaultdict(list)
 
     def reach(self, net, metal, x_from, y):
@@ -262,9 +262,9 @@ def build_preamp(library, cell):
     # strip order: the two input lines and the two collector nodes apart, with quiet nets between
     collectors = [side[0]["nodes"][0] for side in sides]
     nets = [named["vss"], named["vbn"]] + [n for d in degeneration for n in d["nodes"][:2]]
-    nets += [bases[0], collectors[0], bases[2], bases[3], collectors[1], bases[1]]
+    nets += [None, bases[0], None, collectors[0], bases[2], bases[3], collectors[1], None, bases[1], None]
     nets += [d["nodes"][1] for d in cascodes] + load_nets
-    nets = list(dict.fromkeys(nets))
+    nets = [net for i, net in enumerate(nets) if net is None or net not in nets[:i]]
     # channel order: each input line beside its collector node and a reference line, emitters in the middle
     # Bases run on Metal5, three slots apart, over the Metal3 tracks of the quiet nets.
     ranking = [bases[0], collectors[0], emitters[0], bases[2], emitters[2], named["vss"], emitters[3], bases[3], emitters[1], collectors[1], bases[1]]
@@ -651,7 +651,11 @@ def main():
     first = dict(zip(cells["preamp"]["ports"], amplifiers[0]["nodes"]))
     quiet = [first[port] for port in (preamp["inputs"][0], preamp["bias"][0], preamp["inputs"][1], preamp["bias"][1])]
     bus = list(dict.fromkeys(quiet + bus))
-    track = {net: -2.0 - BUS_PITCH * i for i, net in enumerate(bus)}
+    # the input lines get twice the pitch to their neighbours
+    track, y = {}, -2.0
+    for i, net in enumerate(bus):
+        track[net] = y
+        y -= BUS_PITCH * (2 if i < len(quiet) else 1)
     reach = defaultdict(list)
 
     def drop(x, y_from, net):
