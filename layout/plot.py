@@ -23,6 +23,11 @@ def main():
     view.load_layer_props(properties)
     view.select_cell(view.active_cellview().layout().cell(args.cell).cell_index(), 0)
     view.max_hier()
+
+    # hide texts and cell frames, which cover the devices at this scale
+    view.set_config("text-visible", "false")
+    view.set_config("cell-box-visible", "false")
+    view.set_config("background-color", "#ffffff")
     view.zoom_fit()
 
     # write the picture
