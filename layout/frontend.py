@@ -138,18 +138,18 @@ class Strip:
         self.drawing, self.x = drawing, {net: x0 + pitch * i for i, net in enumerate(nets) if net is not None}
         self.span = defaultdict(list)
 
-    def reach(self, net, metal, x_from, y):
+    def reach(self, net, metal, x_from, y, width=0.3):
         x = self.x[net]
-        self.drawing.hwire(metal, x - PAD, x_from, y)
+        self.drawing.hwire(metal, x - PAD, x_from, y, width)
         self.drawing.stack(x, y, min(metal, 4), max(metal, 4))
         self.span[net].append(y)
 
     def extend(self, net, y):
         self.span[net].append(y)
 
-    def draw(self):
+    def draw(self, narrow=()):
         for net, ys in self.span.items():
-            self.drawing.vwire(4, self.x[net], min(ys) - PAD, max(ys) + PAD)
+            self.drawing.vwire(4, self.x[net], min(ys) - PAD, max(ys) + PAD, 0.2 if net in narrow else 0.3)
 
 
 # Devices
@@ -169,7 +169,7 @@ class Kit:
         return self.npn if found is None else self.cells[found[0]]
 
 
-def draw_mos(drawing, cell, x, y, hv, count=1, spacing=1.0):
+def draw_mos(drawing, cell, x, y, hv, count=1, spacing=1.0, drain_metal=2):
     """A row of multi-finger NMOS with a gate bar below, a source bar and substrate ties above and a drain bar across.
 
     Returns the y of the gate bar, the source bar and the drain bar, where the wires to them start, and the row's extent."""
@@ -202,9 +202,9 @@ def draw_mos(drawing, cell, x, y, hv, count=1, spacing=1.0):
     for x0, _, x1, _ in sources:
         drawing.box(METAL[1], x + x0, top, x + x1, top + 0.5)
     for x0, _, x1, _ in drains:
-        drawing.stack(x + (x0 + x1) / 2, y + height / 2, 1, 2)
+        drawing.stack(x + (x0 + x1) / 2, y + height / 2, 1, drain_metal)
     drawing.box(METAL[1], x + stripes[0][0], top + 0.3, x + stripes[-1][2], top + 0.8)
-    drawing.box(METAL[2], x + drains[0][0] - 0.2, y + height / 2 - 0.2, x + drains[-1][2] + 0.2, y + height / 2 + 0.2)
+    drawing.box(METAL[drain_metal], x + drains[0][0] - 0.2, y + height / 2 - 0.2, x + drains[-1][2] + 0.2, y + height / 2 + 0.2)
 
     # substrate ties every few microns along the source bar
     gap = 0.9 if hv else 0.6
@@ -391,7 +391,7 @@ def build_preamp(library, cell):
             drawing.box(CUT[2], x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
         reach[channel, net].append(x)
     for (channel, net), xs in reach.items():
-        strip.reach(net, 5 if net in high else 3, max(xs) + 0.15, track_y[channel, net])
+        strip.reach(net, 5 if net in high else 3, max(xs) + 0.15, track_y[channel, net], 0.2 if net in high else 0.3)
     top_track = max(track_y.values()) + 0.15
 
     # loads side by side under the supply rail
@@ -411,7 +411,8 @@ def build_preamp(library, cell):
         strip.extend(net, height - PAD)
     for net in (named["inp"], named["inn"], named["refp"], named["refn"], named["vcas"], named["vbn"]):
         strip.extend(net, PAD)
-    strip.draw()
+    # the input lines narrow, for less capacitance
+    strip.draw(narrow={named["inp"], named["inn"]})
 
     # port labels for checks of the cell alone
     for port in ports:
@@ -499,11 +500,12 @@ def build_inbuf(library, cell, height):
             left -= per_row
     rows = [row for pair in zip(rows[0::2], rows[1::2]) for row in pair] if len(rows) % 2 == 0 else rows
     for device, count in rows:
-        got = draw_mos(drawing, KIT.of(device), x0 + 0.5, y + 1.6, hv=True, count=count)
+        # drains on Metal3, further from the sources and the substrate, because they load the input lines
+        got = draw_mos(drawing, KIT.of(device), x0 + 0.5, y + 1.6, hv=True, count=count, drain_metal=3)
         drain, gate, source = device["nodes"][:3]
         strip.reach(gate, 1, got["gate_left"], got["gate"])
         strip.reach(source, 1, got["source_left"], got["source"])
-        strip.reach(drain, 2, got["drain_left"], got["drain"])
+        strip.reach(drain, 3, got["drain_left"], got["drain"])
         y = got["top"] + 0.3
 
     # followers, one row per side
