@@ -223,3 +223,47 @@ Fix
    The row starts after the buffer's drawn bounding box, and the buffer draws
    its strip. A net check of the flattened GDS with KLayout, which probes every
    top-level label, found no further short, and LVS matched.
+
+Input bandwidth on the extracted front end
+------------------------------------------
+
+What failed
+   With the first drawn front end in the converter's configuration, the
+   bandwidth bench gave 2.79 GHz at slow (``signoff sim signoff/malva.toml
+   bandwidth --corner slow``, 488 s of CPU), against 4.56 GHz on the schematic
+   and a limit of 4 GHz.
+
+Cause
+   The input lines carried 2.1 pF of extracted wiring each, where the schematic
+   estimated 0.12 pF. Each preamplifier collects its 24 input-pair bases from
+   eight channels, and on Metal3 each base track lay 0.3 um from a collector or
+   reference track. On the bus, bufp and bufn ran side by side for 1.2 mm
+   (289 fF between them). Three runs on netlists edited from the same
+   extraction, through scratch configurations that name them as the front
+   end's netlist, showed that the input lines alone set the loss:
+
+   ================================== ===========
+   wiring kept                        f3db at slow
+   ================================== ===========
+   none                               5.19 GHz
+   all but that on bufp and bufn      6.73 GHz
+   only that on bufp and bufn         2.77 GHz
+   all                                2.84 GHz
+   ================================== ===========
+
+Fix
+   The layout was changed in steps, each extracted and simulated with the same
+   command:
+
+   ========================================================== ============ =========== ========
+   layout                                                     bufp wiring  f3db slow   CPU
+   ========================================================== ============ =========== ========
+   first cut                                                  2.12 pF      2.79 GHz    488 s
+   input lines apart on the bus and in the net strips          2.19 pF      2.84 GHz    386 s
+   base lines on Metal5, three tracks apart                    1.17 pF      3.76 GHz    445 s
+   mirrored rows share one base channel, fixed track slots    0.86 pF      3.96 GHz    342 s
+   free strip slots and double bus pitch beside the inputs    0.79 pF      4.11 GHz    408 s
+   ========================================================== ============ =========== ========
+
+   The margin over 4 GHz stays small, so the input follower's drive is the
+   next lever if the front end grows.
