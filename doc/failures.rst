@@ -263,6 +263,7 @@ Fix
    base lines on Metal5, three tracks apart                    1.17 pF      3.76 GHz    445 s
    mirrored rows share one base channel, fixed track slots    0.86 pF      3.96 GHz    342 s
    free strip slots and double bus pitch beside the inputs    0.79 pF      4.11 GHz    408 s
+   narrow input lines, pull-down drains on Metal3             0.77 pF      4.14 GHz    373 s
    ========================================================== ============ =========== ========
 
    The margin over 4 GHz stays small, so the input follower's drive is the
