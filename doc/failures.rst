@@ -268,3 +268,26 @@ Fix
 
    The margin over 4 GHz stays small, so the input follower's drive is the
    next lever if the front end grows.
+
+Bench runs on the extracted front end
+-------------------------------------
+
+What failed
+   Nothing failed, but the runs are slower than on the schematic. Magic
+   extracts each finger of a multi-finger NMOS as its own device and adds about
+   4,000 wiring capacitors, so the extracted front end holds about 2,300
+   devices.
+
+Cause
+   The thresholds bench at tt took 337 s of CPU on the extracted front end
+   (``signoff sim signoff/malva.toml thresholds --corner tt --samples 0 -j 1``;
+   INL 0.017 LSB, DNL 0.015 LSB, 25.48 mV a step). The front end's own row,
+   frontend_inl, took 215 s of wall time for its three corners, and the whole
+   ``signoff run signoff/frontend.toml`` 601 s of CPU (733 s for the first
+   layout, whose input lines carried more wiring).
+
+Fix
+   None yet. The forty mismatch samples of the thresholds rows will cost about
+   225 CPU minutes at this rate, which the CI budget of the design plan does
+   not hold, so their step and start time must be cut before CI runs them on
+   the extracted netlist.
