@@ -274,9 +274,8 @@ Bench runs on the extracted front end
 
 What failed
    Nothing failed, but the runs are slower than on the schematic. Magic
-   extracts each finger of a multi-finger NMOS as its own device and adds about
-   4,000 wiring capacitors, so the extracted front end holds about 2,300
-   devices.
+   extracts each finger of a multi-finger NMOS as its own device, so the
+   extracted front end holds 2,423 devices and 1,604 wiring capacitors.
 
 Cause
    The thresholds bench at tt took 337 s of CPU on the extracted front end
