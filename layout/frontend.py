@@ -284,10 +284,10 @@ def build_preamp(library, cell):
 
     # tails
     for device in tails:
-        cell_ = KIT.of(device)
-        tail_width = cell_.bounding_box()[1][0] - cell_.bounding_box()[0][0]
+        body = KIT.of(device)
+        tail_width = body.bounding_box()[1][0] - body.bounding_box()[0][0]
         tx = x0 + (COLUMN_PITCH * columns - tail_width) / 2
-        got = draw_mos(drawing, cell_, tx, y + 1.34, hv=False)
+        got = draw_mos(drawing, body, tx, y + 1.34, hv=False)
         drain, gate, source = device["nodes"][:3]
         strip.reach(gate, 1, got["gate_left"], got["gate"])
         strip.reach(source, 1, got["source_left"], got["source"])
@@ -298,11 +298,11 @@ def build_preamp(library, cell):
     def resistor_pair(pair, y):
         top = y
         for index, device in enumerate(pair):
-            cell_ = KIT.of(device)
-            (bx0, by0, bx1, by1), (tx0, ty0, tx1, ty1) = resistor_pins(cell_)
-            rx = x0 + 1.0 + index * (cell_.bounding_box()[1][0] + 1.5)
+            body = KIT.of(device)
+            (bx0, by0, bx1, by1), (tx0, ty0, tx1, ty1) = resistor_pins(body)
+            rx = x0 + 1.0 + index * (body.bounding_box()[1][0] + 1.5)
             ry = y + 0.61 + 0.3
-            drawing.place(cell_, rx, ry)
+            drawing.place(body, rx, ry)
             ends = sorted(device["nodes"][:2], key=lambda node: node == named["vcc"])
             for node, (px0, py0, px1, py1) in zip(ends, [(bx0, by0, bx1, by1), (tx0, ty0, tx1, ty1)]):
                 if node == named["vcc"]:
@@ -311,7 +311,7 @@ def build_preamp(library, cell):
                 if index:
                     drawing.stack(rx + px0 + 0.3, py, 1, 2)
                 strip.reach(node, 1 + index, rx + px0 + 0.3, py)
-            top = max(top, ry + cell_.bounding_box()[1][1])
+            top = max(top, ry + body.bounding_box()[1][1])
         return top
 
     y = resistor_pair(degeneration, y) + 0.3
@@ -400,9 +400,9 @@ def build_preamp(library, cell):
     rail = top - 0.61
     drawing.box(METAL[3], 0, rail - 0.5, pitch, rail + 2.5)
     for index, device in enumerate(loads):
-        cell_ = KIT.of(device)
-        _, (tx0, ty0, tx1, ty1) = resistor_pins(cell_)
-        rx = x0 + 1.0 + index * (cell_.bounding_box()[1][0] + 1.5)
+        body = KIT.of(device)
+        _, (tx0, ty0, tx1, ty1) = resistor_pins(body)
+        rx = x0 + 1.0 + index * (body.bounding_box()[1][0] + 1.5)
         ry = y + 0.61 + 0.3
         for i in range(int((tx1 - tx0 - 0.6) // 2) + 1):
             drawing.stack(rx + tx0 + 0.3 + 2 * i, ry + (ty0 + ty1) / 2, 1, 3)
@@ -519,7 +519,6 @@ def build_inbuf(library, cell, height):
         yc = y + 3.33 + 0.3
         for i in range(len(group)):
             drawing.place(body, x0 + 3.5 + i * width, yc)
-        (cx0, cy0, cx1, cy1), (bx0, by0, bx1, by1) = rectangles(body, METAL[1])[-1], rectangles(body, METAL[1])[0]
         pins = sorted(rectangles(body, METAL[1]), key=lambda b: b[1])
         base_pin, collector_pin = pins[0], pins[-1]
         emitter_pin = rectangles(body, METAL[2])[0]
@@ -612,7 +611,6 @@ def main():
     preamp = build_preamp(library, cells["preamp"])
     ladder = build_ladder(library, cells["ladder"])
     inbuf = build_inbuf(library, cells["inbuf"], preamp["rails"]["vcc"][0] - 0.5)
-    instances = {d["name"]: d for d in top_cell["devices"]}
     amplifiers = [d for d in top_cell["devices"] if d["model"] == "preamp"]
     buffer = next(d for d in top_cell["devices"] if d["model"] == "inbuf")
     chain = next(d for d in top_cell["devices"] if d["model"] == "ladder")
