@@ -679,12 +679,12 @@ def main():
     # ladder under the bus, centred on the row, its taps up to their tracks
     ladder_y = min(track.values()) - 3.0 - ladder["height"]
     ladder_x = x_row + len(amplifiers) * pitch / 2 - ladder["width"] / 2
-    lad_names = dict(zip(cells["ladder"]["ports"], chain["nodes"]))
+    ladder_nets = dict(zip(cells["ladder"]["ports"], chain["nodes"]))
 
     def clashes(shift):
         for net, (tx, ty) in ladder["taps"].items():
             x = ladder_x + shift + tx
-            if any(abs(x - other) < 0.8 and y0 < track[lad_names[net]] + 1 for other, y0, y1 in m4):
+            if any(abs(x - other) < 0.8 and y0 < track[ladder_nets[net]] + 1 for other, y0, y1 in m4):
                 return True
         return False
 
@@ -692,9 +692,9 @@ def main():
     ladder_x += shift
     top.place(ladder["cell"], ladder_x, ladder_y)
     for net, (tx, ty) in ladder["taps"].items():
-        drop(ladder_x + tx, ladder_y + ty, lad_names[net])
+        drop(ladder_x + tx, ladder_y + ty, ladder_nets[net])
     for net, (tx, ty) in ladder["ends"].items():
-        top.label(1, lad_names[net], ladder_x + tx, ladder_y + ty)
+        top.label(1, ladder_nets[net], ladder_x + tx, ladder_y + ty)
     for net, xs in reach.items():
         top.hwire(5, min(xs) - PAD, max(xs) + PAD, track[net], width=0.4)
     for net in top_cell["ports"]:
