@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CROSSED := fast_hot_low,slow_cold_high,hbt_slow_mos_fast,hbt_fast_mos_slow,passives_slow_fast_devices,passives_fast_slow_devices
 MALVA_PORTS := vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0
 
-.PHONY: all setup build convert test signoff check sizing crossed clean
+.PHONY: all setup build layout plot convert test signoff check sizing crossed clean
 
 all: build
 
@@ -18,8 +18,21 @@ setup:
 # stress checks for the whole-converter benches
 build: build/stress/malva
 
-build/stress/malva: benches/stress.py $(wildcard circuits/*.sp)
+build/stress/malva: benches/stress.py signoff/malva.toml $(wildcard circuits/*.sp)
 	$(PYTHON) benches/stress.py --top malva --instance xdut --nodes "$(MALVA_PORTS)" --out $@
+
+# drawn front end, its kit PCells made one at a time in KLayout
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: layout/frontend.py layout/pcells.py circuits/frontend.sp circuits/inbuf.sp circuits/ladder.sp circuits/preamp.sp
+	$(PYTHON) layout/frontend.py --out $@
+
+# picture of the drawn front end for the documents
+plot: layout
+	$(PYTHON_EXE) layout/plot.py --gds build/layout/frontend.gds --out doc/frontend.png
 
 # whole converter at tt, printing its codes and code error
 convert: setup build
@@ -30,7 +43,7 @@ test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every configuration, every bench at every corner of its rows
-signoff: build
+signoff: build layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run -j $(JOBS) $$config"; \
 	  signoff run -j $(JOBS) $$config || status=1; \

@@ -171,3 +171,122 @@ Cause
 
 Fix
    The step now comes just after a sampling edge, 180 ps before the next one.
+
+Preamplifier loads drawn upside down
+------------------------------------
+
+What failed
+   The first LVS of the drawn preamplifier alone (``signoff run`` of a scratch
+   configuration holding only preamp, ``--only lvs``) reported outp, outn and
+   vcc shorted.
+
+Cause
+   The layout script put a resistor's first node on its lower pin. The loads
+   are written vcc first, so their supply end went to the lower pin, where the
+   output wire also landed, while the supply vias sat on the upper pin.
+
+Fix
+   The script puts the supply end of a load on its upper pin, under the supply
+   rail, whatever the order of its nodes. LVS of the preamplifier then matched.
+
+Tail wires that stopped short
+-----------------------------
+
+What failed
+   The next LVS of the preamplifier found the four tail gates unconnected from
+   vbn and the tail drains missing from the emitter nets.
+
+Cause
+   The wires from the net strip ended at the first source stripe of the NMOS,
+   but the gate bar starts at the first poly finger and the drain bar at the
+   first drain stripe, both further in. The wires never touched the bars.
+
+Fix
+   Each wire ends inside the bar that it feeds. The preamplifier matched (895
+   devices and 39 ports for the whole front end later).
+
+Input buffer over the first preamplifier
+----------------------------------------
+
+What failed
+   LVS of the whole front end (``signoff run signoff/frontend.toml --only lvs``)
+   reported vbn and vss shorted, through the substrate.
+
+Cause
+   The script took the input buffer's width from an estimate of 4.1 um a
+   pull-down unit, but a unit is 3.6 um wide plus 1 um of space. Its pull-down
+   rows reached 4 um into the first preamplifier and shorted its emitter and
+   bias lines to the pull-down sources. The buffer's net strip was also never
+   drawn, so its pins were open.
+
+Fix
+   The row starts after the buffer's drawn bounding box, and the buffer draws
+   its strip. A net check of the flattened GDS with KLayout, which probes every
+   top-level label, found no further short, and LVS matched.
+
+Input bandwidth on the extracted front end
+------------------------------------------
+
+What failed
+   With the first drawn front end in the converter's configuration, the
+   bandwidth bench gave 2.79 GHz at slow (``signoff sim signoff/malva.toml
+   bandwidth --corner slow``, 488 s of CPU), against 4.56 GHz on the schematic
+   and a limit of 4 GHz.
+
+Cause
+   The input lines carried 2.1 pF of extracted wiring each, where the schematic
+   estimated 0.12 pF. Each preamplifier collects its 24 input-pair bases from
+   eight channels, and on Metal3 each base track lay 0.3 um from a collector or
+   reference track. On the bus, bufp and bufn ran side by side for 1.2 mm
+   (289 fF between them). Three runs on netlists edited from the same
+   extraction, through scratch configurations that name them as the front
+   end's netlist, showed that the input lines alone set the loss:
+
+   ================================== ===========
+   wiring kept                        f3db at slow
+   ================================== ===========
+   none                               5.19 GHz
+   all but that on bufp and bufn      6.73 GHz
+   only that on bufp and bufn         2.77 GHz
+   all                                2.84 GHz
+   ================================== ===========
+
+Fix
+   The layout was changed in steps, each extracted and simulated with the same
+   command:
+
+   ========================================================== ============ =========== ========
+   layout                                                     bufp wiring  f3db slow   CPU
+   ========================================================== ============ =========== ========
+   first cut                                                  2.12 pF      2.79 GHz    488 s
+   input lines apart on the bus and in the net strips          2.19 pF      2.84 GHz    386 s
+   base lines on Metal5, three tracks apart                    1.17 pF      3.76 GHz    445 s
+   mirrored rows share one base channel, fixed track slots    0.86 pF      3.96 GHz    342 s
+   free strip slots and double bus pitch beside the inputs    0.79 pF      4.11 GHz    408 s
+   narrow input lines, pull-down drains on Metal3             0.77 pF      4.14 GHz    373 s
+   ========================================================== ============ =========== ========
+
+   The margin over 4 GHz stays small, so the input follower's drive is the
+   next lever if the front end grows.
+
+Bench runs on the extracted front end
+-------------------------------------
+
+What failed
+   Nothing failed, but the runs are slower than on the schematic. Magic
+   extracts each finger of a multi-finger NMOS as its own device, so the
+   extracted front end holds 2,423 devices and 1,604 wiring capacitors.
+
+Cause
+   The thresholds bench at tt took 337 s of CPU on the extracted front end
+   (``signoff sim signoff/malva.toml thresholds --corner tt --samples 0 -j 1``;
+   INL 0.017 LSB, DNL 0.015 LSB, 25.48 mV a step). The front end's own row,
+   frontend_inl, took 215 s of wall time for its three corners, and the whole
+   ``signoff run signoff/frontend.toml`` 601 s of CPU (733 s for the first
+   layout, whose input lines carried more wiring).
+
+Fix
+   None yet. The forty mismatch samples of the thresholds rows will cost about
+   225 CPU minutes at this rate, which the CI budget of the design plan does
+   not hold, so their step and start time must be cut before CI runs them on
+   the extracted netlist.
