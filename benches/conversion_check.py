@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from malva_measure import code_error, code_from_gray, read_wrdata, sample_bits  # noqa: E402
+from malva_measure import code_error, code_from_gray, enob, max_residual, read_wrdata, sample_bits  # noqa: E402
 
 # Bench timing, as set in benches/conversion.sp
 PERIOD = 200e-12
@@ -55,6 +55,11 @@ def analyse(instants, codes, end):
     return latency, overrange_errors, record
 
 
+def judge(record):
+    """Code error and residual in LSB, and ENOB, of the 128 sine codes."""
+    return code_error(record, FREQUENCY), max_residual(record, FREQUENCY), enob(record, FREQUENCY)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     names = ["g0", "g1", "g2", "g3", "clkout"]
@@ -66,7 +71,7 @@ def main():
         codes = [code_from_gray(bits["g3"][n], bits["g2"][n], bits["g1"][n], bits["g0"][n])
                  for n in range(len(instants))]
         latency, overrange_errors, record = analyse(instants, codes, time[-1])
-        error = code_error(record, FREQUENCY)
+        error, residual, bits = judge(record)
     except ValueError as problem:
         sys.exit(f"conversion: {problem}")
 
@@ -75,6 +80,8 @@ def main():
     print(f"latency_cycles = {latency}")
     print(f"overrange_errors = {overrange_errors}")
     print(f"code_error_lsb = {error:g}")
+    print(f"max_residual_lsb = {residual:.3f}")
+    print(f"enob = {bits:.3f}")
 
 
 if __name__ == "__main__":

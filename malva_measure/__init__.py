@@ -3,7 +3,7 @@
 from .gray import code_from_gray, gray_from_thermometer, read_gray_record
 from .linearity import Linearity, extract_thresholds, threshold_linearity
 from .sampling import eye_phase, sample_bits
-from .sine import SineFit, code_error, enob, fit_sine, sinad_db
+from .sine import SineFit, code_error, enob, fit_sine, max_residual, sinad_db
 from .wrdata import read_wrdata
 
 __all__ = [
@@ -16,6 +16,7 @@ __all__ = [
     "eye_phase",
     "fit_sine",
     "gray_from_thermometer",
+    "max_residual",
     "read_gray_record",
     "read_wrdata",
     "sample_bits",

@@ -5,6 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 COMPARATORS = 15
+MID_SCALE = 8
 
 
 class Linearity(NamedTuple):
@@ -12,6 +13,7 @@ class Linearity(NamedTuple):
     dnl_lsb: float
     missing_codes: int
     lsb_mv: float
+    offset_mv: float
 
 
 def extract_thresholds(vin, outputs):
@@ -56,9 +58,11 @@ def extract_thresholds(vin, outputs):
 
 
 def threshold_linearity(thresholds):
-    """Largest |INL| and |DNL| in LSB, missing codes and LSB in mV from 15 thresholds in volts.
+    """Largest |INL| and |DNL| in LSB, missing codes, LSB and offset in mV from 15 thresholds in volts.
 
-    The LSB is the slope of the least-squares line through the thresholds.
+    The LSB is the slope of the least-squares line through the thresholds, and
+    the offset is that line's value at mid-scale (k = 8), where the ideal
+    threshold is zero.
     """
     thresholds = np.asarray(thresholds, dtype=float)
     if thresholds.shape != (COMPARATORS,):
@@ -76,4 +80,6 @@ def threshold_linearity(thresholds):
     widths = np.diff(thresholds)
     dnl = widths / lsb - 1
     missing = int(np.count_nonzero(widths <= 0))
-    return Linearity(float(np.max(np.abs(inl))), float(np.max(np.abs(dnl))), missing, float(lsb * 1e3))
+    offset = intercept + lsb * MID_SCALE
+    return Linearity(float(np.max(np.abs(inl))), float(np.max(np.abs(dnl))), missing,
+                     float(lsb * 1e3), float(offset * 1e3))

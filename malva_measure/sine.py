@@ -61,6 +61,12 @@ def code_error(codes, frequency):
     return int(np.max(np.abs(codes - ideal)))
 
 
+def max_residual(samples, frequency):
+    """Largest distance of the samples from their best-fit sine, in the samples' unit."""
+    fit = fit_sine(samples, frequency)
+    return float(np.max(np.abs(np.asarray(samples, dtype=float) - fit.fitted)))
+
+
 def sinad_db(codes, frequency):
     """SINAD of a coherent record, rectangular window, every bin but DC and the input counted as noise."""
     codes = _samples(codes)

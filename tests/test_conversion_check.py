@@ -8,6 +8,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import conversion_check as check  # noqa: E402
+from malva_measure import read_gray_record  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 END = 30e-9
 
@@ -51,3 +54,21 @@ def test_short_record_fails():
     instants, codes = record(3)
     with pytest.raises(ValueError):
         check.analyse(instants[:60], codes[:60], END)
+
+
+
+def test_figures_of_ideal_record():
+    error, residual, bits = check.judge(read_gray_record(CASES / "gray_ideal.txt"))
+    assert error == 0
+    assert 0.45 < residual < 0.55
+    assert bits == pytest.approx(3.81, abs=0.02)
+
+
+def test_figures_of_record_with_a_wrong_code():
+    codes = read_gray_record(CASES / "gray_ideal.txt")
+    clean = check.judge(codes)
+    codes[40] += 3 if codes[40] < 8 else -3
+    error, residual, bits = check.judge(codes)
+    assert error == 3
+    assert 2.5 < residual < 3.5
+    assert bits < clean[2] - 0.3

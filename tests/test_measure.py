@@ -17,6 +17,7 @@ from malva_measure import (  # noqa: E402
     eye_phase,
     fit_sine,
     gray_from_thermometer,
+    max_residual,
     read_gray_record,
     read_wrdata,
     sample_bits,
@@ -112,6 +113,21 @@ def test_sine_fit_recovers_known_signal(phase):
     assert fit.phase == pytest.approx(phase, abs=1e-9)
     assert fit.offset == pytest.approx(1.5, abs=1e-9)
     assert np.allclose(fit.fitted, samples, atol=1e-9)
+
+
+# Residual from the best-fit sine
+
+def test_residual_of_known_record():
+    # Add a Nyquist tone, which the sine fit cannot take up, so every sample sits 0.75 off the fit
+    n = np.arange(128)
+    sine = 7.5 + 6.0 * np.cos(2 * np.pi * FIN * n + 0.3)
+    assert max_residual(sine + 0.75 * (-1.0) ** n, FIN) == pytest.approx(0.75, abs=1e-9)
+    assert max_residual(sine - 0.75 * (-1.0) ** n, FIN) == pytest.approx(0.75, abs=1e-9)
+
+
+def test_residual_of_ideal_record():
+    codes = read_gray_record(CASES / "gray_ideal.txt")
+    assert 0.45 < max_residual(codes, FIN) < 0.55
 
 
 # Code error
@@ -216,6 +232,25 @@ def test_ideal_ladder():
     assert result.dnl_lsb == pytest.approx(0, abs=1e-12)
     assert result.missing_codes == 0
     assert result.lsb_mv == pytest.approx(25.0, abs=1e-9)
+    assert result.offset_mv == pytest.approx(0, abs=1e-9)
+
+
+# Offset
+
+def test_offset_of_shifted_ladder():
+    assert threshold_linearity(LADDER + 3.7e-3).offset_mv == pytest.approx(3.7, abs=1e-9)
+    assert threshold_linearity(LADDER - 1.2e-3).offset_mv == pytest.approx(-1.2, abs=1e-9)
+
+
+def test_offset_is_the_line_at_mid_scale():
+    # Move threshold 8 alone by 1.5 mV, which moves the line there by 1.5 / 15 mV
+    thresholds = LADDER.copy()
+    thresholds[7] += 1.5e-3
+    assert threshold_linearity(thresholds).offset_mv == pytest.approx(0.1, abs=1e-9)
+
+    # Tilt the line about mid-scale, which leaves the offset where it was
+    tilted = LADDER * 1.1 + 2.0e-3
+    assert threshold_linearity(tilted).offset_mv == pytest.approx(2.0, abs=1e-9)
 
 
 # A threshold at an end moved by d LSB keeps the residual d * (1 - 29/120)
