@@ -3,9 +3,19 @@ MALVA supply ripple
 vcc vcc 0 dc {vdd} sin({vdd} 0.01 100meg 4n)
 
 * input at mid-scale, with two small steps first that give the gain to sampler 8
-vd dpos 0 pwl(0 0 1n 0 1.05n 0.01 2n 0.01 2.05n -0.01 3n -0.01 3.05n 0)
+vd dpos dhold pwl(0 0 1n 0 1.05n 0.01 2n 0.01 2.05n -0.01 3n -0.01 3.05n 0)
+
+* servo for the second run, off in the first
+* It integrates the output of sampler 1 or 15 into the input while its enable is
+* high, and holds the input where it stopped, so that sampler sits at its threshold.
+bhold dhold 0 v = v(hold)
+chold hold 0 1p
+rhold hold 0 1g
+bservo 0 hold i = -2m*(v(en1)*(v(xcmp.m1p)-v(xcmp.m1n)) + v(en15)*(v(xcmp.m15p)-v(xcmp.m15n)))
+ven1 en1 0 pwl(0 0 1n 0)
+ven15 en15 0 pwl(0 0 1n 0)
 .include $ROOT/benches/frontend_track.inc
-.save v(vinp) v(vinn) v(xcmp.m8p) v(xcmp.m8n)
+.save v(vinp) v(vinn) v(xcmp.m8p) v(xcmp.m8n) v(xcmp.m1p) v(xcmp.m1n) v(xcmp.m15p) v(xcmp.m15n)
 
 .control
 * find the operating point by a 200 ns transient from rest, because gmin and
@@ -34,5 +44,58 @@ end
 let threshold_shift_lsb = shift/abs(gain)/0.025
 echo "gain_to_sampler = $&gain"
 echo "threshold_shift_lsb = $&threshold_shift_lsb"
+
+* second run at thresholds 1 and 15
+* The servo finds threshold 1 from 0 to 2.2 ns and threshold 15 from 14 to 16.2 ns.
+* Small steps then give each sampler's gain before its ripple period (4 to 14 ns, 18 to 28 ns).
+* Measure each output against the straight line between the ends of its period, because
+* after the 350 mV move from threshold 1 to 15 sampler 15 still drifts slowly.
+* End the run at an odd instant past 28 ns, because runs that ended at 28 and 28.1 ns
+* stopped with "timestep too small" on their last step.
+alter @vd[pwl] = [ 0 0 2.3n 0 2.35n 0.01 2.9n 0.01 2.95n -0.01 3.5n -0.01 3.55n 0 16.3n 0 16.35n 0.01 16.9n 0.01 16.95n -0.01 17.5n -0.01 17.55n 0 ]
+alter @ven1[pwl] = [ 0 1 2.2n 1 2.25n 0 ]
+alter @ven15[pwl] = [ 0 0 14n 0 14.05n 1 16.2n 1 16.25n 0 ]
+tran 10p 28.0123n 0 20p
+let pins = v(vinp)-v(vinn)
+let out1 = v(xcmp.m1p)-v(xcmp.m1n)
+let out15 = v(xcmp.m15p)-v(xcmp.m15n)
+
+* threshold 1
+meas tran out1_up find out1 at=2.85n
+meas tran out1_down find out1 at=3.45n
+meas tran pins1_up find pins at=2.85n
+meas tran pins1_down find pins at=3.45n
+let gain1 = (out1_up-out1_down)/(pins1_up-pins1_down)
+meas tran out1_start find out1 at=4n
+meas tran out1_end find out1 at=14n
+let ripple1 = out1-out1_start-(out1_end-out1_start)*(time-4e-9)/10e-9
+meas tran ripple1_high max ripple1 from=4n to=14n
+meas tran ripple1_low min ripple1 from=4n to=14n
+let shift1 = abs(ripple1_high)
+if abs(ripple1_low) > shift1
+let shift1 = abs(ripple1_low)
+end
+let threshold_shift_1_lsb = shift1/abs(gain1)/0.025
+
+* threshold 15
+meas tran out15_up find out15 at=16.85n
+meas tran out15_down find out15 at=17.45n
+meas tran pins15_up find pins at=16.85n
+meas tran pins15_down find pins at=17.45n
+let gain15 = (out15_up-out15_down)/(pins15_up-pins15_down)
+meas tran out15_start find out15 at=18n
+meas tran out15_end find out15 at=28n
+let ripple15 = out15-out15_start-(out15_end-out15_start)*(time-18e-9)/10e-9
+meas tran ripple15_high max ripple15 from=18n to=28n
+meas tran ripple15_low min ripple15 from=18n to=28n
+let shift15 = abs(ripple15_high)
+if abs(ripple15_low) > shift15
+let shift15 = abs(ripple15_low)
+end
+let threshold_shift_15_lsb = shift15/abs(gain15)/0.025
+echo "gain_to_sampler_1 = $&gain1"
+echo "gain_to_sampler_15 = $&gain15"
+echo "threshold_shift_1_lsb = $&threshold_shift_1_lsb"
+echo "threshold_shift_15_lsb = $&threshold_shift_15_lsb"
 .endc
 .end
