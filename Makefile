@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/malva.toml
 MALVA_PORTS := vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0
 
-.PHONY: all setup build convert test signoff check sizing clean
+.PHONY: all setup build convert test signoff check sizing mismatch clean
 
 all: build
 
@@ -38,6 +38,17 @@ check: setup test signoff
 sizing:
 	$(PYTHON) sizing/sweep.py
 	$(PYTHON) sizing/size.py
+
+# thresholds under mismatch at slow_cold and fast, which CI leaves out
+MISMATCH_CORNERS := slow_cold fast
+MISMATCH_JOBS ?= 2
+
+mismatch:
+	status=0; \
+	for corner in $(MISMATCH_CORNERS); do \
+		signoff sim $(CONFIG) thresholds --corner $$corner --samples 10 -j $(MISMATCH_JOBS) --out build/mismatch/$$corner || status=1; \
+	done; \
+	$(PYTHON) benches/mismatch_summary.py $(addprefix build/mismatch/,$(MISMATCH_CORNERS)) && exit $$status
 
 clean:
 	rm -rf build
