@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Thresholds, INL and DNL from the comparator sweep."""
+import csv
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +11,36 @@ from malva_measure import extract_thresholds, read_wrdata, threshold_linearity  
 
 COMPARATORS = 15
 RAMP_START = 2.5e-9         # the input ramp of benches/thresholds.sp starts at 2 ns
+SIZES = Path(__file__).resolve().parent.parent / "sizing" / "sizes.csv"
+
+
+def sized_tail_vdsat():
+    """Saturation voltage of the preamplifier tail from the sizing table."""
+    try:
+        rows = [line for line in SIZES.read_text().splitlines() if not line.startswith("#")]
+    except OSError as error:
+        raise ValueError(f"cannot read {SIZES}: {error.strerror}") from error
+    found = [row["value"] for row in csv.DictReader(rows)
+             if (row["block"], row["device"], row["parameter"]) == ("preamp", "tail", "vdsat V")]
+    if len(found) != 1:
+        raise ValueError(f"{SIZES.name} holds {len(found)} preamp tail vdsat rows, expected 1")
+    return float(found[0])
+
+
+def tail_drain(folder):
+    """Lowest preamplifier tail drain at mid-scale, as the deck printed it."""
+    path = folder / "tail_drain.txt"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error.strerror}") from error
+    match = re.fullmatch(r"\s*tail_drain\s*=\s*(\S+)\s*", text)
+    if not match:
+        raise ValueError(f"{path.name} does not hold one 'tail_drain = value' line")
+    value = float(match.group(1))
+    if not value == value or abs(value) == float("inf"):
+        raise ValueError(f"{path.name} holds a non-finite drain voltage")
+    return value
 
 
 def main():
@@ -21,6 +53,7 @@ def main():
         ramp = time > RAMP_START
         thresholds = extract_thresholds(values["vin"][ramp], [values[f"out{k}"][ramp] for k in range(1, COMPARATORS + 1)])
         result = threshold_linearity(thresholds)
+        margin = tail_drain(folder) - sized_tail_vdsat()
     except ValueError as error:
         sys.exit(f"thresholds: {error}")
 
@@ -31,6 +64,8 @@ def main():
     print(f"dnl_lsb = {result.dnl_lsb:.4f}")
     print(f"missing_codes = {result.missing_codes}")
     print(f"lsb_mv = {result.lsb_mv:.3f}")
+    print(f"offset_mv = {result.offset_mv:.3f}")
+    print(f"tail_margin_v = {margin:.4f}")
 
 
 if __name__ == "__main__":
