@@ -76,6 +76,62 @@ Fix
    delay of about 30 ps shifts every threshold by the same 0.3 mV, which the
    least-squares line absorbs.
 
+Common input offset from the input follower
+-------------------------------------------
+
+What failed
+   In the 30 mismatch samples of the thresholds bench at tt (CI run, ``signoff
+   sim signoff/malva.toml thresholds --corner tt --samples 30``), the fifteen
+   thresholds moved together with a sigma of 8.6 mV (0.34 LSB) at the pins. No
+   limit bounded that offset.
+
+Cause
+   Mismatch was drawn in one block at a time, in copies of the project under
+   build/ in which every other kit device carried ``mm_ok=0`` (the kit's own
+   instance switch, which sets the sigma of each agauss draw to zero). These
+   copies also ran with ``.options klu``. Each run took 70 to 150 s of wall
+   time on the shared machine.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - mismatch drawn in
+        - samples at tt
+        - offset at the pins
+      * - input followers only (xqp, xqn of inbuf)
+        - 5
+        - sigma 7.1 mV, from -4.2 to 12.2 mV
+      * - the rest of inbuf (termination, tap divider, pull-downs)
+        - 5
+        - sigma 0.46 mV
+      * - every cell but inbuf
+        - 6
+        - sigma 0.41 mV
+
+   The nominal offset at tt is 1.0 mV. Each follower was one npn13G2 instance
+   with Nx = 6, and the kit draws one 10% emitter-area spread for each
+   instance whatever its size. Through the saturation current alone that is
+   2.6 mV of Vbe at 27 C. The model also scales the series resistances and the
+   thermal resistance by the instance's area, and 6 mA flows through them, so
+   each follower moved by 5 to 6 mV.
+
+Fix
+   Each follower side is six separate Nx = 1 instances at 1 mA each, with the
+   same emitter count, current density and total capacitance, so the area
+   spread averages over six draws. In 30 samples at tt (same command, in a
+   copy with ``.options klu``, 1 to 2.5 min a sample) the offset has a mean
+   of 0.78 mV and a sigma of 3.21 mV, so mean plus and minus three sigma span
+   -8.8 to 10.4 mV. The worst INL of those samples is 0.323 LSB (sample 28),
+   as the added instances change every later draw. Ten samples at slow_cold
+   (``make mismatch``) give a sigma of 3.17 mV. The -3 dB input bandwidth at
+   slow is 4.57 GHz (``signoff sim signoff/malva.toml bandwidth --corner
+   slow``), against 4.56 GHz before.
+
+   The thresholds bench prints the offset as ``thresholds.offset_mv``, the
+   least-squares line at mid-scale, and the project row threshold_offset holds
+   the mean and three sigma of 30 samples within 12.5 mV (half an LSB) either
+   way.
+
 LV tail saturation voltage
 --------------------------
 
@@ -89,11 +145,75 @@ Cause
    At 100 uA the unit runs in strong inversion. The 95% definition also takes
    in its output slope.
 
+   Output curves of the unit at 100 uA (a separate sweep with a diode-fed
+   gate, not part of sizing/sweep.py) show that the 95% point is set by the
+   output slope and not by the knee. A wider unit keeps no more of its current
+   at 0.3 V, and its 95% point rises:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - unit (W / L in um)
+        - Id(0.3 V) / Id(0.6 V), tt 27 C
+        - 95% of Id(0.6 V)
+        - 95% of the line through 0.45 to 0.6 V, tt 27 C
+        - same, ss 0 C
+      * - 10 / 2.5
+        - 0.933
+        - 0.336 V
+        - 0.261 V
+        - 0.243 V
+      * - 20 / 2.5
+        - 0.937
+        - 0.352 V
+        - 0.201 V
+        - 0.188 V
+      * - 30 / 2.5
+        - 0.929
+        - 0.377 V
+        - 0.176 V
+        - 0.164 V
+      * - 16 / 1.5
+        - 0.921
+        - 0.396 V
+        - 0.185 V
+        - 0.172 V
+
+   Every LV tail shares the gate line vbn, which the ten-unit diode of the
+   bias cell sets. A preamplifier tail at the unit's length therefore runs at
+   the unit's current density and saturation voltage whatever its width, and
+   a lower saturation voltage at 0.9 mA needs a lower gate voltage, from a
+   wider diode unit in the bias cell (for every tail) or a gate line of its own.
+
+   The thresholds bench now prints the lowest preamplifier tail drain at
+   mid-scale (``thresholds.tail_drain_v``), over the whole input ramp
+   (``thresholds.tail_drain_ramp_v``), and the mid-scale drain less the sized
+   0.336 V (``thresholds.tail_margin_v``, row preamp_tail_margin). At
+   slow_cold (``signoff sim signoff/malva.toml thresholds --corner slow_cold``)
+   the lowest drain is 0.444 V at mid-scale and 0.400 V over the +-220 mV
+   ramp, not the 0.3 V that the plan assumed, so the margin is 0.108 V at
+   mid-scale and 0.064 V at the ends of the ramp. It is 0.288 V at tt (same
+   bench, in a copy with ``.options klu``).
+
+   A lower saturation voltage at the same 225 um2 raises gm/Id of the tail,
+   and with it the tail-ratio term of the offset budget. With the kit's
+   3.9 mV um for Vt and 0.5% um for the current factor, a 225 um2 tail has
+   sigma(Vt) = 0.26 mV. At 100 uA a unit, gm/Id is 5.2 /V for the present
+   unit, 7.1 /V for 20 um by 2.5 um and 8.1 /V for 16 um by 1.5 um (same
+   sweep), so the tail current spreads by 0.14%, 0.19% and 0.21%, and the term
+   refers 0.26, 0.36 and 0.41 mV through its 195 mV. All stay within the
+   0.9 mV of the budget.
+
 Fix
-   None yet. Tree and latch tails sit at 0.48 V or more at slow_cold (tree
-   bench), so they keep their current. The preamplifier input-pair tails sit
-   near 0.3 V at slow_cold, and the threshold rows at that corner show the
-   effect. A lower-density tail line for the preamplifiers is the candidate fix.
+   None in the circuit. The preamplifier tails keep 50 mV or more below their
+   lowest drain at slow_cold with the sized 0.336 V, which the
+   preamp_tail_margin row holds at every corner. The sizing rule (0.15 V plus
+   0.05 V, from the 0.3 V drain of the plan) cannot be met by any width at
+   100 uA a unit with the 95% definition, and ``make sizing`` still fails on
+   the latch, XOR, sampler and preamplifier tails. Meeting it needs a unit of
+   16 um by 1.5 um (same gate area, knee 0.185 V) or 20 um by 2.5 um in the
+   bias diode and in every tail, with the saturation voltage taken at the knee
+   of the output curve.
 
 Static-clock benches stalled on held latches
 --------------------------------------------
@@ -171,3 +291,32 @@ Cause
 
 Fix
    The step now comes just after a sampling edge, 180 ps before the next one.
+
+Ripple at the outer thresholds
+------------------------------
+
+What failed
+   The ripple bench held the input at mid-scale only, and the nominal circuit
+   is symmetric there, so its figure (6.6e-6 LSB at tt) said little about
+   thresholds 1 and 15. A second transient now holds the input at each of
+   them in turn with a servo, which integrates the sampler's output into the
+   input and then freezes. Its first runs, in a copy with ``.options klu`` at
+   tt, stopped with "timestep too small" at xfe.xp1.xqcn on their last step,
+   once with the run ending at 28 ns and once at 28.1 ns (3 min of wall time
+   each). The data up to that step were complete.
+
+Cause
+   Not found. The failure sat on the final step whatever the end time, and a
+   run ending at 28.0123 ns finished.
+
+Fix
+   The second transient ends at 28.0123 ns. In that run sampler 15 still
+   drifted by 1.2 mV over its ripple period after the 350 mV move from
+   threshold 1, so each outer output is measured against the straight line
+   between the ends of its period. At tt the shifts were 6.6e-6 LSB at
+   mid-scale, 2.6e-4 LSB at threshold 1 and 1.6e-3 LSB at threshold 15 (3 min).
+   Three mismatch samples at tt (``signoff sim signoff/malva.toml ripple
+   --corner tt --samples 3``, in the same copy, 5 to 6 min each) gave at most
+   1.1e-3, 6.5e-4 and 1.6e-3 LSB. Under mismatch the mid-scale input of the
+   first run is no longer at sampler 8's threshold (its output sat up to 64 mV
+   off zero), but the sampler stays in its linear range there.
