@@ -31,6 +31,35 @@ Operating conditions
    * - Output load
      - 100 ohm differential and 50 fF on each pin
 
+The ladder references are fixed EMFs behind 50 ohm, so 1 LSB at the input
+pins follows the ladder's resistance. The nominal thresholds runs (``signoff
+sim signoff/malva.toml thresholds --corner CORNER``, in a copy with
+``.options klu``, which gave the same 25.78 mV at slow_cold as the deck
+without it) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 LSB at the pins
+   * - tt
+     - 25.41 mV
+   * - slow
+     - 26.65 mV
+   * - slow_cold
+     - 25.78 mV
+   * - fast
+     - 24.11 mV
+
+From tt to slow the LSB grows by 4.9%. The ladder's span grows from 200.8 to
+210.5 mV (4.8%), because its rsil segments rise against the fixed 50 ohm
+sources, and the input follower's gain falls from 0.988 to 0.985 (0.3%). The
+preamplifier's gain does not set the thresholds, which are the zero crossings
+of its two like pairs, and the remaining 0.2% the other way comes from the
+preamplifier and sampler. The span and the follower gain were read in the same
+runs from probes on the ladder ends and the follower outputs, added to a copy
+of the bench.
+
 Performance
 -----------
 
@@ -46,9 +75,9 @@ Performance
    * - Threshold INL, DNL
      - 0.055 LSB, 0.054 LSB (slow_cold), no missing code
    * - Threshold INL, 30 mismatch samples at tt
-     - 0.256 LSB
+     - 0.323 LSB
    * - Input offset, 30 mismatch samples at tt
-     - sigma 8.6 mV, common to all fifteen thresholds
+     - mean 0.8 mV, sigma 3.2 mV, common to all fifteen thresholds
    * - -3 dB bandwidth from a 50 ohm source
      - 4.56 GHz (slow)
    * - Mid-scale threshold shift, 20 mVpp at 100 MHz on vcc
@@ -57,6 +86,10 @@ Performance
      - 504 mW (tt)
    * - Highest HBT collector-emitter voltage
      - 1.356 V (slow_cold), 1.130 V with the clock and input pins open (fast)
+
+The two mismatch rows come from ``signoff sim signoff/malva.toml thresholds
+--corner tt --samples 30``, run with ``.options klu`` after the input follower
+was split into six instances a side, and not from the CI run.
 
 Output coding and timing
 ------------------------

@@ -122,8 +122,9 @@ Fix
    copy with ``.options klu``, 1 to 2.5 min a sample) the offset has a mean
    of 0.78 mV and a sigma of 3.21 mV, so mean plus and minus three sigma span
    -8.8 to 10.4 mV. The worst INL of those samples is 0.323 LSB (sample 28),
-   as the added instances change every later draw. Ten samples at slow_cold
-   (``make mismatch``) give a sigma of 3.17 mV. The -3 dB input bandwidth at
+   as the added instances change every later draw. Ten samples each
+   (``make mismatch``, same copy) give a sigma of 3.17 mV at slow_cold and
+   2.41 mV at fast. The -3 dB input bandwidth at
    slow is 4.57 GHz (``signoff sim signoff/malva.toml bandwidth --corner
    slow``), against 4.56 GHz before.
 

@@ -59,9 +59,14 @@ bench has no mismatch. The thirty mismatch samples of the same run print their
 fifteen thresholds. Against each sample's least-squares line the INL of one
 threshold has a sigma of 0.065 to 0.101 LSB, with 0.096 LSB at threshold 1 and
 0.065 LSB at threshold 15, within the 0.11 LSB that the offset budget allows
-at the ends. The fifteen thresholds also move together, with a sigma of
-8.6 mV. That input offset is bounded by no limit and its source is not yet
-found.
+at the ends. The fifteen thresholds also moved together, with a sigma of
+8.6 mV. That common offset came from the input follower, one instance a side,
+which carried one emitter-area draw. The follower is now six separate
+instances a side, and 30 mismatch samples at tt (`signoff sim
+signoff/malva.toml thresholds --corner tt --samples 30`, run with `.options
+klu`) give an offset sigma of 3.21 mV and a worst INL of 0.323 LSB. The
+threshold_offset row bounds that offset. The table above is from the CI run
+before that change.
 
 One whole-converter run (30 ns, 1,426 HBTs, one ngspice thread) took 21 to
 24 minutes at each corner in that CI run, with the four corners side by side.
@@ -89,6 +94,16 @@ target after it has checked the tools):
     make check
 
 Both commands install the Python packages that they import (`requirements.txt`).
+
+Run ten mismatch samples of the thresholds bench at slow_cold and at fast,
+which CI leaves out, and print the worst INL and the offset sigma of each
+corner (MISMATCH_JOBS sets the parallel runs, 2 by default):
+
+    make mismatch
+
+On this revision, run in a copy with `.options klu`, it gave a worst INL of
+0.232 LSB and an offset sigma of 3.17 mV at slow_cold, and 0.268 LSB and
+2.41 mV at fast.
 
 ## Ports
 
