@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Thresholds, INL and DNL from the comparator sweep."""
 import csv
+import math
 import os
 import re
 import sys
@@ -38,7 +39,7 @@ def tail_drain(folder):
     if not match:
         raise ValueError(f"{path.name} does not hold one 'tail_drain = value' line")
     value = float(match.group(1))
-    if not value == value or abs(value) == float("inf"):
+    if not math.isfinite(value):
         raise ValueError(f"{path.name} holds a non-finite drain voltage")
     return value
 
