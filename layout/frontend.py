@@ -2,6 +2,7 @@
 # Front end layout
 
 import argparse
+import itertools
 import json
 import math
 import os
@@ -492,13 +493,14 @@ def build_inbuf(library, cell, height):
 
     # pull-downs, one row per side in turn, so both sides see the same gradient
     per_row = 20
-    rows = []
+    by_device = []
     for device in pulldowns:
-        left = units(device)
+        left, own = units(device), []
         while left > 0:
-            rows.append((device, min(per_row, left)))
+            own.append((device, min(per_row, left)))
             left -= per_row
-    rows = [row for pair in zip(rows[0::2], rows[1::2]) for row in pair] if len(rows) % 2 == 0 else rows
+        by_device.append(own)
+    rows = [row for turn in itertools.zip_longest(*by_device) for row in turn if row]
     for device, count in rows:
         # drains on Metal3, further from the sources and the substrate, because they load the input lines
         got = draw_mos(drawing, KIT.of(device), x0 + 0.5, y + 1.6, hv=True, count=count, drain_metal=3)
