@@ -59,6 +59,10 @@ Preamplifier pairs
    Every row has a dummy at each end, with collector, base and emitter tied to
    ground. The two cascodes sit in a ninth row between dummies.
 
+Input buffer
+   The sixty pull-down units of each side are drawn in rows of twenty, the
+   rows of the two sides in turn. The two followers lie in rows above them.
+
 Resistors and tails
    The two loads lie side by side under the supply rail, and the two
    degeneration resistors side by side under the array. The four tails are
@@ -67,8 +71,9 @@ Resistors and tails
 
 Wiring in the array
    Between two rows of npn13G2, a channel holds one track a net. Metal2 stubs
-   run down from each device's base and emitter and up from its collector to
-   the track of its net. The emitter, collector and ground tracks are Metal3.
+   run from each device's pins to the track of its net. The even rows are
+   mirrored, so each pair of rows sends its bases and emitters into the one
+   channel between them and its collectors into the channels outside. The emitter, collector and ground tracks are Metal3.
    The four base lines run on Metal5 three tracks apart, because on Metal3
    beside their neighbours they gave each input line 2.2 pF of wiring
    (see the failures list, "Input bandwidth on the extracted front end").
