@@ -110,26 +110,27 @@ Results
 
 The figures below come from the final layout script of this revision. The
 front end's own configuration was run by ``signoff run signoff/frontend.toml``
-(4 min 22 s of wall time and 601 s of CPU on a shared 8-core machine, the
+(6 min 30 s of wall time and 776 s of CPU on a shared 8-core machine, the
 three corners of the row in parallel). The converter's benches were run by
 ``signoff sim signoff/malva.toml BENCH --corner CORNER --samples 0 -j 1``,
-which simulates the extracted front end.
+which simulates the extracted front end. CPU times moved by up to 40% between
+repeated runs with the load that other jobs put on the machine.
 
 ========================================== ======================= ==============================
 figure                                     value                   run
 ========================================== ======================= ==============================
 cell size (bounding box)                   1367 um x 185 um        ``make layout``
 area of the layout's extent                0.253 mm2               frontend.area_um2, lvs
-DRC, kit's KLayout deck with extra rules   no violation, 24 s      drc
-LVS                                        895 devices and 39      lvs, 48 s with the extraction
+DRC, kit's KLayout deck with extra rules   no violation, 32 s      drc
+LVS                                        895 devices and 39      lvs, 55 s with the extraction
                                            ports match
 extracted wiring capacitance               11.2 pF                 frontend.wiring_fF, pex
 wiring on each input line                  0.77 pF (bufp)          extracted netlist
 preamplifier-output INL                    0.015, 0.047, 0.019 LSB frontend_inl at tt, slow, fast
 planted fault (taps r7 and r9 crossed)     caught by LVS, 46 s     faults
-threshold INL, DNL, LSB at tt              0.017 LSB, 0.015 LSB,   thresholds bench, tt, 337 s
+threshold INL, DNL, LSB at tt              0.017 LSB, 0.015 LSB,   thresholds bench, tt, 395 s
                                            25.48 mV                of CPU
-input bandwidth at slow                    4.14 GHz                bandwidth bench, slow, 373 s
+input bandwidth at slow                    4.14 GHz                bandwidth bench, slow, 518 s
                                                                    of CPU
 ========================================== ======================= ==============================
 
