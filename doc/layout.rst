@@ -59,6 +59,10 @@ Preamplifier pairs
    Every row has a dummy at each end, with collector, base and emitter tied to
    ground. The two cascodes sit in a ninth row between dummies.
 
+Input buffer
+   The sixty pull-down units of each side are drawn in rows of twenty, the
+   rows of the two sides in turn. The two followers lie in rows above them.
+
 Resistors and tails
    The two loads lie side by side under the supply rail, and the two
    degeneration resistors side by side under the array. The four tails are
@@ -67,8 +71,9 @@ Resistors and tails
 
 Wiring in the array
    Between two rows of npn13G2, a channel holds one track a net. Metal2 stubs
-   run down from each device's base and emitter and up from its collector to
-   the track of its net. The emitter, collector and ground tracks are Metal3.
+   run from each device's pins to the track of its net. The even rows are
+   mirrored, so each pair of rows sends its bases and emitters into the one
+   channel between them and its collectors into the channels outside. The emitter, collector and ground tracks are Metal3.
    The four base lines run on Metal5 three tracks apart, because on Metal3
    beside their neighbours they gave each input line 2.2 pF of wiring
    (see the failures list, "Input bandwidth on the extracted front end").
@@ -105,26 +110,27 @@ Results
 
 The figures below come from the final layout script of this revision. The
 front end's own configuration was run by ``signoff run signoff/frontend.toml``
-(4 min 22 s of wall time and 601 s of CPU on a shared 8-core machine, the
+(6 min 30 s of wall time and 776 s of CPU on a shared 8-core machine, the
 three corners of the row in parallel). The converter's benches were run by
 ``signoff sim signoff/malva.toml BENCH --corner CORNER --samples 0 -j 1``,
-which simulates the extracted front end.
+which simulates the extracted front end. CPU times moved by up to 40% between
+repeated runs with the load that other jobs put on the machine.
 
 ========================================== ======================= ==============================
 figure                                     value                   run
 ========================================== ======================= ==============================
 cell size (bounding box)                   1367 um x 185 um        ``make layout``
 area of the layout's extent                0.253 mm2               frontend.area_um2, lvs
-DRC, kit's KLayout deck with extra rules   no violation, 24 s      drc
-LVS                                        895 devices and 39      lvs, 48 s with the extraction
+DRC, kit's KLayout deck with extra rules   no violation, 32 s      drc
+LVS                                        895 devices and 39      lvs, 55 s with the extraction
                                            ports match
 extracted wiring capacitance               11.2 pF                 frontend.wiring_fF, pex
 wiring on each input line                  0.77 pF (bufp)          extracted netlist
 preamplifier-output INL                    0.015, 0.047, 0.019 LSB frontend_inl at tt, slow, fast
 planted fault (taps r7 and r9 crossed)     caught by LVS, 46 s     faults
-threshold INL, DNL, LSB at tt              0.017 LSB, 0.015 LSB,   thresholds bench, tt, 337 s
+threshold INL, DNL, LSB at tt              0.017 LSB, 0.015 LSB,   thresholds bench, tt, 395 s
                                            25.48 mV                of CPU
-input bandwidth at slow                    4.14 GHz                bandwidth bench, slow, 373 s
+input bandwidth at slow                    4.14 GHz                bandwidth bench, slow, 518 s
                                                                    of CPU
 ========================================== ======================= ==============================
 
