@@ -72,12 +72,12 @@ def units(device):
 
 # Kit cells
 
-def variant_of(device):
+def variant_of(device, npn_pcell=False):
     """(variant name, PCell, parameters) for a device drawn by a kit PCell; None for the fixed npn13G2."""
     model, params = device["model"], device["params"]
     if model == "npn13g2":
         count = int(params.get("nx", "1"))
-        return None if count == 1 else (f"npn13G2_nx{count}", "npn13G2", {"Nx": count})
+        return None if count == 1 and not npn_pcell else (f"npn13G2_nx{count}", "npn13G2", {"Nx": count})
     pcell = {"rsil": "rsil", "rppd": "rppd", "cap_cmim": "cmim", "sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmosHV"}.get(model)
     if pcell is None:
         sys.exit(f"frontend: no layout for {device['name']} ({model})")
@@ -168,6 +168,9 @@ class Kit:
     def of(self, device):
         found = variant_of(device)
         return self.npn if found is None else self.cells[found[0]]
+
+    def pcell(self, device):
+        return self.cells[variant_of(device, npn_pcell=True)[0]]
 
 
 def draw_mos(drawing, cell, x, y, hv, count=1, spacing=1.0, drain_metal=2):
@@ -515,7 +518,7 @@ def build_inbuf(library, cell, height):
     for device in followers:
         by_nets[tuple(device["nodes"][:3])] += [device] * units(device)
     for (collector, base, emitter), group in by_nets.items():
-        body = KIT.of(group[0])
+        body = KIT.pcell(group[0])
         box = body.bounding_box()
         width = box[1][0] - box[0][0] + 0.6
         yc = y + 3.33 + 0.3
@@ -601,7 +604,8 @@ def main():
     top_cell = cells["frontend"]
 
     # kit variants for every device of the three leaf cells
-    wanted = [variant_of(d) for name in ("inbuf", "ladder", "preamp") for d in cells[name]["devices"]]
+    # The followers are always PCells, whose pins line up in a row whatever their emitter count.
+    wanted = [variant_of(d, npn_pcell=name == "inbuf") for name in ("inbuf", "ladder", "preamp") for d in cells[name]["devices"]]
     wanted = [one for one in wanted if one] + [("ptap", "ptap1", {"w": "1u", "l": "1u"})]
     print(f"frontend: {len({one[0] for one in wanted})} PCell variants", flush=True)
     library = gdstk.Library("frontend", unit=1e-6, precision=1e-9)
