@@ -25,7 +25,13 @@ build/stress/malva: benches/stress.py signoff/malva.toml $(wildcard circuits/*.s
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-layout: build/layout/frontend.gds
+layout: build/layout/frontend.gds build/layout/frontend.spice
+
+# extracted front end with each multi-finger MOS as one device again
+# Magic extracts every finger as a device of its own, which doubled the run time of the benches.
+build/layout/frontend.spice: build/layout/frontend.gds layout/merge_fingers.py
+	signoff extract layout/extract.toml frontend
+	$(PYTHON) layout/merge_fingers.py build/extracted/frontend.spice --out $@
 
 build/layout/frontend.gds: layout/frontend.py layout/pcells.py circuits/frontend.sp circuits/inbuf.sp circuits/ladder.sp circuits/preamp.sp
 	$(PYTHON) layout/frontend.py --out $@
@@ -70,7 +76,7 @@ mismatch:
 	$(PYTHON) benches/mismatch_summary.py $(addprefix build/mismatch/,$(MISMATCH_CORNERS)) && exit $$status
 
 # short benches at the crossed corners, outside CI
-crossed: setup build
+crossed: setup build layout
 	signoff sim -j $(JOBS) corners/crossed.toml thresholds bandwidth ripple tree open_inputs --corner $(CROSSED) --out build/crossed
 
 clean:

@@ -1,0 +1,71 @@
+# Finger merge of the extracted front end
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import merge_fingers  # noqa: E402
+
+NETLIST = """* two tails of three fingers, one finger drawn the other way round
+.subckt cell a b vbn vss
+X0 a vbn vss vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=5u l=2.5u
+X1 vss vbn a vss sg13_lv_nmos ad=10p pd=20u as=30p ps=40u w=5u l=2.5u
+X2 a vbn vss vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=5u l=2.5u
+X3 b vbn vss vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=7u l=2.5u
+X4 b vbn vss vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=7u l=1u
+X5 a b vss npn13G2 nx=1
+C0 a vss 1.5f
+.ends cell
+"""
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and "sg13_lv_nmos" in words:
+            found[words[0]] = (words[1:5], dict(w.split("=") for w in words if "=" in w))
+    return found
+
+
+def test_fingers_merge_into_one_device():
+    print("merging three fingers of one tail")
+    text, fingers, count = merge_fingers.merge(NETLIST)
+    assert (fingers, count) == (5, 3)
+    merged = devices(text)
+    nodes, params = merged["X0"]
+    assert nodes == ["a", "vbn", "vss", "vss"]
+    assert float(params["w"]) == pytest.approx(15e-6)
+    assert params["ng"] == "3"
+
+    # the reversed finger's source area counts as drain area
+    assert float(params["ad"]) == pytest.approx(1e-12 + 30e-12 + 1e-12)
+    assert float(params["as"]) == pytest.approx(3e-12 + 10e-12 + 3e-12)
+    assert float(params["pd"]) == pytest.approx(2e-6 + 40e-6 + 2e-6)
+
+
+def test_other_lengths_and_devices_stay_apart():
+    print("keeping devices of another length, the HBT and the capacitor")
+    text, _, _ = merge_fingers.merge(NETLIST)
+    merged = devices(text)
+    assert set(merged) == {"X0", "X3", "X4"}
+    assert merged["X4"][1]["l"] == "1u"
+    assert "X5 a b vss npn13G2 nx=1" in text
+    assert "C0 a vss 1.5f" in text
+
+
+def test_garbled_value_fails():
+    print("refusing an unreadable width")
+    with pytest.raises(ValueError):
+        merge_fingers.merge(NETLIST.replace("w=5u l=2.5u\nX1", "w=5q l=2.5u\nX1"))
+
+
+def test_netlist_without_mos_fails(tmp_path):
+    print("refusing a netlist with no MOS")
+    source = tmp_path / "empty.spice"
+    source.write_text(".subckt cell a vss\nC0 a vss 1f\n.ends cell\n")
+    sys.argv = ["merge_fingers", str(source), "--out", str(tmp_path / "out.spice")]
+    with pytest.raises(SystemExit):
+        merge_fingers.main()
