@@ -23,11 +23,11 @@ let tail_drain_ramp = 10
 let mid = length(time) - mean(time ge 22n)*length(time)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach side eip ein erp ern
-    let drain = v(xfe.xp{$k}.{$side})[mid]
+    let drain = v(xfe.xp{$k}_{$side})[mid]
     if drain < tail_drain
       let tail_drain = drain
     end
-    let drain = vecmin(v(xfe.xp{$k}.{$side}))
+    let drain = vecmin(v(xfe.xp{$k}_{$side}))
     if drain < tail_drain_ramp
       let tail_drain_ramp = drain
     end
