@@ -12,11 +12,14 @@ all: build
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# stress checks for the whole-converter benches
-build: build/stress/malva
+# stress checks for the whole-converter benches, and the tree bench's stimulus
+build: build/stress/malva build/tree/stimulus.inc
 
 build/stress/malva: benches/stress.py $(wildcard circuits/*.sp)
 	$(PYTHON) benches/stress.py --top malva --instance xdut --nodes "$(MALVA_PORTS)" --out $@
+
+build/tree/stimulus.inc: benches/tree_stimulus.py benches/tree_check.py
+	$(PYTHON) benches/tree_stimulus.py --out $@
 
 # whole converter at tt, printing its codes and code error
 convert: setup build

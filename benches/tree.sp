@@ -23,274 +23,9 @@ vdvn dvsn vcc pulse(-0.3 0 140p 20p 20p 180p 400p)
 rdvp dvsp dvp 50
 rdvn dvsn dvn 50
 
-* apply 4 settling cycles, the 16 codes, the 240 single bubbles and 6 flushing cycles, one a cycle,
-* switching 40 ps after the rising source edge as the comparators' slave latches do
-vt1p t1sp vcc pwl(0p -0.3 1040p -0.3 1060p 0 4240p 0 4260p -0.3 7240p -0.3 7260p 0 10040p 0 10060p -0.3
-+ 10240p -0.3 10260p 0 13040p 0 13060p -0.3 13240p -0.3 13260p 0 16040p 0 16060p -0.3 16240p -0.3 16260p 0
-+ 19040p 0 19060p -0.3 19240p -0.3 19260p 0 22040p 0 22060p -0.3 22240p -0.3 22260p 0 25040p 0 25060p -0.3
-+ 25240p -0.3 25260p 0 28040p 0 28060p -0.3 28240p -0.3 28260p 0 31040p 0 31060p -0.3 31240p -0.3 31260p 0
-+ 34040p 0 34060p -0.3 34240p -0.3 34260p 0 37040p 0 37060p -0.3 37240p -0.3 37260p 0 40040p 0 40060p -0.3
-+ 40240p -0.3 40260p 0 43040p 0 43060p -0.3 43240p -0.3 43260p 0 46040p 0 46060p -0.3 46240p -0.3 46260p 0
-+ 49040p 0 49060p -0.3 49240p -0.3 49260p 0)
-vt1n t1sn vcc pwl(0p 0 1040p 0 1060p -0.3 4240p -0.3 4260p 0 7240p 0 7260p -0.3 10040p -0.3 10060p 0 10240p 0
-+ 10260p -0.3 13040p -0.3 13060p 0 13240p 0 13260p -0.3 16040p -0.3 16060p 0 16240p 0 16260p -0.3 19040p -0.3
-+ 19060p 0 19240p 0 19260p -0.3 22040p -0.3 22060p 0 22240p 0 22260p -0.3 25040p -0.3 25060p 0 25240p 0
-+ 25260p -0.3 28040p -0.3 28060p 0 28240p 0 28260p -0.3 31040p -0.3 31060p 0 31240p 0 31260p -0.3 34040p -0.3
-+ 34060p 0 34240p 0 34260p -0.3 37040p -0.3 37060p 0 37240p 0 37260p -0.3 40040p -0.3 40060p 0 40240p 0
-+ 40260p -0.3 43040p -0.3 43060p 0 43240p 0 43260p -0.3 46040p -0.3 46060p 0 46240p 0 46260p -0.3 49040p -0.3
-+ 49060p 0 49240p 0 49260p -0.3)
-rt1p t1sp t1p 50
-rt1n t1sn t1n 50
-vt2p t2sp vcc pwl(0p -0.3 1240p -0.3 1260p 0 4040p 0 4060p -0.3 4240p -0.3 4260p 0 4440p 0 4460p -0.3
-+ 7240p -0.3 7260p 0 7440p 0 7460p -0.3 10040p -0.3 10060p 0 10240p 0 10260p -0.3 10440p -0.3 10460p 0
-+ 13240p 0 13260p -0.3 13440p -0.3 13460p 0 16240p 0 16260p -0.3 16440p -0.3 16460p 0 19240p 0 19260p -0.3
-+ 19440p -0.3 19460p 0 22240p 0 22260p -0.3 22440p -0.3 22460p 0 25240p 0 25260p -0.3 25440p -0.3 25460p 0
-+ 28240p 0 28260p -0.3 28440p -0.3 28460p 0 31240p 0 31260p -0.3 31440p -0.3 31460p 0 34240p 0 34260p -0.3
-+ 34440p -0.3 34460p 0 37240p 0 37260p -0.3 37440p -0.3 37460p 0 40240p 0 40260p -0.3 40440p -0.3 40460p 0
-+ 43240p 0 43260p -0.3 43440p -0.3 43460p 0 46240p 0 46260p -0.3 46440p -0.3 46460p 0 49240p 0 49260p -0.3
-+ 49440p -0.3 49460p 0)
-vt2n t2sn vcc pwl(0p 0 1240p 0 1260p -0.3 4040p -0.3 4060p 0 4240p 0 4260p -0.3 4440p -0.3 4460p 0 7240p 0
-+ 7260p -0.3 7440p -0.3 7460p 0 10040p 0 10060p -0.3 10240p -0.3 10260p 0 10440p 0 10460p -0.3 13240p -0.3
-+ 13260p 0 13440p 0 13460p -0.3 16240p -0.3 16260p 0 16440p 0 16460p -0.3 19240p -0.3 19260p 0 19440p 0
-+ 19460p -0.3 22240p -0.3 22260p 0 22440p 0 22460p -0.3 25240p -0.3 25260p 0 25440p 0 25460p -0.3 28240p -0.3
-+ 28260p 0 28440p 0 28460p -0.3 31240p -0.3 31260p 0 31440p 0 31460p -0.3 34240p -0.3 34260p 0 34440p 0
-+ 34460p -0.3 37240p -0.3 37260p 0 37440p 0 37460p -0.3 40240p -0.3 40260p 0 40440p 0 40460p -0.3 43240p -0.3
-+ 43260p 0 43440p 0 43460p -0.3 46240p -0.3 46260p 0 46440p 0 46460p -0.3 49240p -0.3 49260p 0 49440p 0
-+ 49460p -0.3)
-rt2p t2sp t2p 50
-rt2n t2sn t2n 50
-vt3p t3sp vcc pwl(0p -0.3 1440p -0.3 1460p 0 4040p 0 4060p -0.3 4440p -0.3 4460p 0 4640p 0 4660p -0.3
-+ 7440p -0.3 7460p 0 7640p 0 7660p -0.3 10440p -0.3 10460p 0 10640p 0 10660p -0.3 13040p -0.3 13060p 0
-+ 13440p 0 13460p -0.3 13640p -0.3 13660p 0 16440p 0 16460p -0.3 16640p -0.3 16660p 0 19440p 0 19460p -0.3
-+ 19640p -0.3 19660p 0 22440p 0 22460p -0.3 22640p -0.3 22660p 0 25440p 0 25460p -0.3 25640p -0.3 25660p 0
-+ 28440p 0 28460p -0.3 28640p -0.3 28660p 0 31440p 0 31460p -0.3 31640p -0.3 31660p 0 34440p 0 34460p -0.3
-+ 34640p -0.3 34660p 0 37440p 0 37460p -0.3 37640p -0.3 37660p 0 40440p 0 40460p -0.3 40640p -0.3 40660p 0
-+ 43440p 0 43460p -0.3 43640p -0.3 43660p 0 46440p 0 46460p -0.3 46640p -0.3 46660p 0 49440p 0 49460p -0.3
-+ 49640p -0.3 49660p 0)
-vt3n t3sn vcc pwl(0p 0 1440p 0 1460p -0.3 4040p -0.3 4060p 0 4440p 0 4460p -0.3 4640p -0.3 4660p 0 7440p 0
-+ 7460p -0.3 7640p -0.3 7660p 0 10440p 0 10460p -0.3 10640p -0.3 10660p 0 13040p 0 13060p -0.3 13440p -0.3
-+ 13460p 0 13640p 0 13660p -0.3 16440p -0.3 16460p 0 16640p 0 16660p -0.3 19440p -0.3 19460p 0 19640p 0
-+ 19660p -0.3 22440p -0.3 22460p 0 22640p 0 22660p -0.3 25440p -0.3 25460p 0 25640p 0 25660p -0.3 28440p -0.3
-+ 28460p 0 28640p 0 28660p -0.3 31440p -0.3 31460p 0 31640p 0 31660p -0.3 34440p -0.3 34460p 0 34640p 0
-+ 34660p -0.3 37440p -0.3 37460p 0 37640p 0 37660p -0.3 40440p -0.3 40460p 0 40640p 0 40660p -0.3 43440p -0.3
-+ 43460p 0 43640p 0 43660p -0.3 46440p -0.3 46460p 0 46640p 0 46660p -0.3 49440p -0.3 49460p 0 49640p 0
-+ 49660p -0.3)
-rt3p t3sp t3p 50
-rt3n t3sn t3n 50
-vt4p t4sp vcc pwl(0p -0.3 1640p -0.3 1660p 0 4040p 0 4060p -0.3 4640p -0.3 4660p 0 4840p 0 4860p -0.3
-+ 7640p -0.3 7660p 0 7840p 0 7860p -0.3 10640p -0.3 10660p 0 10840p 0 10860p -0.3 13640p -0.3 13660p 0
-+ 13840p 0 13860p -0.3 16040p -0.3 16060p 0 16640p 0 16660p -0.3 16840p -0.3 16860p 0 19640p 0 19660p -0.3
-+ 19840p -0.3 19860p 0 22640p 0 22660p -0.3 22840p -0.3 22860p 0 25640p 0 25660p -0.3 25840p -0.3 25860p 0
-+ 28640p 0 28660p -0.3 28840p -0.3 28860p 0 31640p 0 31660p -0.3 31840p -0.3 31860p 0 34640p 0 34660p -0.3
-+ 34840p -0.3 34860p 0 37640p 0 37660p -0.3 37840p -0.3 37860p 0 40640p 0 40660p -0.3 40840p -0.3 40860p 0
-+ 43640p 0 43660p -0.3 43840p -0.3 43860p 0 46640p 0 46660p -0.3 46840p -0.3 46860p 0 49640p 0 49660p -0.3
-+ 49840p -0.3 49860p 0)
-vt4n t4sn vcc pwl(0p 0 1640p 0 1660p -0.3 4040p -0.3 4060p 0 4640p 0 4660p -0.3 4840p -0.3 4860p 0 7640p 0
-+ 7660p -0.3 7840p -0.3 7860p 0 10640p 0 10660p -0.3 10840p -0.3 10860p 0 13640p 0 13660p -0.3 13840p -0.3
-+ 13860p 0 16040p 0 16060p -0.3 16640p -0.3 16660p 0 16840p 0 16860p -0.3 19640p -0.3 19660p 0 19840p 0
-+ 19860p -0.3 22640p -0.3 22660p 0 22840p 0 22860p -0.3 25640p -0.3 25660p 0 25840p 0 25860p -0.3 28640p -0.3
-+ 28660p 0 28840p 0 28860p -0.3 31640p -0.3 31660p 0 31840p 0 31860p -0.3 34640p -0.3 34660p 0 34840p 0
-+ 34860p -0.3 37640p -0.3 37660p 0 37840p 0 37860p -0.3 40640p -0.3 40660p 0 40840p 0 40860p -0.3 43640p -0.3
-+ 43660p 0 43840p 0 43860p -0.3 46640p -0.3 46660p 0 46840p 0 46860p -0.3 49640p -0.3 49660p 0 49840p 0
-+ 49860p -0.3)
-rt4p t4sp t4p 50
-rt4n t4sn t4n 50
-vt5p t5sp vcc pwl(0p -0.3 1840p -0.3 1860p 0 4040p 0 4060p -0.3 4840p -0.3 4860p 0 5040p 0 5060p -0.3
-+ 7840p -0.3 7860p 0 8040p 0 8060p -0.3 10840p -0.3 10860p 0 11040p 0 11060p -0.3 13840p -0.3 13860p 0
-+ 14040p 0 14060p -0.3 16840p -0.3 16860p 0 17040p 0 17060p -0.3 19040p -0.3 19060p 0 19840p 0 19860p -0.3
-+ 20040p -0.3 20060p 0 22840p 0 22860p -0.3 23040p -0.3 23060p 0 25840p 0 25860p -0.3 26040p -0.3 26060p 0
-+ 28840p 0 28860p -0.3 29040p -0.3 29060p 0 31840p 0 31860p -0.3 32040p -0.3 32060p 0 34840p 0 34860p -0.3
-+ 35040p -0.3 35060p 0 37840p 0 37860p -0.3 38040p -0.3 38060p 0 40840p 0 40860p -0.3 41040p -0.3 41060p 0
-+ 43840p 0 43860p -0.3 44040p -0.3 44060p 0 46840p 0 46860p -0.3 47040p -0.3 47060p 0 49840p 0 49860p -0.3
-+ 50040p -0.3 50060p 0)
-vt5n t5sn vcc pwl(0p 0 1840p 0 1860p -0.3 4040p -0.3 4060p 0 4840p 0 4860p -0.3 5040p -0.3 5060p 0 7840p 0
-+ 7860p -0.3 8040p -0.3 8060p 0 10840p 0 10860p -0.3 11040p -0.3 11060p 0 13840p 0 13860p -0.3 14040p -0.3
-+ 14060p 0 16840p 0 16860p -0.3 17040p -0.3 17060p 0 19040p 0 19060p -0.3 19840p -0.3 19860p 0 20040p 0
-+ 20060p -0.3 22840p -0.3 22860p 0 23040p 0 23060p -0.3 25840p -0.3 25860p 0 26040p 0 26060p -0.3 28840p -0.3
-+ 28860p 0 29040p 0 29060p -0.3 31840p -0.3 31860p 0 32040p 0 32060p -0.3 34840p -0.3 34860p 0 35040p 0
-+ 35060p -0.3 37840p -0.3 37860p 0 38040p 0 38060p -0.3 40840p -0.3 40860p 0 41040p 0 41060p -0.3 43840p -0.3
-+ 43860p 0 44040p 0 44060p -0.3 46840p -0.3 46860p 0 47040p 0 47060p -0.3 49840p -0.3 49860p 0 50040p 0
-+ 50060p -0.3)
-rt5p t5sp t5p 50
-rt5n t5sn t5n 50
-vt6p t6sp vcc pwl(0p -0.3 2040p -0.3 2060p 0 4040p 0 4060p -0.3 5040p -0.3 5060p 0 5240p 0 5260p -0.3
-+ 8040p -0.3 8060p 0 8240p 0 8260p -0.3 11040p -0.3 11060p 0 11240p 0 11260p -0.3 14040p -0.3 14060p 0
-+ 14240p 0 14260p -0.3 17040p -0.3 17060p 0 17240p 0 17260p -0.3 20040p -0.3 20060p 0 20240p 0 20260p -0.3
-+ 22040p -0.3 22060p 0 23040p 0 23060p -0.3 23240p -0.3 23260p 0 26040p 0 26060p -0.3 26240p -0.3 26260p 0
-+ 29040p 0 29060p -0.3 29240p -0.3 29260p 0 32040p 0 32060p -0.3 32240p -0.3 32260p 0 35040p 0 35060p -0.3
-+ 35240p -0.3 35260p 0 38040p 0 38060p -0.3 38240p -0.3 38260p 0 41040p 0 41060p -0.3 41240p -0.3 41260p 0
-+ 44040p 0 44060p -0.3 44240p -0.3 44260p 0 47040p 0 47060p -0.3 47240p -0.3 47260p 0 50040p 0 50060p -0.3
-+ 50240p -0.3 50260p 0)
-vt6n t6sn vcc pwl(0p 0 2040p 0 2060p -0.3 4040p -0.3 4060p 0 5040p 0 5060p -0.3 5240p -0.3 5260p 0 8040p 0
-+ 8060p -0.3 8240p -0.3 8260p 0 11040p 0 11060p -0.3 11240p -0.3 11260p 0 14040p 0 14060p -0.3 14240p -0.3
-+ 14260p 0 17040p 0 17060p -0.3 17240p -0.3 17260p 0 20040p 0 20060p -0.3 20240p -0.3 20260p 0 22040p 0
-+ 22060p -0.3 23040p -0.3 23060p 0 23240p 0 23260p -0.3 26040p -0.3 26060p 0 26240p 0 26260p -0.3 29040p -0.3
-+ 29060p 0 29240p 0 29260p -0.3 32040p -0.3 32060p 0 32240p 0 32260p -0.3 35040p -0.3 35060p 0 35240p 0
-+ 35260p -0.3 38040p -0.3 38060p 0 38240p 0 38260p -0.3 41040p -0.3 41060p 0 41240p 0 41260p -0.3 44040p -0.3
-+ 44060p 0 44240p 0 44260p -0.3 47040p -0.3 47060p 0 47240p 0 47260p -0.3 50040p -0.3 50060p 0 50240p 0
-+ 50260p -0.3)
-rt6p t6sp t6p 50
-rt6n t6sn t6n 50
-vt7p t7sp vcc pwl(0p -0.3 2240p -0.3 2260p 0 4040p 0 4060p -0.3 5240p -0.3 5260p 0 5440p 0 5460p -0.3
-+ 8240p -0.3 8260p 0 8440p 0 8460p -0.3 11240p -0.3 11260p 0 11440p 0 11460p -0.3 14240p -0.3 14260p 0
-+ 14440p 0 14460p -0.3 17240p -0.3 17260p 0 17440p 0 17460p -0.3 20240p -0.3 20260p 0 20440p 0 20460p -0.3
-+ 23240p -0.3 23260p 0 23440p 0 23460p -0.3 25040p -0.3 25060p 0 26240p 0 26260p -0.3 26440p -0.3 26460p 0
-+ 29240p 0 29260p -0.3 29440p -0.3 29460p 0 32240p 0 32260p -0.3 32440p -0.3 32460p 0 35240p 0 35260p -0.3
-+ 35440p -0.3 35460p 0 38240p 0 38260p -0.3 38440p -0.3 38460p 0 41240p 0 41260p -0.3 41440p -0.3 41460p 0
-+ 44240p 0 44260p -0.3 44440p -0.3 44460p 0 47240p 0 47260p -0.3 47440p -0.3 47460p 0 50240p 0 50260p -0.3
-+ 50440p -0.3 50460p 0)
-vt7n t7sn vcc pwl(0p 0 2240p 0 2260p -0.3 4040p -0.3 4060p 0 5240p 0 5260p -0.3 5440p -0.3 5460p 0 8240p 0
-+ 8260p -0.3 8440p -0.3 8460p 0 11240p 0 11260p -0.3 11440p -0.3 11460p 0 14240p 0 14260p -0.3 14440p -0.3
-+ 14460p 0 17240p 0 17260p -0.3 17440p -0.3 17460p 0 20240p 0 20260p -0.3 20440p -0.3 20460p 0 23240p 0
-+ 23260p -0.3 23440p -0.3 23460p 0 25040p 0 25060p -0.3 26240p -0.3 26260p 0 26440p 0 26460p -0.3 29240p -0.3
-+ 29260p 0 29440p 0 29460p -0.3 32240p -0.3 32260p 0 32440p 0 32460p -0.3 35240p -0.3 35260p 0 35440p 0
-+ 35460p -0.3 38240p -0.3 38260p 0 38440p 0 38460p -0.3 41240p -0.3 41260p 0 41440p 0 41460p -0.3 44240p -0.3
-+ 44260p 0 44440p 0 44460p -0.3 47240p -0.3 47260p 0 47440p 0 47460p -0.3 50240p -0.3 50260p 0 50440p 0
-+ 50460p -0.3)
-rt7p t7sp t7p 50
-rt7n t7sn t7n 50
-vt8p t8sp vcc pwl(0p -0.3 2440p -0.3 2460p 0 4040p 0 4060p -0.3 5440p -0.3 5460p 0 5640p 0 5660p -0.3
-+ 8440p -0.3 8460p 0 8640p 0 8660p -0.3 11440p -0.3 11460p 0 11640p 0 11660p -0.3 14440p -0.3 14460p 0
-+ 14640p 0 14660p -0.3 17440p -0.3 17460p 0 17640p 0 17660p -0.3 20440p -0.3 20460p 0 20640p 0 20660p -0.3
-+ 23440p -0.3 23460p 0 23640p 0 23660p -0.3 26440p -0.3 26460p 0 26640p 0 26660p -0.3 28040p -0.3 28060p 0
-+ 29440p 0 29460p -0.3 29640p -0.3 29660p 0 32440p 0 32460p -0.3 32640p -0.3 32660p 0 35440p 0 35460p -0.3
-+ 35640p -0.3 35660p 0 38440p 0 38460p -0.3 38640p -0.3 38660p 0 41440p 0 41460p -0.3 41640p -0.3 41660p 0
-+ 44440p 0 44460p -0.3 44640p -0.3 44660p 0 47440p 0 47460p -0.3 47640p -0.3 47660p 0 50440p 0 50460p -0.3
-+ 50640p -0.3 50660p 0)
-vt8n t8sn vcc pwl(0p 0 2440p 0 2460p -0.3 4040p -0.3 4060p 0 5440p 0 5460p -0.3 5640p -0.3 5660p 0 8440p 0
-+ 8460p -0.3 8640p -0.3 8660p 0 11440p 0 11460p -0.3 11640p -0.3 11660p 0 14440p 0 14460p -0.3 14640p -0.3
-+ 14660p 0 17440p 0 17460p -0.3 17640p -0.3 17660p 0 20440p 0 20460p -0.3 20640p -0.3 20660p 0 23440p 0
-+ 23460p -0.3 23640p -0.3 23660p 0 26440p 0 26460p -0.3 26640p -0.3 26660p 0 28040p 0 28060p -0.3 29440p -0.3
-+ 29460p 0 29640p 0 29660p -0.3 32440p -0.3 32460p 0 32640p 0 32660p -0.3 35440p -0.3 35460p 0 35640p 0
-+ 35660p -0.3 38440p -0.3 38460p 0 38640p 0 38660p -0.3 41440p -0.3 41460p 0 41640p 0 41660p -0.3 44440p -0.3
-+ 44460p 0 44640p 0 44660p -0.3 47440p -0.3 47460p 0 47640p 0 47660p -0.3 50440p -0.3 50460p 0 50640p 0
-+ 50660p -0.3)
-rt8p t8sp t8p 50
-rt8n t8sn t8n 50
-vt9p t9sp vcc pwl(0p -0.3 2640p -0.3 2660p 0 4040p 0 4060p -0.3 5640p -0.3 5660p 0 5840p 0 5860p -0.3
-+ 8640p -0.3 8660p 0 8840p 0 8860p -0.3 11640p -0.3 11660p 0 11840p 0 11860p -0.3 14640p -0.3 14660p 0
-+ 14840p 0 14860p -0.3 17640p -0.3 17660p 0 17840p 0 17860p -0.3 20640p -0.3 20660p 0 20840p 0 20860p -0.3
-+ 23640p -0.3 23660p 0 23840p 0 23860p -0.3 26640p -0.3 26660p 0 26840p 0 26860p -0.3 29640p -0.3 29660p 0
-+ 29840p 0 29860p -0.3 31040p -0.3 31060p 0 32640p 0 32660p -0.3 32840p -0.3 32860p 0 35640p 0 35660p -0.3
-+ 35840p -0.3 35860p 0 38640p 0 38660p -0.3 38840p -0.3 38860p 0 41640p 0 41660p -0.3 41840p -0.3 41860p 0
-+ 44640p 0 44660p -0.3 44840p -0.3 44860p 0 47640p 0 47660p -0.3 47840p -0.3 47860p 0 50640p 0 50660p -0.3
-+ 50840p -0.3 50860p 0)
-vt9n t9sn vcc pwl(0p 0 2640p 0 2660p -0.3 4040p -0.3 4060p 0 5640p 0 5660p -0.3 5840p -0.3 5860p 0 8640p 0
-+ 8660p -0.3 8840p -0.3 8860p 0 11640p 0 11660p -0.3 11840p -0.3 11860p 0 14640p 0 14660p -0.3 14840p -0.3
-+ 14860p 0 17640p 0 17660p -0.3 17840p -0.3 17860p 0 20640p 0 20660p -0.3 20840p -0.3 20860p 0 23640p 0
-+ 23660p -0.3 23840p -0.3 23860p 0 26640p 0 26660p -0.3 26840p -0.3 26860p 0 29640p 0 29660p -0.3 29840p -0.3
-+ 29860p 0 31040p 0 31060p -0.3 32640p -0.3 32660p 0 32840p 0 32860p -0.3 35640p -0.3 35660p 0 35840p 0
-+ 35860p -0.3 38640p -0.3 38660p 0 38840p 0 38860p -0.3 41640p -0.3 41660p 0 41840p 0 41860p -0.3 44640p -0.3
-+ 44660p 0 44840p 0 44860p -0.3 47640p -0.3 47660p 0 47840p 0 47860p -0.3 50640p -0.3 50660p 0 50840p 0
-+ 50860p -0.3)
-rt9p t9sp t9p 50
-rt9n t9sn t9n 50
-vt10p t10sp vcc pwl(0p -0.3 2840p -0.3 2860p 0 4040p 0 4060p -0.3 5840p -0.3 5860p 0 6040p 0 6060p -0.3
-+ 8840p -0.3 8860p 0 9040p 0 9060p -0.3 11840p -0.3 11860p 0 12040p 0 12060p -0.3 14840p -0.3 14860p 0
-+ 15040p 0 15060p -0.3 17840p -0.3 17860p 0 18040p 0 18060p -0.3 20840p -0.3 20860p 0 21040p 0 21060p -0.3
-+ 23840p -0.3 23860p 0 24040p 0 24060p -0.3 26840p -0.3 26860p 0 27040p 0 27060p -0.3 29840p -0.3 29860p 0
-+ 30040p 0 30060p -0.3 32840p -0.3 32860p 0 33040p 0 33060p -0.3 34040p -0.3 34060p 0 35840p 0 35860p -0.3
-+ 36040p -0.3 36060p 0 38840p 0 38860p -0.3 39040p -0.3 39060p 0 41840p 0 41860p -0.3 42040p -0.3 42060p 0
-+ 44840p 0 44860p -0.3 45040p -0.3 45060p 0 47840p 0 47860p -0.3 48040p -0.3 48060p 0 50840p 0 50860p -0.3
-+ 51040p -0.3 51060p 0)
-vt10n t10sn vcc pwl(0p 0 2840p 0 2860p -0.3 4040p -0.3 4060p 0 5840p 0 5860p -0.3 6040p -0.3 6060p 0 8840p 0
-+ 8860p -0.3 9040p -0.3 9060p 0 11840p 0 11860p -0.3 12040p -0.3 12060p 0 14840p 0 14860p -0.3 15040p -0.3
-+ 15060p 0 17840p 0 17860p -0.3 18040p -0.3 18060p 0 20840p 0 20860p -0.3 21040p -0.3 21060p 0 23840p 0
-+ 23860p -0.3 24040p -0.3 24060p 0 26840p 0 26860p -0.3 27040p -0.3 27060p 0 29840p 0 29860p -0.3 30040p -0.3
-+ 30060p 0 32840p 0 32860p -0.3 33040p -0.3 33060p 0 34040p 0 34060p -0.3 35840p -0.3 35860p 0 36040p 0
-+ 36060p -0.3 38840p -0.3 38860p 0 39040p 0 39060p -0.3 41840p -0.3 41860p 0 42040p 0 42060p -0.3 44840p -0.3
-+ 44860p 0 45040p 0 45060p -0.3 47840p -0.3 47860p 0 48040p 0 48060p -0.3 50840p -0.3 50860p 0 51040p 0
-+ 51060p -0.3)
-rt10p t10sp t10p 50
-rt10n t10sn t10n 50
-vt11p t11sp vcc pwl(0p -0.3 3040p -0.3 3060p 0 4040p 0 4060p -0.3 6040p -0.3 6060p 0 6240p 0 6260p -0.3
-+ 9040p -0.3 9060p 0 9240p 0 9260p -0.3 12040p -0.3 12060p 0 12240p 0 12260p -0.3 15040p -0.3 15060p 0
-+ 15240p 0 15260p -0.3 18040p -0.3 18060p 0 18240p 0 18260p -0.3 21040p -0.3 21060p 0 21240p 0 21260p -0.3
-+ 24040p -0.3 24060p 0 24240p 0 24260p -0.3 27040p -0.3 27060p 0 27240p 0 27260p -0.3 30040p -0.3 30060p 0
-+ 30240p 0 30260p -0.3 33040p -0.3 33060p 0 33240p 0 33260p -0.3 36040p -0.3 36060p 0 36240p 0 36260p -0.3
-+ 37040p -0.3 37060p 0 39040p 0 39060p -0.3 39240p -0.3 39260p 0 42040p 0 42060p -0.3 42240p -0.3 42260p 0
-+ 45040p 0 45060p -0.3 45240p -0.3 45260p 0 48040p 0 48060p -0.3 48240p -0.3 48260p 0 51040p 0 51060p -0.3
-+ 51240p -0.3 51260p 0)
-vt11n t11sn vcc pwl(0p 0 3040p 0 3060p -0.3 4040p -0.3 4060p 0 6040p 0 6060p -0.3 6240p -0.3 6260p 0 9040p 0
-+ 9060p -0.3 9240p -0.3 9260p 0 12040p 0 12060p -0.3 12240p -0.3 12260p 0 15040p 0 15060p -0.3 15240p -0.3
-+ 15260p 0 18040p 0 18060p -0.3 18240p -0.3 18260p 0 21040p 0 21060p -0.3 21240p -0.3 21260p 0 24040p 0
-+ 24060p -0.3 24240p -0.3 24260p 0 27040p 0 27060p -0.3 27240p -0.3 27260p 0 30040p 0 30060p -0.3 30240p -0.3
-+ 30260p 0 33040p 0 33060p -0.3 33240p -0.3 33260p 0 36040p 0 36060p -0.3 36240p -0.3 36260p 0 37040p 0
-+ 37060p -0.3 39040p -0.3 39060p 0 39240p 0 39260p -0.3 42040p -0.3 42060p 0 42240p 0 42260p -0.3 45040p -0.3
-+ 45060p 0 45240p 0 45260p -0.3 48040p -0.3 48060p 0 48240p 0 48260p -0.3 51040p -0.3 51060p 0 51240p 0
-+ 51260p -0.3)
-rt11p t11sp t11p 50
-rt11n t11sn t11n 50
-vt12p t12sp vcc pwl(0p -0.3 3240p -0.3 3260p 0 4040p 0 4060p -0.3 6240p -0.3 6260p 0 6440p 0 6460p -0.3
-+ 9240p -0.3 9260p 0 9440p 0 9460p -0.3 12240p -0.3 12260p 0 12440p 0 12460p -0.3 15240p -0.3 15260p 0
-+ 15440p 0 15460p -0.3 18240p -0.3 18260p 0 18440p 0 18460p -0.3 21240p -0.3 21260p 0 21440p 0 21460p -0.3
-+ 24240p -0.3 24260p 0 24440p 0 24460p -0.3 27240p -0.3 27260p 0 27440p 0 27460p -0.3 30240p -0.3 30260p 0
-+ 30440p 0 30460p -0.3 33240p -0.3 33260p 0 33440p 0 33460p -0.3 36240p -0.3 36260p 0 36440p 0 36460p -0.3
-+ 39240p -0.3 39260p 0 39440p 0 39460p -0.3 40040p -0.3 40060p 0 42240p 0 42260p -0.3 42440p -0.3 42460p 0
-+ 45240p 0 45260p -0.3 45440p -0.3 45460p 0 48240p 0 48260p -0.3 48440p -0.3 48460p 0 51240p 0 51260p -0.3
-+ 51440p -0.3 51460p 0)
-vt12n t12sn vcc pwl(0p 0 3240p 0 3260p -0.3 4040p -0.3 4060p 0 6240p 0 6260p -0.3 6440p -0.3 6460p 0 9240p 0
-+ 9260p -0.3 9440p -0.3 9460p 0 12240p 0 12260p -0.3 12440p -0.3 12460p 0 15240p 0 15260p -0.3 15440p -0.3
-+ 15460p 0 18240p 0 18260p -0.3 18440p -0.3 18460p 0 21240p 0 21260p -0.3 21440p -0.3 21460p 0 24240p 0
-+ 24260p -0.3 24440p -0.3 24460p 0 27240p 0 27260p -0.3 27440p -0.3 27460p 0 30240p 0 30260p -0.3 30440p -0.3
-+ 30460p 0 33240p 0 33260p -0.3 33440p -0.3 33460p 0 36240p 0 36260p -0.3 36440p -0.3 36460p 0 39240p 0
-+ 39260p -0.3 39440p -0.3 39460p 0 40040p 0 40060p -0.3 42240p -0.3 42260p 0 42440p 0 42460p -0.3 45240p -0.3
-+ 45260p 0 45440p 0 45460p -0.3 48240p -0.3 48260p 0 48440p 0 48460p -0.3 51240p -0.3 51260p 0 51440p 0
-+ 51460p -0.3)
-rt12p t12sp t12p 50
-rt12n t12sn t12n 50
-vt13p t13sp vcc pwl(0p -0.3 3440p -0.3 3460p 0 4040p 0 4060p -0.3 6440p -0.3 6460p 0 6640p 0 6660p -0.3
-+ 9440p -0.3 9460p 0 9640p 0 9660p -0.3 12440p -0.3 12460p 0 12640p 0 12660p -0.3 15440p -0.3 15460p 0
-+ 15640p 0 15660p -0.3 18440p -0.3 18460p 0 18640p 0 18660p -0.3 21440p -0.3 21460p 0 21640p 0 21660p -0.3
-+ 24440p -0.3 24460p 0 24640p 0 24660p -0.3 27440p -0.3 27460p 0 27640p 0 27660p -0.3 30440p -0.3 30460p 0
-+ 30640p 0 30660p -0.3 33440p -0.3 33460p 0 33640p 0 33660p -0.3 36440p -0.3 36460p 0 36640p 0 36660p -0.3
-+ 39440p -0.3 39460p 0 39640p 0 39660p -0.3 42440p -0.3 42460p 0 42640p 0 42660p -0.3 43040p -0.3 43060p 0
-+ 45440p 0 45460p -0.3 45640p -0.3 45660p 0 48440p 0 48460p -0.3 48640p -0.3 48660p 0 51440p 0 51460p -0.3
-+ 51640p -0.3 51660p 0)
-vt13n t13sn vcc pwl(0p 0 3440p 0 3460p -0.3 4040p -0.3 4060p 0 6440p 0 6460p -0.3 6640p -0.3 6660p 0 9440p 0
-+ 9460p -0.3 9640p -0.3 9660p 0 12440p 0 12460p -0.3 12640p -0.3 12660p 0 15440p 0 15460p -0.3 15640p -0.3
-+ 15660p 0 18440p 0 18460p -0.3 18640p -0.3 18660p 0 21440p 0 21460p -0.3 21640p -0.3 21660p 0 24440p 0
-+ 24460p -0.3 24640p -0.3 24660p 0 27440p 0 27460p -0.3 27640p -0.3 27660p 0 30440p 0 30460p -0.3 30640p -0.3
-+ 30660p 0 33440p 0 33460p -0.3 33640p -0.3 33660p 0 36440p 0 36460p -0.3 36640p -0.3 36660p 0 39440p 0
-+ 39460p -0.3 39640p -0.3 39660p 0 42440p 0 42460p -0.3 42640p -0.3 42660p 0 43040p 0 43060p -0.3 45440p -0.3
-+ 45460p 0 45640p 0 45660p -0.3 48440p -0.3 48460p 0 48640p 0 48660p -0.3 51440p -0.3 51460p 0 51640p 0
-+ 51660p -0.3)
-rt13p t13sp t13p 50
-rt13n t13sn t13n 50
-vt14p t14sp vcc pwl(0p -0.3 3640p -0.3 3660p 0 4040p 0 4060p -0.3 6640p -0.3 6660p 0 6840p 0 6860p -0.3
-+ 9640p -0.3 9660p 0 9840p 0 9860p -0.3 12640p -0.3 12660p 0 12840p 0 12860p -0.3 15640p -0.3 15660p 0
-+ 15840p 0 15860p -0.3 18640p -0.3 18660p 0 18840p 0 18860p -0.3 21640p -0.3 21660p 0 21840p 0 21860p -0.3
-+ 24640p -0.3 24660p 0 24840p 0 24860p -0.3 27640p -0.3 27660p 0 27840p 0 27860p -0.3 30640p -0.3 30660p 0
-+ 30840p 0 30860p -0.3 33640p -0.3 33660p 0 33840p 0 33860p -0.3 36640p -0.3 36660p 0 36840p 0 36860p -0.3
-+ 39640p -0.3 39660p 0 39840p 0 39860p -0.3 42640p -0.3 42660p 0 42840p 0 42860p -0.3 45640p -0.3 45660p 0
-+ 45840p 0 45860p -0.3 46040p -0.3 46060p 0 48640p 0 48660p -0.3 48840p -0.3 48860p 0 51640p 0 51660p -0.3
-+ 51840p -0.3 51860p 0)
-vt14n t14sn vcc pwl(0p 0 3640p 0 3660p -0.3 4040p -0.3 4060p 0 6640p 0 6660p -0.3 6840p -0.3 6860p 0 9640p 0
-+ 9660p -0.3 9840p -0.3 9860p 0 12640p 0 12660p -0.3 12840p -0.3 12860p 0 15640p 0 15660p -0.3 15840p -0.3
-+ 15860p 0 18640p 0 18660p -0.3 18840p -0.3 18860p 0 21640p 0 21660p -0.3 21840p -0.3 21860p 0 24640p 0
-+ 24660p -0.3 24840p -0.3 24860p 0 27640p 0 27660p -0.3 27840p -0.3 27860p 0 30640p 0 30660p -0.3 30840p -0.3
-+ 30860p 0 33640p 0 33660p -0.3 33840p -0.3 33860p 0 36640p 0 36660p -0.3 36840p -0.3 36860p 0 39640p 0
-+ 39660p -0.3 39840p -0.3 39860p 0 42640p 0 42660p -0.3 42840p -0.3 42860p 0 45640p 0 45660p -0.3 45840p -0.3
-+ 45860p 0 46040p 0 46060p -0.3 48640p -0.3 48660p 0 48840p 0 48860p -0.3 51640p -0.3 51660p 0 51840p 0
-+ 51860p -0.3)
-rt14p t14sp t14p 50
-rt14n t14sn t14n 50
-vt15p t15sp vcc pwl(0p -0.3 3840p -0.3 3860p 0 4040p 0 4060p -0.3 6840p -0.3 6860p 0 7040p 0 7060p -0.3
-+ 9840p -0.3 9860p 0 10040p 0 10060p -0.3 12840p -0.3 12860p 0 13040p 0 13060p -0.3 15840p -0.3 15860p 0
-+ 16040p 0 16060p -0.3 18840p -0.3 18860p 0 19040p 0 19060p -0.3 21840p -0.3 21860p 0 22040p 0 22060p -0.3
-+ 24840p -0.3 24860p 0 25040p 0 25060p -0.3 27840p -0.3 27860p 0 28040p 0 28060p -0.3 30840p -0.3 30860p 0
-+ 31040p 0 31060p -0.3 33840p -0.3 33860p 0 34040p 0 34060p -0.3 36840p -0.3 36860p 0 37040p 0 37060p -0.3
-+ 39840p -0.3 39860p 0 40040p 0 40060p -0.3 42840p -0.3 42860p 0 43040p 0 43060p -0.3 45840p -0.3 45860p 0
-+ 46040p 0 46060p -0.3 48840p -0.3 48860p 0 51840p 0 51860p -0.3)
-vt15n t15sn vcc pwl(0p 0 3840p 0 3860p -0.3 4040p -0.3 4060p 0 6840p 0 6860p -0.3 7040p -0.3 7060p 0 9840p 0
-+ 9860p -0.3 10040p -0.3 10060p 0 12840p 0 12860p -0.3 13040p -0.3 13060p 0 15840p 0 15860p -0.3 16040p -0.3
-+ 16060p 0 18840p 0 18860p -0.3 19040p -0.3 19060p 0 21840p 0 21860p -0.3 22040p -0.3 22060p 0 24840p 0
-+ 24860p -0.3 25040p -0.3 25060p 0 27840p 0 27860p -0.3 28040p -0.3 28060p 0 30840p 0 30860p -0.3 31040p -0.3
-+ 31060p 0 33840p 0 33860p -0.3 34040p -0.3 34060p 0 36840p 0 36860p -0.3 37040p -0.3 37060p 0 39840p 0
-+ 39860p -0.3 40040p -0.3 40060p 0 42840p 0 42860p -0.3 43040p -0.3 43060p 0 45840p 0 45860p -0.3 46040p -0.3
-+ 46060p 0 48840p 0 48860p -0.3 51840p -0.3 51860p 0)
-rt15p t15sp t15p 50
-rt15n t15sn t15n 50
+* apply the codes and single bubbles, one a cycle, switching 40 ps after the rising source edge
+* as the comparators' slave latches do (written by benches/tree_stimulus.py)
+.include $ROOT/build/tree/stimulus.inc
 
 * load each output with its run to the pad and an output driver into 100 ohm and 50 fF
 cwog0p g0p 0 30f
