@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/malva.toml
 MALVA_PORTS := vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0
 
-.PHONY: all setup build convert test signoff check sizing clean
+.PHONY: all setup build convert conversion-mismatch test signoff check sizing clean
 
 all: build
 
@@ -24,6 +24,10 @@ build/tree/stimulus.inc: benches/tree_stimulus.py benches/tree_check.py
 # whole converter at tt, printing its codes and code error
 convert: setup build
 	signoff sim $(CONFIG) conversion --corner tt
+
+# whole converter at slow under four mismatch draws (SIM_JOBS="-j 2" limits the cores)
+conversion-mismatch: setup build
+	signoff sim $(CONFIG) conversion --corner slow --samples 4 --out build/conversion_mismatch $(SIM_JOBS)
 
 # unit tests of the measurement code and the checkers
 test: setup
