@@ -99,13 +99,16 @@ clorcn orcn 0 50f
 
 * start the bias lines near their levels, because the operating point does not converge from zero
 .nodeset v(vbn)=0.6 v(vbnh)=0.97
-.options method=gear reltol=1e-4
+
+* solve with KLU, and shunt every node with 1 Gohm, with which more mismatch
+* draws of the whole converter started at slow
+.options method=gear reltol=1e-4 klu rshunt=1e9
 
 .control
-* find the operating point by a 200 ns transient from rest, because gmin and
-* source stepping fail on the self-heating HBTs. The bias diodes charge the
-* tail gates on vbn within it, and steps above 100 ps stall at some corners.
-optran 0 0 0 100p 200n 0
+* find the operating point by an 80 ns transient from rest, because gmin and
+* source stepping fail on the self-heating HBTs. The bias lines settle within
+* 0.1 mV in it at every corner, and steps above 100 ps stall at some corners.
+optran 0 0 0 100p 80n 0
 set num_threads=1
 tran 2p 53.2n 0 10p
 
