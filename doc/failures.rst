@@ -23,16 +23,17 @@ Cause
 
 Fix
    Every transient bench finds its operating point by a transient from rest
-   (``optran 0 0 0 100p 200n 0``) with Newton iteration, gmin and source
-   stepping skipped. Steps of 1 ns stalled in five of ten mismatch samples of
-   the thresholds bench at tt (``signoff sim ... --samples 10``), and steps of
-   100 ps ran in all ten. The open-pin bench, whose latches all sit balanced,
-   stalled at fast with 100 ps steps and runs with 50 ps. The nodesets on the
-   bias lines, the preamplifier outputs and cascode emitters, the clock lines
-   and every latch output serve the bandwidth bench, which starts with Newton
-   iteration (see below). The whole-converter benches carry the same kind of
-   nodesets from benches/stress.py, which reads the hierarchy, for a Newton
-   start, although the transient from rest does not need them.
+   (``optran 0 0 0 100p 200n 0``, since shortened to 80 ns, see below) with
+   Newton iteration, gmin and source stepping skipped. Steps of 1 ns stalled
+   in five of ten mismatch samples of the thresholds bench at tt (``signoff
+   sim ... --samples 10``), and steps of 100 ps ran in all ten. The open-pin
+   bench, whose latches all sit balanced, stalled at fast with 100 ps steps
+   and runs with 50 ps. The nodesets on the bias lines, the preamplifier
+   outputs and cascode emitters, the clock lines and every latch output
+   serve the bandwidth bench, which starts with Newton iteration (see
+   below). The whole-converter benches carry the same kind of nodesets from
+   benches/stress.py, which reads the hierarchy, for a Newton start,
+   although the transient from rest does not need them.
 
 Slow start of the bias gate lines
 ---------------------------------
@@ -171,3 +172,246 @@ Cause
 
 Fix
    The step now comes just after a sampling edge, 180 ps before the next one.
+
+Unsettled bias line at the end of the start
+-------------------------------------------
+
+What failed
+   The 200 ns transient start left vbn at 0.5974 V at tt, 0.9 mV below the
+   level it reaches later, so every tail ran about 1% low (ripple bench at tt,
+   ``signoff sim signoff/malva.toml ripple --corner tt``, initial transient
+   solution). The gain to sampler 8 read 6.946 instead of 6.983, and the
+   conversion bench at tt read 504.25 mW.
+
+Cause
+   vbn settles with the gm of its diode against a few hundred pF of tail
+   gates. At 1 mA that is a time constant of about 30 ns (28 ns at
+   slow_cold), read from a 300 ns transient of the thresholds bench after a
+   1 ns start, so 200 ns was only just enough, and not at every corner.
+
+Fix
+   The vbn diode runs at 4 mA (forty units, the PMOS copy four times up). The
+   time constant falls to about 8 ns, and the start is 80 ns. The table gives
+   the distance from the level at 300 ns, at the end of the 80 ns start, from
+   the same transient at each corner (``signoff sim ... --corner CORNER`` on a
+   copy of the thresholds bench with a 1 ns start and a 300 ns transient).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - vbn
+        - vbnh
+        - vcas
+        - supply current
+      * - tt
+        - +0.017 mV
+        - 0.000 mV
+        - -0.005 mV
+        - 0.007 mA
+      * - slow
+        - +0.008 mV
+        - 0.000 mV
+        - +0.030 mV
+        - 0.003 mA
+      * - slow_cold
+        - +0.009 mV
+        - 0.000 mV
+        - -0.008 mV
+        - 0.004 mA
+      * - fast
+        - +0.008 mV
+        - 0.000 mV
+        - -0.001 mV
+        - 0.004 mA
+
+   In the same transient the old 1 mA line was 0.39 mV (tt) and 0.22 mV
+   (slow_cold) short of its level at 200 ns, and the 200 ns optran start of the
+   ripple bench left it 0.9 mV short at tt. The bias cell draws 3 mA more.
+   Every tail now starts at its level, so the power, the gain and the
+   collector-emitter voltages move with it (see the bench times below).
+
+Bench run time
+--------------
+
+What failed
+   One CI run of every configuration took 345 CPU minutes, against the 120 that
+   a two-core CI machine allows. A conversion run took about 40 minutes, and
+   a thresholds run 3.25.
+
+Cause
+   ngspice solved with SPARSE 1.3. Every bench spent 200 ns in its start from
+   rest, 60% of a thresholds run, only to settle the vbn line (see above).
+   The clock-held sweeps stepped at 50 ps (thresholds) and 20 ps (ripple)
+   through inputs that move no faster than their ramps, and the conversion
+   bench stepped at 2 ps.
+
+Fix
+   Each change was tried on one bench at one corner before it went into the
+   others. The times are the ngspice CPU seconds (user and system) of one
+   ``signoff sim signoff/malva.toml BENCH --corner CORNER --samples 0 -j 1``,
+   one thread, on a machine that other jobs shared, so they compare within the
+   table but not with the CI minutes above.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 14 34 9 35 8
+
+      * - bench, corner
+        - change
+        - CPU s
+        - figures
+        - adopted
+      * - thresholds, tt
+        - none (SPARSE, 200 ns start, 50 ps steps)
+        - 101.6
+        - INL 0.0174, DNL 0.0156 LSB, threshold 1 at -177.69 mV
+        -
+      * - thresholds, tt
+        - KLU
+        - 75.2
+        - every threshold within 0.001 mV
+        - yes
+      * - thresholds, tt
+        - KLU, 200 ps steps
+        - 53.9
+        - every threshold within 0.001 mV, INL 0.0173, DNL 0.0155 LSB
+        - yes
+      * - thresholds, tt
+        - Newton iteration from the nodesets before the start
+          (``optran 1 0 0``)
+        - 3.6
+        - no operating point: a NaN temperature in the first iteration, then
+          a singular matrix and "timestep too small" in the start
+        - no
+      * - thresholds, tt
+        - KLU, 200 ps steps, vbn line at 4 mA, 80 ns start
+        - 30.2
+        - every threshold within 0.004 mV, INL 0.0174, DNL 0.0155 LSB
+        - yes
+      * - ripple, tt
+        - none (SPARSE, 200 ns start, 20 ps steps)
+        - 123.3
+        - gain to sampler 8 6.946, shift 3.9e-5 LSB
+        -
+      * - ripple, tt
+        - vbn line at 4 mA alone
+        - 91.0
+        - gain 6.983, shift 3.5e-5 LSB (the settled tails, see above)
+        - yes
+      * - ripple, tt
+        - node shunts of 1 Gohm alone (``rshunt=1e9``)
+        - 112.7
+        - gain 6.946, shift 3.9e-5 LSB
+        - see below
+      * - ripple, tt
+        - KLU, 4 mA, 80 ns start, 1 Gohm shunts, 20 ps steps
+        - 49.9
+        - gain 6.983, shift 3.3e-5 LSB
+        -
+      * - ripple, tt
+        - the same with 100 ps steps
+        - 36.2
+        - gain 6.983, shift 3.4e-5 LSB
+        - yes
+      * - tree, tt
+        - none (SPARSE, 200 ns start)
+        - 233.5
+        - 0 words wrong, latency 3, skew 0.8 ps, vce 1.2217 V, tail drain
+          0.6878 V
+        -
+      * - tree, tt
+        - KLU, 4 mA, 80 ns start
+        - 200.3
+        - 0 words wrong, latency 3, skew 0.7 ps, vce 1.2212 V, tail drain
+          0.6876 V
+        - yes
+      * - conversion, tt
+        - none (SPARSE, 200 ns start, 2 ps steps)
+        - 1478.9
+        - code error 1 LSB, ENOB 3.802, 504.25 mW, vce 1.3172 V, LV vds
+          0.8131 V
+        -
+      * - conversion, tt
+        - KLU, 4 mA, 80 ns start, 5 ps steps
+        - 675.7
+        - the same 128 codes, ENOB 3.802, 518.45 mW, vce 1.3071 V, LV vds
+          0.8115 V
+        - yes
+      * - conversion, tt
+        - the same with 1 Gohm shunts
+        - 686.9
+        - the same 128 codes, 518.44 mW, vce 1.2862 V, LV vds 0.8115 V
+        - see below
+
+   The vbn line moved the power and the gain, because the old start left every
+   tail about 1% low (see above). The highest collector-emitter voltage of the
+   conversion bench at tt is reached at 0.126 ns, at the first clock edge after
+   the held start, by the clock pairs of the tree latches (xl2g3, xl1g3), and
+   its height depends on the state in which the start left them. The stress
+   script's pairs, each printed with the time of its peak in a copy of the
+   bench without shunts, gave 1.3071 V there and 1.252 V for the highest peak
+   after 1 ns (the clock buffer follower to c5p at 27.7 ns).
+
+Start of the whole converter under mismatch
+-------------------------------------------
+
+What failed
+   Under mismatch at slow the conversion bench did not start in three of four
+   draws (``signoff sim signoff/malva.toml conversion --corner slow --samples
+   2``, sample 1, and with ``--seed 7`` both samples). The logs show a NaN from
+   the HBT temperature limiter, a singular matrix at the internal node of a
+   preamplifier's degeneration resistor, then "timestep too small" in the
+   start. With the 4 mA vbn line and the 80 ns start, sample 1 of seed 7 and
+   sample 3 still failed, both at the HBT xqn of the clock output driver
+   (xdut.xoc).
+
+Cause
+   Not found for certain. Every failed start printed the NaN, and no start
+   that finished did. With the clock held in the start, every latch on the
+   holding phase, the divider among them, starts balanced and resolves at a
+   moment that the draw sets, and both later failures named the clock output
+   driver at the end of the divider's path. The open-pin bench, whose latches
+   all sit balanced, stalled in the same way at fast until its start steps
+   were held to 50 ps.
+
+Fix
+   The conversion bench starts with 50 ps steps, and every bench shunts each
+   node with 1 Gohm (``rshunt=1e9``). Each draw below is a start of the
+   conversion bench at slow (the bench with a 20 ps transient, ``signoff sim
+   ... --corner slow --samples 4``, then ``--seed 7``).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 25 25
+
+      * - start
+        - samples 1 to 4
+        - seed 7, samples 1 to 4
+      * - 100 ps steps
+        - 1 and 2 (3 and 4 not tried)
+        - 2 (1 failed, 3 and 4 not tried)
+      * - 100 ps steps, supplies ramped over 10 ns (``optran ... 90n 10n``)
+        - not tried
+        - none of 1 and 2 (singular matrix with the supplies at zero)
+      * - the same with 1 Gohm shunts
+        - none
+        - none of 1 and 2
+      * - 100 ps steps, ``gmin=1e-10``
+        - not tried
+        - 2 (1 failed)
+      * - 100 ps steps, 1 Gohm shunts
+        - 1, 2 and 4 (3 failed, in a first ``make conversion-mismatch``)
+        - 1 and 2
+      * - 100 ps steps, 0.1 fF on every node (``cshunt=1e-16``)
+        - all four
+        - 2, 3 and 4 (1 failed)
+      * - 100 ps steps, both shunts
+        - all four
+        - 2 and 3 (1 and 4 failed)
+      * - 50 ps steps
+        - not tried
+        - 1 and 2
+      * - 50 ps steps, 1 Gohm shunts
+        - all four
+        - all four

@@ -67,6 +67,13 @@ One whole-converter run (30 ns, 1,426 HBTs, one ngspice thread) took 21 to
 24 minutes at each corner in that CI run, with the four corners side by side.
 The whole of `bash .ci/run` took 29 minutes on 8 cores.
 
+Since that run the benches solve with KLU, start in 80 ns instead of 200 ns,
+and step longer through the clock-held sweeps. One whole-converter run now
+takes 11.5 CPU minutes at tt (`signoff sim signoff/malva.toml conversion
+--corner tt`). The bias line for the tails runs at 4 mA, so that it settles
+in the start, and the same run reads 518.44 mW where the table gives 504 mW.
+The design failures (Bench run time) give each bench's time before and after.
+
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints with the reason for each.
 
@@ -82,6 +89,11 @@ Run the whole converter at the typical corner. This prints the 128 output codes
 of a 90% full-scale sine at 31/64 of the sample rate and their code error:
 
     make convert
+
+Run the whole converter at slow under four mismatch draws, with the nominal
+run beside them (`SIM_JOBS="-j 2"` limits the cores):
+
+    make conversion-mismatch
 
 Run the unit tests and the whole sign-off, as CI does (`.ci/run` calls the same
 target after it has checked the tools):
