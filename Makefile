@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CROSSED := fast_hot_low,slow_cold_high,hbt_slow_mos_fast,hbt_fast_mos_slow,passives_slow_fast_devices,passives_fast_slow_devices
 MALVA_PORTS := vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0
 
-.PHONY: all setup build layout plot convert test signoff check sizing mismatch crossed clean
+.PHONY: all setup build layout plot convert conversion-mismatch test signoff check sizing mismatch crossed clean
 
 all: build
 
@@ -15,11 +15,14 @@ all: build
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# stress checks for the whole-converter benches
-build: build/stress/malva
+# stress checks for the whole-converter benches, and the tree bench's stimulus
+build: build/stress/malva build/tree/stimulus.inc
 
 build/stress/malva: benches/stress.py signoff/malva.toml $(wildcard circuits/*.sp)
 	$(PYTHON) benches/stress.py --top malva --instance xdut --nodes "$(MALVA_PORTS)" --out $@
+
+build/tree/stimulus.inc: benches/tree_stimulus.py benches/tree_check.py
+	$(PYTHON) benches/tree_stimulus.py --out $@
 
 # drawn front end, its kit PCells made one at a time in KLayout
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -41,8 +44,12 @@ plot: layout
 	$(PYTHON_EXE) layout/plot.py --gds build/layout/frontend.gds --out doc/frontend.png
 
 # whole converter at tt, printing its codes and code error
-convert: setup build
+convert: setup build layout
 	signoff sim $(CONFIG) conversion --corner tt
+
+# whole converter at slow under four mismatch draws (SIM_JOBS="-j 2" limits the cores)
+conversion-mismatch: setup build layout
+	signoff sim $(CONFIG) conversion --corner slow --samples 4 --out build/conversion_mismatch $(SIM_JOBS)
 
 # unit tests of the measurement code and the checkers
 test: setup
@@ -68,7 +75,7 @@ sizing:
 MISMATCH_CORNERS := slow_cold fast
 MISMATCH_JOBS ?= 2
 
-mismatch:
+mismatch: setup build layout
 	status=0; \
 	for corner in $(MISMATCH_CORNERS); do \
 		signoff sim $(CONFIG) thresholds --corner $$corner --samples 10 -j $(MISMATCH_JOBS) --out build/mismatch/$$corner || status=1; \
