@@ -71,7 +71,7 @@ Performance
    * - Code error, 90% sine at 31/64 fs, 128 samples
      - 1 LSB at every corner
    * - ENOB, 90% sine at 31/64 fs, 128 samples
-     - 3.75 bit (tt and slow)
+     - 3.71 bit (fast), 3.75 bit at tt
    * - Latency
      - 3 clock cycles, from the sampling edge to the output word
    * - Threshold INL, DNL
@@ -90,7 +90,7 @@ Performance
      - 1.356 V (slow_cold), 1.130 V with the clock and input pins open (fast)
 
 The ENOB comes from ``signoff sim signoff/malva.toml conversion --corner
-CORNER`` after the input follower change, at tt and slow only. The two
+CORNER`` at each corner after the input follower change. The two
 mismatch rows come from ``signoff sim signoff/malva.toml thresholds
 --corner tt --samples 30``, run with ``.options klu`` after the input follower
 was split into six instances a side, and not from the CI run.

@@ -67,11 +67,18 @@ signoff/malva.toml thresholds --corner tt --samples 30`, run with `.options
 klu`) give an offset sigma of 3.21 mV and a worst INL of 0.323 LSB. The
 threshold_offset row bounds that offset. The table above is from the CI run
 before that change. After it, the conversion bench (`signoff sim
-signoff/malva.toml conversion --corner CORNER`) gave a code error of 1 LSB, an
-ENOB of 3.75 bit and a largest distance of 0.66 LSB from the best-fit sine at
-tt, and 1 LSB, 3.75 bit and 0.57 LSB at slow. Before it, at tt, the ENOB was
-3.80 bit and the distance 0.57 LSB. Each run took 26 to 31 minutes on the
-shared 8-core machine.
+signoff/malva.toml conversion --corner CORNER`) gave a code error of 1 LSB at
+every corner, and:
+
+| corner | ENOB | largest distance from the best-fit sine |
+|---|---|---|
+| tt | 3.75 bit | 0.66 LSB |
+| slow | 3.75 bit | 0.57 LSB |
+| slow_cold | 3.83 bit | 0.58 LSB |
+| fast | 3.71 bit | 0.64 LSB |
+
+Before it, at tt, the ENOB was 3.80 bit and the distance 0.57 LSB. Each run
+took 26 to 34 minutes on the shared 8-core machine.
 
 One whole-converter run (30 ns, 1,426 HBTs, one ngspice thread) took 21 to
 24 minutes at each corner in that CI run, with the four corners side by side.
