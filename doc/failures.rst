@@ -441,7 +441,7 @@ Fix
    1.1e-3, 6.5e-4 and 1.6e-3 LSB. Under mismatch the mid-scale input of the
    first run is no longer at sampler 8's threshold (its output sat up to 64 mV
    off zero), but the sampler stays in its linear range there.
-=======
+
 Unsettled bias line at the end of the start
 -------------------------------------------
 
@@ -464,6 +464,11 @@ Fix
    the distance from the level at 300 ns, at the end of the 80 ns start, from
    the same transient at each corner (``signoff sim ... --corner CORNER`` on a
    copy of the thresholds bench with a 1 ns start and a 300 ns transient).
+=======
+
+   The deck as committed, without KLU, ran at every corner (``signoff sim
+   signoff/malva.toml ripple --corner CORNER``, 4 to 7 min of wall time each
+   on the loaded machine):
 
    .. list-table::
       :header-rows: 1
@@ -684,3 +689,23 @@ Fix
       * - 50 ps steps, 1 Gohm shunts
         - all four
         - all four
+
+        - mid-scale
+        - threshold 1
+        - threshold 15
+      * - tt
+        - 6.6e-6 LSB
+        - 2.6e-4 LSB
+        - 1.6e-3 LSB
+      * - slow
+        - 2.5e-6 LSB
+        - 5.3e-4 LSB
+        - 3.1e-3 LSB
+      * - slow_cold
+        - 7.3e-6 LSB
+        - 5.8e-4 LSB
+        - 2.2e-3 LSB
+      * - fast
+        - 1.1e-5 LSB
+        - 1.1e-4 LSB
+        - 4.1e-4 LSB
