@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Merge the MOS fingers of an extracted netlist into multi-finger devices."""
+"""Merge the equal MOS fingers of an extracted netlist into devices with m copies."""
 import argparse
 import re
 import sys
 from pathlib import Path
 
 MOS = {"sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos"}
-SUMMED = ("w", "as", "ad", "ps", "pd")
+SIZES = ("w", "l", "as", "ad", "ps", "pd")
+SWAP = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -39,36 +40,32 @@ def merge(text):
         model = nodes[-1].lower()
         drain, gate, source, bulk = (n.lower() for n in nodes[:4])
         params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
-        if "m" in params or params.get("ng", "1") != "1":
+        if params.get("m", "1") != "1" or params.get("ng", "1") != "1":
             sys.exit(f"merge_fingers: {words[0]} already has m or ng, which this merge does not handle")
 
-        # Fingers of one device share gate, bulk and length, with drain and source either way round.
-        key = (model, gate, bulk, frozenset((drain, source)), params.get("l"))
+        # Turn each finger to drain first in alphabetical order, so that equal fingers drawn either way round meet.
+        if source < drain:
+            drain, source = source, drain
+            params = {SWAP.get(k, k): v for k, v in params.items()}
+        values = tuple(sorted((k, number(v) if k in SIZES else v) for k, v in params.items()))
+        key = (model, drain, gate, source, bulk, values)
         if key not in groups:
-            groups[key] = {"name": words[0], "ends": (drain, source), "sums": dict.fromkeys(SUMMED, 0.0),
-                           "count": 0, "rest": {}}
+            groups[key] = {"name": words[0], "params": params, "count": 0}
             out.append(key)
-        group = groups[key]
-        flipped = (drain, source) != group["ends"]
-        group["count"] += 1
-        for name in SUMMED:
-            swap = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"} if flipped else {}
-            group["sums"][name] += number(params.get(swap.get(name, name), "0"))
-        group["rest"] = {k: v for k, v in params.items() if k not in SUMMED}
+        groups[key]["count"] += 1
 
-    # write each merged device where its first finger stood
+    # write each group as one device with m copies, where its first finger stood
+    # Copies with m are exactly parallel fingers, where a multi-finger device (ng) computes
+    # its own junction perimeters and read 25% more drain capacitance than the fingers.
     lines = []
     for item in out:
         if not isinstance(item, tuple):
             lines.append(item)
             continue
-        model, gate, bulk, _, _ = item
+        model, drain, gate, source, bulk, _ = item
         group = groups[item]
-        drain, source = group["ends"]
-        sums = group["sums"]
-        values = " ".join(f"{k}={sums[k]:.6g}" for k in SUMMED)
-        rest = " ".join(f"{k}={v}" for k, v in group["rest"].items())
-        lines.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} {values} ng={group['count']} {rest}".rstrip())
+        values = " ".join(f"{k}={v}" for k, v in group["params"].items())
+        lines.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} {values} m={group['count']}")
     fingers = sum(g["count"] for g in groups.values())
     return "\n".join(lines) + "\n", fingers, len(groups)
 

@@ -30,27 +30,31 @@ def devices(text):
     return found
 
 
-def test_fingers_merge_into_one_device():
-    print("merging three fingers of one tail")
+def test_equal_fingers_merge_into_copies():
+    print("merging two equal fingers of one tail into m = 2")
     text, fingers, count = merge_fingers.merge(NETLIST)
-    assert (fingers, count) == (5, 3)
+    assert (fingers, count) == (5, 4)
     merged = devices(text)
     nodes, params = merged["X0"]
     assert nodes == ["a", "vbn", "vss", "vss"]
-    assert float(params["w"]) == pytest.approx(15e-6)
-    assert params["ng"] == "3"
+    assert params["w"] == "5u"
+    assert params["m"] == "2"
 
-    # the reversed finger's source area counts as drain area
-    assert float(params["ad"]) == pytest.approx(1e-12 + 30e-12 + 1e-12)
-    assert float(params["as"]) == pytest.approx(3e-12 + 10e-12 + 3e-12)
-    assert float(params["pd"]) == pytest.approx(2e-6 + 40e-6 + 2e-6)
+
+def test_reversed_finger_keeps_its_own_areas():
+    print("turning a reversed finger drain first, with its areas swapped")
+    text, _, _ = merge_fingers.merge(NETLIST)
+    nodes, params = devices(text)["X1"]
+    assert nodes == ["a", "vbn", "vss", "vss"]
+    assert (params["ad"], params["as"], params["pd"], params["ps"]) == ("30p", "10p", "40u", "20u")
+    assert params["m"] == "1"
 
 
 def test_other_lengths_and_devices_stay_apart():
-    print("keeping devices of another length, the HBT and the capacitor")
+    print("keeping devices of another size, the HBT and the capacitor")
     text, _, _ = merge_fingers.merge(NETLIST)
     merged = devices(text)
-    assert set(merged) == {"X0", "X3", "X4"}
+    assert set(merged) == {"X0", "X1", "X3", "X4"}
     assert merged["X4"][1]["l"] == "1u"
     assert "X5 a b vss npn13G2 nx=1" in text
     assert "C0 a vss 1.5f" in text
