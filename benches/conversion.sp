@@ -55,9 +55,8 @@ clcn clkoutn 0 50f
 
 .save v(g0p) v(g0n) v(g1p) v(g1n) v(g2p) v(g2n) v(g3p) v(g3n) v(clkoutp) v(clkoutn) i(vcc) v(vcc)
 
-* solve with KLU, and shunt every node with 1 Gohm, with which more mismatch
-* draws of the whole converter started at slow
-.options method=gear reltol=1e-4 klu rshunt=1e9
+* solve with KLU
+.options method=gear reltol=1e-4 klu
 
 .control
 * find the operating point by an 80 ns transient from rest, because gmin and

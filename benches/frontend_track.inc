@@ -57,6 +57,5 @@ xclk ckp ckn c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n vbnh vcc 0 clock
 .nodeset v(o15p)=2.26 v(o15n)=2.26 v(xfe.xp15.cp)=1.45 v(xfe.xp15.cn)=1.45
 .nodeset v(xclk.cp)=2.2 v(xclk.cn)=2.5 v(c1p)=1.29 v(c1n)=1.62 v(c2p)=1.29 v(c2n)=1.62 v(c3p)=1.29 v(c3n)=1.62 v(c4p)=1.29 v(c4n)=1.62 v(c5p)=1.29 v(c5n)=1.62
 
-* solve with KLU, and shunt every node with 1 Gohm, with which more mismatch
-* draws of the whole converter started at slow
-.options method=gear reltol=1e-4 klu rshunt=1e9
+* solve with KLU
+.options method=gear reltol=1e-4 klu

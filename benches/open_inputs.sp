@@ -36,9 +36,8 @@ cl3n g3n 0 50f
 clcp clkoutp 0 50f
 clcn clkoutn 0 50f
 
-* solve with KLU, and shunt every node with 1 Gohm, with which more mismatch
-* draws of the whole converter started at slow
-.options method=gear reltol=1e-4 klu rshunt=1e9
+* solve with KLU
+.options method=gear reltol=1e-4 klu
 
 .control
 * find the operating point by an 80 ns transient from rest, because gmin and

@@ -100,9 +100,8 @@ clorcn orcn 0 50f
 * start the bias lines near their levels, because the operating point does not converge from zero
 .nodeset v(vbn)=0.6 v(vbnh)=0.97
 
-* solve with KLU, and shunt every node with 1 Gohm, with which more mismatch
-* draws of the whole converter started at slow
-.options method=gear reltol=1e-4 klu rshunt=1e9
+* solve with KLU
+.options method=gear reltol=1e-4 klu
 
 .control
 * find the operating point by an 80 ns transient from rest, because gmin and
