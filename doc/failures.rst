@@ -303,7 +303,7 @@ Fix
         - node shunts of 1 Gohm alone (``rshunt=1e9``)
         - 112.7
         - gain 6.946, shift 3.9e-5 LSB
-        - see below
+        - no, see below
       * - ripple, tt
         - KLU, 4 mA, 80 ns start, 1 Gohm shunts, 20 ps steps
         - 49.9
@@ -313,7 +313,7 @@ Fix
         - the same with 100 ps steps
         - 36.2
         - gain 6.983, shift 3.4e-5 LSB
-        - yes
+        - yes, without the shunts
       * - tree, tt
         - none (SPARSE, 200 ns start)
         - 233.5
@@ -342,7 +342,44 @@ Fix
         - the same with 1 Gohm shunts
         - 686.9
         - the same 128 codes, 518.44 mW, vce 1.2862 V, LV vds 0.8115 V
-        - see below
+        - no
+      * - conversion, tt
+        - the same with 50 ps start steps
+        - 790.3
+        - the same 128 codes, ENOB 3.802, 518.53 mW, vce 1.2884 V
+        - 50 ps only
+      * - bandwidth, slow
+        - none (SPARSE, 200 ns last-resort start)
+        - 321.1
+        - 4.5618 GHz, low-frequency gain -3.6786 dB
+        -
+      * - bandwidth, slow
+        - KLU, 4 mA, 80 ns last-resort start, 1 Gohm shunts
+        - 36.4
+        - 4.5617 GHz, -3.6787 dB
+        - yes, without the shunts
+      * - open_inputs, fast
+        - none (SPARSE, 200 ns start)
+        - 365.0
+        - vce 1.1299 V, LV vds 0.9029 V
+        -
+      * - open_inputs, fast
+        - KLU, 4 mA, 80 ns start, 1 Gohm shunts
+        - 96.2
+        - vce 1.1352 V, LV vds 0.9021 V
+        - no
+      * - thresholds, tt
+        - the same as the 30.2 s run, with 1 Gohm shunts
+        - 43.0
+        - every threshold within 0.01 mV of the first run, INL 0.0174, DNL
+          0.0155 LSB
+        - no
+      * - tree, tt
+        - KLU, 4 mA, 80 ns start, 1 Gohm shunts
+        - 217.8
+        - 0 words wrong, latency 3, skew 0.7 ps, vce 1.2078 V, tail drain
+          0.6876 V
+        - no
 
    The vbn line moved the power and the gain, because the old start left every
    tail about 1% low (see above). The highest collector-emitter voltage of the
@@ -350,8 +387,68 @@ Fix
    the held start, by the clock pairs of the tree latches (xl2g3, xl1g3), and
    its height depends on the state in which the start left them. The stress
    script's pairs, each printed with the time of its peak in a copy of the
-   bench without shunts, gave 1.3071 V there and 1.252 V for the highest peak
-   after 1 ns (the clock buffer follower to c5p at 27.7 ns).
+   bench, gave 1.3071 V there without shunts and 1.2884 V with them and 50 ps
+   start steps (divider and retiming latches), and in both 1.2519 V for the
+   highest peak after 1 ns (the clock buffer follower to c5p at 27.7 ns). The
+   open-pin bench's highest collector-emitter voltage rose by 5 mV with the
+   shunts, which was not traced further.
+
+   The 1 Gohm shunts are not used. They lowered the tree bench's highest
+   collector-emitter voltage from 1.2212 V to 1.2078 V, at the lower pairs of
+   the level-2 XOR gates (xx2g1, xx2g0a and xx2g0b, pair peaks printed with
+   their times in copies of the tree bench), after the first nanosecond as
+   well. A collector node there carries no current while its transistor is
+   off, and 1 nA into the shunt sets its level where junction leakage would,
+   so the shunts ease the stress reading. The last conversion and thresholds runs and the bandwidth and
+   open-pin runs shared the machine with more jobs (load near 11 on 8 cores),
+   which stretched their CPU times, so the thresholds bench took 43.0 s there
+   against 30.2 s.
+
+   One ``signoff run signoff/malva.toml`` runs each bench once for each corner
+   and sample of its rows, and the tree fault once more. With the times above,
+   taking the tt time for the corners not timed, it comes to about 100 CPU
+   minutes. The count takes in three ripple samples at tt for a row that the
+   configuration does not hold yet.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - runs
+        - CPU s a run
+        - CPU minutes
+      * - conversion
+        - 4 (every corner)
+        - 790 at tt, 810 at slow
+        - 53
+      * - thresholds
+        - 4, 30 samples at tt, 10 at slow
+        - 30 to 43
+        - 22 to 32
+      * - tree
+        - 4, and 1 for the fault
+        - 200
+        - 17
+      * - ripple
+        - 4, and 3 samples at tt
+        - 36
+        - 4
+      * - bandwidth
+        - 1 (slow)
+        - 36
+        - 1
+      * - open_inputs
+        - 1 (fast)
+        - 96
+        - 2
+      * - all
+        - 62
+        -
+        - 100 to 110
+
+   A whole-converter run under mismatch costs about 13 CPU minutes a draw (the
+   five runs of ``make conversion-mismatch`` took 4,042 s together), so the
+   four draws at slow stay outside CI.
 
 Start of the whole converter under mismatch
 -------------------------------------------
@@ -376,8 +473,9 @@ Cause
    were held to 50 ps.
 
 Fix
-   The conversion bench starts with 50 ps steps, and every bench shunts each
-   node with 1 Gohm (``rshunt=1e9``). Each draw below is a start of the
+   The conversion bench starts with 50 ps steps, which started every draw
+   tried. The node shunts that helped too are not used, because they ease the
+   stress readings (see Bench run time). Each draw below is a start of the
    conversion bench at slow (the bench with a 20 ps transient, ``signoff sim
    ... --corner slow --samples 4``, then ``--seed 7``).
 
@@ -410,8 +508,59 @@ Fix
         - all four
         - 2 and 3 (1 and 4 failed)
       * - 50 ps steps
-        - not tried
-        - 1 and 2
+        - all four
+        - all four
       * - 50 ps steps, 1 Gohm shunts
         - all four
         - all four
+
+   ``make conversion-mismatch`` (``signoff sim signoff/malva.toml conversion
+   --corner slow --samples 4 --out build/conversion_mismatch``) with 50 ps
+   start steps and the 1 Gohm shunts started the nominal run and all four
+   draws. The shunts leave the codes alone (the same 128 codes at tt with and
+   without them, and in samples 1 and 2 with 100 ps and 50 ps start steps), so
+   the codes below are expected to hold for the bench without them, which was
+   not rerun under mismatch.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run at slow
+        - code error
+        - ENOB
+        - offset of the fitted sine
+        - ENOB of an ideal quantizer fed that sine
+      * - nominal
+        - 1 LSB
+        - 3.763
+        - -0.01 LSB
+        - 3.817
+      * - sample 1
+        - 1 LSB
+        - 3.549
+        - -0.42 LSB
+        - 3.668
+      * - sample 2
+        - 1 LSB
+        - 3.465
+        - +0.36 LSB
+        - 3.709
+      * - sample 3
+        - 1 LSB
+        - 3.642
+        - +0.26 LSB
+        - 3.742
+      * - sample 4
+        - 1 LSB
+        - 3.715
+        - -0.98 LSB
+        - 3.817
+
+   The ENOB is computed from the 128 codes as the conversion checker reads
+   them, with the sine fit and SINAD of malva_measure. Part of the loss under
+   mismatch is the common offset of the thresholds, which moves the sine
+   against the code grid. The 128 coherent samples hit only 64 phases, so even
+   an ideal quantizer gives 3.83 bit at a whole-LSB offset and 3.61 bit at half
+   an LSB. Against that ideal figure the nominal run loses 0.05 bit and the
+   draws 0.10 to 0.24 bit. The rest lies in the comparators' own thresholds
+   and sampling instants, which these runs did not measure one by one.

@@ -69,9 +69,10 @@ The whole of `bash .ci/run` took 29 minutes on 8 cores.
 
 Since that run the benches solve with KLU, start in 80 ns instead of 200 ns,
 and step longer through the clock-held sweeps. One whole-converter run now
-takes 11.5 CPU minutes at tt (`signoff sim signoff/malva.toml conversion
---corner tt`). The bias line for the tails runs at 4 mA, so that it settles
-in the start, and the same run reads 518.44 mW where the table gives 504 mW.
+takes 11.5 to 13 CPU minutes at tt (`signoff sim signoff/malva.toml conversion
+--corner tt`, one thread). The bias line for the tails runs at 4 mA, so that
+it settles in the start, and the same run reads 518.53 mW where the table
+gives 504 mW, with the same 128 codes.
 The design failures (Bench run time) give each bench's time before and after.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
