@@ -442,6 +442,35 @@ Fix
    first run is no longer at sampler 8's threshold (its output sat up to 64 mV
    off zero), but the sampler stays in its linear range there.
 
+   The deck as committed, without KLU, ran at every corner (``signoff sim
+   signoff/malva.toml ripple --corner CORNER``, 4 to 7 min of wall time each
+   on the loaded machine):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - mid-scale
+        - threshold 1
+        - threshold 15
+      * - tt
+        - 6.6e-6 LSB
+        - 2.6e-4 LSB
+        - 1.6e-3 LSB
+      * - slow
+        - 2.5e-6 LSB
+        - 5.3e-4 LSB
+        - 3.1e-3 LSB
+      * - slow_cold
+        - 7.3e-6 LSB
+        - 5.8e-4 LSB
+        - 2.2e-3 LSB
+      * - fast
+        - 1.1e-5 LSB
+        - 1.1e-4 LSB
+        - 4.1e-4 LSB
+
+
 Unsettled bias line at the end of the start
 -------------------------------------------
 
@@ -787,26 +816,6 @@ Fix
       * - 50 ps steps, 1 Gohm shunts
         - all four
         - all four
-
-        - mid-scale
-        - threshold 1
-        - threshold 15
-      * - tt
-        - 6.6e-6 LSB
-        - 2.6e-4 LSB
-        - 1.6e-3 LSB
-      * - slow
-        - 2.5e-6 LSB
-        - 5.3e-4 LSB
-        - 3.1e-3 LSB
-      * - slow_cold
-        - 7.3e-6 LSB
-        - 5.8e-4 LSB
-        - 2.2e-3 LSB
-      * - fast
-        - 1.1e-5 LSB
-        - 1.1e-4 LSB
-        - 4.1e-4 LSB
 
    ``make conversion-mismatch`` (``signoff sim signoff/malva.toml conversion
    --corner slow --samples 4 --out build/conversion_mismatch``) with 50 ps
