@@ -23,17 +23,16 @@ Cause
 
 Fix
    Every transient bench finds its operating point by a transient from rest
-   (``optran 0 0 0 100p 200n 0``, since shortened to 80 ns, see below) with
-   Newton iteration, gmin and source stepping skipped. Steps of 1 ns stalled
-   in five of ten mismatch samples of the thresholds bench at tt (``signoff
-   sim ... --samples 10``), and steps of 100 ps ran in all ten. The open-pin
-   bench, whose latches all sit balanced, stalled at fast with 100 ps steps
-   and runs with 50 ps. The nodesets on the bias lines, the preamplifier
-   outputs and cascode emitters, the clock lines and every latch output
-   serve the bandwidth bench, which starts with Newton iteration (see
-   below). The whole-converter benches carry the same kind of nodesets from
-   benches/stress.py, which reads the hierarchy, for a Newton start,
-   although the transient from rest does not need them.
+   (``optran 0 0 0 100p 200n 0``) with Newton iteration, gmin and source
+   stepping skipped. Steps of 1 ns stalled in five of ten mismatch samples of
+   the thresholds bench at tt (``signoff sim ... --samples 10``), and steps of
+   100 ps ran in all ten. The open-pin bench, whose latches all sit balanced,
+   stalled at fast with 100 ps steps and runs with 50 ps. The nodesets on the
+   bias lines, the preamplifier outputs and cascode emitters, the clock lines
+   and every latch output serve the bandwidth bench, which starts with Newton
+   iteration (see below). The whole-converter benches carry the same kind of
+   nodesets from benches/stress.py, which reads the hierarchy, for a Newton
+   start, although the transient from rest does not need them.
 
 Slow start of the bias gate lines
 ---------------------------------
@@ -76,63 +75,6 @@ Fix
    the comparator delay, and interpolates each sampler's zero crossing. The
    delay of about 30 ps shifts every threshold by the same 0.3 mV, which the
    least-squares line absorbs.
-
-Common input offset from the input follower
--------------------------------------------
-
-What failed
-   In the 30 mismatch samples of the thresholds bench at tt (CI run, ``signoff
-   sim signoff/malva.toml thresholds --corner tt --samples 30``), the fifteen
-   thresholds moved together with a sigma of 8.6 mV (0.34 LSB) at the pins. No
-   limit bounded that offset.
-
-Cause
-   Mismatch was drawn in one block at a time, in copies of the project under
-   build/ in which every other kit device carried ``mm_ok=0`` (the kit's own
-   instance switch, which sets the sigma of each agauss draw to zero). These
-   copies also ran with ``.options klu``. Each run took 70 to 150 s of wall
-   time on the shared machine.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - mismatch drawn in
-        - samples at tt
-        - offset at the pins
-      * - input followers only (xqp, xqn of inbuf)
-        - 5
-        - sigma 7.1 mV, from -4.2 to 12.2 mV
-      * - the rest of inbuf (termination, tap divider, pull-downs)
-        - 5
-        - sigma 0.46 mV
-      * - every cell but inbuf
-        - 6
-        - sigma 0.41 mV
-
-   The nominal offset at tt is 1.0 mV. Each follower was one npn13G2 instance
-   with Nx = 6, and the kit draws one 10% emitter-area spread for each
-   instance whatever its size. Through the saturation current alone that is
-   2.6 mV of Vbe at 27 C. The model also scales the series resistances and the
-   thermal resistance by the instance's area, and 6 mA flows through them, so
-   each follower moved by 5 to 6 mV.
-
-Fix
-   Each follower side is six separate Nx = 1 instances at 1 mA each, with the
-   same emitter count, current density and total capacitance, so the area
-   spread averages over six draws. In 30 samples at tt (same command, in a
-   copy with ``.options klu``, 1 to 2.5 min a sample) the offset has a mean
-   of 0.78 mV and a sigma of 3.21 mV, so mean plus and minus three sigma span
-   -8.8 to 10.4 mV. The worst INL of those samples is 0.323 LSB (sample 28),
-   as the added instances change every later draw. Ten samples each
-   (``make mismatch``, same copy) give a sigma of 3.17 mV at slow_cold and
-   2.41 mV at fast. The -3 dB input bandwidth at
-   slow is 4.57 GHz (``signoff sim signoff/malva.toml bandwidth --corner
-   slow``), against 4.56 GHz before.
-
-   The thresholds bench prints the offset as ``thresholds.offset_mv``, the
-   least-squares line at mid-scale, and the project row threshold_offset holds
-   the mean and three sigma of 30 samples within 12.5 mV (half an LSB) either
-   way.
 
 LV tail saturation voltage
 --------------------------
@@ -364,9 +306,9 @@ Cause
    extraction, through scratch configurations that name them as the front
    end's netlist, showed that the input lines alone set the loss:
 
-   ================================== ====
+   ================================== ===========
    wiring kept                        f3db at slow
-   ================================== ====
+   ================================== ===========
    none                               5.19 GHz
    all but that on bufp and bufn      6.73 GHz
    only that on bufp and bufn         2.77 GHz
@@ -412,7 +354,64 @@ Fix
    225 CPU minutes at this rate, which the CI budget of the design plan does
    not hold, so their step and start time must be cut before CI runs them on
    the extracted netlist.
-=======
+
+Common input offset from the input follower
+-------------------------------------------
+
+What failed
+   In the 30 mismatch samples of the thresholds bench at tt (CI run, ``signoff
+   sim signoff/malva.toml thresholds --corner tt --samples 30``), the fifteen
+   thresholds moved together with a sigma of 8.6 mV (0.34 LSB) at the pins. No
+   limit bounded that offset.
+
+Cause
+   Mismatch was drawn in one block at a time, in copies of the project under
+   build/ in which every other kit device carried ``mm_ok=0`` (the kit's own
+   instance switch, which sets the sigma of each agauss draw to zero). These
+   copies also ran with ``.options klu``. Each run took 70 to 150 s of wall
+   time on the shared machine.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - mismatch drawn in
+        - samples at tt
+        - offset at the pins
+      * - input followers only (xqp, xqn of inbuf)
+        - 5
+        - sigma 7.1 mV, from -4.2 to 12.2 mV
+      * - the rest of inbuf (termination, tap divider, pull-downs)
+        - 5
+        - sigma 0.46 mV
+      * - every cell but inbuf
+        - 6
+        - sigma 0.41 mV
+
+   The nominal offset at tt is 1.0 mV. Each follower was one npn13G2 instance
+   with Nx = 6, and the kit draws one 10% emitter-area spread for each
+   instance whatever its size. Through the saturation current alone that is
+   2.6 mV of Vbe at 27 C. The model also scales the series resistances and the
+   thermal resistance by the instance's area, and 6 mA flows through them, so
+   each follower moved by 5 to 6 mV.
+
+Fix
+   Each follower side is six separate Nx = 1 instances at 1 mA each, with the
+   same emitter count, current density and total capacitance, so the area
+   spread averages over six draws. In 30 samples at tt (same command, in a
+   copy with ``.options klu``, 1 to 2.5 min a sample) the offset has a mean
+   of 0.78 mV and a sigma of 3.21 mV, so mean plus and minus three sigma span
+   -8.8 to 10.4 mV. The worst INL of those samples is 0.323 LSB (sample 28),
+   as the added instances change every later draw. Ten samples each
+   (``make mismatch``, same copy) give a sigma of 3.17 mV at slow_cold and
+   2.41 mV at fast. The -3 dB input bandwidth at
+   slow is 4.57 GHz (``signoff sim signoff/malva.toml bandwidth --corner
+   slow``), against 4.56 GHz before.
+
+   The thresholds bench prints the offset as ``thresholds.offset_mv``, the
+   least-squares line at mid-scale, and the project row threshold_offset holds
+   the mean and three sigma of 30 samples within 12.5 mV (half an LSB) either
+   way.
+
 Ripple at the outer thresholds
 ------------------------------
 
@@ -470,7 +469,6 @@ Fix
         - 1.1e-4 LSB
         - 4.1e-4 LSB
 
-
 Unsettled bias line at the end of the start
 -------------------------------------------
 
@@ -488,16 +486,11 @@ Cause
    1 ns start, so 200 ns was only just enough, and not at every corner.
 
 Fix
-   The vbn diode runs at 4 mA (forty units, the PMOS copy four times up). The
-   time constant falls to about 8 ns, and the start is 80 ns. The table gives
-   the distance from the level at 300 ns, at the end of the 80 ns start, from
-   the same transient at each corner (``signoff sim ... --corner CORNER`` on a
-   copy of the thresholds bench with a 1 ns start and a 300 ns transient).
-=======
-
-   The deck as committed, without KLU, ran at every corner (``signoff sim
-   signoff/malva.toml ripple --corner CORNER``, 4 to 7 min of wall time each
-   on the loaded machine):
+   Not fixed. A vbn diode at 4 mA (forty units, the PMOS copy four times up)
+   cuts the time constant to about 8 ns. The table gives the distance from the
+   level at 300 ns at the end of an 80 ns start, from the same transient at
+   each corner (``signoff sim ... --corner CORNER`` on a copy of the thresholds
+   bench with a 1 ns start and a 300 ns transient).
 
    .. list-table::
       :header-rows: 1
@@ -530,9 +523,17 @@ Fix
 
    In the same transient the old 1 mA line was 0.39 mV (tt) and 0.22 mV
    (slow_cold) short of its level at 200 ns, and the 200 ns optran start of the
-   ripple bench left it 0.9 mV short at tt. The bias cell draws 3 mA more.
-   Every tail now starts at its level, so the power, the gain and the
-   collector-emitter voltages move with it (see the bench times below).
+   ripple bench left it 0.9 mV short at tt. With the 4 mA line the power, the
+   gain and the collector-emitter voltages moved with the settled tails (see
+   the bench times below), but the conversion bench then failed to start at
+   slow_cold without mismatch, at the clock output driver, with 80 ns and 200
+   ns starts, with KLU and with SPARSE (``signoff sim ... --corner slow_cold``
+   on a copy of the conversion bench with a 20 ps transient). The line
+   overshoots to 0.91 V (slow_cold) 5 ns into the start and overdrives every
+   tail. With the 1 mA line, KLU and the 200 ns start the same copy started at
+   tt, slow, slow_cold and fast. So the bias cell keeps its 1 mA line and the
+   benches their 200 ns start, and the tails start about 1% short. A faster
+   line that does not overshoot is the open candidate.
 
 Bench run time
 --------------
@@ -550,11 +551,13 @@ Cause
    bench stepped at 2 ps.
 
 Fix
-   Each change was tried on one bench at one corner before it went into the
-   others. The times are the ngspice CPU seconds (user and system) of one
-   ``signoff sim signoff/malva.toml BENCH --corner CORNER --samples 0 -j 1``,
-   one thread, on a machine that other jobs shared, so they compare within the
-   table but not with the CI minutes above.
+   The benches solve with KLU, the thresholds bench steps at up to 200 ps, the
+   ripple bench at 100 ps and the conversion bench at 5 ps. The start stays at
+   200 ns (see above). Each change was tried on one bench at one corner before
+   it went into the others. The times are the ngspice CPU seconds (user and
+   system) of one ``signoff sim signoff/malva.toml BENCH --corner CORNER
+   --samples 0 -j 1``, one thread, on a machine that other jobs shared, so they
+   compare within the table but not with the CI minutes above.
 
    .. list-table::
       :header-rows: 1
@@ -591,7 +594,7 @@ Fix
         - KLU, 200 ps steps, vbn line at 4 mA, 80 ns start
         - 30.2
         - every threshold within 0.004 mV, INL 0.0174, DNL 0.0155 LSB
-        - yes
+        - no (4 mA, 80 ns)
       * - ripple, tt
         - none (SPARSE, 200 ns start, 20 ps steps)
         - 123.3
@@ -601,7 +604,7 @@ Fix
         - vbn line at 4 mA alone
         - 91.0
         - gain 6.983, shift 3.5e-5 LSB (the settled tails, see above)
-        - yes
+        - no
       * - ripple, tt
         - node shunts of 1 Gohm alone (``rshunt=1e9``)
         - 112.7
@@ -616,7 +619,7 @@ Fix
         - the same with 100 ps steps
         - 36.2
         - gain 6.983, shift 3.4e-5 LSB
-        - yes, without the shunts
+        - KLU and 100 ps only
       * - tree, tt
         - none (SPARSE, 200 ns start)
         - 233.5
@@ -628,7 +631,7 @@ Fix
         - 200.3
         - 0 words wrong, latency 3, skew 0.7 ps, vce 1.2212 V, tail drain
           0.6876 V
-        - yes
+        - KLU only
       * - conversion, tt
         - none (SPARSE, 200 ns start, 2 ps steps)
         - 1478.9
@@ -640,7 +643,7 @@ Fix
         - 675.7
         - the same 128 codes, ENOB 3.802, 518.45 mW, vce 1.3071 V, LV vds
           0.8115 V
-        - yes
+        - KLU and 5 ps only
       * - conversion, tt
         - the same with 1 Gohm shunts
         - 686.9
@@ -650,7 +653,7 @@ Fix
         - the same with 50 ps start steps
         - 790.3
         - the same 128 codes, ENOB 3.802, 518.53 mW, vce 1.2884 V
-        - 50 ps only
+        - no
       * - bandwidth, slow
         - none (SPARSE, 200 ns last-resort start)
         - 321.1
@@ -660,7 +663,7 @@ Fix
         - KLU, 4 mA, 80 ns last-resort start, 1 Gohm shunts
         - 36.4
         - 4.5617 GHz, -3.6787 dB
-        - yes, without the shunts
+        - KLU only
       * - open_inputs, fast
         - none (SPARSE, 200 ns start)
         - 365.0
@@ -671,6 +674,11 @@ Fix
         - 96.2
         - vce 1.1352 V, LV vds 0.9021 V
         - no
+      * - open_inputs, fast
+        - KLU, 4 mA, 80 ns start
+        - 102.2
+        - vce 1.1352 V, LV vds 0.9021 V
+        - KLU only
       * - thresholds, tt
         - the same as the 30.2 s run, with 1 Gohm shunts
         - 43.0
@@ -693,25 +701,29 @@ Fix
    bench, gave 1.3071 V there without shunts and 1.2884 V with them and 50 ps
    start steps (divider and retiming latches), and in both 1.2519 V for the
    highest peak after 1 ns (the clock buffer follower to c5p at 27.7 ns). The
-   open-pin bench's highest collector-emitter voltage rose by 5 mV with the
-   shunts, which was not traced further.
+   open-pin bench's highest collector-emitter voltage rose by 5 mV, with and
+   without the shunts. That was not traced further.
 
    The 1 Gohm shunts are not used. They lowered the tree bench's highest
    collector-emitter voltage from 1.2212 V to 1.2078 V, at the lower pairs of
    the level-2 XOR gates (xx2g1, xx2g0a and xx2g0b, pair peaks printed with
    their times in copies of the tree bench), after the first nanosecond as
-   well. A collector node there carries no current while its transistor is
-   off, and 1 nA into the shunt sets its level where junction leakage would,
-   so the shunts ease the stress reading. The last conversion and thresholds runs and the bandwidth and
-   open-pin runs shared the machine with more jobs (load near 11 on 8 cores),
-   which stretched their CPU times, so the thresholds bench took 43.0 s there
-   against 30.2 s.
+   well. A collector node there carries no current while its transistor is off,
+   and 1 nA into the shunt sets its level where junction leakage would, so the
+   shunts ease the stress reading. The last conversion and thresholds runs and
+   the bandwidth and open-pin runs shared the machine with more jobs (load near
+   11 on 8 cores), which stretched their CPU times, so the thresholds bench
+   took 43.0 s there against 30.2 s.
 
    One ``signoff run signoff/malva.toml`` runs each bench once for each corner
-   and sample of its rows, and the tree fault once more. With the times above,
-   taking the tt time for the corners not timed, it comes to about 100 CPU
-   minutes. The count takes in three ripple samples at tt for a row that the
-   configuration does not hold yet.
+   and sample of its rows, and the tree fault once more. The benches as they
+   stand (KLU, the longer steps and the 200 ns start) were timed only in part,
+   so the table adds the start's cost to the 80 ns runs above where needed:
+   120 ns more start cost the thresholds bench 24 s (53.9 s against 30.2 s),
+   and about twice that is taken for the whole converter. It comes to about
+   120 CPU minutes, at the edge of the aim, and the settled start above would
+   bring it near 95. The count takes in three ripple samples at tt for a row
+   that the configuration does not hold yet.
 
    .. list-table::
       :header-rows: 1
@@ -722,32 +734,32 @@ Fix
         - CPU minutes
       * - conversion
         - 4 (every corner)
-        - 790 at tt, 810 at slow
-        - 53
+        - about 730 (676 with the 80 ns start)
+        - 49
       * - thresholds
         - 4, 30 samples at tt, 10 at slow
-        - 30 to 43
-        - 22 to 32
+        - 53.9 (measured)
+        - 40
       * - tree
         - 4, and 1 for the fault
-        - 200
-        - 17
+        - about 230 (200 with the 80 ns start)
+        - 19
       * - ripple
         - 4, and 3 samples at tt
-        - 36
-        - 4
+        - about 60 (36 with the 80 ns start)
+        - 7
       * - bandwidth
         - 1 (slow)
-        - 36
-        - 1
+        - 36 to 321 (Newton start, then the transient as a last resort)
+        - 1 to 5
       * - open_inputs
         - 1 (fast)
-        - 96
-        - 2
+        - about 190 (96 with the 80 ns start)
+        - 3
       * - all
         - 62
         -
-        - 100 to 110
+        - 119 to 123
 
    A whole-converter run under mismatch costs about 13 CPU minutes a draw (the
    five runs of ``make conversion-mismatch`` took 4,042 s together), so the
@@ -776,11 +788,15 @@ Cause
    were held to 50 ps.
 
 Fix
-   The conversion bench starts with 50 ps steps, which started every draw
-   tried. The node shunts that helped too are not used, because they ease the
-   stress readings (see Bench run time). Each draw below is a start of the
-   conversion bench at slow (the bench with a 20 ps transient, ``signoff sim
-   ... --corner slow --samples 4``, then ``--seed 7``).
+   Not fixed. Every start below ran with the 4 mA vbn line and the 80 ns
+   start, which the bench no longer has. Each draw is a start of the
+   conversion bench at slow (a copy with a 20 ps transient, ``signoff sim ...
+   --corner slow --samples 4``, then ``--seed 7``). Steps of 50 ps started all
+   eight draws, but the same start failed at tt without mismatch, at the clock
+   output driver again, and so did 50 ps with 1 Tohm shunts (``rshunt=1e12``).
+   Only 50 ps with 1 Gohm shunts started every run tried, and those shunts
+   ease the stress readings (see Bench run time). The conversion bench keeps
+   100 ps steps and no shunts, and its start under mismatch stays open.
 
    .. list-table::
       :header-rows: 1
@@ -818,12 +834,9 @@ Fix
         - all four
 
    ``make conversion-mismatch`` (``signoff sim signoff/malva.toml conversion
-   --corner slow --samples 4 --out build/conversion_mismatch``) with 50 ps
-   start steps and the 1 Gohm shunts started the nominal run and all four
-   draws. The shunts leave the codes alone (the same 128 codes at tt with and
-   without them, and in samples 1 and 2 with 100 ps and 50 ps start steps), so
-   the codes below are expected to hold for the bench without them, which was
-   not rerun under mismatch.
+   --corner slow --samples 4 --out build/conversion_mismatch``), run with the
+   4 mA line, 50 ps start steps and the 1 Gohm shunts, started the nominal run
+   and all four draws. It was not rerun on the bench as it stands.
 
    .. list-table::
       :header-rows: 1
