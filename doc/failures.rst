@@ -350,10 +350,59 @@ Cause
    layout, whose input lines carried more wiring).
 
 Fix
-   None yet. The forty mismatch samples of the thresholds rows will cost about
-   225 CPU minutes at this rate, which the CI budget of the design plan does
-   not hold, so their step and start time must be cut before CI runs them on
-   the extracted netlist.
+   layout/merge_fingers.py joins the fingers that Magic extracts into devices
+   again, and both configurations name that netlist (``extracted``), which
+   signoff matches against the schematic and against Magic's capacitance.
+   The first version wrote each tail as one device of ng fingers with the
+   fingers' areas and perimeters summed. That read 25% more drain capacitance
+   than the fingers (21.3 fF against 16.9 fF for six fingers of an
+   sg13_hv_nmos at 1.5 V, in a deck of its own), because the model derives
+   its gate-edge perimeters from ng itself. The pull-downs on the input lines
+   then gave 3.94 GHz at slow, against 4.14 GHz from Magic's netlist. Equal
+   fingers are therefore written as one device with m copies, which the model
+   simulates exactly as parallel devices. Each row below is one ``signoff sim
+   ... --samples 0 -j 1`` at the corner named, with the solver settings of
+   its time (user CPU seconds of the whole command):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench, corner
+        - netlist of the front end
+        - CPU s
+        - figures
+      * - thresholds, tt (KLU, 200 ns start)
+        - Magic's, 1,320 MOS fingers
+        - 228 (wall)
+        - threshold 8 at 1.062 mV, INL 0.0171 LSB
+      * - thresholds, tt (KLU, 200 ns start)
+        - fingers as ng, 62 devices
+        - 142
+        - threshold 8 at 1.129 mV, INL 0.0172 LSB
+      * - bandwidth, slow (KLU)
+        - Magic's
+        - 152 (wall)
+        - 4.136 GHz
+      * - bandwidth, slow (KLU)
+        - fingers as ng
+        - 72
+        - 3.939 GHz
+      * - bandwidth, slow (KLU, no node shunts)
+        - fingers as m copies, 122 devices
+        - 75
+        - 4.142 GHz
+      * - thresholds, tt (KLU, 80 ns start, 200 ps steps)
+        - fingers as m copies
+        - 84
+        - INL 0.0197 LSB, offset 0.815 mV
+
+   The first four rows ran on the layout before the input follower was split
+   into separate instances, the last two after it.
+
+   The bandwidth bench, which finds its operating point by gmin stepping
+   from its nodesets, failed to converge on the m-copy netlist while every
+   node carried a 1 Gohm shunt, and converged without the shunts, which the
+   benches no longer use.
 
 Common input offset from the input follower
 -------------------------------------------
@@ -679,6 +728,16 @@ Fix
         - 102.2
         - vce 1.1352 V, LV vds 0.9021 V
         - KLU only
+      * - frontend_inl, tt
+        - none (SPARSE, 200 ns start, 50 ps steps), extracted front end
+        - 110.0
+        - INL 0.0158, DNL 0.0128 LSB, threshold 1 at -177.88 mV
+        -
+      * - frontend_inl, tt
+        - KLU, 80 ns start, 200 ps steps
+        - 70.0
+        - every threshold within 0.02 mV, INL 0.0158, DNL 0.0128 LSB
+        - yes
       * - thresholds, tt
         - the same as the 30.2 s run, with 1 Gohm shunts
         - 43.0
