@@ -730,12 +730,12 @@ Fix
         - KLU only
       * - frontend_inl, tt
         - none (SPARSE, 200 ns start, 50 ps steps), extracted front end
-        - 110.0
+        - 110.0, whole command
         - INL 0.0158, DNL 0.0128 LSB, threshold 1 at -177.88 mV
         -
       * - frontend_inl, tt
         - KLU, 80 ns start, 200 ps steps
-        - 70.0
+        - 70.0, whole command
         - every threshold within 0.02 mV, INL 0.0158, DNL 0.0128 LSB
         - yes
       * - thresholds, tt
