@@ -7,7 +7,7 @@ vd dpos 0 dc 0 ac 1
 * find the operating point by Newton iteration and gmin stepping first, because
 * the AC analysis linearizes a transient operating point wrongly (the gain came
 * out 34 dB low). The transient from rest stays as the last resort.
-optran 1 1 1 100p 80n 0
+optran 1 1 1 100p 200n 0
 * find the -3 dB point of the mid-scale preamplifier
 ac dec 40 100meg 40g
 let gain = db(v(o8p)-v(o8n))

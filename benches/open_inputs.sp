@@ -40,10 +40,10 @@ clcn clkoutn 0 50f
 .options method=gear reltol=1e-4 klu
 
 .control
-* find the operating point by an 80 ns transient from rest, because gmin and
+* find the operating point by a 200 ns transient from rest, because gmin and
 * source stepping fail on the self-heating HBTs. With every latch balanced by
 * the open clock pins, steps of 100 ps stall at fast, so they are held to 50 ps.
-optran 0 0 0 50p 80n 0
+optran 0 0 0 50p 200n 0
 tran 2p 2n 0 5p
 source $ROOT/build/stress/malva
 echo "vce_max_v = $&vce_max"

@@ -8,10 +8,10 @@ vd dpos 0 pwl(0 0 1n 0 1.05n 0.01 2n 0.01 2.05n -0.01 3n -0.01 3.05n 0)
 .save v(vinp) v(vinn) v(xcmp.m8p) v(xcmp.m8n)
 
 .control
-* find the operating point by an 80 ns transient from rest, because gmin and
-* source stepping fail on the self-heating HBTs. The bias lines settle within
-* 0.1 mV in it at every corner, and steps above 100 ps stall at some corners.
-optran 0 0 0 100p 80n 0
+* find the operating point by a 200 ns transient from rest, because gmin and
+* source stepping fail on the self-heating HBTs. The bias diodes charge the
+* tail gates on vbn within it, and steps above 100 ps stall at some corners.
+optran 0 0 0 100p 200n 0
 
 * ripple transient, quasi-static at 100 MHz, in steps of up to 100 ps
 tran 10p 14n 0 100p

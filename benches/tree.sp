@@ -104,10 +104,10 @@ clorcn orcn 0 50f
 .options method=gear reltol=1e-4 klu
 
 .control
-* find the operating point by an 80 ns transient from rest, because gmin and
-* source stepping fail on the self-heating HBTs. The bias lines settle within
-* 0.1 mV in it at every corner, and steps above 100 ps stall at some corners.
-optran 0 0 0 100p 80n 0
+* find the operating point by a 200 ns transient from rest, because gmin and
+* source stepping fail on the self-heating HBTs. The bias diodes charge the
+* tail gates on vbn within it, and steps above 100 ps stall at some corners.
+optran 0 0 0 100p 200n 0
 set num_threads=1
 tran 2p 53.2n 0 10p
 

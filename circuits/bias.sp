@@ -8,16 +8,14 @@ xrin ibias vref vss rppd w=1u l=3.7u ; 1 kohm keeps the pin off the reference ga
 xmr vref vref vss vss sg13_hv_nmos w=16u l=1u ng=2 as=8.5e-12 ad=4.8e-12 ps=35.4e-6 pd=17.2e-6 ; hv unit, 100 uA at vgs 0.96 V (nmos_hv rows 53-54)
 
 * copy, ten times up, into a pmos diode
-* The gate lines carry a few hundred pF of tail gates, so they are driven from
-* diodes at 1 mA or more rather than from the 100 uA pin current.
+* The gate lines carry about 160 pF of tail gates, so they are driven from
+* diodes at 1 mA rather than from the 100 uA pin current, to start in 0.2 us.
 xmc np vref vss vss sg13_hv_nmos w=16u l=1u ng=2 m=10 as=8.5e-12 ad=4.8e-12 ps=35.4e-6 pd=17.2e-6
 xmp1 np np vcc vcc sg13_hv_pmos w=40u l=1u ng=4 m=10 as=14.4e-12 ad=12.0e-12 ps=60.2e-6 pd=48.6e-6 ; 1 mA, vsg near 1 V leaves 1.4 V on xmc
 
 * lv gate line
-* vbn settles with the diode's gm against the tail gates, about 30 ns a time
-* constant at 1 mA, so the line runs at 4 mA and starts within 80 ns.
-xmp2 vbn np vcc vcc sg13_hv_pmos w=40u l=1u ng=4 m=40 as=14.4e-12 ad=12.0e-12 ps=60.2e-6 pd=48.6e-6 ; 4 mA, four times the copy
-xml vbn vbn vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=40 as=5.4e-12 ad=3.0e-12 ps=22.8e-6 pd=11.2e-6 ; forty lv units, 100 uA each at vgs 0.59 V (nmos_lv rows 39-40)
+xmp2 vbn np vcc vcc sg13_hv_pmos w=40u l=1u ng=4 m=10 as=14.4e-12 ad=12.0e-12 ps=60.2e-6 pd=48.6e-6
+xml vbn vbn vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=10 as=5.4e-12 ad=3.0e-12 ps=22.8e-6 pd=11.2e-6 ; ten lv units, 100 uA each at vgs 0.59 V (nmos_lv rows 39-40)
 
 * hv gate line
 xmp3 vbnh np vcc vcc sg13_hv_pmos w=40u l=1u ng=4 m=10 as=14.4e-12 ad=12.0e-12 ps=60.2e-6 pd=48.6e-6
