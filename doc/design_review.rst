@@ -63,9 +63,9 @@ covers it.
    * - F7
      - CI had no time budget and cannot meet its 30-minute aim.
      - serious
-     - A run plan of about 100 to 110 core-minutes. The benches solve with
-       KLU and start in 80 ns, the clock-held sweeps take longer steps, and the
-       tree fault aims at a tree row at tt alone, one run. The thresholds bench
+     - A run plan of about 120 core-minutes. The benches solve with KLU, the
+       clock-held sweeps and the conversion take longer steps, and the tree
+       fault aims at a tree row at tt alone, one run. The thresholds bench
        ramps its input instead of solving a DC sweep point by point.
      - the design failures (Bench run time), which give each bench's CPU time
        and the count of runs

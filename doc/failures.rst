@@ -23,8 +23,7 @@ Cause
 
 Fix
    Every transient bench finds its operating point by a transient from rest
-   (``optran 0 0 0 100p 200n 0``, since shortened to 80 ns, see below) with
-   Newton iteration, gmin and source stepping skipped. Steps of 1 ns stalled
+   (``optran 0 0 0 100p 200n 0``) with Newton iteration, gmin and source stepping skipped. Steps of 1 ns stalled
    in five of ten mismatch samples of the thresholds bench at tt (``signoff
    sim ... --samples 10``), and steps of 100 ps ran in all ten. The open-pin
    bench, whose latches all sit balanced, stalled at fast with 100 ps steps
@@ -190,11 +189,11 @@ Cause
    1 ns start, so 200 ns was only just enough, and not at every corner.
 
 Fix
-   The vbn diode runs at 4 mA (forty units, the PMOS copy four times up). The
-   time constant falls to about 8 ns, and the start is 80 ns. The table gives
-   the distance from the level at 300 ns, at the end of the 80 ns start, from
-   the same transient at each corner (``signoff sim ... --corner CORNER`` on a
-   copy of the thresholds bench with a 1 ns start and a 300 ns transient).
+   Not fixed. A vbn diode at 4 mA (forty units, the PMOS copy four times up)
+   cuts the time constant to about 8 ns. The table gives the distance from the
+   level at 300 ns at the end of an 80 ns start, from the same transient at
+   each corner (``signoff sim ... --corner CORNER`` on a copy of the thresholds
+   bench with a 1 ns start and a 300 ns transient).
 
    .. list-table::
       :header-rows: 1
@@ -227,9 +226,18 @@ Fix
 
    In the same transient the old 1 mA line was 0.39 mV (tt) and 0.22 mV
    (slow_cold) short of its level at 200 ns, and the 200 ns optran start of the
-   ripple bench left it 0.9 mV short at tt. The bias cell draws 3 mA more.
-   Every tail now starts at its level, so the power, the gain and the
-   collector-emitter voltages move with it (see the bench times below).
+   ripple bench left it 0.9 mV short at tt. With the 4 mA line the power, the
+   gain and the collector-emitter voltages moved with the settled tails (see
+   the bench times below), but the conversion bench then failed to start at
+   slow_cold without mismatch, at the clock output driver, with 80 ns and 200
+   ns starts, with KLU and with SPARSE (``signoff sim ... --corner slow_cold``
+   on a copy of the conversion bench with a 20 ps transient). The line
+   overshoots to 0.91 V (slow_cold) 5 ns into the start and overdrives every
+   tail.
+   With the 1 mA line, KLU and the 200 ns start the same copy started at tt,
+   slow, slow_cold and fast. So the bias cell keeps its 1 mA line and the
+   benches their 200 ns start, and the tails start about 1% short. A faster
+   line that does not overshoot is the open candidate.
 
 Bench run time
 --------------
@@ -247,8 +255,10 @@ Cause
    bench stepped at 2 ps.
 
 Fix
-   Each change was tried on one bench at one corner before it went into the
-   others. The times are the ngspice CPU seconds (user and system) of one
+   The benches solve with KLU, the thresholds bench steps at up to 200 ps, the
+   ripple bench at 100 ps and the conversion bench at 5 ps. The start stays
+   at 200 ns (see above). Each change was tried on one bench at one corner
+   before it went into the others. The times are the ngspice CPU seconds (user and system) of one
    ``signoff sim signoff/malva.toml BENCH --corner CORNER --samples 0 -j 1``,
    one thread, on a machine that other jobs shared, so they compare within the
    table but not with the CI minutes above.
@@ -288,7 +298,7 @@ Fix
         - KLU, 200 ps steps, vbn line at 4 mA, 80 ns start
         - 30.2
         - every threshold within 0.004 mV, INL 0.0174, DNL 0.0155 LSB
-        - yes
+        - no (4 mA, 80 ns)
       * - ripple, tt
         - none (SPARSE, 200 ns start, 20 ps steps)
         - 123.3
@@ -298,7 +308,7 @@ Fix
         - vbn line at 4 mA alone
         - 91.0
         - gain 6.983, shift 3.5e-5 LSB (the settled tails, see above)
-        - yes
+        - no
       * - ripple, tt
         - node shunts of 1 Gohm alone (``rshunt=1e9``)
         - 112.7
@@ -313,7 +323,7 @@ Fix
         - the same with 100 ps steps
         - 36.2
         - gain 6.983, shift 3.4e-5 LSB
-        - yes, without the shunts
+        - KLU and 100 ps only
       * - tree, tt
         - none (SPARSE, 200 ns start)
         - 233.5
@@ -325,7 +335,7 @@ Fix
         - 200.3
         - 0 words wrong, latency 3, skew 0.7 ps, vce 1.2212 V, tail drain
           0.6876 V
-        - yes
+        - KLU only
       * - conversion, tt
         - none (SPARSE, 200 ns start, 2 ps steps)
         - 1478.9
@@ -337,7 +347,7 @@ Fix
         - 675.7
         - the same 128 codes, ENOB 3.802, 518.45 mW, vce 1.3071 V, LV vds
           0.8115 V
-        - yes
+        - KLU and 5 ps only
       * - conversion, tt
         - the same with 1 Gohm shunts
         - 686.9
@@ -347,7 +357,7 @@ Fix
         - the same with 50 ps start steps
         - 790.3
         - the same 128 codes, ENOB 3.802, 518.53 mW, vce 1.2884 V
-        - 50 ps only
+        - no
       * - bandwidth, slow
         - none (SPARSE, 200 ns last-resort start)
         - 321.1
@@ -357,7 +367,7 @@ Fix
         - KLU, 4 mA, 80 ns last-resort start, 1 Gohm shunts
         - 36.4
         - 4.5617 GHz, -3.6787 dB
-        - yes, without the shunts
+        - KLU only
       * - open_inputs, fast
         - none (SPARSE, 200 ns start)
         - 365.0
@@ -368,6 +378,11 @@ Fix
         - 96.2
         - vce 1.1352 V, LV vds 0.9021 V
         - no
+      * - open_inputs, fast
+        - KLU, 4 mA, 80 ns start
+        - 102.2
+        - vce 1.1352 V, LV vds 0.9021 V
+        - KLU only
       * - thresholds, tt
         - the same as the 30.2 s run, with 1 Gohm shunts
         - 43.0
@@ -390,8 +405,9 @@ Fix
    bench, gave 1.3071 V there without shunts and 1.2884 V with them and 50 ps
    start steps (divider and retiming latches), and in both 1.2519 V for the
    highest peak after 1 ns (the clock buffer follower to c5p at 27.7 ns). The
-   open-pin bench's highest collector-emitter voltage rose by 5 mV with the
-   shunts, which was not traced further.
+   open-pin bench's highest collector-emitter voltage rose by 5 mV, with and
+   without the shunts. That was not traced further, and the tails there now
+   start settled too.
 
    The 1 Gohm shunts are not used. They lowered the tree bench's highest
    collector-emitter voltage from 1.2212 V to 1.2078 V, at the lower pairs of
@@ -405,10 +421,14 @@ Fix
    against 30.2 s.
 
    One ``signoff run signoff/malva.toml`` runs each bench once for each corner
-   and sample of its rows, and the tree fault once more. With the times above,
-   taking the tt time for the corners not timed, it comes to about 100 CPU
-   minutes. The count takes in three ripple samples at tt for a row that the
-   configuration does not hold yet.
+   and sample of its rows, and the tree fault once more. The benches as they
+   stand (KLU, the longer steps and the 200 ns start) were timed only in part,
+   so the table adds the start's cost to the 80 ns runs above where needed:
+   120 ns more start cost the thresholds bench 24 s (53.9 s against 30.2 s),
+   and about twice that is taken for the whole converter. It comes to about
+   120 CPU minutes, at the edge of the aim, and the settled start above would
+   bring it near 95. The count takes in three ripple samples at tt for a row
+   that the configuration does not hold yet.
 
    .. list-table::
       :header-rows: 1
@@ -419,32 +439,32 @@ Fix
         - CPU minutes
       * - conversion
         - 4 (every corner)
-        - 790 at tt, 810 at slow
-        - 53
+        - about 730 (676 with the 80 ns start)
+        - 49
       * - thresholds
         - 4, 30 samples at tt, 10 at slow
-        - 30 to 43
-        - 22 to 32
+        - 53.9 (measured)
+        - 40
       * - tree
         - 4, and 1 for the fault
-        - 200
-        - 17
+        - about 230 (200 with the 80 ns start)
+        - 19
       * - ripple
         - 4, and 3 samples at tt
-        - 36
-        - 4
+        - about 60 (36 with the 80 ns start)
+        - 7
       * - bandwidth
         - 1 (slow)
-        - 36
-        - 1
+        - 36 to 321 (Newton start, then the transient as a last resort)
+        - 1 to 5
       * - open_inputs
         - 1 (fast)
-        - 96
-        - 2
+        - about 190 (96 with the 80 ns start)
+        - 3
       * - all
         - 62
         -
-        - 100 to 110
+        - 119 to 123
 
    A whole-converter run under mismatch costs about 13 CPU minutes a draw (the
    five runs of ``make conversion-mismatch`` took 4,042 s together), so the
@@ -473,11 +493,15 @@ Cause
    were held to 50 ps.
 
 Fix
-   The conversion bench starts with 50 ps steps, which started every draw
-   tried. The node shunts that helped too are not used, because they ease the
-   stress readings (see Bench run time). Each draw below is a start of the
-   conversion bench at slow (the bench with a 20 ps transient, ``signoff sim
-   ... --corner slow --samples 4``, then ``--seed 7``).
+   Not fixed. Every start below ran with the 4 mA vbn line and the 80 ns
+   start, which the bench no longer has. Each draw is a start of the
+   conversion bench at slow (a copy with a 20 ps transient, ``signoff sim ...
+   --corner slow --samples 4``, then ``--seed 7``). Steps of 50 ps started all
+   eight draws, but the same start failed at tt without mismatch, at the clock
+   output driver again, and so did 50 ps with 1 Tohm shunts (``rshunt=1e12``).
+   Only 50 ps with 1 Gohm shunts started every run tried, and those shunts
+   ease the stress readings (see Bench run time). The conversion bench keeps
+   100 ps steps and no shunts, and its start under mismatch stays open.
 
    .. list-table::
       :header-rows: 1
@@ -515,12 +539,9 @@ Fix
         - all four
 
    ``make conversion-mismatch`` (``signoff sim signoff/malva.toml conversion
-   --corner slow --samples 4 --out build/conversion_mismatch``) with 50 ps
-   start steps and the 1 Gohm shunts started the nominal run and all four
-   draws. The shunts leave the codes alone (the same 128 codes at tt with and
-   without them, and in samples 1 and 2 with 100 ps and 50 ps start steps), so
-   the codes below are expected to hold for the bench without them, which was
-   not rerun under mismatch.
+   --corner slow --samples 4 --out build/conversion_mismatch``), run with the
+   4 mA line, 50 ps start steps and the 1 Gohm shunts, started the nominal run
+   and all four draws. It was not rerun on the bench as it stands.
 
    .. list-table::
       :header-rows: 1

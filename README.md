@@ -67,13 +67,12 @@ One whole-converter run (30 ns, 1,426 HBTs, one ngspice thread) took 21 to
 24 minutes at each corner in that CI run, with the four corners side by side.
 The whole of `bash .ci/run` took 29 minutes on 8 cores.
 
-Since that run the benches solve with KLU, start in 80 ns instead of 200 ns,
-and step longer through the clock-held sweeps. One whole-converter run now
-takes 11.5 to 13 CPU minutes at tt (`signoff sim signoff/malva.toml conversion
---corner tt`, one thread). The bias line for the tails runs at 4 mA, so that
-it settles in the start, and the same run reads 518.53 mW where the table
-gives 504 mW, with the same 128 codes.
-The design failures (Bench run time) give each bench's time before and after.
+Since that run the benches solve with KLU and take longer steps through the
+clock-held sweeps and the conversion. One whole-converter run with KLU and
+5 ps steps took 11.3 CPU minutes at tt in a trial with an 80 ns start, and
+gave the same 128 codes. The 200 ns start that the benches keep adds about a
+minute. The design failures (Bench run time) give each bench's time before and
+after, and the count of runs of a whole sign-off.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints with the reason for each.
@@ -92,7 +91,8 @@ of a 90% full-scale sine at 31/64 of the sample rate and their code error:
     make convert
 
 Run the whole converter at slow under four mismatch draws, with the nominal
-run beside them (`SIM_JOBS="-j 2"` limits the cores):
+run beside them (`SIM_JOBS="-j 2"` limits the cores). Some draws do not start
+yet (see the design failures):
 
     make conversion-mismatch
 
