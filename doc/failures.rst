@@ -23,16 +23,16 @@ Cause
 
 Fix
    Every transient bench finds its operating point by a transient from rest
-   (``optran 0 0 0 100p 200n 0``) with Newton iteration, gmin and source stepping skipped. Steps of 1 ns stalled
-   in five of ten mismatch samples of the thresholds bench at tt (``signoff
-   sim ... --samples 10``), and steps of 100 ps ran in all ten. The open-pin
-   bench, whose latches all sit balanced, stalled at fast with 100 ps steps
-   and runs with 50 ps. The nodesets on the bias lines, the preamplifier
-   outputs and cascode emitters, the clock lines and every latch output
-   serve the bandwidth bench, which starts with Newton iteration (see
-   below). The whole-converter benches carry the same kind of nodesets from
-   benches/stress.py, which reads the hierarchy, for a Newton start,
-   although the transient from rest does not need them.
+   (``optran 0 0 0 100p 200n 0``) with Newton iteration, gmin and source
+   stepping skipped. Steps of 1 ns stalled in five of ten mismatch samples of
+   the thresholds bench at tt (``signoff sim ... --samples 10``), and steps of
+   100 ps ran in all ten. The open-pin bench, whose latches all sit balanced,
+   stalled at fast with 100 ps steps and runs with 50 ps. The nodesets on the
+   bias lines, the preamplifier outputs and cascode emitters, the clock lines
+   and every latch output serve the bandwidth bench, which starts with Newton
+   iteration (see below). The whole-converter benches carry the same kind of
+   nodesets from benches/stress.py, which reads the hierarchy, for a Newton
+   start, although the transient from rest does not need them.
 
 Slow start of the bias gate lines
 ---------------------------------
@@ -233,9 +233,8 @@ Fix
    ns starts, with KLU and with SPARSE (``signoff sim ... --corner slow_cold``
    on a copy of the conversion bench with a 20 ps transient). The line
    overshoots to 0.91 V (slow_cold) 5 ns into the start and overdrives every
-   tail.
-   With the 1 mA line, KLU and the 200 ns start the same copy started at tt,
-   slow, slow_cold and fast. So the bias cell keeps its 1 mA line and the
+   tail. With the 1 mA line, KLU and the 200 ns start the same copy started at
+   tt, slow, slow_cold and fast. So the bias cell keeps its 1 mA line and the
    benches their 200 ns start, and the tails start about 1% short. A faster
    line that does not overshoot is the open candidate.
 
@@ -256,12 +255,12 @@ Cause
 
 Fix
    The benches solve with KLU, the thresholds bench steps at up to 200 ps, the
-   ripple bench at 100 ps and the conversion bench at 5 ps. The start stays
-   at 200 ns (see above). Each change was tried on one bench at one corner
-   before it went into the others. The times are the ngspice CPU seconds (user and system) of one
-   ``signoff sim signoff/malva.toml BENCH --corner CORNER --samples 0 -j 1``,
-   one thread, on a machine that other jobs shared, so they compare within the
-   table but not with the CI minutes above.
+   ripple bench at 100 ps and the conversion bench at 5 ps. The start stays at
+   200 ns (see above). Each change was tried on one bench at one corner before
+   it went into the others. The times are the ngspice CPU seconds (user and
+   system) of one ``signoff sim signoff/malva.toml BENCH --corner CORNER
+   --samples 0 -j 1``, one thread, on a machine that other jobs shared, so they
+   compare within the table but not with the CI minutes above.
 
    .. list-table::
       :header-rows: 1
@@ -406,19 +405,18 @@ Fix
    start steps (divider and retiming latches), and in both 1.2519 V for the
    highest peak after 1 ns (the clock buffer follower to c5p at 27.7 ns). The
    open-pin bench's highest collector-emitter voltage rose by 5 mV, with and
-   without the shunts. That was not traced further, and the tails there now
-   start settled too.
+   without the shunts. That was not traced further.
 
    The 1 Gohm shunts are not used. They lowered the tree bench's highest
    collector-emitter voltage from 1.2212 V to 1.2078 V, at the lower pairs of
    the level-2 XOR gates (xx2g1, xx2g0a and xx2g0b, pair peaks printed with
    their times in copies of the tree bench), after the first nanosecond as
-   well. A collector node there carries no current while its transistor is
-   off, and 1 nA into the shunt sets its level where junction leakage would,
-   so the shunts ease the stress reading. The last conversion and thresholds runs and the bandwidth and
-   open-pin runs shared the machine with more jobs (load near 11 on 8 cores),
-   which stretched their CPU times, so the thresholds bench took 43.0 s there
-   against 30.2 s.
+   well. A collector node there carries no current while its transistor is off,
+   and 1 nA into the shunt sets its level where junction leakage would, so the
+   shunts ease the stress reading. The last conversion and thresholds runs and
+   the bandwidth and open-pin runs shared the machine with more jobs (load near
+   11 on 8 cores), which stretched their CPU times, so the thresholds bench
+   took 43.0 s there against 30.2 s.
 
    One ``signoff run signoff/malva.toml`` runs each bench once for each corner
    and sample of its rows, and the tree fault once more. The benches as they
