@@ -335,6 +335,12 @@ Fix
         - 0 words wrong, latency 3, skew 0.7 ps, vce 1.2212 V, tail drain
           0.6876 V
         - KLU only
+      * - tree, tt
+        - KLU (the bench as it stands)
+        - 193.3
+        - 0 words wrong, latency 3, skew 0.8 ps, vce 1.2217 V, tail drain
+          0.6878 V
+        - yes
       * - conversion, tt
         - none (SPARSE, 200 ns start, 2 ps steps)
         - 1478.9
@@ -347,6 +353,12 @@ Fix
         - the same 128 codes, ENOB 3.802, 518.45 mW, vce 1.3071 V, LV vds
           0.8115 V
         - KLU and 5 ps only
+      * - conversion, tt
+        - KLU, 5 ps steps (the bench as it stands)
+        - 709.7
+        - the same 128 codes, ENOB 3.802, 504.29 mW, vce 1.3164 V, LV vds
+          0.8130 V
+        - yes
       * - conversion, tt
         - the same with 1 Gohm shunts
         - 686.9
@@ -419,14 +431,14 @@ Fix
    took 43.0 s there against 30.2 s.
 
    One ``signoff run signoff/malva.toml`` runs each bench once for each corner
-   and sample of its rows, and the tree fault once more. The benches as they
-   stand (KLU, the longer steps and the 200 ns start) were timed only in part,
-   so the table adds the start's cost to the 80 ns runs above where needed:
-   120 ns more start cost the thresholds bench 24 s (53.9 s against 30.2 s),
-   and about twice that is taken for the whole converter. It comes to about
-   120 CPU minutes, at the edge of the aim, and the settled start above would
-   bring it near 95. The count takes in three ripple samples at tt for a row
-   that the configuration does not hold yet.
+   and sample of its rows, and the tree fault once more. The conversion,
+   thresholds and tree benches as they stand were timed at tt. For the ripple
+   and open-pin benches the table adds the cost of 120 ns more start to their
+   80 ns runs, 24 s in the thresholds bench (53.9 s against 30.2 s) and four
+   times that in the open-pin bench, a whole converter with 50 ps steps. It
+   comes to about 120 CPU minutes, at the edge of the aim, and the settled
+   start above would bring it near 95. The count takes in three ripple samples
+   at tt for a row that the configuration does not hold yet.
 
    .. list-table::
       :header-rows: 1
@@ -437,16 +449,16 @@ Fix
         - CPU minutes
       * - conversion
         - 4 (every corner)
-        - about 730 (676 with the 80 ns start)
-        - 49
+        - 709.7 at tt (measured)
+        - 48
       * - thresholds
         - 4, 30 samples at tt, 10 at slow
         - 53.9 (measured)
         - 40
       * - tree
         - 4, and 1 for the fault
-        - about 230 (200 with the 80 ns start)
-        - 19
+        - 193.3 (measured)
+        - 16
       * - ripple
         - 4, and 3 samples at tt
         - about 60 (36 with the 80 ns start)
@@ -462,7 +474,7 @@ Fix
       * - all
         - 62
         -
-        - 119 to 123
+        - 115 to 119
 
    A whole-converter run under mismatch costs about 13 CPU minutes a draw (the
    five runs of ``make conversion-mismatch`` took 4,042 s together), so the

@@ -68,10 +68,9 @@ One whole-converter run (30 ns, 1,426 HBTs, one ngspice thread) took 21 to
 The whole of `bash .ci/run` took 29 minutes on 8 cores.
 
 Since that run the benches solve with KLU and take longer steps through the
-clock-held sweeps and the conversion. One whole-converter run with KLU and
-5 ps steps took 11.3 CPU minutes at tt in a trial with an 80 ns start, and
-gave the same 128 codes. The 200 ns start that the benches keep adds about a
-minute. The design failures (Bench run time) give each bench's time before and
+clock-held sweeps and the conversion. One whole-converter run now takes
+11.8 CPU minutes at tt (`signoff sim signoff/malva.toml conversion --corner
+tt`, one thread) and gives the same 128 codes, 504.29 mW and 1.3164 V. The design failures (Bench run time) give each bench's time before and
 after, and the count of runs of a whole sign-off.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
