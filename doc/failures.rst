@@ -359,6 +359,11 @@ Fix
         - the same 128 codes, ENOB 3.802, 504.29 mW, vce 1.3164 V, LV vds
           0.8130 V
         - yes
+      * - conversion, slow_cold
+        - KLU, 5 ps steps (the bench as it stands)
+        - 862.7
+        - code error 1 LSB, 464.07 mW, vce 1.3547 V, LV vds 0.7121 V
+        - yes
       * - conversion, tt
         - the same with 1 Gohm shunts
         - 686.9
@@ -449,8 +454,8 @@ Fix
         - CPU minutes
       * - conversion
         - 4 (every corner)
-        - 709.7 at tt (measured)
-        - 48
+        - 709.7 at tt, 862.7 at slow_cold (measured)
+        - 52
       * - thresholds
         - 4, 30 samples at tt, 10 at slow
         - 53.9 (measured)
@@ -474,7 +479,7 @@ Fix
       * - all
         - 62
         -
-        - 115 to 119
+        - 119 to 123
 
    A whole-converter run under mismatch costs about 13 CPU minutes a draw (the
    five runs of ``make conversion-mismatch`` took 4,042 s together), so the
