@@ -84,13 +84,11 @@ One whole-converter run (30 ns, 1,426 HBTs, one ngspice thread) took 21 to
 24 minutes at each corner in that CI run, with the four corners side by side.
 The whole of `bash .ci/run` took 29 minutes on 8 cores.
 
-Since that run the benches solve with KLU, start in 80 ns instead of 200 ns,
-and step longer through the clock-held sweeps. One whole-converter run now
-takes 11.5 to 13 CPU minutes at tt (`signoff sim signoff/malva.toml conversion
---corner tt`, one thread). The bias line for the tails runs at 4 mA, so that
-it settles in the start, and the same run reads 518.53 mW where the table
-gives 504 mW, with the same 128 codes.
-The design failures (Bench run time) give each bench's time before and after.
+Since that run the benches solve with KLU and take longer steps through the
+clock-held sweeps and the conversion. One whole-converter run now takes
+11.8 CPU minutes at tt (`signoff sim signoff/malva.toml conversion --corner
+tt`, one thread) and gives the same 128 codes, 504.29 mW and 1.3164 V. The design failures (Bench run time) give each bench's time before and
+after, and the count of runs of a whole sign-off.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints with the reason for each.
@@ -109,7 +107,8 @@ of a 90% full-scale sine at 31/64 of the sample rate and their code error:
     make convert
 
 Run the whole converter at slow under four mismatch draws, with the nominal
-run beside them (`SIM_JOBS="-j 2"` limits the cores):
+run beside them (`SIM_JOBS="-j 2"` limits the cores). Some draws do not start
+yet (see the design failures):
 
     make conversion-mismatch
 
