@@ -109,12 +109,13 @@ crossed corners, and rows L from drawing the front end.
      - One CI run took 345 CPU minutes, so a two-core machine needs about
        three hours against CI's 120 minutes.
      - serious
-     - KLU in every transient and AC bench, an 80 ns start with the vbn line
-       at 4 mA, 200 ps steps in the clock-held sweeps and 5 ps in the
-       conversion, the tree fault aimed at a tree row at tt alone, and the
-       extracted front end with its equal MOS fingers merged into m copies.
-       Each lever was tried on one bench at one corner first (design
-       failures, Bench run time).
+     - KLU in every transient and AC bench, 200 ps steps in the thresholds
+       sweep, 100 ps in the ripple sweep and 5 ps in the conversion, the tree
+       fault aimed at a tree row at tt alone, and the extracted front end with
+       its equal MOS fingers merged into m copies. Each lever was tried on one
+       bench at one corner first (design failures, Bench run time). A shorter
+       start with a 4 mA vbn line was tried and not adopted, because the
+       conversion then failed to start at slow_cold.
      - the CPU time of ``signoff run -j 2`` on every configuration, recorded
        in the user guide
    * - R2
@@ -122,10 +123,12 @@ crossed corners, and rows L from drawing the front end.
        at slow (NaN in the HBT temperature limiter, then "timestep too
        small").
      - serious
-     - The conversion bench starts with 50 ps steps, which started every draw
-       tried (eight). ``make conversion-mismatch`` runs four draws at slow.
-     - the recorded ``make conversion-mismatch`` run (design failures, Start
-       of the whole converter under mismatch)
+     - Not fixed. Start steps of 50 ps started all eight draws tried at slow
+       but failed at tt without mismatch, and node shunts, which started every
+       run, ease the stress readings and were dropped. ``make
+       conversion-mismatch`` runs four draws at slow.
+     - open, in the design failures (Start of the whole converter under
+       mismatch) with every trial
    * - R3
      - Under mismatch the fifteen thresholds moved together with a sigma of
        8.6 mV, so 3 sigma exceeded the 20 mV between a 90% sine's peak and

@@ -147,15 +147,18 @@ An input above full scale reads 1000 (code 15) and one below reads 0000.
 
 | folder | contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a leaf cell, and the hierarchy files frontend, comparators, clock, gray_tree and malva with wire estimates |
-| benches/ | ngspice testbenches and the scripts that turn their waveforms into figures |
-| malva_measure/ | Gray decoding, sine fit, code error, ENOB, threshold extraction, INL and DNL |
+| circuits/ | one SPICE subcircuit a leaf cell, and the hierarchy files frontend, comparators, clock, gray_tree and malva; comparators, clock, gray_tree and malva carry wire estimates |
+| layout/ | the gdstk script that draws the front end, its kit PCells, the finger merge of its extracted netlist and the plot of doc/frontend.png |
+| benches/ | ngspice testbenches and the scripts that turn their waveforms into figures, and the tree stimulus generator |
+| malva_measure/ | Gray decoding, sine fit, code error, ENOB, threshold extraction, INL, DNL and offset |
 | sizing/ | ngspice sweeps of fT, gm/I and CML delay, the generated tables, and the sizing script |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | the configurations malva and frontend, the locked limits and the pending list |
+| corners/ | the crossed corners, run outside CI by `make crossed` |
+| doc/ | front end layout, design review, design failures and datasheet |
 | tests/ | unit tests, the project's own test records in tests/cases and the planted faults in tests/faults |
 
 `make sizing` sweeps the device tables again and prints the sizes. It exits
 non-zero because the LV tail unit does not meet the 0.15 V saturation voltage
-that the plan assumed. The design failures document records it under "LV tail
-saturation voltage".
+that the plan assumed, by the sizing script's definition. The thresholds bench
+measures the real margin of the preamplifier tails instead (preamp_tail_margin).
+The design failures document records it under "LV tail saturation voltage".
