@@ -203,3 +203,106 @@ crossed corners, and rows L from drawing the front end.
        The configurations name that netlist, and signoff checks it against
        the schematic and Magic's capacitance.
      - the pex and lvs checks of frontend.toml, tests of the merge
+   * - C1
+     - At the crossed corners the bandwidth bench did not find its operating
+       point at ff, 2.375 V, 85 C with every corner model at bcs, on the
+       schematic front end and on the first drawn one, and the tree and
+       open-pin benches did not start at the cold, high-supply crossings
+       with the 4 mA vbn line and an 80 ns start that were tried for speed.
+     - moderate
+     - The 4 mA line and the short start were not adopted. On the revision
+       that CI judges every bench started at all six crossings and held
+       every row's limit (table below).
+     - ``make crossed``, recorded below
+   * - C2
+     - The lowest input bandwidth of any corner tried is 4.05 GHz, at the
+       slow process with 2.625 V and 0 C, below the 4.14 GHz of the locked
+       slow corner at 85 C.
+     - minor
+     - None. The specification sets the bandwidth at the slow corner at
+       85 C, and the crossing holds 4 GHz.
+     - ``make crossed``, recorded below
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once at six crossings of the ranges
+(``make crossed``, which runs ``signoff sim corners/crossed.toml`` on the
+extracted front end), on the revision of the CI run that the user guide
+names. Process ff or ss applies to both MOS kinds, and corner models that a
+crossing does not name are typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure (limit)
+     - ff, bcs, 2.375 V, 85 C
+     - ss, wcs, 2.625 V, 0 C
+     - HBT wcs, MOS ff, 2.375 V, 0 C
+     - HBT bcs, MOS ss, 2.625 V, 85 C
+     - R and C wcs, ff, HBT bcs, 2.625 V, 0 C
+     - R and C bcs, ss, HBT wcs, 2.375 V, 85 C
+   * - threshold INL (0.3 LSB)
+     - 0.027
+     - 0.011
+     - 0.061
+     - 0.011
+     - 0.011
+     - 0.051
+   * - threshold DNL (0.3 LSB)
+     - 0.025
+     - 0.007
+     - 0.060
+     - 0.010
+     - 0.009
+     - 0.047
+   * - missing codes (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - preamplifier tail margin (0.05 V)
+     - 0.305
+     - 0.248
+     - 0.105
+     - 0.360
+     - 0.261
+     - 0.256
+   * - input bandwidth, GHz (4 at slow)
+     - 6.30
+     - 4.05
+     - 4.37
+     - 5.94
+     - 5.48
+     - 4.55
+   * - ripple shift at thresholds 8, 1, 15 (0.2 LSB)
+     - 5e-5, 5e-4, 2.0e-3
+     - 8e-5, 2e-4, 2.0e-3
+     - 8e-5, 7e-4, 2.2e-3
+     - 5e-5, 2e-4, 2.2e-3
+     - 5e-5, 2e-4, 1.5e-3
+     - 8e-5, 6e-4, 2.5e-3
+   * - tree words wrong (0), skew (10 ps)
+     - 0, 0.6
+     - 0, 0.7
+     - 0, 0.9
+     - 0, 0.6
+     - 0, 0.6
+     - 0, 1.5
+   * - tree HBT vce (1.5 V), lowest tail drain (0.3 V)
+     - 1.13, 0.69
+     - 1.30, 0.74
+     - 1.25, 0.49
+     - 1.15, 0.94
+     - 1.29, 0.78
+     - 1.15, 0.63
+   * - open pins: HBT vce (1.5 V), LV vds (1.2 V)
+     - 1.03, 0.80
+     - 1.19, 0.86
+     - 1.16, 0.70
+     - 1.06, 1.05
+     - 1.19, 0.90
+     - 1.08, 0.78
