@@ -95,39 +95,36 @@ CI prints with the reason for each.
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the
-`signoff` command, which judges every figure against the specification.
-`signoff` is installed on the project's machines and is not part of this
-repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed is on the pending list.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout's
+Python module in `$PYTHON_EXE`, Magic, Netgen and the `signoff` command, which
+judges every figure against the specification and runs DRC, LVS and
+extraction of the drawn front end. `signoff` is installed on the project's
+machines and is not part of this repository. Only a last line of `SIGNOFF
+PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
+the pending list.
 
-Run the whole converter at the typical corner. This prints the 128 output codes
-of a 90% full-scale sine at 31/64 of the sample rate and their code error:
+Run the whole converter at the typical corner. This draws and extracts the
+front end, then prints the 128 output codes of a 90% full-scale sine at 31/64
+of the sample rate, their code error and their ENOB:
 
     make convert
 
-Run the whole converter at slow under four mismatch draws, with the nominal
-run beside them (`SIM_JOBS="-j 2"` limits the cores). Some draws do not start
-yet (see the design failures):
-
-    make conversion-mismatch
-
-Run the unit tests and the whole sign-off, as CI does (`.ci/run` calls the same
-target after it has checked the tools):
+Run the unit tests and the whole sign-off of both configurations, as CI does
+(`.ci/run` calls the same target after it has installed and checked the
+tools; `JOBS=2` sets the parallel runs):
 
     make check
 
-Both commands install the Python packages that they import (`requirements.txt`).
+Both commands install the Python packages that they import
+(`requirements.txt`). Other targets record results that CI leaves out:
 
-Run ten mismatch samples of the thresholds bench at slow_cold and at fast,
-which CI leaves out, and print the worst INL and the offset sigma of each
-corner (MISMATCH_JOBS sets the parallel runs, 2 by default):
-
-    make mismatch
-
-On this revision, run in a copy with `.options klu`, it gave a worst INL of
-0.232 LSB and an offset sigma of 3.17 mV at slow_cold, and 0.268 LSB and
-2.41 mV at fast.
+| target | what it runs |
+|---|---|
+| `make conversion-mismatch` | the whole converter at slow under four mismatch draws, with the nominal run beside them (`SIM_JOBS="-j 2"` limits the cores) |
+| `make mismatch` | ten mismatch samples of the thresholds bench at slow_cold and at fast, with the worst INL and the offset sigma of each (`MISMATCH_JOBS`, 2 by default) |
+| `make crossed` | the thresholds, bandwidth, ripple, tree and open-pin benches at six crossed corners (corners/crossed.toml) |
+| `make layout`, `make plot` | the front end's GDS and its extracted netlist under build/layout, and doc/frontend.png |
+| `make sizing` | the device tables and the sizes |
 
 ## Ports
 
