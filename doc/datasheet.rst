@@ -32,10 +32,8 @@ Operating conditions
      - 100 ohm differential and 50 fF on each pin
 
 The ladder references are fixed EMFs behind 50 ohm, so 1 LSB at the input
-pins follows the ladder's resistance. The nominal thresholds runs (``signoff
-sim signoff/malva.toml thresholds --corner CORNER``, in a copy with
-``.options klu``, which gave the same 25.78 mV at slow_cold as the deck
-without it) give:
+pins follows the ladder's resistance. The nominal thresholds runs of the CI
+run give:
 
 .. list-table::
    :header-rows: 1
@@ -56,12 +54,18 @@ From tt to slow the LSB grows by 4.9%. The ladder's span grows from 200.8 to
 sources, and the input follower's gain falls from 0.988 to 0.985 (0.3%). The
 preamplifier's gain does not set the thresholds, which are the zero crossings
 of its two like pairs, and the remaining 0.2% the other way comes from the
-preamplifier and sampler. The span and the follower gain were read in the same
-runs from probes on the ladder ends and the follower outputs, added to a copy
-of the bench.
+preamplifier and sampler. The span and the follower gain were read from probes
+on the ladder ends and the follower outputs, added to a copy of the bench and
+run on the schematic front end before it was drawn, which gave the same LSB
+at every corner to 0.01 mV.
 
 Performance
 -----------
+
+The front end is simulated from its extracted layout, and the rest of the
+converter from its schematics with estimated wire loads. Every figure comes
+from the CI run of revision 274200b (``make check``), unless a note says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -69,31 +73,27 @@ Performance
    * - Parameter
      - Worst of tt, slow, slow_cold and fast
    * - Code error, 90% sine at 31/64 fs, 128 samples
-     - 1 LSB at every corner
+     - 1 LSB
    * - ENOB, 90% sine at 31/64 fs, 128 samples
-     - 3.71 bit (fast), 3.75 bit at tt
+     - 3.66 bit (fast), 3.83 bit at tt
    * - Latency
      - 3 clock cycles, from the sampling edge to the output word
    * - Threshold INL, DNL
-     - 0.055 LSB, 0.054 LSB (slow_cold), no missing code
+     - 0.057 LSB, 0.055 LSB (slow_cold), no missing code
    * - Threshold INL, 30 mismatch samples at tt
-     - 0.323 LSB
+     - 0.264 LSB
+   * - Threshold INL, 10 mismatch samples at slow
+     - 0.228 LSB
    * - Input offset, 30 mismatch samples at tt
-     - mean 0.8 mV, sigma 3.2 mV, common to all fifteen thresholds
+     - mean 0.6 mV, sigma 2.6 mV, common to all fifteen thresholds
    * - -3 dB bandwidth from a 50 ohm source
-     - 4.56 GHz (slow)
+     - 4.14 GHz (slow)
    * - Mid-scale threshold shift, 20 mVpp at 100 MHz on vcc
-     - 4.2e-5 LSB (slow, no mismatch)
+     - 8.4e-5 LSB (slow_cold), 3.1e-4 LSB in 3 mismatch samples at tt
    * - Power
      - 504 mW (tt)
    * - Highest HBT collector-emitter voltage
-     - 1.356 V (slow_cold), 1.130 V with the clock and input pins open (fast)
-
-The ENOB comes from ``signoff sim signoff/malva.toml conversion --corner
-CORNER`` at each corner after the input follower change. The two
-mismatch rows come from ``signoff sim signoff/malva.toml thresholds
---corner tt --samples 30``, run with ``.options klu`` after the input follower
-was split into six instances a side, and not from the CI run.
+     - 1.355 V (slow_cold), 1.130 V with the clock and input pins open (fast)
 
 Output coding and timing
 ------------------------

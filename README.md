@@ -28,70 +28,110 @@ ibias ─► bias ─► vbn (LV NMOS tails), vbnh (HV NMOS pull-downs), vcas (c
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated
-wire loads), as no block is drawn yet. The run column names the bench and the
-command that made it.
+The front end (inbuf, the ladder and the fifteen preamplifiers) is drawn, and
+every bench that includes it simulates its extracted netlist, with the wiring
+capacitance that Magic extracts and the equal MOS fingers merged into m copies
+(layout/merge_fingers.py). The comparators, clock, Gray tree and output
+drivers are still schematics with estimated wire loads. The source column says
+which of the two a figure rests on. Every figure comes from the CI run
+(`bash .ci/run`, which calls `make check`) of revision 274200b on a clean clone,
+read from build/signoff/malva/spec/table.md and build/signoff/frontend/spec/table.md,
+unless the run column names another command.
 
 | figure | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| code error, 128 codes of a 90% sine at 31/64 fs, 5 GS/s | at most 1 LSB | 1 LSB (1 at every corner) | all four | schematic | conversion bench, `signoff run` (CI) |
-| latency | | 3 cycles | all four | schematic | conversion bench, `signoff run` (CI) |
-| overrange words wrong (1000 before the step, 0000 after) | 0 | 0 | all four | schematic | conversion bench, `signoff run` (CI) |
-| highest HBT collector-emitter voltage | at most 1.5 V | 1.356 V | slow_cold | schematic | conversion bench, `signoff run` (CI) |
-| highest LV NMOS drain-source voltage | at most 1.2 V | 0.911 V | fast | schematic | conversion bench, `signoff run` (CI) |
-| power at 5 GS/s | at most 800 mW | 504 mW | tt | schematic | conversion bench, `signoff run` (CI) |
-| threshold INL | at most 0.3 LSB | 0.055 LSB | slow_cold | schematic | thresholds bench, `signoff run` (CI) |
-| threshold DNL | at most 0.3 LSB | 0.054 LSB | slow_cold | schematic | thresholds bench, `signoff run` (CI) |
-| missing codes | 0 | 0 | all four | schematic | thresholds bench, `signoff run` (CI) |
-| threshold INL under mismatch, 30 samples | at most 0.45 LSB | 0.256 LSB | tt, sample 22 | schematic | thresholds bench, `signoff run` (CI) |
-| -3 dB input bandwidth from 50 ohm | at least 4 GHz | 4.56 GHz | slow | schematic | bandwidth bench, `signoff run` (CI) |
-| mid-scale threshold shift, 20 mVpp 100 MHz supply ripple | at most 0.2 LSB | 4.2e-5 LSB | slow | schematic | ripple bench, `signoff run` (CI) |
-| Gray tree words wrong (16 codes, overranges, 240 single bubbles) | 0 | 0 | all four | schematic | tree bench, `signoff run` (CI) |
-| Gray tree output skew | at most 10 ps | 1.1 ps | slow | schematic | tree bench, `signoff run` (CI) |
-| HBT collector-emitter voltage, clock and input pins open | at most 1.5 V | 1.130 V | fast | schematic | open_inputs bench, `signoff run` (CI) |
+| code error, 128 codes of a 90% sine at 31/64 fs, 5 GS/s | at most 1 LSB | 1 LSB (0 at slow_cold) | tt, slow, fast | extracted front end | conversion bench, CI |
+| ENOB of the same 128 codes | at least 3.5 bit | 3.656 bit (3.826 tt, 3.662 slow, 3.885 slow_cold) | fast | extracted front end | conversion bench, CI |
+| largest distance of a code from the best-fit sine | | 0.698 LSB | fast | extracted front end | conversion bench, CI |
+| latency | 3 cycles | 3 cycles | all four | extracted front end | conversion bench, CI |
+| overrange words wrong (1000 before the step, 0000 after) | 0 | 0 | all four | extracted front end | conversion bench, CI |
+| highest HBT collector-emitter voltage | at most 1.5 V | 1.355 V | slow_cold | extracted front end | conversion bench, CI |
+| highest LV NMOS drain-source voltage | at most 1.2 V | 0.911 V | fast | extracted front end | conversion bench, CI |
+| power at 5 GS/s | at most 800 mW | 504 mW | tt | extracted front end | conversion bench, CI |
+| threshold INL | at most 0.3 LSB | 0.057 LSB | slow_cold | extracted front end | thresholds bench, CI |
+| threshold DNL | at most 0.3 LSB | 0.055 LSB | slow_cold | extracted front end | thresholds bench, CI |
+| missing codes | 0 | 0 | all four | extracted front end | thresholds bench, CI |
+| threshold INL under mismatch, 30 samples | at most 0.45 LSB | 0.264 LSB | tt, sample 14 | extracted front end | thresholds bench, CI |
+| threshold INL under mismatch, 10 samples | at most 0.45 LSB | 0.228 LSB | slow, sample 4 | extracted front end | thresholds bench, CI |
+| threshold offset at mid-scale, mean and 3 sigma of 30 samples | within 12.5 mV | -7.2 to 8.4 mV (mean 0.58, sigma 2.59 mV) | tt | extracted front end | thresholds bench, CI |
+| preamplifier tail drain less its sized saturation voltage | at least 0.05 V | 0.108 V | slow_cold | extracted front end | thresholds bench, CI |
+| INL of the preamplifier outputs' zero crossings | at most 0.3 LSB | 0.048 LSB | slow | extracted front end | frontend_inl bench, CI |
+| -3 dB input bandwidth from 50 ohm | at least 4 GHz | 4.14 GHz | slow | extracted front end | bandwidth bench, CI |
+| mid-scale threshold shift, 20 mVpp 100 MHz supply ripple | at most 0.2 LSB | 8.4e-5 LSB | slow_cold | extracted front end | ripple bench, CI |
+| the same, 3 mismatch samples | at most 0.2 LSB | 3.1e-4 LSB | tt | extracted front end | ripple bench, CI |
+| shift at thresholds 1 and 15, no mismatch | | 7.1e-4 LSB (slow_cold) and 3.4e-3 LSB (slow) | | extracted front end | ripple bench, CI |
+| Gray tree words wrong (16 codes, overranges, 240 single bubbles) | 0 | 0 | all four | schematic | tree bench, CI |
+| Gray tree output skew | at most 10 ps | 1.1 ps | slow | schematic | tree bench, CI |
+| HBT collector-emitter voltage, clock and input pins open | at most 1.5 V | 1.130 V | fast | extracted front end | open_inputs bench, CI |
+| front end DRC errors, LVS | 0, match | 0, match | | layout | frontend configuration, CI |
 | model ENOB at 5 GS/s, and the model's thresholds against the transistors | at least 3.4 bit, within 0.1 LSB | not built | slow, every corner | model | see the pending list |
 | monitor logic bench, reset, slack and routing | 0, 0, at least 0 ns, 0 | not built | | | see the pending list |
 
-The figures are those of the `signoff run signoff/malva.toml` that CI makes on
-this revision, read from build/signoff/malva/spec/table.md. The ripple figure
-is tiny because the nominal circuit is symmetric about mid-scale, and the
-bench has no mismatch. The thirty mismatch samples of the same run print their
-fifteen thresholds. Against each sample's least-squares line the INL of one
-threshold has a sigma of 0.065 to 0.101 LSB, with 0.096 LSB at threshold 1 and
-0.065 LSB at threshold 15, within the 0.11 LSB that the offset budget allows
-at the ends. The fifteen thresholds also moved together, with a sigma of
-8.6 mV. That common offset came from the input follower, one instance a side,
-which carried one emitter-area draw. The follower is now six separate
-instances a side, and 30 mismatch samples at tt (`signoff sim
-signoff/malva.toml thresholds --corner tt --samples 30`, run with `.options
-klu`) give an offset sigma of 3.21 mV and a worst INL of 0.323 LSB. The
-threshold_offset row bounds that offset. The table above is from the CI run
-before that change. After it, the conversion bench (`signoff sim
-signoff/malva.toml conversion --corner CORNER`) gave a code error of 1 LSB at
-every corner, and:
+Because the ladder references are fixed sources behind 50 ohm, 1 LSB at the
+input pins follows the ladder's resistance. The thresholds bench of the same
+run gives:
 
-| corner | ENOB | largest distance from the best-fit sine |
+| corner | 1 LSB at the pins | full scale |
 |---|---|---|
-| tt | 3.75 bit | 0.66 LSB |
-| slow | 3.75 bit | 0.57 LSB |
-| slow_cold | 3.83 bit | 0.58 LSB |
-| fast | 3.71 bit | 0.64 LSB |
+| tt | 25.41 mV | 406.5 mVpp |
+| slow | 26.65 mV | 426.4 mVpp |
+| slow_cold | 25.78 mV | 412.5 mVpp |
+| fast | 24.11 mV | 385.8 mVpp |
 
-Before it, at tt, the ENOB was 3.80 bit and the distance 0.57 LSB. Each run
-took 26 to 34 minutes on the shared 8-core machine.
+From tt to slow the LSB grows by 4.9%. The ladder's span grows by 4.8%,
+because its rsil segments rise against the 50 ohm sources, and the input
+follower's gain falls by 0.3%. The preamplifier's gain does not set the
+thresholds, which are the zero crossings of its two like pairs. The
+datasheet gives the runs behind that split.
 
-One whole-converter run (30 ns, 1,426 HBTs, one ngspice thread) took 21 to
-24 minutes at each corner in that CI run, with the four corners side by side.
-The whole of `bash .ci/run` took 29 minutes on 8 cores.
+Ten mismatch samples at slow_cold and at fast, which CI leaves out (`make
+mismatch` on the same revision), give:
 
-Since that run the benches solve with KLU and take longer steps through the
-clock-held sweeps and the conversion. One whole-converter run now takes
-11.8 CPU minutes at tt (`signoff sim signoff/malva.toml conversion --corner
-tt`, one thread) and gives the same 128 codes, 504.29 mW and 1.3164 V. The design failures (Bench run time) give each bench's time before and
-after, and the count of runs of a whole sign-off.
+| corner | worst INL | offset sigma |
+|---|---|---|
+| slow_cold | 0.190 LSB | 2.97 mV |
+| fast | 0.171 LSB | 2.13 mV |
 
-Rows that are not met or not built yet are listed in `signoff/pending`, which
-CI prints with the reason for each.
+The crossed corners (`make crossed`) are recorded in the design review.
+Every bench started and held every row's limit at all six crossings on this
+revision. The lowest margin was the input bandwidth, 4.05 GHz at the slow
+process with 2.625 V and 0 C.
+
+### Run time
+
+The CPU time of one whole sign-off (`signoff run -j 2` on both configurations,
+with the layout, its extraction and the unit tests, measured by
+`/usr/bin/time` around `make check` in `JOBS=2 bash .ci/run` on a clean clone
+of revision 274200b) was 172.6 CPU minutes, against a budget of 120, which
+lets a two-core machine finish CI in about an hour. Its wall time was 90.3
+minutes with two jobs, on a machine with 8 cores and 23 GiB of memory that ran
+other simulations beside it. The times
+of the benches, from the first and last file times of each run folder, were:
+
+| bench | runs | minutes, sum | minutes a run, mean |
+|---|---|---|---|
+| conversion | 4 | 62.4 | 15.6 |
+| thresholds | 44 | 59.7 | 1.36 |
+| ripple | 7 | 22.8 | 3.25 |
+| tree | 4 | 13.7 | 3.42 |
+| open_inputs | 1 | 3.5 | 3.5 |
+| bandwidth | 1 | 0.5 | 0.5 |
+| frontend_inl | 3 | 2.4 | 0.8 |
+| tree fault, tree row at tt | 1 | 2.9 | 2.9 |
+
+The rest (the unit tests, the layout and its extraction, DRC, LVS and the
+layout fault) took about 5 minutes.
+
+The whole converter dominates, at about 16 minutes a corner, and the
+thresholds bench, at 1.4 minutes a run over 44 runs. A large part of a
+thresholds run is its 200 ns start from rest (120 of 194 s on the schematic
+before KLU), which the 1 mA vbn line needs. A faster line
+that does not overshoot would cut it (design failures, Unsettled bias line at
+the end of the start), and until then the 120-minute budget is not met.
+
+Under mismatch the whole converter does not start in every draw yet. The
+design failures (Start of the whole converter under mismatch) record every
+trial and the ENOB of the draws that started.
 
 ## Getting started
 
