@@ -103,7 +103,12 @@ row is the INL of the fifteen preamplifier outputs' zero crossings, from
 The planted fault ``tests/faults/frontend_taps_crossed.patch`` crosses two
 ladder taps and must fail LVS. The converter's configuration
 ``signoff/malva.toml`` gives frontend its layout, so every bench that includes
-the front end simulates the extracted netlist.
+the front end simulates the extracted netlist. Magic extracts every MOS finger as a
+device of its own, so ``make layout`` extracts the cell (``signoff extract
+layout/extract.toml frontend``) and ``layout/merge_fingers.py`` writes equal
+fingers as one device with m copies to ``build/layout/frontend.spice``. Both
+configurations name that netlist as the cell's extraction, and signoff checks
+it against the schematic and against Magic's capacitance.
 
 Results
 -------
