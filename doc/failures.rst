@@ -956,3 +956,28 @@ Fix
    an LSB. Against that ideal figure the nominal run loses 0.05 bit and the
    draws 0.10 to 0.24 bit. The rest lies in the comparators' own thresholds
    and sampling instants, which these runs did not measure one by one.
+
+Bench starts at the crossed corners
+-----------------------------------
+
+What failed
+   The bandwidth bench found no operating point at ff, 2.375 V and 85 C with
+   every corner model at bcs (``signoff sim corners/crossed.toml bandwidth
+   --corner fast_hot_low``), on the schematic front end with SPARSE (18 min of
+   CPU before it gave up) and with KLU, and on the first drawn front end also
+   at HBT bcs with MOS ss, 2.625 V and 85 C. Gmin and source stepping failed
+   after a NaN from the HBT temperature limiter, and the transient fallback
+   stopped with "timestep too small". With the 4 mA vbn line and the 80 ns
+   start, the tree and open-pin benches did not start at the three crossings
+   at 0 C with 2.625 V or with the slow HBT, in the same way.
+
+Cause
+   The same start hazard as in the whole converter under mismatch, a NaN in
+   the first iteration of a self-heating HBT at zero current, which the
+   corner decides. Not found in more detail.
+
+Fix
+   The 4 mA line and the short start were not adopted. On the revision of
+   the CI run in the user guide (``make crossed``), every bench started at
+   all six crossings and held every row's limit. The design review gives the
+   figures.
