@@ -1,7 +1,7 @@
 # MALVA measurement package
 
 from .gray import code_from_gray, gray_from_thermometer, read_gray_record
-from .linearity import Linearity, extract_thresholds, threshold_linearity
+from .linearity import Linearity, extract_thresholds, linearity_report, sweep_linearity, threshold_linearity
 from .sampling import eye_phase, sample_bits
 from .sine import SineFit, code_error, enob, fit_sine, max_residual, sinad_db
 from .wrdata import read_wrdata
@@ -16,10 +16,12 @@ __all__ = [
     "eye_phase",
     "fit_sine",
     "gray_from_thermometer",
+    "linearity_report",
     "max_residual",
     "read_gray_record",
     "read_wrdata",
     "sample_bits",
     "sinad_db",
+    "sweep_linearity",
     "threshold_linearity",
 ]

@@ -4,6 +4,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from .wrdata import read_wrdata
+
 COMPARATORS = 15
 MID_SCALE = 8
 
@@ -83,3 +85,20 @@ def threshold_linearity(thresholds):
     offset = intercept + lsb * MID_SCALE
     return Linearity(float(np.max(np.abs(inl))), float(np.max(np.abs(dnl))), missing,
                      float(lsb * 1e3), float(offset * 1e3))
+
+
+def sweep_linearity(path, count, ramp_start):
+    """Thresholds and linearity from a wrdata file of the input and count outputs."""
+    names = ["vin"] + [f"out{k}" for k in range(1, count + 1)]
+    time, values = read_wrdata(path, names)
+    ramp = time > ramp_start
+    thresholds = extract_thresholds(values["vin"][ramp], [values[f"out{k}"][ramp] for k in range(1, count + 1)])
+    return thresholds, threshold_linearity(thresholds)
+
+
+def linearity_report(thresholds, result):
+    """The figure lines that the threshold benches print."""
+    lines = [f"threshold{k}_mv = {value * 1e3:.3f}" for k, value in enumerate(thresholds, start=1)]
+    lines += [f"inl_lsb = {result.inl_lsb:.4f}", f"dnl_lsb = {result.dnl_lsb:.4f}",
+              f"missing_codes = {result.missing_codes}", f"lsb_mv = {result.lsb_mv:.3f}"]
+    return lines

@@ -17,11 +17,13 @@ from malva_measure import (  # noqa: E402
     eye_phase,
     fit_sine,
     gray_from_thermometer,
+    linearity_report,
     max_residual,
     read_gray_record,
     read_wrdata,
     sample_bits,
     sinad_db,
+    sweep_linearity,
     threshold_linearity,
 )
 
@@ -390,3 +392,34 @@ def test_wrdata_rejects_garbled_file(tmp_path, text, message):
 def test_wrdata_rejects_missing_file(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
         read_wrdata(tmp_path / "absent.txt", NAMES)
+
+
+# sweep from a wrdata file
+
+def write_sweep(path, thresholds, start=1e-9):
+    time = np.linspace(0, 11e-9, 1101)
+    vin = np.clip((time - start) / 10e-9, 0, 1) * 0.44 - 0.22
+    columns = [time, vin]
+    for threshold in thresholds:
+        columns += [time, 3.0 * (vin - threshold)]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+
+
+def test_sweep_gives_known_thresholds(tmp_path):
+    print("reading fifteen known thresholds from a ramp")
+    known = [(2 * k - 16) * 0.0125 + 0.001 * (k == 4) for k in range(1, 16)]
+    write_sweep(tmp_path / "sweep.txt", known)
+    thresholds, result = sweep_linearity(tmp_path / "sweep.txt", 15, 1e-9)
+    assert np.allclose(thresholds, known, atol=2e-5)
+    assert result.lsb_mv == pytest.approx(25.0, abs=0.05)
+    assert result.missing_codes == 0
+    lines = linearity_report(thresholds, result)
+    assert lines[3] == "threshold4_mv = -99.000"
+    assert lines[-1] == f"lsb_mv = {result.lsb_mv:.3f}"
+    assert len(lines) == 19
+
+
+def test_sweep_rejects_missing_file(tmp_path):
+    print("refusing a missing sweep")
+    with pytest.raises(ValueError, match="cannot read"):
+        sweep_linearity(tmp_path / "absent.txt", 15, 1e-9)
