@@ -71,7 +71,8 @@ crossed corners, and rows L from drawing the front end.
        fault aims at a tree row at tt alone, one run. The thresholds bench
        ramps its input instead of solving a DC sweep point by point.
      - the design failures (Bench run time), which give each bench's CPU time
-       and the count of runs
+       and the count of runs; the measured whole run took 172.6 CPU minutes
+       (user guide, Run time), so the budget is still open
    * - F8
      - The conversion run overran signoff's default 30-minute limit.
      - moderate

@@ -837,6 +837,12 @@ Fix
         -
         - 119 to 123
 
+   That count was an estimate on the schematic front end. The measured run on
+   the extracted front end, with the second ripple transient and the front end
+   configuration, took 172.6 CPU minutes (``JOBS=2 bash .ci/run`` on a clean
+   clone of 274200b, broken down by bench in the user guide), so the aim is not
+   met yet.
+
    A whole-converter run under mismatch costs about 13 CPU minutes a draw (the
    five runs of ``make conversion-mismatch`` took 4,042 s together), so the
    four draws at slow stay outside CI.
