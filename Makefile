@@ -66,9 +66,10 @@ check: setup test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# device tables and sizes at tt
+# device tables, lv unit candidates and sizes at tt
 sizing:
 	$(PYTHON) sizing/sweep.py
+	$(PYTHON) sizing/lv_units.py
 	$(PYTHON) sizing/size.py
 
 # thresholds under mismatch at slow_cold and fast, which CI leaves out
