@@ -155,9 +155,12 @@ crossed corners, and rows L from drawing the front end.
        0.444 V at slow_cold, which leaves 0.108 V over the sized saturation
        voltage. The sizing rule of 0.2 V still fails, because its 95% current
        point measures the output slope and every tail shares the vbn gate
-       line. Not fixed in the sizes.
+       line. No plain LV unit tried meets it (0.273 V at best, 800 um2 a
+       unit), and a cascoded tail of four times the gate area reaches
+       0.198 V. Not fixed in the sizes.
      - preamp_tail_margin row at every corner; ``make sizing`` still exits
-       non-zero (design failures, LV tail saturation voltage)
+       non-zero (design failures, LV tail saturation voltage and LV unit
+       candidates against the saturation rule)
    * - R6
      - The code-error figure is an integer that an ideal quantizer also
        reaches, so it shows no margin.

@@ -154,10 +154,183 @@ Fix
    preamp_tail_margin row holds at every corner. The sizing rule (0.15 V plus
    0.05 V, from the 0.3 V drain of the plan) cannot be met by any width at
    100 uA a unit with the 95% definition, and ``make sizing`` still fails on
-   the latch, XOR, sampler and preamplifier tails. Meeting it needs a unit of
-   16 um by 1.5 um (same gate area, knee 0.185 V) or 20 um by 2.5 um in the
-   bias diode and in every tail, with the saturation voltage taken at the knee
-   of the output curve.
+   the latch, XOR, sampler and preamplifier tails. The units tried against
+   that definition are compared in the next section.
+
+LV unit candidates against the saturation rule
+----------------------------------------------
+
+What failed
+   ``make sizing`` stops on the latch, XOR, sampler and preamplifier tails.
+   The sizing rule allows 0.15 V plus 0.05 V of margin, measured as the drain
+   voltage at which the unit's current reaches 95% of its current at 0.6 V,
+   and the unit (W = 10 um, L = 2.5 um, ng = 2 at 100 uA) gives 0.336 V.
+
+Cause
+   The output slope of sg13_lv_nmos, and not its knee, sets the 95% point. A
+   unit of the same gate area with a shorter channel has a lower knee
+   (2 Id/gm) but a steeper slope, so its 95% point rises. The slope per unit
+   of current also grows as the gate voltage falls, so a lower unit current
+   does not help either.
+
+   Each unit below was swept at 100 uA or 50 uA by sizing/lv_units.py, which
+   ``make sizing`` runs after sizing/sweep.py, with the gate set for the
+   current at a 0.6 V drain and the 95% point taken as sizing/sweep.py takes
+   it. The current spread is that of 300 seeded draws (seed 1) of the kit's
+   mos_tt_mismatch library, for one unit and for nine units merged into one
+   device as in a preamplifier tail. The run whose tables are committed
+   (sizing/tables/lv_units.csv and lv_cascodes.csv) took 89 s of ngspice CPU
+   on the shared machine, and runs with one unit fewer took 50 to 82 s.
+   Every figure below comes from those tables, at tt and 27 C.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - unit W / L / ng
+        - gate area
+        - Id
+        - 2 Id/gm
+        - 95% point
+        - Id(0.3 V) / Id(0.6 V)
+        - gds at 0.6 V
+        - sigma(dI/I), one unit
+        - sigma(dI/I), nine units
+      * - 10 / 2.5 / 2
+        - 25 um2
+        - 100 uA
+        - 0.387 V
+        - 0.336 V
+        - 0.933
+        - 14.1 uS
+        - 0.41%
+        - 0.16%
+      * - 16 / 1.5 / 2
+        - 24 um2
+        - 100 uA
+        - 0.248 V
+        - 0.398 V
+        - 0.921
+        - 22.5 uS
+        - 0.70%
+        - 0.24%
+      * - 20 / 1.25 / 2
+        - 25 um2
+        - 100 uA
+        - 0.209 V
+        - 0.430 V
+        - 0.905
+        - 27.4 uS
+        - 0.78%
+        - 0.26%
+      * - 25 / 1 / 4
+        - 25 um2
+        - 100 uA
+        - 0.178 V
+        - 0.462 V
+        - 0.883
+        - 34.5 uS
+        - 0.92%
+        - 0.29%
+      * - 20 / 2.5 / 2
+        - 50 um2
+        - 100 uA
+        - 0.279 V
+        - 0.353 V
+        - 0.936
+        - 17.6 uS
+        - 0.41%
+        - 0.15%
+      * - 40 / 2.5 / 4
+        - 100 um2
+        - 100 uA
+        - 0.207 V
+        - 0.398 V
+        - 0.922
+        - 22.5 uS
+        - 0.39%
+        - 0.14%
+      * - 48 / 6 / 4
+        - 288 um2
+        - 100 uA
+        - 0.275 V
+        - 0.301 V
+        - 0.950
+        - 13.7 uS
+        - 0.16%
+        - 0.06%
+      * - 60 / 10 / 6
+        - 600 um2
+        - 100 uA
+        - 0.314 V
+        - 0.276 V
+        - 0.958
+        - 10.8 uS
+        - 0.10%
+        - 0.04%
+      * - 80 / 10 / 8
+        - 800 um2
+        - 100 uA
+        - 0.276 V
+        - 0.273 V
+        - 0.956
+        - 11.9 uS
+        - 0.10%
+        - 0.04%
+      * - 10 / 2.5 / 2
+        - 25 um2
+        - 50 uA
+        - 0.281 V
+        - 0.353 V
+        - 0.936
+        - 8.8 uS
+        - 0.58%
+        - 0.20%
+      * - 50 / 10 / 4
+        - 500 um2
+        - 50 uA
+        - 0.249 V
+        - 0.283 V
+        - 0.953
+        - 6.4 uS
+        - 0.15%
+        - 0.05%
+
+   No unit of the present gate area meets the rule. The three shorter ones
+   raise the 95% point to between 0.398 and 0.462 V, and the current spread
+   of a nine-unit tail from 0.16% to between 0.24% and 0.29%, which the tail
+   ratio term of the offset budget refers through its 195 mV as 0.46 to
+   0.57 mV instead of 0.31 mV. Larger units reach 0.273 V at best, at 10 um,
+   the longest channel that the kit's model covers, and 800 um2 a unit.
+
+   A cascoded unit was swept in the same run: a lower device under an
+   sg13_lv_nmos cascode of L = 0.5 um, whose gate sits a fixed offset of
+   0.05 to 0.35 V above the lower gate, with the lower gate set for 100 uA at
+   an output of 0.6 V. The lowest 95% point of each pair:
+
+   ============================ ================= =========== ===========
+   lower device under cascode   cascode gate      lower drain 95% point
+   ============================ ================= =========== ===========
+   10 / 2.5 / 2 under 20 / 0.5  0.05 V above      0.266 V     0.307 V
+   20 / 1.25 / 2 under 40 / 0.5 0.15 V above      0.217 V     0.203 V
+   40 / 2.5 / 4 under 40 / 0.5  0.20 V above      0.240 V     0.198 V
+   ============================ ================= =========== ===========
+
+Fix
+   None in the circuit, and ``make sizing`` still exits non-zero. No unit was
+   applied, because none of those tried meets 0.20 V by the 95% definition,
+   and none comes near the plan's 0.15 V. The equal-area units would lose
+   both headroom and matching.
+
+   The smallest change found that meets the rule is a cascoded tail with a
+   lower device of 40 um by 2.5 um (100 um2, four times the present unit) and
+   a cascode of 40 um by 0.5 um whose gate line sits 0.2 V above vbn. It
+   gives 0.198 V, 2 mV inside the rule. The lower device alone gives a
+   nine-unit spread of 0.14%, against 0.16% today, and the cascode's own
+   spread was not drawn. The change needs a second gate line from the bias cell with
+   a cascoded diode, so that the mirror ratio stays exact, and four times the
+   gate area in every LV tail (900 um2 for a preamplifier tail). The mirror
+   with a cascoded diode, the tail drains under the cascode and the benches
+   were not simulated with it.
 
 Static-clock benches stalled on held latches
 --------------------------------------------

@@ -164,7 +164,7 @@ Both commands install the Python packages that they import
 | `make mismatch` | ten mismatch samples of the thresholds bench at slow_cold and at fast, with the worst INL and the offset sigma of each (`MISMATCH_JOBS`, 2 by default) |
 | `make crossed` | the thresholds, bandwidth, ripple, tree and open-pin benches at six crossed corners (corners/crossed.toml) |
 | `make layout`, `make plot` | the front end's GDS and its extracted netlist under build/layout, and doc/frontend.png |
-| `make sizing` | the device tables and the sizes |
+| `make sizing` | the device tables, the LV unit candidates and the sizes |
 
 ## Ports
 
@@ -188,14 +188,18 @@ An input above full scale reads 1000 (code 15) and one below reads 0000.
 | layout/ | the gdstk script that draws the front end, its kit PCells, the finger merge of its extracted netlist and the plot of doc/frontend.png |
 | benches/ | ngspice testbenches and the scripts that turn their waveforms into figures, and the tree stimulus generator |
 | malva_measure/ | Gray decoding, sine fit, code error, ENOB, threshold extraction, INL, DNL and offset |
-| sizing/ | ngspice sweeps of fT, gm/I and CML delay, the generated tables, and the sizing script |
+| sizing/ | ngspice sweeps of fT, gm/I, CML delay and LV tail unit candidates, the generated tables, and the sizing script |
 | signoff/ | the configurations malva and frontend, the locked limits and the pending list |
 | corners/ | the crossed corners, run outside CI by `make crossed` |
 | doc/ | front end layout, design review, design failures and datasheet |
 | tests/ | unit tests, the project's own test records in tests/cases and the planted faults in tests/faults |
 
-`make sizing` sweeps the device tables again and prints the sizes. It exits
-non-zero because the LV tail unit does not meet the 0.15 V saturation voltage
-that the plan assumed, by the sizing script's definition. The thresholds bench
-measures the real margin of the preamplifier tails instead (preamp_tail_margin).
-The design failures document records it under "LV tail saturation voltage".
+`make sizing` sweeps the device tables again, compares LV tail unit
+candidates and prints the sizes. It exits non-zero because the LV tail unit
+does not meet the 0.15 V saturation voltage that the plan assumed, by the
+sizing script's definition. No plain LV unit of the candidates meets it at
+any size that the kit's model covers, and a cascoded one only just does. The
+thresholds bench measures the real margin of the preamplifier tails instead
+(preamp_tail_margin). The design failures document records both under "LV
+tail saturation voltage" and "LV unit candidates against the saturation
+rule".
