@@ -178,10 +178,12 @@ Cause
    current at a 0.6 V drain and the 95% point taken as sizing/sweep.py takes
    it. The current spread is that of 300 seeded draws (seed 1) of the kit's
    mos_tt_mismatch library, for one unit and for nine units merged into one
-   device as in a preamplifier tail. The run whose tables are committed
-   (sizing/tables/lv_units.csv and lv_cascodes.csv) took 89 s of ngspice CPU
-   on the shared machine, and runs with one unit fewer took 50 to 82 s.
-   Every figure below comes from those tables, at tt and 27 C.
+   device as in a preamplifier tail. The ss 0 C figures set the gate again
+   for the current at that corner, as the bias diode would. The run whose
+   tables are committed (sizing/tables/lv_units.csv and lv_cascodes.csv) took
+   69 s of ngspice CPU on the shared machine, and earlier runs of the script
+   without the ss columns took 50 to 89 s. Every figure below comes from
+   those tables, at tt and 27 C unless ss 0 C is named.
 
    .. list-table::
       :header-rows: 1
@@ -191,6 +193,7 @@ Cause
         - Id
         - 2 Id/gm
         - 95% point
+        - 95% point, ss 0 C
         - Id(0.3 V) / Id(0.6 V)
         - gds at 0.6 V
         - sigma(dI/I), one unit
@@ -200,6 +203,7 @@ Cause
         - 100 uA
         - 0.387 V
         - 0.336 V
+        - 0.331 V
         - 0.933
         - 14.1 uS
         - 0.41%
@@ -209,6 +213,7 @@ Cause
         - 100 uA
         - 0.248 V
         - 0.398 V
+        - 0.407 V
         - 0.921
         - 22.5 uS
         - 0.70%
@@ -218,6 +223,7 @@ Cause
         - 100 uA
         - 0.209 V
         - 0.430 V
+        - 0.438 V
         - 0.905
         - 27.4 uS
         - 0.78%
@@ -227,6 +233,7 @@ Cause
         - 100 uA
         - 0.178 V
         - 0.462 V
+        - 0.468 V
         - 0.883
         - 34.5 uS
         - 0.92%
@@ -236,6 +243,7 @@ Cause
         - 100 uA
         - 0.279 V
         - 0.353 V
+        - 0.362 V
         - 0.936
         - 17.6 uS
         - 0.41%
@@ -245,6 +253,7 @@ Cause
         - 100 uA
         - 0.207 V
         - 0.398 V
+        - 0.407 V
         - 0.922
         - 22.5 uS
         - 0.39%
@@ -254,6 +263,7 @@ Cause
         - 100 uA
         - 0.275 V
         - 0.301 V
+        - 0.311 V
         - 0.950
         - 13.7 uS
         - 0.16%
@@ -263,6 +273,7 @@ Cause
         - 100 uA
         - 0.314 V
         - 0.276 V
+        - 0.271 V
         - 0.958
         - 10.8 uS
         - 0.10%
@@ -272,6 +283,7 @@ Cause
         - 100 uA
         - 0.276 V
         - 0.273 V
+        - 0.279 V
         - 0.956
         - 11.9 uS
         - 0.10%
@@ -281,6 +293,7 @@ Cause
         - 50 uA
         - 0.281 V
         - 0.353 V
+        - 0.362 V
         - 0.936
         - 8.8 uS
         - 0.58%
@@ -290,6 +303,7 @@ Cause
         - 50 uA
         - 0.249 V
         - 0.283 V
+        - 0.294 V
         - 0.953
         - 6.4 uS
         - 0.15%
@@ -300,37 +314,38 @@ Cause
    of a nine-unit tail from 0.16% to between 0.24% and 0.29%, which the tail
    ratio term of the offset budget refers through its 195 mV as 0.46 to
    0.57 mV instead of 0.31 mV. Larger units reach 0.273 V at best, at 10 um,
-   the longest channel that the kit's model covers, and 800 um2 a unit.
+   the longest channel that the kit's model covers, and 800 um2 a unit. The
+   slow corner at 0 C moves every 95% point by 11 mV or less.
 
    A cascoded unit was swept in the same run: a lower device under an
    sg13_lv_nmos cascode of L = 0.5 um, whose gate sits a fixed offset of
    0.05 to 0.35 V above the lower gate, with the lower gate set for 100 uA at
    an output of 0.6 V. The lowest 95% point of each pair:
 
-   ============================ ================= =========== ===========
-   lower device under cascode   cascode gate      lower drain 95% point
-   ============================ ================= =========== ===========
-   10 / 2.5 / 2 under 20 / 0.5  0.05 V above      0.266 V     0.307 V
-   20 / 1.25 / 2 under 40 / 0.5 0.15 V above      0.217 V     0.203 V
-   40 / 2.5 / 4 under 40 / 0.5  0.20 V above      0.240 V     0.198 V
-   ============================ ================= =========== ===========
+   ============================ ============= =========== ========= ================
+   lower device under cascode   cascode gate  lower drain 95% point 95% point, ss 0 C
+   ============================ ============= =========== ========= ================
+   10 / 2.5 / 2 under 20 / 0.5  0.05 V above  0.266 V     0.307 V   0.286 V
+   20 / 1.25 / 2 under 40 / 0.5 0.15 V above  0.217 V     0.203 V   0.189 V
+   40 / 2.5 / 4 under 40 / 0.5  0.20 V above  0.240 V     0.198 V   0.184 V
+   ============================ ============= =========== ========= ================
 
 Fix
-   None in the circuit, and ``make sizing`` still exits non-zero. No unit was
-   applied, because none of those tried meets 0.20 V by the 95% definition,
-   and none comes near the plan's 0.15 V. The equal-area units would lose
-   both headroom and matching.
+   None in the circuit, and ``make sizing`` still exits non-zero. No plain
+   unit tried meets 0.20 V by the 95% definition, none comes near the plan's
+   0.15 V, and the equal-area units would lose both headroom and matching.
+   So the unit was left as it is.
 
    The smallest change found that meets the rule is a cascoded tail with a
    lower device of 40 um by 2.5 um (100 um2, four times the present unit) and
    a cascode of 40 um by 0.5 um whose gate line sits 0.2 V above vbn. It
-   gives 0.198 V, 2 mV inside the rule. The lower device alone gives a
-   nine-unit spread of 0.14%, against 0.16% today, and the cascode's own
-   spread was not drawn. The change needs a second gate line from the bias cell with
-   a cascoded diode, so that the mirror ratio stays exact, and four times the
-   gate area in every LV tail (900 um2 for a preamplifier tail). The mirror
-   with a cascoded diode, the tail drains under the cascode and the benches
-   were not simulated with it.
+   gives 0.198 V, 2 mV inside the rule, and 0.184 V at ss 0 C. The lower
+   device alone gives a nine-unit spread of 0.14%, against 0.16% today, and
+   the cascode's own spread was not drawn. The change needs a second gate
+   line from the bias cell with a cascoded diode, so that the mirror ratio
+   stays exact, and four times the gate area in every LV tail (900 um2 for a
+   preamplifier tail). The mirror with a cascoded diode, the tail drains
+   under the cascode and the benches were not simulated with it.
 
 Static-clock benches stalled on held latches
 --------------------------------------------

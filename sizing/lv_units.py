@@ -22,6 +22,8 @@ TAIL_UNITS = 9
 DRAWS = 300
 SEED = 1
 VGS_RANGE = (0.2, 1.0)
+TYPICAL = ("mos_tt", sweep.TEMP)
+COLD = ("mos_ss", 0)
 
 # width um, length um, fingers, current A
 CANDIDATES = [
@@ -53,11 +55,11 @@ def device(width, length, fingers, scale=1, extra=""):
     return f"sg13_lv_nmos w={width * scale:g}u l={length:g}u ng={fingers * scale}{extra}"
 
 
-def library(corner):
-    return f".lib {sweep.MODELS / 'cornerMOSlv.lib'} {corner}\n.temp {sweep.TEMP}"
+def library(corner, temperature=sweep.TEMP):
+    return f".lib {sweep.MODELS / 'cornerMOSlv.lib'} {corner}\n.temp {temperature}"
 
 
-def transfer_deck():
+def transfer_deck(corner, name):
     lines = []
     for index, (width, length, fingers, _) in enumerate(CANDIDATES):
         lines.append(f"xm{index} d{index} g 0 0 {device(width, length, fingers)}")
@@ -65,7 +67,7 @@ def transfer_deck():
     saved = " ".join(f"i(vm{index})" for index in range(len(CANDIDATES)))
     low, high = VGS_RANGE
     return f"""* lv unit candidates, transfer curves
-{library("mos_tt")}
+{library(*corner)}
 
 vg g 0 {low}
 vd dd 0 {VDS}
@@ -74,13 +76,13 @@ vd dd 0 {VDS}
 .control
 set num_threads=1
 dc vg {low} {high} 0.001
-wrdata lv_units_vgs.dat {saved}
+wrdata {name} {saved}
 .endc
 .end
 """
 
 
-def output_deck(gates):
+def output_deck(gates, corner, name):
     lines = []
     for index, (width, length, fingers, _) in enumerate(CANDIDATES):
         lines.append(f"xm{index} d{index} g{index} 0 0 {device(width, length, fingers)}")
@@ -88,7 +90,7 @@ def output_deck(gates):
         lines.append(f"vm{index} dd d{index} 0")
     saved = " ".join(f"i(vm{index})" for index in range(len(CANDIDATES)))
     return f"""* lv unit candidates, output curves
-{library("mos_tt")}
+{library(*corner)}
 
 vd dd 0 {VDS}
 {chr(10).join(lines)}
@@ -96,7 +98,7 @@ vd dd 0 {VDS}
 .control
 set num_threads=1
 dc vd 0 {VDS} {VDS / 300:.6g}
-wrdata lv_units_vds.dat {saved}
+wrdata {name} {saved}
 .endc
 .end
 """
@@ -133,11 +135,56 @@ op
 """
 
 
+def saturation(currents, drains, label):
+    target = sweep.SATURATION * currents[-1]
+    first = next((k for k, value in enumerate(currents) if value >= target), None)
+    if not first:
+        raise SweepError(f"{label} has no saturation point")
+    vdsat = sweep.interpolate(target, currents[first - 1:first + 1], drains[first - 1:first + 1])
+    kept = sweep.interpolate(FLOOR, drains, currents) / currents[-1]
+    conductance = (currents[-1] - currents[-6]) / (drains[-1] - drains[-6])
+    return vdsat, kept, conductance
+
+
+def unit_curves(workdir, corner):
+    count = len(CANDIDATES)
+    tag = f"{corner[0]}_{corner[1]}"
+
+    # find the gate voltage and gm/Id at each candidate's current
+    name = f"lv_units_vgs_{tag}"
+    sweep.run_ngspice(workdir, f"{name}.sp", transfer_deck(corner, f"{name}.dat"), [f"{name}.dat"], None)
+    data = sweep.read_columns(workdir / f"{name}.dat", 2 * count)
+    steps = [line[0] for line in data]
+    gates, ratios = [], []
+    for index, candidate in enumerate(CANDIDATES):
+        currents = [line[2 * index + 1] for line in data]
+        gate = sweep.interpolate(candidate[3], currents, steps)
+        center = min(range(1, len(steps) - 1), key=lambda k: abs(steps[k] - gate))
+        slope = (currents[center + 1] - currents[center - 1]) / (steps[center + 1] - steps[center - 1])
+        gates.append(gate)
+        ratios.append(slope / sweep.interpolate(gate, steps, currents))
+
+    # take the output curves at those gate voltages
+    name = f"lv_units_vds_{tag}"
+    sweep.run_ngspice(workdir, f"{name}.sp", output_deck(gates, corner, f"{name}.dat"), [f"{name}.dat"], None)
+    data = sweep.read_columns(workdir / f"{name}.dat", 2 * count)
+    drains = [line[0] for line in data]
+    if abs(drains[-1] - VDS) > 1e-9:
+        raise SweepError(f"lv_units: output sweep ends at {drains[-1]} V, not {VDS} V")
+    curves = []
+    for index, candidate in enumerate(CANDIDATES):
+        currents = [line[2 * index + 1] for line in data]
+        if abs(currents[-1] / candidate[3] - 1) > 2e-3:
+            raise SweepError(f"lv_units: candidate {index + 1} draws {currents[-1]:g} A at {VDS} V")
+        curves.append((currents[-1],) + saturation(currents, drains, f"lv_units: candidate {index + 1}"))
+    return gates, ratios, curves
+
+
 def cascode_cases():
     return [(lower, upper, offset) for lower, upper in CASCODES for offset in CASCODE_OFFSETS]
 
 
-def cascode_deck(gates=None):
+def cascode_deck(corner, name, gates=None):
     cases = cascode_cases()
     lines = []
     for index, (lower, upper, offset) in enumerate(cases):
@@ -152,10 +199,9 @@ def cascode_deck(gates=None):
     saved = " ".join(f"i(vo{index}) v(m{index})" for index in range(len(cases)))
     low, high = VGS_RANGE
     sweep_line = f"dc vd 0 {VDS} {VDS / 300:.6g}" if gates else f"dc vg {low} {high} 0.001"
-    name = "lv_cascodes_vds" if gates else "lv_cascodes_vgs"
     source = "" if gates else f"vg g 0 {low}\n"
     return f"""* lv cascoded unit candidates
-{library("mos_tt")}
+{library(*corner)}
 
 {source}vd dd 0 {VDS}
 {chr(10).join(lines)}
@@ -163,60 +209,69 @@ def cascode_deck(gates=None):
 .control
 set num_threads=1
 {sweep_line}
-wrdata {name}.dat {saved}
+wrdata {name} {saved}
 .endc
 .end
 """
 
 
-def sweep_cascodes(workdir):
+def cascode_curves(workdir, corner):
     cases = cascode_cases()
     count = len(cases)
-    progress(f"lv_cascodes: {count} cascoded units at {CASCODE_CURRENT * 1e6:g} uA")
+    tag = f"{corner[0]}_{corner[1]}"
 
     # set the lower gate for the current, with the cascode gate a fixed offset above it
-    sweep.run_ngspice(workdir, "lv_cascodes_vgs.sp", cascode_deck(), ["lv_cascodes_vgs.dat"], None)
-    data = sweep.read_columns(workdir / "lv_cascodes_vgs.dat", 4 * count)
+    name = f"lv_cascodes_vgs_{tag}"
+    sweep.run_ngspice(workdir, f"{name}.sp", cascode_deck(corner, f"{name}.dat"), [f"{name}.dat"], None)
+    data = sweep.read_columns(workdir / f"{name}.dat", 4 * count)
     steps = [line[0] for line in data]
     gates = [sweep.interpolate(CASCODE_CURRENT, [line[4 * index + 1] for line in data], steps)
              for index in range(count)]
 
     # take the output curves
-    sweep.run_ngspice(workdir, "lv_cascodes_vds.sp", cascode_deck(gates), ["lv_cascodes_vds.dat"], None)
-    data = sweep.read_columns(workdir / "lv_cascodes_vds.dat", 4 * count)
+    name = f"lv_cascodes_vds_{tag}"
+    sweep.run_ngspice(workdir, f"{name}.sp", cascode_deck(corner, f"{name}.dat", gates),
+                      [f"{name}.dat"], None)
+    data = sweep.read_columns(workdir / f"{name}.dat", 4 * count)
     drains = [line[0] for line in data]
     if abs(drains[-1] - VDS) > 1e-9:
         raise SweepError(f"lv_cascodes: output sweep ends at {drains[-1]} V, not {VDS} V")
-    rows = []
-    for index, (lower, upper, offset) in enumerate(cases):
+    curves = []
+    for index in range(count):
         currents = [line[4 * index + 1] for line in data]
         if abs(currents[-1] / CASCODE_CURRENT - 1) > 2e-3:
             raise SweepError(f"lv_cascodes: case {index + 1} draws {currents[-1]:g} A at {VDS} V")
-        target = sweep.SATURATION * currents[-1]
-        first = next((k for k, value in enumerate(currents) if value >= target), None)
-        if not first:
-            raise SweepError(f"lv_cascodes: case {index + 1} has no saturation point")
-        vdsat = sweep.interpolate(target, currents[first - 1:first + 1], drains[first - 1:first + 1])
-        kept = sweep.interpolate(FLOOR, drains, currents) / currents[-1]
-        conductance = (currents[-1] - currents[-6]) / (drains[-1] - drains[-6])
+        curves.append((gates[index], data[-1][4 * index + 3])
+                      + saturation(currents, drains, f"lv_cascodes: case {index + 1}"))
+    return curves
+
+
+def sweep_cascodes(workdir):
+    cases = cascode_cases()
+    progress(f"lv_cascodes: {len(cases)} cascoded units at {CASCODE_CURRENT * 1e6:g} uA")
+    typical = cascode_curves(workdir, TYPICAL)
+    cold = cascode_curves(workdir, COLD)
+    rows = []
+    for (lower, upper, offset), (gate, middle, vdsat, kept, conductance), cold_curve in zip(cases, typical, cold):
         rows.append([f"{lower[0]:g}/{lower[1]:g}/{lower[2]}", f"{upper[0]:g}/{upper[1]:g}/{upper[2]}",
-                     offset, gates[index], data[-1][4 * index + 3], vdsat, kept, conductance * 1e6])
+                     offset, gate, middle, vdsat, kept, conductance * 1e6, cold_curve[2], cold_curve[1]])
     for lower, upper in CASCODES:
         label = f"{lower[0]:g}/{lower[1]:g}/{lower[2]}"
         best = min((row for row in rows if row[0] == label), key=lambda row: row[5])
         progress(f"  lower {label} under {best[1]}: lowest vdsat {best[5]:.3f} V at a "
-                 f"{best[2]:g} V gate offset, lower drain {best[4]:.3f} V")
+                 f"{best[2]:g} V gate offset, lower drain {best[4]:.3f} V; "
+                 f"{best[8]:.3f} V at ss 0 C")
 
     sweep.write_table(
         CASCODE_TABLE,
-        f"tt, {sweep.TEMP} C, sg13_lv_nmos lower device under an sg13_lv_nmos cascode, devices "
+        f"tt, {sweep.TEMP} C unless named, sg13_lv_nmos lower device under an sg13_lv_nmos cascode, devices "
         f"as w/l/ng in um; the cascode gate sits gate_offset_v above the lower gate, which is set "
         f"for {CASCODE_CURRENT * 1e6:g} uA at an output of {VDS} V; lower_drain_v is the lower "
         f"drain there; vdsat is the output voltage at which Id reaches {sweep.SATURATION:.0%} of "
         f"Id at {VDS} V; id_ratio is Id at {FLOOR} V over Id at {VDS} V; gds from {VDS - 0.01:g} "
-        f"to {VDS} V",
+        f"to {VDS} V; the ss 0 C columns set the lower gate again for the current at that corner",
         ["lower", "cascode", "gate_offset_v", "vgs_v", "lower_drain_v", "vdsat_v",
-         f"id_ratio_{str(FLOOR).replace('.', 'v')}", "gds_us"],
+         f"id_ratio_{str(FLOOR).replace('.', 'v')}", "gds_us", "vdsat_ss_0c_v", "lower_drain_ss_0c_v"],
         rows)
     mark_generated(CASCODE_TABLE)
 
@@ -254,39 +309,9 @@ def main():
     count = len(CANDIDATES)
 
     try:
-        # find the gate voltage and gm/Id at each candidate's current
         progress(f"lv_units: {count} candidates at Vds = {VDS} V")
-        sweep.run_ngspice(workdir, "lv_units_vgs.sp", transfer_deck(), ["lv_units_vgs.dat"], None)
-        data = sweep.read_columns(workdir / "lv_units_vgs.dat", 2 * count)
-        steps = [line[0] for line in data]
-        gates, ratios = [], []
-        for index, candidate in enumerate(CANDIDATES):
-            currents = [line[2 * index + 1] for line in data]
-            gate = sweep.interpolate(candidate[3], currents, steps)
-            center = min(range(1, len(steps) - 1), key=lambda k: abs(steps[k] - gate))
-            slope = (currents[center + 1] - currents[center - 1]) / (steps[center + 1] - steps[center - 1])
-            gates.append(gate)
-            ratios.append(slope / sweep.interpolate(gate, steps, currents))
-
-        # take the output curves at those gate voltages
-        sweep.run_ngspice(workdir, "lv_units_vds.sp", output_deck(gates), ["lv_units_vds.dat"], None)
-        data = sweep.read_columns(workdir / "lv_units_vds.dat", 2 * count)
-        drains = [line[0] for line in data]
-        if abs(drains[-1] - VDS) > 1e-9:
-            raise SweepError(f"lv_units: output sweep ends at {drains[-1]} V, not {VDS} V")
-        curves = []
-        for index, candidate in enumerate(CANDIDATES):
-            currents = [line[2 * index + 1] for line in data]
-            if abs(currents[-1] / candidate[3] - 1) > 2e-3:
-                raise SweepError(f"lv_units: candidate {index + 1} draws {currents[-1]:g} A at {VDS} V")
-            target = sweep.SATURATION * currents[-1]
-            first = next((k for k, value in enumerate(currents) if value >= target), None)
-            if not first:
-                raise SweepError(f"lv_units: candidate {index + 1} has no saturation point")
-            vdsat = sweep.interpolate(target, currents[first - 1:first + 1], drains[first - 1:first + 1])
-            kept = sweep.interpolate(FLOOR, drains, currents) / currents[-1]
-            conductance = (currents[-1] - currents[-6]) / (drains[-1] - drains[-6])
-            curves.append((currents[-1], vdsat, kept, conductance))
+        gates, ratios, curves = unit_curves(workdir, TYPICAL)
+        _, _, cold = unit_curves(workdir, COLD)
 
         # draw one unit and one tail of nine merged units, seeded
         progress(f"lv_units: {DRAWS} mismatch draws a candidate, seed {SEED}")
@@ -305,9 +330,10 @@ def main():
             drawn, vdsat, kept, conductance = curves[index]
             rows.append([width, length, fingers, width * length, drawn * 1e6, gates[index],
                          ratios[index], 2 / ratios[index], vdsat, kept, conductance * 1e6,
-                         conductance / drawn, 100 * spread(units), 100 * spread(tails)])
+                         conductance / drawn, 100 * spread(units), 100 * spread(tails),
+                         cold[index][1]])
             progress(f"  {width:g}/{length:g} um ng={fingers} at {current * 1e6:g} uA: "
-                     f"vdsat {vdsat:.3f} V, 2 Id/gm {2 / ratios[index]:.3f} V, "
+                     f"vdsat {vdsat:.3f} V ({cold[index][1]:.3f} V at ss 0 C), 2 Id/gm {2 / ratios[index]:.3f} V, "
                      f"sigma dI/I {100 * spread(units):.3f}% a unit, "
                      f"{100 * spread(tails):.3f}% for {TAIL_UNITS} units")
     except SweepError as error:
@@ -320,10 +346,11 @@ def main():
         f"the Vds at which Id reaches {sweep.SATURATION:.0%} of Id at {VDS} V; id_ratio is Id at "
         f"{FLOOR} V over Id at {VDS} V; gds from {VDS - 0.01:g} to {VDS} V; sigma is the spread "
         f"of Id at {VDS} V over {DRAWS} draws of mos_tt_mismatch (seed {SEED}) for one unit and for "
-        f"{TAIL_UNITS} units merged into one device",
+        f"{TAIL_UNITS} units merged into one device; vdsat_ss_0c_v is vdsat at ss and 0 C with the gate "
+        f"set again for id_ua",
         ["w_um", "l_um", "ng", "area_um2", "id_ua", "vgs_v", "gm_id_per_v", "two_id_gm_v",
          "vdsat_v", f"id_ratio_{str(FLOOR).replace('.', 'v')}", "gds_us", "gds_id_per_v",
-         "sigma_unit_pct", f"sigma_{TAIL_UNITS}_units_pct"],
+         "sigma_unit_pct", f"sigma_{TAIL_UNITS}_units_pct", "vdsat_ss_0c_v"],
         rows)
     mark_generated(TABLE)
 
