@@ -59,10 +59,10 @@ clcn clkoutn 0 50f
 .options method=gear reltol=1e-4 klu
 
 .control
-* find the operating point by a 200 ns transient from rest, because gmin and
-* source stepping fail on the self-heating HBTs. The bias diodes charge the
-* tail gates on vbn within it, and steps above 100 ps stall at some corners.
-optran 0 0 0 100p 200n 0
+* find the operating point by Newton iteration, then true gmin stepping, from
+* the nodesets. The 200 ns transient from rest stays as the last resort, because
+* the 1 mA bias diode needs that long to charge the tail gates on vbn.
+optran 1 1 1 100p 200n 0
 tran 1p 30n 0 5p
 wrdata conversion.txt v(g0p)-v(g0n) v(g1p)-v(g1n) v(g2p)-v(g2n) v(g3p)-v(g3n) v(clkoutp)-v(clkoutn)
 meas tran supply_ma avg i(vcc) from=3n to=30n

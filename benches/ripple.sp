@@ -11,6 +11,10 @@ vd dpos dhold pwl(0 0 1n 0 1.05n 0.01 2n 0.01 2.05n -0.01 3n -0.01 3.05n 0)
 bhold dhold 0 v = v(hold)
 chold hold 0 1p
 rhold hold 0 1g
+
+* hold the integrator at zero in the operating point, which would otherwise
+* find it at the rail with the servo enabled
+.ic v(hold)=0
 bservo 0 hold i = -2m*(v(en1)*(v(xcmp.m1p)-v(xcmp.m1n)) + v(en15)*(v(xcmp.m15p)-v(xcmp.m15n)))
 ven1 en1 0 pwl(0 0 1n 0)
 ven15 en15 0 pwl(0 0 1n 0)
@@ -18,10 +22,10 @@ ven15 en15 0 pwl(0 0 1n 0)
 .save v(vinp) v(vinn) v(xcmp.m8p) v(xcmp.m8n) v(xcmp.m1p) v(xcmp.m1n) v(xcmp.m15p) v(xcmp.m15n)
 
 .control
-* find the operating point by a 200 ns transient from rest, because gmin and
-* source stepping fail on the self-heating HBTs. The bias diodes charge the
-* tail gates on vbn within it, and steps above 100 ps stall at some corners.
-optran 0 0 0 100p 200n 0
+* find the operating point by Newton iteration, then true gmin stepping, from
+* the nodesets. The 200 ns transient from rest stays as the last resort, because
+* the 1 mA bias diode needs that long to charge the tail gates on vbn.
+optran 1 1 1 100p 200n 0
 
 * ripple transient, quasi-static at 100 MHz, in steps of up to 100 ps
 tran 10p 14n 0 100p
@@ -55,7 +59,7 @@ echo "threshold_shift_lsb = $&threshold_shift_lsb"
 alter @vd[pwl] = [ 0 0 2.3n 0 2.35n 0.01 2.9n 0.01 2.95n -0.01 3.5n -0.01 3.55n 0 16.3n 0 16.35n 0.01 16.9n 0.01 16.95n -0.01 17.5n -0.01 17.55n 0 ]
 alter @ven1[pwl] = [ 0 1 2.2n 1 2.25n 0 ]
 alter @ven15[pwl] = [ 0 0 14n 0 14.05n 1 16.2n 1 16.25n 0 ]
-tran 10p 28.0123n 0 20p
+tran 10p 28.0123n 0 50p
 let pins = v(vinp)-v(vinn)
 let out1 = v(xcmp.m1p)-v(xcmp.m1n)
 let out15 = v(xcmp.m15p)-v(xcmp.m15n)

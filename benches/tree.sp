@@ -97,17 +97,40 @@ clorcn orcn 0 50f
 + v(xdut.xsg1.es) v(xdut.xsg2.et) v(xdut.xsg2.eh) v(xdut.xsg2.es) v(xdut.xsg3.et) v(xdut.xsg3.eh)
 + v(xdut.xsg3.es) v(xdut.xsrc.et) v(xdut.xsrc.eh) v(xdut.xsrc.es)
 
-* start the bias lines near their levels, because the operating point does not converge from zero
-.nodeset v(vbn)=0.6 v(vbnh)=0.97
+* start the bias lines near their levels and every latch in a stored state,
+* because the operating point fails from zero current and from balanced latches
+.nodeset v(ib)=1.07 v(vbn)=0.6 v(vbnh)=0.97 v(vcas)=2.34
+.nodeset v(xdut.l1g0ap)=2.5 v(xdut.l1g0an)=2.2
+.nodeset v(xdut.l1g0bp)=2.5 v(xdut.l1g0bn)=2.2
+.nodeset v(xdut.l1g0cp)=2.5 v(xdut.l1g0cn)=2.2
+.nodeset v(xdut.l1g0dp)=2.5 v(xdut.l1g0dn)=2.2
+.nodeset v(xdut.l1g1ap)=2.5 v(xdut.l1g1an)=2.2
+.nodeset v(xdut.l1g1bp)=2.5 v(xdut.l1g1bn)=2.2
+.nodeset v(xdut.l1g2p)=2.5 v(xdut.l1g2n)=2.2
+.nodeset v(xdut.l1g3p)=2.5 v(xdut.l1g3n)=2.2
+.nodeset v(xdut.l2g0ap)=2.5 v(xdut.l2g0an)=2.2
+.nodeset v(xdut.l2g0bp)=2.5 v(xdut.l2g0bn)=2.2
+.nodeset v(xdut.l2g1p)=2.5 v(xdut.l2g1n)=2.2
+.nodeset v(xdut.l2g2p)=2.5 v(xdut.l2g2n)=2.2
+.nodeset v(xdut.l2g3p)=2.5 v(xdut.l2g3n)=2.2
+.nodeset v(xdut.l3g0p)=2.5 v(xdut.l3g0n)=2.2
+.nodeset v(xdut.l3g1p)=2.5 v(xdut.l3g1n)=2.2
+.nodeset v(xdut.l3g2p)=2.5 v(xdut.l3g2n)=2.2
+.nodeset v(xdut.l3g3p)=2.5 v(xdut.l3g3n)=2.2
+.nodeset v(xdut.mg0p)=2.5 v(xdut.mg0n)=2.2
+.nodeset v(xdut.mg1p)=2.5 v(xdut.mg1n)=2.2
+.nodeset v(xdut.mg2p)=2.5 v(xdut.mg2n)=2.2
+.nodeset v(xdut.mg3p)=2.5 v(xdut.mg3n)=2.2
+.nodeset v(xdut.mrcp)=2.5 v(xdut.mrcn)=2.2
 
 * solve with KLU
 .options method=gear reltol=1e-4 klu
 
 .control
-* find the operating point by a 200 ns transient from rest, because gmin and
-* source stepping fail on the self-heating HBTs. The bias diodes charge the
-* tail gates on vbn within it, and steps above 100 ps stall at some corners.
-optran 0 0 0 100p 200n 0
+* find the operating point by Newton iteration, then true gmin stepping, from
+* the nodesets. The 200 ns transient from rest stays as the last resort, because
+* the 1 mA bias diode needs that long to charge the tail gates on vbn.
+optran 1 1 1 100p 200n 0
 set num_threads=1
 tran 2p 53.2n 0 10p
 

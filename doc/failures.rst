@@ -768,9 +768,12 @@ Fix
    on a copy of the conversion bench with a 20 ps transient). The line
    overshoots to 0.91 V (slow_cold) 5 ns into the start and overdrives every
    tail. With the 1 mA line, KLU and the 200 ns start the same copy started at
-   tt, slow, slow_cold and fast. So the bias cell keeps its 1 mA line and the
-   benches their 200 ns start, and the tails start about 1% short. A faster
-   line that does not overshoot is the open candidate.
+   tt, slow, slow_cold and fast. So the bias cell keeps its 1 mA line.
+
+   The benches now find their operating point by Newton iteration and gmin
+   stepping from nodesets (see Operating point in place of the transient
+   start), which puts every line at its level, so the tails no longer start
+   short. A faster line with a series resistor was tried there as well.
 
 Bench run time
 --------------
@@ -1035,6 +1038,167 @@ Fix
    five runs of ``make conversion-mismatch`` took 4,042 s together), so the
    four draws at slow stay outside CI.
 
+Operating point in place of the transient start
+-----------------------------------------------
+
+What failed
+   After KLU and the longer steps, one CI run still took 172.6 CPU minutes
+   against 120 (``JOBS=2 bash .ci/run`` on a clean clone of 274200b). The 200 ns
+   transient start was about 60% of each of the 44 thresholds runs and ran
+   twice in each ripple run.
+
+Cause
+   The transient from rest must wait for the 1 mA diode to charge about
+   140 pF of tail gates on vbn. With shorter starts the thresholds moved by
+   0.18 mV (120 ns), 0.74 mV (80 ns), 2.8 mV (50 ns) and 13.4 mV (30 ns) at tt,
+   all thresholds moving together with the preamplifier base currents that
+   load the ladder.
+
+Fix
+   Every bench with nodesets for its stored states and bias lines starts from
+   a DC operating point (``optran 1 1 1``: Newton iteration, then gmin and
+   source stepping), with the 200 ns transient kept as the last resort. The
+   tree bench got nodesets for each of its latches. The open-pin bench keeps
+   the transient start, because its stepping failed at fast and the transient
+   that followed aborted at 1.48 ns. The servo integrator of the ripple bench
+   is held at zero in the operating point (``.ic``), which otherwise finds it
+   at the rail. The thresholds sweep steps at up to 500 ps and the second
+   ripple transient at up to 50 ps.
+
+   Each trial below ran on one bench at one corner. Times are ngspice CPU
+   seconds of one run, one thread, with other jobs on the machine, so they
+   compare only within a group of lines run side by side.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 14 34 9 35 8
+
+      * - bench, corner
+        - change
+        - CPU s
+        - figures
+        - adopted
+      * - thresholds, tt, start alone
+        - none (1 mA line, 200 ns transient start)
+        - 58.6
+        - vbn 0.5974 V
+        -
+      * - thresholds, tt, start alone
+        - vbn line at 4 mA through 150 ohm, 80 ns start
+        - 31.2
+        - whole run: every threshold within 0.01 mV
+        - no, see below
+      * - thresholds, tt and slow_cold
+        - 1 ns start steps
+        - 26.9, 27.5
+        - every threshold within 0.009 mV
+        - no: 500 ps steps failed at tt
+      * - thresholds, tt
+        - vbn line at 4 mA, supplies ramped over 10 ns (``optran ... 60n
+          10n``)
+        - 5.8
+        - NaN in the HBT temperature limiter, no operating point
+        - no
+      * - thresholds, tt, slow_cold, fast, start alone
+        - 200 ns transient against ``optran 1 1 1``
+        - 57.7 / 33.3, 61.3 / 17.8, 56.9 / 33.7
+        - true gmin stepping converged at every corner
+        - yes
+      * - thresholds, tt and slow_cold
+        - ``optran 1 1 1``
+        -
+        - every threshold within 0.01 mV (tt) and 0.06 mV (slow_cold), INL
+          0.0571 against 0.0578 LSB at slow_cold
+        - yes
+      * - thresholds, slow, 10 samples
+        - ``optran 1 1 1``
+        -
+        - every draw started, mismatch INL 0.228 LSB as before
+        - yes
+      * - thresholds, tt
+        - 500 ps and 1 ns sweep steps against 200 ps
+        - 44.4, 44.9 / 49.7
+        - every threshold within 0.028 mV (500 ps) and 0.117 mV (1 ns)
+        - 500 ps
+      * - conversion, tt, start alone
+        - 200 ns transient
+        - 92.1
+        -
+        -
+      * - conversion, tt, slow, slow_cold, fast, start and 1 ns
+        - ``optran 1 1 1``
+        - 115, 106, 31, 24 (wall)
+        - true gmin stepping at tt and slow, Newton iteration at slow_cold and
+          fast
+        - yes
+      * - conversion, slow, 4 samples, and 4 with ``--seed 7``
+        - ``optran 1 1 1``, start and 1 ns
+        -
+        - all eight draws started (true gmin stepping)
+        - yes
+      * - conversion, tt
+        - ``optran 1 1 1``, whole run
+        - 804
+        - the same 128 codes, ENOB 3.826, 510.47 mW against 503.99 mW, vce
+          1.3219 V against 1.3164 V, LV vds 0.8105 V against 0.8130 V
+        - yes
+      * - conversion, tt
+        - the same with the 4 mA line: 10 ps against 5 ps steps
+        - 746 / 733
+        - the same 128 codes, 517.08 mW against 517.06 mW
+        - no
+      * - conversion, tt
+        - ``method=trap``; ``trtol=14``
+        - 621; 593
+        - codes changed (ENOB 3.837 against 3.826)
+        - no
+      * - tree, tt
+        - ``optran 1 1 1`` with the bias nodesets only
+        - 3.8
+        - NaN in Newton iteration, gmin and source stepping failed, then the
+          transient start failed
+        - no
+      * - tree, tt
+        - ``optran 1 1 1`` with a nodeset for every latch
+        - 151.5
+        - 0 words wrong, latency 3, skew 0.8 ps, vce 1.2216 V, tail drain
+          0.6875 V (193.3 s before)
+        - yes
+      * - open_inputs, fast
+        - ``optran 1 1 1``
+        - 179.2
+        - stepping failed, the transient aborted at 1.48 ns
+        - no
+      * - ripple, tt
+        - ``optran 1 1 1``
+        -
+        - the servo integrator sat at the rail (threshold 1 read 249 LSB)
+        - with ``.ic v(hold)=0``
+      * - ripple, tt
+        - ``optran 1 1 1``, ``.ic v(hold)=0``, second transient at 50 ps and
+          100 ps against 20 ps
+        - 115.8, 107.1 / 191.8
+        - gain 6.9847 in every run, shift at thresholds 1 and 15 6.6e-4 and
+          1.32e-3 LSB (50 ps), 9.0e-4 and 1.51e-3 (100 ps), against 7.2e-4
+          and 1.36e-3
+        - 50 ps
+
+   The conversion figures moved because the transient start had left the
+   tails about 1% short (see Unsettled bias line at the end of the start). The
+   operating point puts vbn at its level, and the power of 510.5 mW lies
+   between the old start's 504.0 mW and the 518.4 mW of a 4 mA line that adds
+   7.5 mW of its own.
+
+   The faster line was a 4 mA diode fed through a 150 ohm resistor in series
+   with its PMOS copy. Without the resistor, np started near 0.3 V in the
+   transient start at slow_cold and the line overshot to 0.95 V, with or
+   without decoupling on the reference gate and on np. With the resistor, vbn
+   rose without overshoot, and the thresholds at tt and slow_cold matched the
+   1 mA line. But the conversion bench then failed to start at slow and at
+   slow_cold, and in one of four draws at slow, with a NaN in the temperature
+   limiter of the clock output driver's HBT at the first time point. The bias
+   cell keeps its 1 mA line.
+
 Start of the whole converter under mismatch
 -------------------------------------------
 
@@ -1066,7 +1230,12 @@ Fix
    output driver again, and so did 50 ps with 1 Tohm shunts (``rshunt=1e12``).
    Only 50 ps with 1 Gohm shunts started every run tried, and those shunts
    ease the stress readings (see Bench run time). The conversion bench keeps
-   100 ps steps and no shunts, and its start under mismatch stays open.
+   100 ps steps and no shunts.
+
+   The start from a DC operating point (see Operating point in place of the
+   transient start) started the nominal run at every corner and all eight
+   draws at slow, four of the default seed and four of seed 7, each by true
+   gmin stepping (a copy of the bench with a 1 ns transient).
 
    .. list-table::
       :header-rows: 1

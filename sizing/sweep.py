@@ -597,7 +597,7 @@ def sweep_cml(workdir):
 
 def main():
     parser = argparse.ArgumentParser(description="Sweep the MALVA sizing tables in ngspice.")
-    parser.add_argument("workdir", nargs="?", default="/tmp/work_B",
+    parser.add_argument("workdir", nargs="?", default=str(Path(__file__).resolve().parent.parent / "build" / "sizing"),
                         help="scratch folder for decks and raw data")
     arguments = parser.parse_args()
 
