@@ -47,9 +47,13 @@ plot: layout
 convert: setup build layout
 	signoff sim $(CONFIG) conversion --corner tt
 
-# whole converter at slow under four mismatch draws (SIM_JOBS="-j 2" limits the cores)
+# whole converter at slow under four mismatch draws (SIM_JOBS="-j 2" limits the cores),
+# then each comparator's threshold and sampling instant against the nominal run
 conversion-mismatch: setup build layout
-	signoff sim $(CONFIG) conversion --corner slow --samples 4 --out build/conversion_mismatch $(SIM_JOBS)
+	status=0; \
+	signoff sim $(CONFIG) conversion --corner slow --samples 4 --out build/conversion_mismatch $(SIM_JOBS) || status=1; \
+	$(PYTHON) benches/comparator_report.py build/conversion_mismatch --corner slow || status=1; \
+	exit $$status
 
 # unit tests of the measurement code and the checkers
 test: setup
