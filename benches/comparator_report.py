@@ -14,8 +14,8 @@ from malva_measure import code_from_gray, read_wrdata, sample_bits  # noqa: E402
 from malva_measure.comparators import (  # noqa: E402
     fit_aperture,
     fit_comparator,
+    fit_shift,
     fit_pin_sine,
-    model_decisions,
     model_enob,
     read_columns,
     rising_edges,
@@ -27,6 +27,8 @@ BRANCH_A = 8                # comparators 1 to 8 sample on clock branch a, the r
 MIDDLE = 7                  # index of the mid-scale comparator
 SETTLE = 0.5e-9             # left out after the sine starts
 LATENCIES = range(0, 4)
+PHASES = 64                 # 62 sine periods in 128 samples visit 64 phases twice
+SPREAD_FREQUENCY = 61 / 128  # odd, so 128 samples visit 128 phases
 PROBLEM = re.compile(r"error|singular|too small|nan|abort|fail", re.IGNORECASE)
 
 
@@ -36,7 +38,10 @@ def log_problem(folder):
     if not log.exists():
         return "no run.log"
     lines = [line.strip() for line in log.read_text(errors="replace").splitlines() if PROBLEM.search(line)]
-    return lines[-1] if lines else "no conversion output and no error line in run.log"
+    errors = [line for line in lines if line.lower().startswith("error")]
+    if errors:
+        return errors[0]
+    return lines[0] if lines else "no conversion output and no error line in run.log"
 
 
 def converter_record(folder):
@@ -63,73 +68,74 @@ def analyse_run(folder):
     outputs, latches = columns[3:3 + COMPARATORS], columns[3 + COMPARATORS:]
     start, end = check.SINE + SETTLE, time[-1]
     sine = fit_pin_sine(time, pins, check.FREQUENCY / check.PERIOD, start, end)
-    fits, problems = [], {}
+    preamplifiers, problems = [], {}
     for index, output in enumerate(outputs):
         try:
-            fits.append(fit_comparator(time, output, sine, start, end))
+            preamplifiers.append(fit_comparator(time, output, sine, start, end))
         except ValueError as failure:
-            fits.append(None)
+            preamplifiers.append(None)
             problems[index] = str(failure)
-
-    # An output that never crosses decides the same way at every edge, which an
-    # infinite threshold models.
-    window = time >= start
-    thresholds = np.array([fit.threshold if fit else (np.inf if np.mean(output[window]) < 0 else -np.inf)
-                           for fit, output in zip(fits, outputs)])
-    delays = np.array([fit.delay if fit else np.nan for fit in fits])
+    delays = np.array([fit.delay if fit else np.nan for fit in preamplifiers])
     if not np.any(np.isfinite(delays)):
         raise ValueError("no preamplifier output crosses zero")
     delays = np.where(np.isfinite(delays), delays, np.nanmedian(delays))
+    guesses = np.array([fit.threshold if fit else 0.0 for fit in preamplifiers])
 
-    # find each comparator's sampling instant at every edge of the sine
-    first = int(np.ceil((start - check.FIRST_EDGE) / check.PERIOD))
-    last = int(np.floor((end - check.FIRST_EDGE) / check.PERIOD)) - max(LATENCIES) - 2
-    edges = check.FIRST_EDGE + check.PERIOD * np.arange(first, last + 1)
+    # take the record's 128 clock source edges and the sampler clock crossings after them
+    sine_edge = check.FIRST_EDGE + check.PERIOD * np.ceil((check.SINE + check.PERIOD - check.FIRST_EDGE) / check.PERIOD + 1e-9)
+    edges = sine_edge + check.PERIOD * np.arange(check.SAMPLES)
     crossings = np.array([rising_edges(time, clock, edges, check.PERIOD) for clock in clocks])
     branch = np.where(np.arange(COMPARATORS) < BRANCH_A, 0, 1)
-    instants = crossings[branch] - delays[:, None]
+    clock_offsets = np.mean(crossings - edges, axis=1)
 
-    # read the latched decisions and pair them with their edges
-    toggling = {index: latch for index, latch in enumerate(latches) if index not in problems}
+    # read the latched decisions, at the latency whose codes match the record
+    window = time >= start
+    toggling = {index: latch for index, latch in enumerate(latches) if np.ptp(np.sign(latch[window])) > 0}
+    if not toggling:
+        raise ValueError("no latch output changes after the sine starts")
     phase = eye_phase(time, toggling, check.PERIOD, start=start)
     reads = time[0] + phase + check.PERIOD * np.arange(int((time[-1] - time[0] - phase) / check.PERIOD) + 1)
     following = np.searchsorted(reads, crossings[0])
-    best = None
+    choices = []
     for latency in LATENCIES:
+        if following[-1] + latency >= reads.size:
+            continue
         taken = reads[following + latency]
         decisions = np.array([(np.interp(taken, time, latch) > 0).astype(int) for latch in latches])
-        aperture, wrong = fit_aperture(sine, thresholds, instants, decisions)
-        if best is None or wrong < best[2]:
-            best = (latency, aperture, wrong, decisions)
-    latency, aperture, wrong, decisions = best
-    disagreements = np.count_nonzero(model_decisions(sine, thresholds, instants + aperture) != decisions, axis=1)
+        choices.append((int(np.count_nonzero(decisions.sum(axis=0) != record)), latency, decisions))
+    tree_errors, latency, decisions = min(choices, key=lambda choice: choice[:2])
 
-    # keep the 128 edges of the converter's record
-    sine_edge = check.FIRST_EDGE + check.PERIOD * np.ceil((check.SINE + check.PERIOD - check.FIRST_EDGE) / check.PERIOD + 1e-9)
-    # The checker picks the output word nearest its expected instant, so take the
-    # alignment of the latched codes that matches the record best.
-    nearest = int(round((sine_edge - edges[0]) / check.PERIOD))
-    mismatches = {}
-    for offset in range(nearest - 2, nearest + 3):
-        if offset >= 0 and offset + check.SAMPLES <= edges.size:
-            mismatches[offset] = int(np.count_nonzero(decisions[:, offset:offset + check.SAMPLES].sum(axis=0) != record))
-    if not mismatches:
-        raise ValueError("the comparator record does not cover the converter's 128 samples")
-    offset = min(mismatches, key=lambda key: (mismatches[key], abs(key - nearest)))
-    window = slice(offset, offset + check.SAMPLES)
-    modelled, _ = model_enob(sine, thresholds, instants[:, window] + aperture, check.FREQUENCY)
+    # one aperture for every comparator, then each one's threshold shift at the sampler
+    instants = crossings[branch] - delays[:, None]
+    aperture, preamplifier_wrong = fit_aperture(sine, guesses, instants, decisions)
+    instants = instants + aperture
+    shifts = [fit_shift(sine, instants[index], decisions[index], guesses[index]) if fit else None
+              for index, fit in enumerate(preamplifiers)]
+    thresholds = np.array([guesses[index] + shift.shift if shift
+                           else (np.inf if decisions[index].sum() == 0 else -np.inf)
+                           for index, shift in enumerate(shifts)])
+    offsets = instants - edges[None, :]
+    preamplifier_enob, _ = model_enob(sine, guesses, instants, check.FREQUENCY)
+    modelled, _ = model_enob(sine, thresholds, instants, check.FREQUENCY)
 
-    mean_edge = np.mean(crossings - edges, axis=1)
     return {
-        "error": error, "residual": residual, "enob": bits, "record": record,
-        "sine": sine, "thresholds": thresholds, "delays": delays,
-        "instants": mean_edge[branch] - delays, "edge_instants": instants[:, window], "record_edges": edges[window], "aperture": aperture,
-        "latency": latency, "disagreements": disagreements, "wrong": wrong,
-        "tree_errors": mismatches[offset], "alignment": offset - nearest, "edges": edges.size,
-        "model_enob": modelled, "spreads": np.array([fit.spread if fit else np.nan for fit in fits]),
-        "problems": problems,
-        "clock_skew": mean_edge[1] - mean_edge[0],
+        "error": error, "residual": residual, "enob": bits, "sine": sine,
+        "thresholds": thresholds, "offsets": offsets, "instants": offsets.mean(axis=1), "edges": edges,
+        "preamplifiers": preamplifiers, "problems": problems, "shifts": shifts,
+        "aperture": aperture, "preamplifier_wrong": preamplifier_wrong,
+        "latency": latency, "tree_errors": tree_errors, "model_enob": modelled,
+        "preamplifier_enob": preamplifier_enob, "clock_offsets": clock_offsets,
     }, None
+
+
+def swapped_enob(sine, thresholds, offsets, edges):
+    return model_enob(sine, thresholds, edges[None, :] + offsets, check.FREQUENCY)[0]
+
+
+def spread_enob(sine, thresholds, offsets, edges):
+    """Model ENOB on a record of 128 phases, each comparator at its mean instant."""
+    spread_sine = sine._replace(frequency=SPREAD_FREQUENCY / check.PERIOD)
+    return model_enob(spread_sine, thresholds, edges[None, :] + offsets.mean(axis=1)[:, None], SPREAD_FREQUENCY)[0]
 
 
 def report(name, run, nominal):
@@ -138,47 +144,74 @@ def report(name, run, nominal):
     print(f"code_error_lsb = {run['error']}")
     print(f"max_residual_lsb = {run['residual']:.3f}")
     print(f"enob = {run['enob']:.3f}")
-    print(f"model_enob = {run['model_enob']:.3f}")
     sine = run["sine"]
     print(f"pin sine: {sine.amplitude * 1e3:.2f} mV peak, offset {sine.offset * 1e3:+.2f} mV, "
           f"rms misfit {sine.rms_error * 1e3:.2f} mV")
-    print(f"clock branch b after branch a: {run['clock_skew'] * 1e12:+.2f} ps")
-    print(f"latched decisions unlike the model: {run['wrong']} of {COMPARATORS * run['edges']}, "
-          f"read {run['latency']} periods after the edge, common aperture {run['aperture'] * 1e12:+.2f} ps")
-    print(f"latched thermometer codes unlike the output codes: {run['tree_errors']} of {check.SAMPLES} "
-          f"(record {run['alignment']:+d} edges from the expected one)")
+    print(f"sampler clocks after the source edge: branch a {run['clock_offsets'][0] * 1e12:.2f} ps, "
+          f"branch b {run['clock_offsets'][1] * 1e12:.2f} ps; common aperture {run['aperture'] * 1e12:+.2f} ps")
+    print(f"latched codes unlike the output codes: {run['tree_errors']} of {check.SAMPLES}, "
+          f"read {run['latency']} periods after the first eye centre")
+    wrong = sum(shift.wrong for shift in run["shifts"] if shift)
+    print(f"latched decisions unlike the preamplifier model: {run['preamplifier_wrong']} of "
+          f"{COMPARATORS * check.SAMPLES}, ENOB {run['preamplifier_enob']:.3f}")
+    print(f"latched decisions unlike the model with sampler shifts: {wrong}, ENOB {run['model_enob']:.3f}")
+
+    # sweep a common delay over one step of the record's phases, and a common threshold offset
+    edges = run["edges"]
+    step = check.PERIOD / check.FREQUENCY / PHASES
+    delays = [swapped_enob(sine, run["thresholds"], run["offsets"] + delay, edges)
+              for delay in np.linspace(0, step, 27)[:-1]]
+    levels = [swapped_enob(sine, run["thresholds"] + level, run["offsets"], edges)
+              for level in np.linspace(-15e-3, 15e-3, 61)]
+    print(f"model_enob under a common delay of 0 to {step * 1e12:.2f} ps: {min(delays):.3f} to {max(delays):.3f}, "
+          f"mean {np.mean(delays):.3f}")
+
+    # The same comparators on a record whose 128 samples all fall on phases of their own
+    spread = spread_enob(sine, run["thresholds"], run["offsets"], edges)
+    preamplifier = spread_enob(sine, [fit.threshold if fit else threshold
+                                      for fit, threshold in zip(run["preamplifiers"], run["thresholds"])],
+                               run["offsets"], edges)
+    print(f"model_enob at {SPREAD_FREQUENCY * 128:.0f}/128 fs = {spread:.3f}, "
+          f"with the preamplifier thresholds {preamplifier:.3f}")
+    print(f"model_enob under a common threshold offset of -15 to +15 mV: {min(levels):.3f} to {max(levels):.3f}")
 
     # swap thresholds and instants with the nominal run's
-    reference = nominal["instants"][MIDDLE]
     if nominal is not run:
-        # carry the nominal instants over as offsets from the clock source edges
-        nominal_offsets = nominal["edge_instants"] - nominal["record_edges"] + nominal["aperture"]
-        thresholds_only, _ = model_enob(sine, run["thresholds"], run["record_edges"] + nominal_offsets, check.FREQUENCY)
-        instants_only, _ = model_enob(sine, nominal["thresholds"], run["edge_instants"] + run["aperture"], check.FREQUENCY)
-        shifts = run["thresholds"] - nominal["thresholds"]
-        common = np.mean(shifts[np.isfinite(shifts)])
-        spread_only, _ = model_enob(sine, run["thresholds"] - common, run["record_edges"] + nominal_offsets, check.FREQUENCY)
-        print(f"model_enob with this run's thresholds and nominal instants = {thresholds_only:.3f}")
-        print(f"model_enob with nominal thresholds and this run's instants = {instants_only:.3f}")
-        print(f"model_enob with this run's thresholds less their mean shift of {common * 1e3:+.2f} mV, "
-              f"and nominal instants = {spread_only:.3f}")
+        moved = run["thresholds"] - nominal["thresholds"]
+        common = float(np.mean(moved[np.isfinite(moved)]))
+        figures = [
+            ("this run's thresholds, nominal instants", run["thresholds"], nominal["offsets"]),
+            ("nominal thresholds, this run's instants", nominal["thresholds"], run["offsets"]),
+            (f"this run's thresholds less their mean shift of {common * 1e3:+.2f} mV, nominal instants",
+             run["thresholds"] - common, nominal["offsets"]),
+            ("nominal thresholds moved by that mean shift, nominal instants", nominal["thresholds"] + common,
+             nominal["offsets"]),
+        ]
+        for label, thresholds, offsets in figures:
+            print(f"model_enob with {label} = {swapped_enob(sine, thresholds, offsets, edges):.3f}, "
+                  f"at {SPREAD_FREQUENCY * 128:.0f}/128 fs {spread_enob(sine, thresholds, offsets, edges):.3f}")
 
-    print("comparator  threshold_mv  d_threshold_mv  instant_ps  d_instant_ps  delay_ps  spread_ps  wrong")
+    reference = nominal["instants"][MIDDLE]
+    print("comparator  threshold_mv  d_threshold_mv  instant_ps  d_instant_ps  preamp_mv  shift_mv  shift_range_mv  wrong")
     for index in range(COMPARATORS):
-        if index in run["problems"]:
-            print(f"{index + 1:10d}  not fitted: {run['problems'][index]}")
+        preamplifier, shift = run["preamplifiers"][index], run["shifts"][index]
+        instant = (run["instants"][index] - reference) * 1e12
+        d_instant = (run["instants"][index] - nominal["instants"][index]) * 1e12
+        if shift is None:
+            side = "above" if run["thresholds"][index] > 0 else "below"
+            print(f"{index + 1:10d}  preamplifier never crosses, threshold {side} the sine: "
+                  f"{run['problems'][index]}")
             continue
         threshold = run["thresholds"][index] * 1e3
-        instant = (run["instants"][index] - reference) * 1e12
         d_threshold = threshold - nominal["thresholds"][index] * 1e3
-        d_instant = instant - (nominal["instants"][index] - reference) * 1e12
         print(f"{index + 1:10d}  {threshold:12.2f}  {d_threshold:+14.2f}  {instant:+10.2f}  {d_instant:+12.2f}  "
-              f"{run['delays'][index] * 1e12:8.2f}  {run['spreads'][index] * 1e12:9.2f}  {run['disagreements'][index]:5d}")
-    fitted = [index for index in range(COMPARATORS) if index not in run["problems"] and index not in nominal["problems"]]
-    d_thresholds = (run["thresholds"][fitted] - nominal["thresholds"][fitted]) * 1e3
-    d_instants = (run["instants"][fitted] - nominal["instants"][fitted]) * 1e12
-    print(f"mean and rms of the differences of {len(fitted)} comparators: "
-          f"{np.mean(d_thresholds):+.2f} and {np.sqrt(np.mean(d_thresholds ** 2)):.2f} mV, "
+              f"{preamplifier.threshold * 1e3:9.2f}  {shift.shift * 1e3:+8.1f}  "
+              f"{shift.low * 1e3:+6.1f} {shift.high * 1e3:+6.1f}  {shift.wrong:5d}")
+    both = np.isfinite(run["thresholds"]) & np.isfinite(nominal["thresholds"])
+    d_thresholds = (run["thresholds"][both] - nominal["thresholds"][both]) * 1e3
+    d_instants = (run["instants"] - nominal["instants"]) * 1e12
+    print(f"mean and rms of the differences: {np.mean(d_thresholds):+.2f} and "
+          f"{np.sqrt(np.mean(d_thresholds ** 2)):.2f} mV ({both.sum()} thresholds), "
           f"{np.mean(d_instants):+.2f} and {np.sqrt(np.mean(d_instants ** 2)):.2f} ps")
 
 

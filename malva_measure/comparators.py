@@ -162,3 +162,27 @@ def model_enob(sine, thresholds, instants, frequency):
     """ENOB of the codes that ideal comparators at these thresholds and instants would give."""
     codes = model_decisions(sine, thresholds, instants).sum(axis=0)
     return enob(codes, frequency), codes
+
+
+
+class Shift(NamedTuple):
+    shift: float
+    low: float
+    high: float
+    wrong: int
+
+
+def fit_shift(sine, instants, decisions, threshold, span=20e-3, step=0.1e-3):
+    """Smallest threshold shift that lets one comparator's model explain its latched decisions best.
+
+    The instants stay as given. Every shift within span either way is scored
+    by the decisions it gets wrong, and of those with the fewest, the one
+    nearest zero is returned with the lowest and highest of them.
+    """
+    shifts = np.arange(-span, span + step / 2, step)
+    samples = sine.value(np.asarray(instants, dtype=float))
+    decisions = np.asarray(decisions).astype(bool)
+    wrong = np.count_nonzero((samples[None, :] > threshold + shifts[:, None]) != decisions[None, :], axis=1)
+    best = wrong == wrong.min()
+    chosen = shifts[best][np.argmin(np.abs(shifts[best]))]
+    return Shift(float(chosen), float(shifts[best].min()), float(shifts[best].max()), int(wrong.min()))

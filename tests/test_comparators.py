@@ -15,6 +15,7 @@ from malva_measure.comparators import (  # noqa: E402
     fit_aperture,
     fit_comparator,
     fit_pin_sine,
+    fit_shift,
     model_decisions,
     model_enob,
     read_columns,
@@ -80,6 +81,20 @@ def test_aperture_and_model():
     bits, codes = model_enob(SINE, thresholds, instants, FIN)
     assert bits == pytest.approx(enob(codes, FIN))
     assert 3.6 < bits < 4.2
+
+
+def test_shift_of_a_sampler_offset():
+    edges = 3.31e-9 + PERIOD * np.arange(128)
+    instants = edges + 15e-12
+    decisions = model_decisions(SINE, [0.0127], instants)[0]
+    shift = fit_shift(SINE, instants, decisions, 0.0)
+    assert shift.wrong == 0
+    assert shift.low <= 0.0127 <= shift.high + 1e-12
+    assert shift.shift == pytest.approx(shift.low)
+
+    # a threshold that the decisions allow needs no shift
+    unshifted = fit_shift(SINE, instants, decisions, 0.0127)
+    assert unshifted.shift == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("single_scale", [False, True])
