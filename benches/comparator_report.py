@@ -111,7 +111,10 @@ def analyse_run(folder):
     instants = instants + aperture
     shifts = [fit_shift(sine, instants[index], decisions[index], guesses[index]) if fit else None
               for index, fit in enumerate(preamplifiers)]
-    thresholds = np.array([guesses[index] + shift.shift if shift
+    # A comparator that never changed its decision is only bounded by the
+    # samples, so the models keep it out of reach, as the run saw it.
+    changes = (decisions.sum(axis=1) > 0) & (decisions.sum(axis=1) < check.SAMPLES)
+    thresholds = np.array([guesses[index] + shift.shift if shift and changes[index]
                            else (np.inf if decisions[index].sum() == 0 else -np.inf)
                            for index, shift in enumerate(shifts)])
     offsets = instants - edges[None, :]
@@ -177,8 +180,8 @@ def report(name, run, nominal):
 
     # swap thresholds and instants with the nominal run's
     if nominal is not run:
-        moved = run["thresholds"] - nominal["thresholds"]
-        common = float(np.mean(moved[np.isfinite(moved)]))
+        finite = np.isfinite(run["thresholds"]) & np.isfinite(nominal["thresholds"])
+        common = float(np.mean(run["thresholds"][finite] - nominal["thresholds"][finite]))
         figures = [
             ("this run's thresholds, nominal instants", run["thresholds"], nominal["offsets"]),
             ("nominal thresholds, this run's instants", nominal["thresholds"], run["offsets"]),
@@ -202,6 +205,11 @@ def report(name, run, nominal):
             print(f"{index + 1:10d}  preamplifier never crosses, threshold {side} the sine: "
                   f"{run['problems'][index]}")
             continue
+        if not np.isfinite(run["thresholds"][index]):
+            side = "above" if run["thresholds"][index] > 0 else "below"
+            print(f"{index + 1:10d}  never changes, {side} {(preamplifier.threshold + shift.shift) * 1e3:.2f}"
+                  f"{'':25}{instant:+10.2f}  {d_instant:+12.2f}  {preamplifier.threshold * 1e3:9.2f}")
+            continue
         threshold = run["thresholds"][index] * 1e3
         d_threshold = threshold - nominal["thresholds"][index] * 1e3
         print(f"{index + 1:10d}  {threshold:12.2f}  {d_threshold:+14.2f}  {instant:+10.2f}  {d_instant:+12.2f}  "
@@ -210,6 +218,11 @@ def report(name, run, nominal):
     both = np.isfinite(run["thresholds"]) & np.isfinite(nominal["thresholds"])
     d_thresholds = (run["thresholds"][both] - nominal["thresholds"][both]) * 1e3
     d_instants = (run["instants"] - nominal["instants"]) * 1e12
+    crossed = [index for index in range(COMPARATORS) if run["preamplifiers"][index] and nominal["preamplifiers"][index]]
+    d_preamplifiers = np.array([run["preamplifiers"][index].threshold - nominal["preamplifiers"][index].threshold
+                                for index in crossed]) * 1e3
+    print(f"mean and rms of the preamplifier threshold differences: {np.mean(d_preamplifiers):+.2f} and "
+          f"{np.sqrt(np.mean(d_preamplifiers ** 2)):.2f} mV ({len(crossed)} comparators)")
     print(f"mean and rms of the differences: {np.mean(d_thresholds):+.2f} and "
           f"{np.sqrt(np.mean(d_thresholds ** 2)):.2f} mV ({both.sum()} thresholds), "
           f"{np.mean(d_instants):+.2f} and {np.sqrt(np.mean(d_instants ** 2)):.2f} ps")
