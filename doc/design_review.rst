@@ -179,6 +179,19 @@ crossed corners, and rows L from drawing the front end.
      - A locked row with ten samples at slow, and ``make mismatch`` with ten
        samples at slow_cold and at fast.
      - threshold_inl_mismatch_slow row, and the recorded ``make mismatch``
+   * - R9
+     - Under mismatch at slow the conversion ENOB fell from 3.662 to 3.427,
+       3.563 and 3.496 bit. The effective thresholds at the sampler moved
+       4.7 to 7.0 mV rms from nominal (0.16 to 0.23 LSB at 2.42 GHz), single
+       ones by 10 to 14 mV, and the instants by 1.3 to 2.7 ps together.
+       Modelled on 128 phases, the threshold spread costs 0.04 to 0.09 bit
+       alone and 0.12 to 0.18 bit with the instants, the common offset
+       nothing. A common delay under 6.45 ps moves the bench's 64-phase
+       figure by up to 0.24 bit.
+     - moderate
+     - Not fixed. ``make conversion-mismatch`` reports every comparator's
+       threshold and instant against the nominal run, from the same run.
+     - open, in the design failures (ENOB under mismatch at slow)
    * - D3
      - Inside the drawn front end node names become flat, and
        benches/stress.py wrote hierarchical probes, so every conversion row

@@ -961,7 +961,247 @@ Fix
    an ideal quantizer gives 3.83 bit at a whole-LSB offset and 3.61 bit at half
    an LSB. Against that ideal figure the nominal run loses 0.05 bit and the
    draws 0.10 to 0.24 bit. The rest lies in the comparators' own thresholds
-   and sampling instants, which these runs did not measure one by one.
+   and sampling instants, which these runs did not measure one by one (see
+   ENOB under mismatch at slow).
+
+ENOB under mismatch at slow
+---------------------------
+
+What failed
+   Under mismatch at slow the conversion bench read 3.427, 3.563 and 3.496
+   bit against 3.662 bit nominal, so one draw of three missed the 3.5 bit of
+   conversion_enob (``make conversion-mismatch``, which runs ``signoff sim
+   signoff/malva.toml conversion --corner slow --samples 4 --out
+   build/conversion_mismatch``, here with ``-j 3``, seed 1). Sample 3 did not
+   start. Its log shows a NaN from the HBT temperature limiter, a singular
+   matrix at ``xdut.xfe.x188.nr1#i1``, then "Error: Transient op failed,
+   timestep too small".
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run at slow
+        - code error
+        - ENOB
+        - max_residual_lsb
+        - ENOB of the fitted comparators on 128 phases
+      * - nominal
+        - 1 LSB
+        - 3.662
+        - 0.547
+        - 3.654
+      * - sample 1
+        - 1 LSB
+        - 3.427
+        - 0.762
+        - 3.512
+      * - sample 2
+        - 1 LSB
+        - 3.563
+        - 0.706
+        - 3.536
+      * - sample 3
+        - did not start
+        -
+        -
+        -
+      * - sample 4
+        - 1 LSB
+        - 3.496
+        - 0.738
+        - 3.474
+
+How the comparators were measured
+   The conversion bench writes the pin input, both sampler clocks, the fifteen
+   preamplifier outputs and the fifteen latch outputs (comparators.txt), and
+   benches/comparator_report.py reads them with malva_measure.comparators, so
+   every figure below comes from the same run, and draw, as its ENOB. The
+   zero crossings of each preamplifier output against the fitted pin sine give
+   its threshold at the pins and its delay (a synthetic case in the unit tests
+   comes back within 0.05 mV and 0.05 ps). Its
+   sampling instant is the sampler clock crossing less that delay, plus one
+   aperture for all comparators that fits the latched decisions best (16 to
+   18 ps before the clock crossing). Against those decisions the preamplifier
+   crossings alone get 27 to 40 of 1,920 decisions wrong, so each threshold
+   is then moved by the smallest shift that explains its own decisions, and
+   that shifted value is the effective threshold. The 128 samples hit only 64
+   phases, which leaves the shift undetermined over a range of up to 20 mV,
+   so the effective thresholds are the closest to the preamplifier that the
+   decisions allow. With them the latched codes are reproduced in the nominal
+   run and to within 2 to 5 decisions in the draws, and the latched
+   thermometer codes match the output codes in every run. Comparators 1 and
+   15 never changed their decision in any run, so the models keep them out of
+   reach. The instants are given against the nominal run's comparator 8.
+
+   Differences from nominal, threshold in mV and instant in ps. The nominal
+   column gives the effective threshold and, in parentheses, the
+   preamplifier's.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - comparator
+        - nominal, mV
+        - sample 1
+        - sample 2
+        - sample 4
+      * - 1
+        - never changes
+        - --, -0.3
+        - --, +1.9
+        - --, +1.1
+      * - 2
+        - -186.3 (-179.0)
+        - -1.2, +0.9
+        - -7.9, +2.0
+        - -2.6, +1.8
+      * - 3
+        - -149.3 (-149.3)
+        - -5.6, +0.9
+        - -6.2, +2.9
+        - +7.8, +1.9
+      * - 4
+        - -119.5 (-117.8)
+        - +0.8, -0.4
+        - -0.9, +2.6
+        - +7.3, +1.3
+      * - 5
+        - -86.5 (-86.5)
+        - -3.0, +1.5
+        - -10.3, +4.1
+        - +3.3, +0.6
+      * - 6
+        - -65.6 (-56.5)
+        - +2.8, +1.0
+        - +4.7, +3.2
+        - +14.3, +1.1
+      * - 7
+        - -27.8 (-27.8)
+        - -0.6, +0.5
+        - -5.4, +3.5
+        - +4.5, +1.6
+      * - 8
+        - 0.5 (0.5)
+        - -6.3, +0.7
+        - -1.1, +4.0
+        - +7.2, +1.3
+      * - 9
+        - 28.8 (28.8)
+        - -2.1, +2.0
+        - -6.4, +2.3
+        - +2.7, +3.0
+      * - 10
+        - 65.6 (57.5)
+        - -6.6, +2.7
+        - -11.6, +1.7
+        - -4.5, +2.1
+      * - 11
+        - 87.4 (87.4)
+        - -2.0, +1.8
+        - -4.5, +2.5
+        - +8.8, +2.0
+      * - 12
+        - 120.1 (118.8)
+        - +0.8, +2.3
+        - +4.9, +1.8
+        - +6.9, +2.7
+      * - 13
+        - 150.0 (150.0)
+        - +11.8, +3.2
+        - -6.6, +2.0
+        - +8.4, +2.9
+      * - 14
+        - 186.8 (179.6)
+        - +2.8, +2.7
+        - -10.6, +3.0
+        - +2.9, +2.3
+      * - 15
+        - never changes
+        - --, -0.1
+        - --, +2.3
+        - --, +1.9
+      * - mean and rms
+        -
+        - -0.7 and 4.7 mV, +1.3 and 1.7 ps
+        - -4.8 and 7.0 mV, +2.7 and 2.8 ps
+        - +5.2 and 7.0 mV, +1.8 and 2.0 ps
+
+   The preamplifier thresholds alone moved by 2.3, 4.5 and 5.9 mV rms. The
+   thresholds bench at slow (``signoff sim signoff/malva.toml thresholds
+   --corner slow``, 30 samples) gives a static sigma of 3.2 to 5.3 mV a
+   threshold and an LSB of 26.65 mV.
+
+Cause
+   The fifteen thresholds move one by one. The models below put the draws'
+   thresholds and instants into the nominal run's in turn, on a record of 128
+   phases (61/128 fs) so that where the sampled levels happen to fall counts
+   for little.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ENOB on 128 phases
+        - sample 1
+        - sample 2
+        - sample 4
+      * - nominal thresholds and instants
+        - 3.654
+        - 3.654
+        - 3.654
+      * - the draw's thresholds and instants
+        - 3.512
+        - 3.536
+        - 3.474
+      * - the draw's thresholds, nominal instants
+        - 3.561
+        - 3.610
+        - 3.570
+      * - nominal thresholds, the draw's instants
+        - 3.603
+        - 3.659
+        - 3.669
+      * - nominal thresholds moved by the draw's mean shift
+        - 3.654
+        - 3.655
+        - 3.664
+
+   The common offset of the thresholds costs nothing and the instants alone
+   cost at most 0.05 bit. The loss is in the spread of the effective
+   thresholds, 4.7 to 7.0 mV rms (0.16 to 0.23 of the 29.8 mV step that the
+   thresholds show at 2.42 GHz), with single comparators 10 to 14 mV off
+   (13 in sample 1, 5, 10 and 14 in sample 2, 6 in sample 4). The instants
+   move by 1.3 to 2.7 ps together and spread by about 1 ps, which makes the
+   threshold errors cost somewhat more than alone. At slow the static sigma
+   is 0.12 to 0.20 LSB a threshold, and the effective spread at 2.42 GHz of
+   0.16 to 0.23 LSB, with the instants, costs 0.12 to 0.18 bit on 128
+   phases.
+
+   The front end's bandwidth stretches the preamplifier thresholds at
+   2.42 GHz by 1.118 over the static ones (comparators 2 to 14 within 2 mV of
+   that line in the nominal run), so the sine spans 6.4 LSB peak in codes and
+   comparators 1 and 15 are never reached. That stretch is the same in every
+   draw, so it lowers the nominal figure and not the draws against it.
+
+   Two things make the bench's own figure noisier than the converter. The
+   128 samples visit 64 phases, and a common delay of less than one phase
+   step (6.45 ps) moves the model ENOB of the nominal run between 3.647 and
+   3.727, and of the draws over ranges up to 0.24 bit wide (sample 4 from
+   3.430 to 3.672). In the nominal run, comparators 2, 6, 10 and 14 also
+   need their thresholds 7 to 9 mV farther out than their preamplifier
+   crossings, or their instants about 3 ps off, to give their latched
+   decisions. The record can't tell which, and the sampler's kickback on the
+   preamplifier outputs is one candidate that was not measured.
+
+Fix
+   Not fixed. The spread of the thresholds is the comparators' mismatch. The
+   conversion_enob row is judged without mismatch, and under mismatch one
+   draw of three falls below 3.5 bit. A record at 61/128 fs would read the
+   converter with less scatter, but the bench's stimulus was not changed.
+
+   The nominal run and samples 1 and 2 took 13.5 minutes each with three at
+   once, sample 4 took 18.6 minutes (14 CPU minutes), and sample 3 stopped
+   3 s into its start. The report on all five takes about 3 s. Writing
+   comparators.txt adds 13.5 MB to each conversion run folder.
 
 Bench starts at the crossed corners
 -----------------------------------

@@ -160,7 +160,7 @@ Both commands install the Python packages that they import
 
 | target | what it runs |
 |---|---|
-| `make conversion-mismatch` | the whole converter at slow under four mismatch draws, with the nominal run beside them (`SIM_JOBS="-j 2"` limits the cores) |
+| `make conversion-mismatch` | the whole converter at slow under four mismatch draws, with the nominal run beside them, then each comparator's threshold and sampling instant against the nominal run (`SIM_JOBS="-j 2"` limits the cores) |
 | `make mismatch` | ten mismatch samples of the thresholds bench at slow_cold and at fast, with the worst INL and the offset sigma of each (`MISMATCH_JOBS`, 2 by default) |
 | `make crossed` | the thresholds, bandwidth, ripple, tree and open-pin benches at six crossed corners (corners/crossed.toml) |
 | `make layout`, `make plot` | the front end's GDS and its extracted netlist under build/layout, and doc/frontend.png |
