@@ -33,7 +33,7 @@ PROBLEM = re.compile(r"error|singular|too small|nan|abort|fail", re.IGNORECASE)
 
 
 def log_problem(folder):
-    """Last line of the run log that names a simulation problem."""
+    """First error line of the run log, or else the first line that names a problem."""
     log = folder / "run.log"
     if not log.exists():
         return "no run.log"
@@ -79,7 +79,6 @@ def analyse_run(folder):
     if not np.any(np.isfinite(delays)):
         raise ValueError("no preamplifier output crosses zero")
     delays = np.where(np.isfinite(delays), delays, np.nanmedian(delays))
-    guesses = np.array([fit.threshold if fit else 0.0 for fit in preamplifiers])
 
     # take the record's 128 clock source edges and the sampler clock crossings after them
     sine_edge = check.FIRST_EDGE + check.PERIOD * np.ceil((check.SINE + check.PERIOD - check.FIRST_EDGE) / check.PERIOD + 1e-9)
@@ -105,18 +104,19 @@ def analyse_run(folder):
         choices.append((int(np.count_nonzero(decisions.sum(axis=0) != record)), latency, decisions))
     tree_errors, latency, decisions = min(choices, key=lambda choice: choice[:2])
 
-    # one aperture for every comparator, then each one's threshold shift at the sampler
+    # fit one aperture for every comparator, then each one's threshold shift at the sampler
+    # A comparator that never changed its decision is only bounded by the
+    # samples, so the models keep it out of reach, as the run saw it.
+    changes = (decisions.sum(axis=1) > 0) & (decisions.sum(axis=1) < check.SAMPLES)
+    unreached = np.where(decisions.sum(axis=1) == 0, np.inf, -np.inf)
+    guesses = np.array([fit.threshold if fit else unreached[index] for index, fit in enumerate(preamplifiers)])
     instants = crossings[branch] - delays[:, None]
     aperture, preamplifier_wrong = fit_aperture(sine, guesses, instants, decisions)
     instants = instants + aperture
     shifts = [fit_shift(sine, instants[index], decisions[index], guesses[index]) if fit else None
               for index, fit in enumerate(preamplifiers)]
-    # A comparator that never changed its decision is only bounded by the
-    # samples, so the models keep it out of reach, as the run saw it.
-    changes = (decisions.sum(axis=1) > 0) & (decisions.sum(axis=1) < check.SAMPLES)
-    thresholds = np.array([guesses[index] + shift.shift if shift and changes[index]
-                           else (np.inf if decisions[index].sum() == 0 else -np.inf)
-                           for index, shift in enumerate(shifts)])
+    thresholds = np.array([guesses[index] + shift.shift if shift is not None and changes[index]
+                           else unreached[index] for index, shift in enumerate(shifts)])
     offsets = instants - edges[None, :]
     preamplifier_enob, _ = model_enob(sine, guesses, instants, check.FREQUENCY)
     modelled, _ = model_enob(sine, thresholds, instants, check.FREQUENCY)
@@ -169,7 +169,7 @@ def report(name, run, nominal):
     print(f"model_enob under a common delay of 0 to {step * 1e12:.2f} ps: {min(delays):.3f} to {max(delays):.3f}, "
           f"mean {np.mean(delays):.3f}")
 
-    # The same comparators on a record whose 128 samples all fall on phases of their own
+    # model the same comparators on a record whose 128 samples fall on phases of their own
     spread = spread_enob(sine, run["thresholds"], run["offsets"], edges)
     preamplifier = spread_enob(sine, [fit.threshold if fit else threshold
                                       for fit, threshold in zip(run["preamplifiers"], run["thresholds"])],
