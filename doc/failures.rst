@@ -1018,10 +1018,10 @@ How the comparators were measured
    every figure below comes from the same run, and draw, as its ENOB. The
    zero crossings of each preamplifier output against the fitted pin sine give
    its threshold at the pins and its delay (a synthetic case in the unit tests
-   comes back within 0.05 mV and 0.05 ps). Its
-   sampling instant is the sampler clock crossing less that delay, plus one
-   aperture for all comparators that fits the latched decisions best (16 to
-   18 ps before the clock crossing). Against those decisions the preamplifier
+   comes back within 0.05 mV and 0.05 ps). Its sampling instant is the
+   sampler clock crossing less that delay, plus one aperture for all
+   comparators that fits the latched decisions best (16 to 18 ps before the
+   clock crossing). Against those decisions the preamplifier
    crossings alone get 27 to 40 of 1,920 decisions wrong, so each threshold
    is then moved by the smallest shift that explains its own decisions, and
    that shifted value is the effective threshold. The 128 samples hit only 64
@@ -1169,7 +1169,8 @@ Cause
    cost at most 0.05 bit. The loss is in the spread of the effective
    thresholds, 4.7 to 7.0 mV rms (0.16 to 0.23 of the 29.8 mV step that the
    thresholds show at 2.42 GHz), with single comparators 10 to 14 mV off
-   (13 in sample 1, 5, 10 and 14 in sample 2, 6 in sample 4). The instants
+   (comparator 13 in sample 1, comparators 5, 10 and 14 in sample 2,
+   comparator 6 in sample 4). The instants
    move by 1.3 to 2.7 ps together and spread by about 1 ps, which makes the
    threshold errors cost somewhat more than alone. At slow the static sigma
    is 0.12 to 0.20 LSB a threshold, and the effective spread at 2.42 GHz of
@@ -1182,14 +1183,15 @@ Cause
    comparators 1 and 15 are never reached. That stretch is the same in every
    draw, so it lowers the nominal figure and not the draws against it.
 
-   Two things make the bench's own figure noisier than the converter. The
-   128 samples visit 64 phases, and a common delay of less than one phase
-   step (6.45 ps) moves the model ENOB of the nominal run between 3.647 and
-   3.727, and of the draws over ranges up to 0.24 bit wide (sample 4 from
-   3.430 to 3.672). In the nominal run, comparators 2, 6, 10 and 14 also
-   need their thresholds 7 to 9 mV farther out than their preamplifier
-   crossings, or their instants about 3 ps off, to give their latched
-   decisions. The record can't tell which, and the sampler's kickback on the
+   The bench's own figure scatters more than the converter does. Its 128
+   samples visit 64 phases, and a common delay of less than one phase step
+   (6.45 ps) moves the model ENOB of the nominal run between 3.647 and 3.727,
+   and of the draws over ranges up to 0.24 bit wide (sample 4 from 3.430 to
+   3.672).
+
+   In the nominal run, comparators 2, 6, 10 and 14 need their thresholds 7
+   to 9 mV farther out than their preamplifier crossings, or their instants
+   about 3 ps off, to give their latched decisions. The record can't tell which, and the sampler's kickback on the
    preamplifier outputs is one candidate that was not measured.
 
 Fix
