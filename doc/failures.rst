@@ -1203,7 +1203,10 @@ Fix
    The nominal run and samples 1 and 2 took 13.5 minutes each with three at
    once, sample 4 took 18.6 minutes (14 CPU minutes), and sample 3 stopped
    3 s into its start. The report on all five takes about 3 s. Writing
-   comparators.txt adds 13.5 MB to each conversion run folder.
+   comparators.txt adds 13.5 MB to each conversion run folder. A second
+   ``make conversion-mismatch SIM_JOBS="-j 3"`` gave every figure above
+   again, sample 4 in 13.8 minutes, and exited non-zero because sample 3 did
+   not start.
 
 Bench starts at the crossed corners
 -----------------------------------
