@@ -96,7 +96,7 @@ crossed corners, and rows L from drawing the front end.
        netlist, without wire estimates, once the layout exists. Until then the
        five rows are judged on the schematic and say so.
      - the front end is drawn, and the thresholds, mismatch and bandwidth
-       rows simulate its extracted netlist (see R9)
+       rows simulate its extracted netlist (see D3 and L1)
    * - S2
      - Swapping outp and outn between preamplifier and sampler in every
        comparator inverts each t_k. Only g3 changes, code c reads as 15 - c,
@@ -227,9 +227,10 @@ crossed corners, and rows L from drawing the front end.
        open-pin benches did not start at the cold, high-supply crossings
        with the 4 mA vbn line and an 80 ns start that were tried for speed.
      - moderate
-     - The 4 mA line and the short start were not adopted. On the revision
-       that CI judges every bench started at all six crossings and held
-       every row's limit (table below).
+     - The 4 mA line and the short start were not adopted. The benches now
+       start from a DC operating point (the open-pin bench from the 200 ns
+       transient), and on the revision that CI judges every bench started
+       at all six crossings and held every row's limit (table below).
      - ``make crossed``, recorded below
    * - C2
      - The lowest input bandwidth of any corner tried is 4.05 GHz, at the
@@ -262,17 +263,17 @@ crossing does not name are typical.
      - R and C bcs, ss, HBT wcs, 2.375 V, 85 C
    * - threshold INL (0.3 LSB)
      - 0.027
-     - 0.011
-     - 0.061
-     - 0.011
+     - 0.012
+     - 0.062
+     - 0.010
      - 0.011
      - 0.051
    * - threshold DNL (0.3 LSB)
-     - 0.025
+     - 0.024
      - 0.007
      - 0.060
-     - 0.010
      - 0.009
+     - 0.008
      - 0.047
    * - missing codes (0)
      - 0
@@ -282,12 +283,12 @@ crossing does not name are typical.
      - 0
      - 0
    * - preamplifier tail margin (0.05 V)
-     - 0.305
+     - 0.304
      - 0.248
      - 0.105
-     - 0.360
+     - 0.359
      - 0.261
-     - 0.256
+     - 0.255
    * - input bandwidth, GHz (4 at slow)
      - 6.30
      - 4.05
@@ -296,25 +297,25 @@ crossing does not name are typical.
      - 5.48
      - 4.55
    * - ripple shift at thresholds 8, 1, 15 (0.2 LSB)
-     - 5e-5, 5e-4, 2.0e-3
-     - 8e-5, 2e-4, 2.0e-3
-     - 8e-5, 7e-4, 2.2e-3
-     - 5e-5, 2e-4, 2.2e-3
-     - 5e-5, 2e-4, 1.5e-3
-     - 8e-5, 6e-4, 2.5e-3
+     - 5e-5, 8e-4, 1.5e-3
+     - 8e-5, 3e-4, 1.5e-3
+     - 8e-5, 1.2e-3, 1.8e-3
+     - 5e-5, 3e-4, 1.7e-3
+     - 5e-5, 4e-4, 1.1e-3
+     - 8e-5, 8e-4, 2.0e-3
    * - tree words wrong (0), skew (10 ps)
      - 0, 0.6
-     - 0, 0.7
-     - 0, 0.9
+     - 0, 0.8
+     - 0, 1.3
+     - 0, 0.5
      - 0, 0.6
-     - 0, 0.6
-     - 0, 1.5
+     - 0, 1.3
    * - tree HBT vce (1.5 V), lowest tail drain (0.3 V)
      - 1.13, 0.69
      - 1.30, 0.74
      - 1.25, 0.49
      - 1.15, 0.94
-     - 1.29, 0.78
+     - 1.31, 0.75
      - 1.15, 0.63
    * - open pins: HBT vce (1.5 V), LV vds (1.2 V)
      - 1.03, 0.80
