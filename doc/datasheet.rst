@@ -64,7 +64,7 @@ Performance
 
 The front end is simulated from its extracted layout, and the rest of the
 converter from its schematics with estimated wire loads. Every figure comes
-from the CI run of revision 274200b (``make check``), unless a note says
+from the CI run of revision f355753 (``make check``), unless a note says
 otherwise.
 
 .. list-table::
@@ -75,11 +75,11 @@ otherwise.
    * - Code error, 90% sine at 31/64 fs, 128 samples
      - 1 LSB
    * - ENOB, 90% sine at 31/64 fs, 128 samples
-     - 3.66 bit (fast), 3.83 bit at tt
+     - 3.65 bit (slow), 3.83 bit at tt
    * - Latency
      - 3 clock cycles, from the sampling edge to the output word
    * - Threshold INL, DNL
-     - 0.057 LSB, 0.055 LSB (slow_cold), no missing code
+     - 0.057 LSB, 0.054 LSB (slow_cold), no missing code
    * - Threshold INL, 30 mismatch samples at tt
      - 0.264 LSB
    * - Threshold INL, 10 mismatch samples at slow
@@ -89,11 +89,11 @@ otherwise.
    * - -3 dB bandwidth from a 50 ohm source
      - 4.14 GHz (slow)
    * - Mid-scale threshold shift, 20 mVpp at 100 MHz on vcc
-     - 8.4e-5 LSB (slow_cold), 3.1e-4 LSB in 3 mismatch samples at tt
+     - 8.3e-5 LSB (slow_cold), 3.5e-4 LSB in 3 mismatch samples at tt
    * - Power
-     - 504 mW (tt)
+     - 510 mW (tt), 553 mW (fast)
    * - Highest HBT collector-emitter voltage
-     - 1.355 V (slow_cold), 1.130 V with the clock and input pins open (fast)
+     - 1.388 V (slow_cold), 1.130 V with the clock and input pins open (fast)
 
 Output coding and timing
 ------------------------
@@ -153,5 +153,5 @@ QPSK Transmission System", section II. The table lists what changed.
      - the kit's LV and HV NMOS serve as current sources under the HBT stacks
    * - Power
      - 4.3 W
-     - 504 mW
+     - 510 mW
      - fewer comparators, one lower supply and 2.5 V CML

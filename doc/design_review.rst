@@ -110,26 +110,32 @@ crossed corners, and rows L from drawing the front end.
      - One CI run took 345 CPU minutes, so a two-core machine needs about
        three hours against CI's 120 minutes.
      - serious
-     - KLU in every transient and AC bench, 200 ps steps in the thresholds
-       sweep, 100 ps in the ripple sweep and 5 ps in the conversion, the tree
-       fault aimed at a tree row at tt alone, and the extracted front end with
-       its equal MOS fingers merged into m copies. Each lever was tried on one
-       bench at one corner first (design failures, Bench run time). A shorter
-       start with a 4 mA vbn line was tried and not adopted, because the
-       conversion then failed to start at slow_cold.
-     - the CPU time of ``signoff run -j 2`` on every configuration, recorded
-       in the user guide
+     - KLU in every transient and AC bench, 500 ps steps in the thresholds
+       sweep, 100 and 50 ps in the ripple transients and 5 ps in the
+       conversion, a start from a DC operating point in every bench but the
+       open-pin one, the tree fault aimed at a tree row at tt alone, and the
+       extracted front end with its equal MOS fingers merged into m copies.
+       Each lever was tried on one bench at one corner first (design
+       failures, Bench run time and Operating point in place of the transient
+       start). A 4 mA vbn line, with and without a series resistor, and
+       shorter transient starts were tried and not adopted. The CI run of
+       f355753 took 105.1 CPU minutes and 56.0 minutes of wall time with two
+       jobs.
+     - the CPU time of ``JOBS=2 bash .ci/run``, recorded in the user guide
    * - R2
      - The whole converter did not start under three of four mismatch draws
        at slow (NaN in the HBT temperature limiter, then "timestep too
        small").
      - serious
-     - Not fixed. Start steps of 50 ps started all eight draws tried at slow
-       but failed at tt without mismatch, and node shunts, which started every
-       run, ease the stress readings and were dropped. ``make
-       conversion-mismatch`` runs four draws at slow.
-     - open, in the design failures (Start of the whole converter under
-       mismatch) with every trial
+     - Every bench but the open-pin one finds its operating point by Newton
+       iteration and gmin stepping from nodesets, with the transient from
+       rest as the last resort. The conversion bench then started at every
+       corner and in all eight draws tried at slow, and ``make
+       conversion-mismatch`` started and converted the nominal run and all
+       four draws.
+     - ``make conversion-mismatch``, recorded in the design failures (ENOB
+       under mismatch at slow), with every start trial in Operating point in
+       place of the transient start
    * - R3
      - Under mismatch the fifteen thresholds moved together with a sigma of
        8.6 mV, so 3 sigma exceeded the 20 mV between a 90% sine's peak and
@@ -183,10 +189,12 @@ crossed corners, and rows L from drawing the front end.
        samples at slow_cold and at fast.
      - threshold_inl_mismatch_slow row, and the recorded ``make mismatch``
    * - R9
-     - Under mismatch at slow the conversion ENOB fell from 3.662 to 3.427,
-       3.563 and 3.496 bit. The effective thresholds at the sampler moved
-       4.7 to 7.0 mV rms from nominal (0.16 to 0.23 LSB at 2.42 GHz), single
-       ones by 10 to 14 mV, and the instants by 1.3 to 2.7 ps together.
+     - Under mismatch at slow the conversion ENOB fell from 3.652 to 3.469,
+       3.578, 3.611 and 3.527 bit (3.662 to 3.427, 3.563 and 3.496 in a
+       first run whose third draw did not start). The effective thresholds
+       at the sampler moved 5.0 to 7.6 mV rms from nominal (0.16 to 0.25 LSB
+       at 2.42 GHz), single ones by 10 to 14 mV, and the instants by 1.0 to
+       2.3 ps together.
        Modelled on 128 phases, the threshold spread costs 0.04 to 0.09 bit
        alone and 0.12 to 0.18 bit with the instants, the common offset
        nothing. A common delay under 6.45 ps moves the bench's 64-phase
@@ -246,8 +254,8 @@ Crossed corners
 
 Each block's shortest bench ran once at six crossings of the ranges
 (``make crossed``, which runs ``signoff sim corners/crossed.toml`` on the
-extracted front end), on the revision of the CI run that the user guide
-names. Process ff or ss applies to both MOS kinds, and corner models that a
+extracted front end), on revision a8d67b8, whose circuits and crossed
+benches are those of the CI run that the user guide names. Process ff or ss applies to both MOS kinds, and corner models that a
 crossing does not name are typical.
 
 .. list-table::

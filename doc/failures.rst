@@ -1031,8 +1031,10 @@ Fix
    That count was an estimate on the schematic front end. The measured run on
    the extracted front end, with the second ripple transient and the front end
    configuration, took 172.6 CPU minutes (``JOBS=2 bash .ci/run`` on a clean
-   clone of 274200b, broken down by bench in the user guide), so the aim is not
-   met yet.
+   clone of 274200b, on a machine that ran more jobs beside it). With the start
+   from a DC operating point (see Operating point in place of the transient
+   start) the same run of f355753 took 105.1 CPU minutes and 56.0 minutes of
+   wall time, broken down by bench in the user guide.
 
    A whole-converter run under mismatch costs about 13 CPU minutes a draw (the
    five runs of ``make conversion-mismatch`` took 4,042 s together), so the
@@ -1198,6 +1200,10 @@ Fix
    slow_cold, and in one of four draws at slow, with a NaN in the temperature
    limiter of the clock output driver's HBT at the first time point. The bias
    cell keeps its 1 mA line.
+
+   With these starts the CI run of f355753 (``JOBS=2 bash .ci/run`` on a clean
+   clone) took 105.1 CPU minutes, against 172.6 for 274200b, and every bench
+   started at every corner and in every mismatch draw of its rows.
 
 Start of the whole converter under mismatch
 -------------------------------------------
@@ -1367,6 +1373,55 @@ What failed
         - 3.496
         - 0.738
         - 3.474
+
+   With the start from a DC operating point (see Operating point in place of
+   the transient start) the same target started all five runs, and sample 3
+   converted too (``make conversion-mismatch SIM_JOBS="-j 3"`` on revision
+   f355753, 3,896 CPU s for the five runs). The start moves the tails to their
+   settled level, so every figure differs a little from the table above.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run at slow
+        - code error
+        - ENOB
+        - max_residual_lsb
+        - effective thresholds against nominal, mean and rms
+        - instants against nominal, mean and rms
+      * - nominal
+        - 1 LSB
+        - 3.652
+        - 0.580
+        -
+        -
+      * - sample 1
+        - 1 LSB
+        - 3.469
+        - 0.800
+        - -0.89 and 4.96 mV
+        - +0.99 and 1.47 ps
+      * - sample 2
+        - 1 LSB
+        - 3.578
+        - 0.762
+        - -5.97 and 7.60 mV
+        - +2.32 and 2.45 ps
+      * - sample 3
+        - 1 LSB
+        - 3.611
+        - 0.685
+        - -1.74 and 5.00 mV
+        - +2.08 and 2.33 ps
+      * - sample 4
+        - 1 LSB
+        - 3.527
+        - 0.761
+        - +5.61 and 6.96 mV
+        - +1.46 and 1.67 ps
+
+   Sample 1 stays below the 3.5 bit that conversion_enob sets for the nominal
+   run. The readings below were taken from the first runs.
 
 How the comparators were measured
    The conversion bench writes the pin input, both sampler clocks, the fifteen

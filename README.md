@@ -34,22 +34,22 @@ capacitance that Magic extracts and the equal MOS fingers merged into m copies
 (layout/merge_fingers.py). The comparators, clock, Gray tree and output
 drivers are still schematics with estimated wire loads. The source column says
 which of the two a figure rests on. Every figure comes from the CI run
-(`bash .ci/run`, which calls `make check`) of revision 274200b on a clean clone,
+(`JOBS=2 bash .ci/run`, which calls `make check`) of revision f355753 on a clean clone,
 read from build/signoff/malva/spec/table.md and build/signoff/frontend/spec/table.md,
 unless the run column names another command.
 
 | figure | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| code error, 128 codes of a 90% sine at 31/64 fs, 5 GS/s | at most 1 LSB | 1 LSB (0 at slow_cold) | tt, slow, fast | extracted front end | conversion bench, CI |
-| ENOB of the same 128 codes | at least 3.5 bit | 3.656 bit (3.826 tt, 3.662 slow, 3.885 slow_cold) | fast | extracted front end | conversion bench, CI |
+| code error, 128 codes of a 90% sine at 31/64 fs, 5 GS/s | at most 1 LSB | 1 LSB | all four | extracted front end | conversion bench, CI |
+| ENOB of the same 128 codes | at least 3.5 bit | 3.652 bit (3.826 tt, 3.852 slow_cold, 3.656 fast) | slow | extracted front end | conversion bench, CI |
 | largest distance of a code from the best-fit sine | | 0.698 LSB | fast | extracted front end | conversion bench, CI |
 | latency | 3 cycles | 3 cycles | all four | extracted front end | conversion bench, CI |
 | overrange words wrong (1000 before the step, 0000 after) | 0 | 0 | all four | extracted front end | conversion bench, CI |
-| highest HBT collector-emitter voltage | at most 1.5 V | 1.355 V | slow_cold | extracted front end | conversion bench, CI |
-| highest LV NMOS drain-source voltage | at most 1.2 V | 0.911 V | fast | extracted front end | conversion bench, CI |
-| power at 5 GS/s | at most 800 mW | 504 mW | tt | extracted front end | conversion bench, CI |
+| highest HBT collector-emitter voltage | at most 1.5 V | 1.388 V | slow_cold | extracted front end | conversion bench, CI |
+| highest LV NMOS drain-source voltage | at most 1.2 V | 0.910 V | fast | extracted front end | conversion bench, CI |
+| power at 5 GS/s | at most 800 mW | 510 mW (553 mW at fast) | tt | extracted front end | conversion bench, CI |
 | threshold INL | at most 0.3 LSB | 0.057 LSB | slow_cold | extracted front end | thresholds bench, CI |
-| threshold DNL | at most 0.3 LSB | 0.055 LSB | slow_cold | extracted front end | thresholds bench, CI |
+| threshold DNL | at most 0.3 LSB | 0.054 LSB | slow_cold | extracted front end | thresholds bench, CI |
 | missing codes | 0 | 0 | all four | extracted front end | thresholds bench, CI |
 | threshold INL under mismatch, 30 samples | at most 0.45 LSB | 0.264 LSB | tt, sample 14 | extracted front end | thresholds bench, CI |
 | threshold INL under mismatch, 10 samples | at most 0.45 LSB | 0.228 LSB | slow, sample 4 | extracted front end | thresholds bench, CI |
@@ -57,11 +57,11 @@ unless the run column names another command.
 | preamplifier tail drain less its sized saturation voltage | at least 0.05 V | 0.108 V | slow_cold | extracted front end | thresholds bench, CI |
 | INL of the preamplifier outputs' zero crossings | at most 0.3 LSB | 0.048 LSB | slow | extracted front end | frontend_inl bench, CI |
 | -3 dB input bandwidth from 50 ohm | at least 4 GHz | 4.14 GHz | slow | extracted front end | bandwidth bench, CI |
-| mid-scale threshold shift, 20 mVpp 100 MHz supply ripple | at most 0.2 LSB | 8.4e-5 LSB | slow_cold | extracted front end | ripple bench, CI |
-| the same, 3 mismatch samples | at most 0.2 LSB | 3.1e-4 LSB | tt | extracted front end | ripple bench, CI |
-| shift at thresholds 1 and 15, no mismatch | | 7.1e-4 LSB (slow_cold) and 3.4e-3 LSB (slow) | | extracted front end | ripple bench, CI |
+| mid-scale threshold shift, 20 mVpp 100 MHz supply ripple | at most 0.2 LSB | 8.3e-5 LSB | slow_cold | extracted front end | ripple bench, CI |
+| the same, 3 mismatch samples | at most 0.2 LSB | 3.5e-4 LSB | tt | extracted front end | ripple bench, CI |
+| shift at thresholds 1 and 15, no mismatch | | 1.1e-3 LSB (fast) and 2.9e-3 LSB (slow) | | extracted front end | ripple bench, CI |
 | Gray tree words wrong (16 codes, overranges, 240 single bubbles) | 0 | 0 | all four | schematic | tree bench, CI |
-| Gray tree output skew | at most 10 ps | 1.1 ps | slow | schematic | tree bench, CI |
+| Gray tree output skew | at most 10 ps | 1.0 ps | slow | schematic | tree bench, CI |
 | HBT collector-emitter voltage, clock and input pins open | at most 1.5 V | 1.130 V | fast | extracted front end | open_inputs bench, CI |
 | front end DRC errors, LVS | 0, match | 0, match | | layout | frontend configuration, CI |
 | model ENOB at 5 GS/s, and the model's thresholds against the transistors | at least 3.4 bit, within 0.1 LSB | not built | slow, every corner | model | see the pending list |
@@ -74,9 +74,9 @@ run gives:
 | corner | 1 LSB at the pins | full scale |
 |---|---|---|
 | tt | 25.41 mV | 406.5 mVpp |
-| slow | 26.65 mV | 426.4 mVpp |
+| slow | 26.65 mV | 426.3 mVpp |
 | slow_cold | 25.78 mV | 412.5 mVpp |
-| fast | 24.11 mV | 385.8 mVpp |
+| fast | 24.12 mV | 385.9 mVpp |
 
 From tt to slow the LSB grows by 4.9%. The ladder's span grows by 4.8%,
 because its rsil segments rise against the 50 ohm sources, and the input
@@ -85,53 +85,67 @@ thresholds, which are the zero crossings of its two like pairs. The
 datasheet gives the runs behind that split.
 
 Ten mismatch samples at slow_cold and at fast, which CI leaves out (`make
-mismatch` on the same revision), give:
+mismatch` on revision f355753, 16.8 CPU minutes), give:
 
 | corner | worst INL | offset sigma |
 |---|---|---|
-| slow_cold | 0.190 LSB | 2.97 mV |
+| slow_cold | 0.189 LSB | 2.97 mV |
 | fast | 0.171 LSB | 2.13 mV |
 
 The crossed corners (`make crossed`) are recorded in the design review.
-Every bench started and held every row's limit at all six crossings on this
-revision. The lowest margin was the input bandwidth, 4.05 GHz at the slow
-process with 2.625 V and 0 C.
+Every bench started and held every row's limit at all six crossings, run on
+revision a8d67b8, whose circuits and crossed benches are those of the CI run.
+The lowest margin was the input bandwidth, 4.05 GHz at the slow process with
+2.625 V and 0 C.
 
 ### Run time
 
 The CPU time of one whole sign-off (`signoff run -j 2` on both configurations,
-with the layout, its extraction and the unit tests, measured by
+with the unit tests, the layout and its extraction, measured by
 `/usr/bin/time` around `make check` in `JOBS=2 bash .ci/run` on a clean clone
-of revision 274200b) was 172.6 CPU minutes, against a budget of 120, which
-lets a two-core machine finish CI in about an hour. Its wall time was 90.3
-minutes with two jobs, on a machine with 8 cores and 23 GiB of memory that ran
-other simulations beside it. The times
-of the benches, from the first and last file times of each run folder, were:
+of revision f355753) was 105.1 CPU minutes (6,280 s user and 26 s system),
+within the budget of 120. Its wall time was 56.0 minutes with two jobs, on a
+machine with 8 cores and 23 GiB of memory that ran three other simulations
+beside it for its first 13 minutes. The times of the benches, from the first
+and last file times of each run folder, were:
 
 | bench | runs | minutes, sum | minutes a run, mean |
 |---|---|---|---|
-| conversion | 4 | 62.4 | 15.6 |
-| thresholds | 44 | 59.7 | 1.36 |
-| ripple | 7 | 22.8 | 3.25 |
-| tree | 4 | 13.7 | 3.42 |
+| conversion | 4 | 42.4 | 10.6 |
+| thresholds | 44 | 28.4 | 0.65 |
+| ripple | 7 | 12.9 | 1.84 |
+| tree | 4 | 9.8 | 2.45 |
 | open_inputs | 1 | 3.5 | 3.5 |
-| bandwidth | 1 | 0.5 | 0.5 |
-| frontend_inl | 3 | 2.4 | 0.8 |
+| bandwidth | 1 | 0.6 | 0.6 |
+| frontend_inl | 3 | 0.4 | 0.13 |
 | tree fault, tree row at tt | 1 | 2.9 | 2.9 |
+| layout fault, frontend LVS | 1 | 0.7 | 0.7 |
 
-The rest (the unit tests, the layout and its extraction, DRC, LVS and the
-layout fault) took about 5 minutes.
+The benches add up to 101.6 minutes. The rest (the unit tests, the layout,
+its extraction, DRC and LVS) took about 3.5 minutes.
 
-The whole converter dominates, at about 16 minutes a corner, and the
-thresholds bench, at 1.4 minutes a run over 44 runs. A large part of a
-thresholds run is its 200 ns start from rest (120 of 194 s on the schematic
-before KLU), which the 1 mA vbn line needs. A faster line
-that does not overshoot would cut it (design failures, Unsettled bias line at
-the end of the start), and until then the 120-minute budget is not met.
+Every bench but the open-pin one starts from a DC operating point, found by
+Newton iteration and gmin stepping from nodesets, with a 200 ns transient from
+rest as the last resort. The design failures (Operating point in place of the
+transient start) record each trial with its CPU time. The CI run of revision
+274200b, with the transient start on a machine that ran more jobs beside it,
+took 172.6 CPU minutes.
 
-Under mismatch the whole converter does not start in every draw yet. The
-design failures (Start of the whole converter under mismatch) record every
-trial and the ENOB of the draws that started.
+Under mismatch at slow the whole converter now starts in every draw tried.
+`make conversion-mismatch` on revision f355753 gave:
+
+| run at slow | code error | ENOB | largest distance from the sine |
+|---|---|---|---|
+| nominal | 1 LSB | 3.652 bit | 0.580 LSB |
+| sample 1 | 1 LSB | 3.469 bit | 0.800 LSB |
+| sample 2 | 1 LSB | 3.578 bit | 0.762 LSB |
+| sample 3 | 1 LSB | 3.611 bit | 0.685 LSB |
+| sample 4 | 1 LSB | 3.527 bit | 0.761 LSB |
+
+The loss comes mostly from the comparators' thresholds moving one by one
+(5.0 to 7.6 mV rms against nominal), and sample 1 falls below the 3.5 bit
+that conversion_enob sets for the nominal run (design failures, ENOB under
+mismatch at slow).
 
 ## Getting started
 
