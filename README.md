@@ -210,10 +210,11 @@ An input above full scale reads 1000 (code 15) and one below reads 0000.
 
 `make sizing` sweeps the device tables again, compares LV tail unit
 candidates and prints the sizes. It exits non-zero because the LV tail unit
-does not meet the 0.15 V saturation voltage that the plan assumed, by the
-sizing script's definition. No plain LV unit of the candidates meets it at
-any size that the kit's model covers, and a cascoded one only just does. The
-thresholds bench measures the real margin of the preamplifier tails instead
+does not meet the sizing script's 0.20 V rule (the plan's 0.15 V saturation
+voltage and a 0.05 V margin), by the script's definition. No plain LV unit of
+the candidates meets it at any size that the kit's model covers, and a
+cascoded one only just does. The pending list holds it (lv_tail_saturation).
+The thresholds bench measures the real margin of the preamplifier tails
 (preamp_tail_margin). The design failures document records both under "LV
 tail saturation voltage" and "LV unit candidates against the saturation
 rule".
