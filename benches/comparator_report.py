@@ -17,7 +17,6 @@ from malva_measure.comparators import (  # noqa: E402
     fit_shift,
     fit_pin_sine,
     model_enob,
-    read_columns,
     rising_edges,
 )
 from malva_measure.sampling import eye_phase  # noqa: E402
@@ -63,9 +62,11 @@ def analyse_run(folder):
     error, residual, bits = check.judge(record)
 
     # fit the pin sine and every preamplifier
-    time, columns = read_columns(folder / "comparators.txt", 3 + 2 * COMPARATORS)
-    pins, clocks = columns[0], columns[1:3]
-    outputs, latches = columns[3:3 + COMPARATORS], columns[3 + COMPARATORS:]
+    names = ["pins", "c1", "c2"] + [f"o{k}" for k in range(1, COMPARATORS + 1)] + [f"t{k}" for k in range(1, COMPARATORS + 1)]
+    time, waves = read_wrdata(folder / "comparators.txt", names)
+    pins, clocks = waves["pins"], np.array([waves["c1"], waves["c2"]])
+    outputs = np.array([waves[f"o{k}"] for k in range(1, COMPARATORS + 1)])
+    latches = np.array([waves[f"t{k}"] for k in range(1, COMPARATORS + 1)])
     start, end = check.SINE + SETTLE, time[-1]
     sine = fit_pin_sine(time, pins, check.FREQUENCY / check.PERIOD, start, end)
     preamplifiers, problems = [], {}

@@ -66,7 +66,7 @@ c15n o15n 0 {cs}
 * find the operating point as the thresholds bench does
 optran 1 1 1 100p 200n 0
 
-* sweep the input quasi-statically, in steps of up to 200 ps as the thresholds bench
+* sweep the input quasi-statically, in steps of up to 200 ps
 tran 20p 22n 0 200p
 wrdata frontend_inl.txt v(vinp)-v(vinn) v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) v(o4p)-v(o4n) v(o5p)-v(o5n) v(o6p)-v(o6n) v(o7p)-v(o7n) v(o8p)-v(o8n) v(o9p)-v(o9n) v(o10p)-v(o10n) v(o11p)-v(o11n) v(o12p)-v(o12n) v(o13p)-v(o13n) v(o14p)-v(o14n) v(o15p)-v(o15n)
 .endc

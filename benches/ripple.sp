@@ -11,13 +11,14 @@ vd dpos dhold pwl(0 0 1n 0 1.05n 0.01 2n 0.01 2.05n -0.01 3n -0.01 3.05n 0)
 bhold dhold 0 v = v(hold)
 chold hold 0 1p
 rhold hold 0 1g
+bservo 0 hold i = -2m*(v(en1)*(v(xcmp.m1p)-v(xcmp.m1n)) + v(en15)*(v(xcmp.m15p)-v(xcmp.m15n)))
+ven1 en1 0 pwl(0 0 1n 0)
+ven15 en15 0 pwl(0 0 1n 0)
 
 * hold the integrator at zero in the operating point, which would otherwise
 * find it at the rail with the servo enabled
 .ic v(hold)=0
-bservo 0 hold i = -2m*(v(en1)*(v(xcmp.m1p)-v(xcmp.m1n)) + v(en15)*(v(xcmp.m15p)-v(xcmp.m15n)))
-ven1 en1 0 pwl(0 0 1n 0)
-ven15 en15 0 pwl(0 0 1n 0)
+
 .include $ROOT/benches/frontend_track.inc
 .save v(vinp) v(vinn) v(xcmp.m8p) v(xcmp.m8n) v(xcmp.m1p) v(xcmp.m1n) v(xcmp.m15p) v(xcmp.m15n)
 

@@ -27,31 +27,6 @@ class Comparator(NamedTuple):
     spread: float
 
 
-def read_columns(path, count):
-    """Time and count vectors from a wrdata file, with one scale column or one per vector."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from None
-    if table.shape[0] < 2:
-        raise ValueError(f"{path} holds fewer than two points")
-    if table.shape[1] == 2 * count:
-        for column in range(2, 2 * count, 2):
-            if not np.array_equal(table[:, column], table[:, 0]):
-                raise ValueError(f"{path}: scale of vector {column // 2 + 1} differs from the first")
-        values = table[:, 1::2]
-    elif table.shape[1] == count + 1:
-        values = table[:, 1:]
-    else:
-        raise ValueError(f"{path}: {table.shape[1]} columns, expected {2 * count} or {count + 1} for {count} vectors")
-    time = table[:, 0]
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path} holds a non-finite value")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    return time, values.T
-
-
 def fit_pin_sine(time, wave, frequency, start, end, step=1e-12):
     """Amplitude, phase and offset of a sine of known frequency, amplitude * sin(2 pi f t + phase) + offset."""
     grid = np.arange(start, end, step)
@@ -162,7 +137,6 @@ def model_enob(sine, thresholds, instants, frequency):
     """ENOB of the codes that ideal comparators at these thresholds and instants would give."""
     codes = model_decisions(sine, thresholds, instants).sum(axis=0)
     return enob(codes, frequency), codes
-
 
 
 class Shift(NamedTuple):

@@ -18,7 +18,6 @@ from malva_measure.comparators import (  # noqa: E402
     fit_shift,
     model_decisions,
     model_enob,
-    read_columns,
     rising_edges,
 )
 
@@ -95,25 +94,3 @@ def test_shift_of_a_sampler_offset():
     # a threshold that the decisions allow needs no shift
     unshifted = fit_shift(SINE, instants, decisions, 0.0127)
     assert unshifted.shift == pytest.approx(0.0)
-
-
-@pytest.mark.parametrize("single_scale", [False, True])
-def test_read_columns(tmp_path, single_scale):
-    time = np.arange(5) * 1e-12
-    values = np.vstack([np.sin(time * 1e11), np.cos(time * 1e11)])
-    if single_scale:
-        table = np.column_stack([time, *values])
-    else:
-        table = np.column_stack([column for value in values for column in (time, value)])
-    path = tmp_path / "columns.txt"
-    np.savetxt(path, table)
-    read_time, read_values = read_columns(path, 2)
-    assert np.allclose(read_time, time)
-    assert np.allclose(read_values, values)
-
-
-def test_read_columns_wrong_count(tmp_path):
-    path = tmp_path / "columns.txt"
-    np.savetxt(path, np.ones((4, 5)))
-    with pytest.raises(ValueError, match="columns"):
-        read_columns(path, 3)
