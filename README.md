@@ -85,7 +85,7 @@ thresholds, which are the zero crossings of its two like pairs. The
 datasheet gives the runs behind that split.
 
 Ten mismatch samples at slow_cold and at fast, which CI leaves out (`make
-mismatch` on revision f355753, 16.8 CPU minutes), give:
+mismatch` on revision f355753, extracted front end, 16.8 CPU minutes), give:
 
 | corner | worst INL | offset sigma |
 |---|---|---|
@@ -132,7 +132,7 @@ transient start) record each trial with its CPU time. The CI run of revision
 took 172.6 CPU minutes.
 
 Under mismatch at slow the whole converter now starts in every draw tried.
-`make conversion-mismatch` on revision f355753 gave:
+`make conversion-mismatch` on revision f355753, with the extracted front end, gave:
 
 | run at slow | code error | ENOB | largest distance from the sine |
 |---|---|---|---|
