@@ -39,7 +39,7 @@ xclk ckp ckn c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n vbnh vcc 0 clock
 * starting point
 * The operating point fails from zero bias current, from balanced latches and
 * from preamplifier cascodes that start saturated on the vcas divider.
-.nodeset v(ibias)=1.07 v(vbn)=0.6 v(vbnh)=0.97 v(vcas)=2.34
+.nodeset v(ibias)=1.07 v(vbn)=0.4 v(vbnh)=0.97 v(vcas)=2.34
 .nodeset v(o1p)=2.26 v(o1n)=2.26 v(xfe.xp1.cp)=1.45 v(xfe.xp1.cn)=1.45
 .nodeset v(o2p)=2.26 v(o2n)=2.26 v(xfe.xp2.cp)=1.45 v(xfe.xp2.cn)=1.45
 .nodeset v(o3p)=2.26 v(o3n)=2.26 v(xfe.xp3.cp)=1.45 v(xfe.xp3.cn)=1.45

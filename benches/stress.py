@@ -130,7 +130,7 @@ def main():
         if kind == "store":
             save.append(f".nodeset v({high})=2.5 v({low})=2.2")
         elif kind == "bias":
-            save.append(".nodeset " + " ".join(f"v({n})={v}" for n, v in zip(high, (1.07, 0.6, 0.96, 2.34))))
+            save.append(".nodeset " + " ".join(f"v({n})={v}" for n, v in zip(high, (1.07, 0.4, 0.96, 2.34))))
         elif kind == "level0":
             save.append(f".nodeset v({high[0]})=2.2 v({high[1]})=2.5")
         elif kind == "level1":

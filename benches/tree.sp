@@ -99,7 +99,7 @@ clorcn orcn 0 50f
 
 * start the bias lines near their levels and every latch in a stored state,
 * because the operating point fails from zero current and from balanced latches
-.nodeset v(ib)=1.07 v(vbn)=0.6 v(vbnh)=0.97 v(vcas)=2.34
+.nodeset v(ib)=1.07 v(vbn)=0.4 v(vbnh)=0.97 v(vcas)=2.34
 .nodeset v(xdut.l1g0ap)=2.5 v(xdut.l1g0an)=2.2
 .nodeset v(xdut.l1g0bp)=2.5 v(xdut.l1g0bn)=2.2
 .nodeset v(xdut.l1g0cp)=2.5 v(xdut.l1g0cn)=2.2

@@ -15,7 +15,10 @@ xmp1 np np vcc vcc sg13_hv_pmos w=40u l=1u ng=4 m=10 as=14.4e-12 ad=12.0e-12 ps=
 
 * lv gate line
 xmp2 vbn np vcc vcc sg13_hv_pmos w=40u l=1u ng=4 m=10 as=14.4e-12 ad=12.0e-12 ps=60.2e-6 pd=48.6e-6
-xml vbn vbn vss vss sg13_lv_nmos w=10u l=2.5u ng=2 m=10 as=5.4e-12 ad=3.0e-12 ps=22.8e-6 pd=11.2e-6 ; ten lv units, 100 uA each at vgs 0.59 V (nmos_lv rows 39-40)
+* The diode holds its drain at its own 0.4 V gate, below every tail drain, so
+* the unit's output slope lifts a tail at 0.6 to 0.9 V by 6 to 14%. Eleven
+* units, which centre that spread, cost threshold INL at slow_cold.
+xml vbn vbn vss vss sg13_lv_nmos w=20u l=1.25u ng=2 m=10 as=10.8e-12 ad=6.0e-12 ps=42.8e-6 pd=21.2e-6 ; ten lv units, 100 uA each at vgs 0.40 V (nmos_lv rows 20-21)
 
 * hv gate line
 xmp3 vbnh np vcc vcc sg13_hv_pmos w=40u l=1u ng=4 m=10 as=14.4e-12 ad=12.0e-12 ps=60.2e-6 pd=48.6e-6

@@ -18,5 +18,5 @@ xq5 et ckp es vss npn13G2 Nx=1 ; as xq1, driven at level 1
 xq6 eh ckn es vss npn13G2 Nx=1 ; as xq5
 
 * tail
-xm1 es vbn vss vss sg13_lv_nmos w=10u l=2.5u ng=2 as=5.4e-12 ad=3.0e-12 ps=22.8e-6 pd=11.2e-6 m=8 ; eight lv units, 0.8 mA (nmos_lv rows 39-40)
+xm1 es vbn vss vss sg13_lv_nmos w=20u l=1.25u ng=2 as=10.8e-12 ad=6.0e-12 ps=42.8e-6 pd=21.2e-6 m=8 ; eight lv units, 0.8 mA (nmos_lv rows 20-21)
 .ends latch

@@ -27,8 +27,8 @@ xqin10 cp inn ein vss npn13G2 Nx=1
 xqin11 cp inn ein vss npn13G2 Nx=1
 xqin12 cp inn ein vss npn13G2 Nx=1
 xrei eip ein vss rppd w=10u l=5.385u ; 147 ohm, 54 um2, keeps half the centre gain at thresholds 1 and 15
-xmtip eip vbn vss vss sg13_lv_nmos w=90u l=2.5u ng=18 as=15.0e-12 ad=12.0e-12 ps=106.0e-6 pd=84.0e-6 ; 0.9 mA, nine lv units in 225 um2 (nmos_lv rows 39-40)
-xmtin ein vbn vss vss sg13_lv_nmos w=90u l=2.5u ng=18 as=15.0e-12 ad=12.0e-12 ps=106.0e-6 pd=84.0e-6
+xmtip eip vbn vss vss sg13_lv_nmos w=180u l=1.25u ng=18 as=30.0e-12 ad=24.0e-12 ps=206.0e-6 pd=174.0e-6 ; 0.9 mA, nine lv units in 225 um2 (nmos_lv rows 20-21)
+xmtin ein vbn vss vss sg13_lv_nmos w=180u l=1.25u ng=18 as=30.0e-12 ad=24.0e-12 ps=206.0e-6 pd=174.0e-6
 
 * reference pair, split tails
 xqrp1 cp refp erp vss npn13G2 Nx=1 ; same as the input pair, so the zero crossing is exact
@@ -56,8 +56,8 @@ xqrn10 cn refn ern vss npn13G2 Nx=1
 xqrn11 cn refn ern vss npn13G2 Nx=1
 xqrn12 cn refn ern vss npn13G2 Nx=1
 xrer erp ern vss rppd w=10u l=5.385u
-xmtrp erp vbn vss vss sg13_lv_nmos w=90u l=2.5u ng=18 as=15.0e-12 ad=12.0e-12 ps=106.0e-6 pd=84.0e-6
-xmtrn ern vbn vss vss sg13_lv_nmos w=90u l=2.5u ng=18 as=15.0e-12 ad=12.0e-12 ps=106.0e-6 pd=84.0e-6
+xmtrp erp vbn vss vss sg13_lv_nmos w=180u l=1.25u ng=18 as=30.0e-12 ad=24.0e-12 ps=206.0e-6 pd=174.0e-6
+xmtrn ern vbn vss vss sg13_lv_nmos w=180u l=1.25u ng=18 as=30.0e-12 ad=24.0e-12 ps=206.0e-6 pd=174.0e-6
 
 * cascodes
 xqcp outp vcas cp vss npn13G2 Nx=1 ; 1.8 mA near peak fT, takes the input pair's excess vce and the sampler's kickback, one emitter for the least collector capacitance

@@ -16,5 +16,5 @@ xq5 e1 bp es vss npn13G2 Nx=1 ; as xq1
 xq6 e2 bn es vss npn13G2 Nx=1 ; as xq1
 
 * tail
-xm1 es vbn vss vss sg13_lv_nmos w=10u l=2.5u ng=2 as=5.4e-12 ad=3.0e-12 ps=22.8e-6 pd=11.2e-6 m=8 ; eight lv units, 0.8 mA (nmos_lv rows 39-40)
+xm1 es vbn vss vss sg13_lv_nmos w=20u l=1.25u ng=2 as=10.8e-12 ad=6.0e-12 ps=42.8e-6 pd=21.2e-6 m=8 ; eight lv units, 0.8 mA (nmos_lv rows 20-21)
 .ends xor2

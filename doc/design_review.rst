@@ -157,16 +157,17 @@ crossed corners, and rows L from drawing the front end.
      - The preamplifier tails were assumed to sit near 0.3 V of drain at
        slow_cold against a sized saturation voltage of 0.336 V.
      - moderate
-     - The thresholds bench measures the lowest tail drain at mid-scale,
-       0.444 V at slow_cold, which leaves 0.108 V over the sized saturation
-       voltage. The sizing rule of 0.2 V still fails, because its 95% current
-       point measures the output slope and every tail shares the vbn gate
-       line. No plain LV unit tried meets it (0.273 V at best, 800 um2 a
-       unit), and a cascoded tail of four times the gate area reaches
-       0.198 V. Not fixed in the sizes.
-     - preamp_tail_margin row at every corner; ``make sizing`` still exits
-       non-zero (design failures, LV tail saturation voltage and LV unit
-       candidates against the saturation rule)
+     - The sizing rule took the saturation voltage as the 95% point of Id
+       at 0.6 V, which measures the output slope, and now takes it at the
+       knee. Every LV tail, the bias diode too, is built from a unit of
+       20 um by 1.25 um with the same 25 um2 of gate: 0.162 V at 100 uA
+       against the rule's 0.20 V, and ``make sizing`` passes. At slow_cold
+       the lowest preamplifier tail drain is 0.443 V at mid-scale, 0.281 V
+       over the sized knee. The shorter channel's output slope lifts the
+       clocked tails by up to 14% and raised the threshold INL at slow_cold
+       from 0.057 to 0.083 LSB.
+     - preamp_tail_margin row at every corner; the sizing unit test
+       (design failures, Saturation voltage read from the output slope)
    * - R6
      - The code-error figure is an integer that an ideal quantizer also
        reaches, so it shows no margin.

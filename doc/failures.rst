@@ -347,6 +347,95 @@ Fix
    preamplifier tail). The mirror with a cascoded diode, the tail drains
    under the cascode and the benches were not simulated with it.
 
+   The 95% definition itself was at fault, as the next section shows.
+
+Saturation voltage read from the output slope
+---------------------------------------------
+
+What failed
+   ``make sizing`` stopped on every LV tail, and no plain unit came within
+   70 mV of its rule (sections above).
+
+Cause
+   The rule took the saturation voltage as the drain voltage at which Id
+   reaches 95% of Id at 0.6 V. That point moves with the output slope as
+   much as with the knee. A unit in weak inversion, whose knee lies near
+   0.1 V, read 0.394 V (the unit of 10 um by 2.5 um at Vgs = 0.4 V, row 1 of
+   the nmos_lv table before this fix), and shorter channels read higher
+   although their knee is lower.
+
+Fix
+   sizing/sweep.py now takes the saturation voltage at the knee. It fits a
+   line to Id over the top quarter of the output sweep (0.45 to 0.6 V for
+   LV, 1.125 to 1.5 V for HV) and takes the drain voltage at which Id reaches
+   95% of that line. The id_ratio column still shows Id at 0.3 V over Id at
+   0.6 V, the output slope included. A unit test checks the knee of a
+   synthetic curve for three output slopes. By this definition the present
+   unit gives 0.261 V (0.243 V at ss 0 C) and still fails, and the equal-area
+   units give, from sizing/lv_units.py:
+
+   ==================== ========= ============= ========== ================
+   unit W / L / ng      knee      knee, ss 0 C  gds / Id   sigma(dI/I), nine
+   ==================== ========= ============= ========== ================
+   10 / 2.5 / 2         0.261 V   0.243 V       0.14 /V    0.16%
+   16 / 1.5 / 2         0.182 V   0.171 V       0.22 /V    0.24%
+   17 / 1.5 / 2         0.179 V   0.167 V       0.23 /V    0.23%
+   20 / 1.25 / 2        0.162 V   0.152 V       0.27 /V    0.27%
+   25 / 1 / 4           0.145 V   0.137 V       0.34 /V    0.31%
+   ==================== ========= ============= ========== ================
+
+   Every LV tail now uses the unit of 20 um by 1.25 um (ng = 2, the same
+   25 um2 of gate), and the bias diode too, so the gate line vbn sits at
+   0.40 V instead of 0.59 V. The preamplifier tails are 180 um by 1.25 um
+   with 18 fingers, drawn in the front end. ``make sizing`` passes, and a
+   unit test runs size.py on the committed tables.
+
+   The shorter channel has twice the output slope. The diode holds its drain
+   at its own gate voltage, below every tail drain, so a tail runs above
+   100 uA a unit by its drain's distance from the diode. A DC sweep of one
+   unit under a ten-unit diode at 1 mA (tt, 27 C, outside the benches) gives:
+
+   ============= ============= ========================= ==========================
+   tail drain    10 / 2.5 unit 20 / 1.25, ten-unit diode 20 / 1.25, eleven-unit diode
+   ============= ============= ========================= ==========================
+   0.45 V        97.9 uA       101.6 uA                  92.8 uA
+   0.6 V         100.1 uA      106.2 uA                  97.0 uA
+   0.9 V         103.7 uA      113.7 uA                  104.2 uA
+   ============= ============= ========================= ==========================
+
+   The preamplifier tails sit near 0.6 V at tt and 0.44 V at slow_cold, the
+   clocked tails nearer 0.9 V. Both diodes were run on the drawn front end,
+   each bench as ``signoff sim signoff/malva.toml BENCH --corner C --samples 0
+   -j 1``, against the previous unit (its conversion at tt from a worktree of
+   revision f4b7a66, its other figures from the CI run of f355753, whose
+   circuits are the same). The 128-phase figures come from
+   benches/comparator_report.py on the same runs.
+
+   ============================ ============= =========== ============
+   figure                       10 / 2.5 unit ten units   eleven units
+   ============================ ============= =========== ============
+   power at tt                  510.5 mW      531.7 mW    504.4 mW
+   ENOB at tt                   3.826         3.723       3.744
+   ENOB at tt, 128 phases       3.779         3.671       3.683
+   ENOB at slow                 3.652         3.687       3.635
+   ENOB at slow, 128 phases                   3.635       3.592
+   vce at tt                    1.322 V       1.306 V     1.324 V
+   input bandwidth at slow      4.14 GHz      4.37 GHz    4.46 GHz
+   INL at slow                  0.050 LSB     0.060 LSB   0.067 LSB
+   INL at slow_cold             0.057 LSB     0.083 LSB   0.113 LSB
+   DNL at slow_cold             0.054 LSB     0.082 LSB   0.119 LSB
+   tail margin at slow_cold     0.108 V       0.281 V     0.283 V
+   ============================ ============= =========== ============
+
+   The ten-unit diode stays. The eleven-unit one centres the tail currents,
+   but it cost INL at slow_cold and ENOB at slow. The effective thresholds at
+   tt moved by 2 mV at most between the two units, and the bench's 64 phases
+   scatter its ENOB by about 0.1 bit under a change of the common delay
+   (3.671 to 3.791 for the ten-unit diode at tt), but the 128-phase figure
+   fell by 0.11 bit at tt too, so part of that loss is real. It leaves more
+   than 0.18 bit over conversion_enob at both corners. The cause of the INL
+   rise at slow_cold was not isolated.
+
 Static-clock benches stalled on held latches
 --------------------------------------------
 

@@ -29,6 +29,8 @@ COLD = ("mos_ss", 0)
 CANDIDATES = [
     (10, 2.5, 2, 100e-6),
     (16, 1.5, 2, 100e-6),
+    (17, 1.5, 2, 100e-6),
+    (17, 1.5, 2, 50e-6),
     (20, 1.25, 2, 100e-6),
     (25, 1.0, 4, 100e-6),
     (20, 2.5, 2, 100e-6),
@@ -136,11 +138,7 @@ op
 
 
 def saturation(currents, drains, label):
-    target = sweep.SATURATION * currents[-1]
-    first = next((k for k, value in enumerate(currents) if value >= target), None)
-    if not first:
-        raise SweepError(f"{label} has no saturation point")
-    vdsat = sweep.interpolate(target, currents[first - 1:first + 1], drains[first - 1:first + 1])
+    vdsat, _ = sweep.saturation_voltage(drains, currents, label)
     kept = sweep.interpolate(FLOOR, drains, currents) / currents[-1]
     conductance = (currents[-1] - currents[-6]) / (drains[-1] - drains[-6])
     return vdsat, kept, conductance
@@ -268,8 +266,8 @@ def sweep_cascodes(workdir):
         f"as w/l/ng in um; the cascode gate sits gate_offset_v above the lower gate, which is set "
         f"for {CASCODE_CURRENT * 1e6:g} uA at an output of {VDS} V; lower_drain_v is the lower "
         f"drain there; vdsat is the output voltage at which Id reaches {sweep.SATURATION:.0%} of "
-        f"Id at {VDS} V; id_ratio is Id at {FLOOR} V over Id at {VDS} V; gds from {VDS - 0.01:g} "
-        f"to {VDS} V; the ss 0 C columns set the lower gate again for the current at that corner",
+        f"the line fitted to Id over the top {sweep.SATURATED_SPAN:.0%} of the sweep; id_ratio is "
+        f"Id at {FLOOR} V over Id at {VDS} V; gds from {VDS - 0.01:g} to {VDS} V; the ss 0 C columns set the lower gate again for the current at that corner",
         ["lower", "cascode", "gate_offset_v", "vgs_v", "lower_drain_v", "vdsat_v",
          f"id_ratio_{str(FLOOR).replace('.', 'v')}", "gds_us", "vdsat_ss_0c_v", "lower_drain_ss_0c_v"],
         rows)
@@ -343,7 +341,8 @@ def main():
     sweep.write_table(
         TABLE,
         f"tt, {sweep.TEMP} C, sg13_lv_nmos at Vds = {VDS} V with the gate set for id_ua; vdsat is "
-        f"the Vds at which Id reaches {sweep.SATURATION:.0%} of Id at {VDS} V; id_ratio is Id at "
+        f"the Vds at which Id reaches {sweep.SATURATION:.0%} of the line fitted to Id over the top "
+        f"{sweep.SATURATED_SPAN:.0%} of the sweep; id_ratio is Id at "
         f"{FLOOR} V over Id at {VDS} V; gds from {VDS - 0.01:g} to {VDS} V; sigma is the spread "
         f"of Id at {VDS} V over {DRAWS} draws of mos_tt_mismatch (seed {SEED}) for one unit and for "
         f"{TAIL_UNITS} units merged into one device; vdsat_ss_0c_v is vdsat at ss and 0 C with the gate "

@@ -29,11 +29,13 @@ PREAMP_INSTANCES = 12
 PREAMP_LOAD = 133.0
 PREAMP_DEGENERATION = 147.0
 RESISTOR_AREA = 50.0
-PREAMP_TAIL_WIDTH = 90.0
-PREAMP_TAIL_LENGTH = 2.5
+PREAMP_TAIL_WIDTH = 180.0
+PREAMP_TAIL_LENGTH = 1.25
 PREAMP_TAIL_AREA = 100.0
-LV_UNIT_WIDTH = 10.0
+LV_UNIT_WIDTH = 20.0
+LV_UNIT_LENGTH = 1.25
 LV_UNIT_FINGERS = 2
+LV_UNIT_AREA = 25.0
 
 VDSAT_TARGET = 0.15
 VDSAT_MARGIN = 0.05
@@ -214,7 +216,8 @@ def preamp(sizes, hbt, lv):
     sizes.add("preamp", "tail", "L um", f"{PREAMP_TAIL_LENGTH:g}", "", "", "unit length")
     sizes.add("preamp", "tail", "ng", fingers, "", "", "unit finger width kept")
     sizes.add("preamp", "tail", "area um2", f"{area:g}", "", "", "tail ratio mismatch floor",
-              (area >= PREAMP_TAIL_AREA and math.isclose(PREAMP_TAIL_WIDTH / units, LV_UNIT_WIDTH),
+              (area >= PREAMP_TAIL_AREA and math.isclose(PREAMP_TAIL_WIDTH / units, LV_UNIT_WIDTH)
+               and math.isclose(PREAMP_TAIL_LENGTH, LV_UNIT_LENGTH),
                f"{area:g} um2 for {units:.0f} units"))
     sizes.add("preamp", "tail", "vdsat V", f"{vdsat:.3f}", "nmos_lv", row,
               "same current density as a unit at 100 uA")
@@ -243,10 +246,13 @@ def lv_tails(sizes, lv):
     kept, _ = lv.at("id_ua", UNIT_CURRENT * 1e6, "id_ratio_0v3")
     limit = VDSAT_TARGET + VDSAT_MARGIN
     lowest = min(lv.rows, key=lambda entry: entry["vdsat_v"])
-    sizes.add("lv unit", "sg13_lv_nmos w=10u l=2.5u ng=2", "Vgs V", f"{gate:.3f}", "nmos_lv", row,
-              "gate voltage at 100 uA")
-    sizes.add("lv unit", "sg13_lv_nmos w=10u l=2.5u ng=2", "Id(0.3 V)/Id(0.6 V)", f"{kept:.3f}",
-              "nmos_lv", row, "current kept at the lowest tail drain")
+    unit = f"sg13_lv_nmos w={LV_UNIT_WIDTH:g}u l={LV_UNIT_LENGTH:g}u ng={LV_UNIT_FINGERS}"
+    area = LV_UNIT_WIDTH * LV_UNIT_LENGTH
+    sizes.add("lv unit", unit, "area um2", f"{area:g}", "", "", "gate area for the tail current match",
+              (area >= LV_UNIT_AREA, f"{area:g} um2 is under {LV_UNIT_AREA:g} um2"))
+    sizes.add("lv unit", unit, "Vgs V", f"{gate:.3f}", "nmos_lv", row, "gate voltage at 100 uA")
+    sizes.add("lv unit", unit, "Id(0.3 V)/Id(0.6 V)", f"{kept:.3f}",
+              "nmos_lv", row, "current kept at a 0.3 V drain, output slope included")
     for block, device, current, count in LV_TAILS:
         units = current / UNIT_CURRENT
         sizes.add(block, device, "m (lv units)",
@@ -258,8 +264,7 @@ def lv_tails(sizes, lv):
                   f"at most {VDSAT_TARGET:g} V plus {VDSAT_MARGIN:g} V margin",
                   (vdsat <= limit, f"table gives {vdsat:.3f} V against {limit:.2f} V "
                                    f"(no row goes below {lowest['vdsat_v']:.3f} V, row "
-                                   f"{int(lowest['row'])}), and Id at a 0.3 V drain is "
-                                   f"{kept:.1%} of Id at 0.6 V"))
+                                   f"{int(lowest['row'])})"))
     return vdsat, kept, lowest
 
 

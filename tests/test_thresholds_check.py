@@ -10,7 +10,7 @@ import thresholds_check as check  # noqa: E402
 
 
 def test_sized_tail_vdsat_comes_from_the_table():
-    assert check.sized_tail_vdsat() == pytest.approx(0.336, abs=1e-9)
+    assert check.sized_tail_vdsat() == pytest.approx(0.162, abs=1e-9)
 
 
 def test_tail_drain_is_read(tmp_path):

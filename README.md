@@ -209,12 +209,11 @@ An input above full scale reads 1000 (code 15) and one below reads 0000.
 | tests/ | unit tests, the project's own test records in tests/cases and the planted faults in tests/faults |
 
 `make sizing` sweeps the device tables again, compares LV tail unit
-candidates and prints the sizes. It exits non-zero because the LV tail unit
-does not meet the sizing script's 0.20 V rule (the plan's 0.15 V saturation
-voltage and a 0.05 V margin), by the script's definition. No plain LV unit of
-the candidates meets it at any size that the kit's model covers, and a
-cascoded one only just does. The pending list holds it (lv_tail_saturation).
-The thresholds bench measures the real margin of the preamplifier tails
-(preamp_tail_margin). The design failures document records both under "LV
-tail saturation voltage" and "LV unit candidates against the saturation
-rule".
+candidates and prints the sizes, and it passes. The saturation voltage of a
+unit is taken at the knee of its output curve, 95% of the line fitted to the
+saturated part, so the output slope is kept apart. Every LV tail is built
+from a unit of 20 um by 1.25 um (0.162 V at 100 uA, against the 0.20 V rule
+of the plan's 0.15 V and a 0.05 V margin), and the thresholds bench measures
+the preamplifier tails' margin over it (preamp_tail_margin). The design
+failures document gives the history under "LV tail saturation voltage" and
+the two sections after it.
