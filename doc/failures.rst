@@ -1733,3 +1733,227 @@ Fix
    the CI run in the user guide (``make crossed``), every bench started at
    all six crossings and held every row's limit. The design review gives the
    figures.
+
+Response at 2.42 GHz at slow
+----------------------------
+
+What failed
+   At slow the front end passes only 0.86 of the input amplitude at 2.42 GHz,
+   so the conversion bench's sine spans about 6.4 LSB peak and comparators 1
+   and 15 are never reached (see ENOB under mismatch at slow). Its ENOB is
+   3.652 bit nominal and 3.469 bit in sample 1 of the default seed, against
+   the 3.5 bit of conversion_enob.
+
+Cause
+   A copy of the bandwidth bench that also prints the response at 2.42 GHz
+   (``signoff sim`` of a scratch configuration naming the extracted front end,
+   ``--corner slow``, 93 s of CPU) splits the 1.28 dB loss into 0.46 dB on
+   the input lines and 0.84 dB at the preamplifier output. The input pairs'
+   collector current follows the input lines with no further loss. The output
+   loss fits one pole at 5.3 GHz, 133 ohm into about 230 fF.
+
+   The bench's figure does not rise steadily with the amplitude. The ideal
+   4-bit quantizer on the bench's record (128 samples at 31/64 fs, mean of 64
+   phases) gives:
+
+   ================ ========
+   amplitude, LSB   ENOB
+   ================ ========
+   6.4              3.672
+   6.6 and 6.8      3.882
+   7.0              3.760
+   7.2              3.748
+   7.4              4.037
+   ================ ========
+
+   A flat response at 2.42 GHz is therefore worth nothing by itself on this
+   record, and the amplitude that the thresholds see, together with their
+   spacing, sets the figure.
+
+   Emitter peaking (a capacitor across each input pair's degeneration
+   resistor) restores the amplitude but bends the thresholds. At 90% of full
+   scale the degeneration resistor already carries about 0.8 mA of the input
+   pair's 0.9 mA split tails (an estimate from the AC emitter swing), and the
+   capacitor's current at 2.42 GHz comes on top of it. Near the sine's peaks
+   one side of the pair then likely runs out of current, and the output pole
+   carries that into the next crossings. The outer thresholds spread out while
+   the inner ones close up. With the tails 20% higher the same kind of
+   capacitor bent the thresholds about half as much.
+
+Fix
+   Not fixed. No lever tried raised the lowest nominal ENOB over slow, tt and
+   fast above the 3.652 bit that slow now gives. The capacitors that raise
+   slow lower tt, and the one tried with wider tails lowered slow.
+
+   Each lever was tried on a copy of the extracted front end (the netlist of
+   ``make layout``) with the matching change in a copy of the schematic,
+   through a scratch configuration that names both, as in Input bandwidth on
+   the extracted front end. The response at 2.42 GHz is taken against
+   100 MHz at the mid-scale preamplifier output, at slow unless named, with
+   the AC analysis of the bandwidth bench (70 to 93 s of CPU a run):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - lever
+        - f3db at slow
+        - response at 2.42 GHz
+        - largest peak
+      * - none (drawn front end)
+        - 4.14 GHz
+        - -1.28 dB (input lines -0.46 dB)
+        - none
+      * - follower pull-downs 60 to 90 units a side (9 mA)
+        - 4.31 GHz
+        - -1.21 dB
+        - none
+      * - preamplifier loads 133 to 110 ohm (l 5.1 to 4.2 um)
+        - 4.51 GHz
+        - -1.11 dB, 1.6 dB less gain
+        - none
+      * - the same, tails 20% wider (w 90 to 108 um)
+        - 4.67 GHz
+        - -1.05 dB
+        - none
+      * - 100 fF across each xrei
+        - 6.01 GHz
+        - -0.75 dB
+        - none
+      * - 150 fF across each xrei
+        - 7.31 GHz
+        - -0.37 dB
+        - none
+      * - 200 fF across each xrei
+        - 8.18 GHz
+        - +0.05 dB (tt +0.22, fast +0.32)
+        - 0.05 dB (tt 0.32, fast 0.77)
+
+   The follower and load levers move the response by a quarter of a dB at
+   most, which the bench's own scatter hides, so only the capacitors went on
+   to the conversion bench. Each run below is ``signoff sim`` of the scratch
+   configuration with the conversion bench at the corner named, seed 1, with
+   ``--samples 2 -j 3`` where draws are given. The capacitors are ideal
+   elements, which draw no mismatch, so that the other devices keep the draws
+   of the default seed (a kit MIM draws a number of its own). A cap_cmim of 7.7 by 7.7 um (90 fF, 99 fF at the slow
+   corner's capacitance) gave the 100 fF figures at slow exactly. The
+   baseline tt and fast runs were repeated here and gave the figures of the
+   user guide. The drawn front end's slow figures are those of ENOB under
+   mismatch at slow.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - front end
+        - slow
+        - slow, samples 1 and 2
+        - tt
+        - fast
+      * - drawn
+        - 3.652
+        - 3.469 and 3.578
+        - 3.826
+        - 3.656
+      * - 60 fF
+        - 3.793
+        - 3.617 and 3.602
+        - 3.635
+        - not run
+      * - 100 fF
+        - 3.885, code error 0
+        - 3.643 and 3.620
+        - 3.534
+        - 3.752
+      * - 200 fF
+        - 3.540
+        - 3.463 and 3.554
+        - not run
+        - not run
+      * - 150 fF, tails 20% wider
+        - 3.423
+        - not run
+        - 3.776
+        - not run
+
+   Every run kept a code error of 1 LSB or less, no overrange error, and the
+   power, vce and lv_vds of the baseline (510.5 mW at tt, 553.3 mW at fast,
+   vce at most 1.353 V in the draws, lv_vds at most 0.91 V). The tails 20%
+   wider took 542 mW at tt. A conversion run took 730 to 1,010 s of CPU, the
+   three runs of ``--samples 2`` 2,670 to 2,786 s together.
+
+   The comparator report (``python3 benches/comparator_report.py`` on each
+   run folder) fits a straight line to the effective thresholds 2 to 14 of
+   the nominal runs. Its step gives the sine's amplitude in steps, and its
+   largest distance from the line gives the bend:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - front end, corner
+        - step
+        - amplitude
+        - largest bend
+        - ENOB on 128 phases (61/128 fs)
+      * - drawn, tt
+        - 27.28 mV
+        - 6.98 steps
+        - 0.10 step
+        - 3.779
+      * - drawn, fast
+        - 25.55 mV
+        - 7.16 steps
+        - 0.10 step
+        - 3.676
+      * - 60 fF, slow
+        - 29.58 mV
+        - 6.67 steps
+        - 0.19 step
+        - 3.675
+      * - 60 fF, tt
+        - 26.81 mV
+        - 7.10 steps
+        - 0.23 step
+        - 3.651
+      * - 100 fF, slow
+        - 28.92 mV
+        - 6.82 steps
+        - 0.19 step
+        - 3.755
+      * - 100 fF, tt
+        - 26.05 mV
+        - 7.31 steps
+        - 0.24 step
+        - 3.491
+      * - 100 fF, fast
+        - 24.10 mV
+        - 7.60 steps
+        - 0.12 step
+        - 3.801
+      * - 200 fF, slow
+        - 25.21 mV
+        - 7.83 steps
+        - 0.24 step
+        - 3.480
+      * - 150 fF, tails 20% wider, slow
+        - 25.93 mV
+        - 7.61 steps
+        - 0.13 step
+        - 3.526
+      * - 150 fF, tails 20% wider, tt
+        - 24.34 mV
+        - 7.82 steps
+        - 0.12 step
+        - 3.917
+
+   The drawn front end's step at slow is 29.8 mV (6.6 steps), from the
+   earlier runs in ENOB under mismatch at slow, and was not measured again
+   here. The 100 fF capacitor puts the slow corner at 6.8 steps, the
+   quantizer's best amplitude on this record, and tt at 7.3 steps with twice
+   the bend, which is why slow gains 0.23 bit and tt loses 0.29 bit. Wider
+   tails halve the bend. A smaller capacitor with wider tails, which keeps
+   slow near 6.7 steps and the bend near 0.1 step, was not tried.
+
+   If a capacitor is drawn, it goes between the emitter nodes eip and ein of
+   each of the fifteen preamplifiers (``xcpk eip ein cap_cmim w=7.7u l=7.7u``
+   beside xrei for 100 fF at slow), and never across the reference pair's
+   xrer. Split in two halves with their plates crossed, it keeps the bottom
+   plate's own capacitance equal on both emitters.
