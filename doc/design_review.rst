@@ -200,10 +200,31 @@ crossed corners, and rows L from drawing the front end.
        alone and 0.12 to 0.18 bit with the instants, the common offset
        nothing. A common delay under 6.45 ps moves the bench's 64-phase
        figure by up to 0.24 bit.
+       After the LV unit change the nominal run reads 3.687 and four new
+       draws 3.405, 3.520, 3.478 and 3.519 bit. A flat response at 2.42 GHz
+       does not raise this record's figure by itself, because an ideal
+       quantizer on it scores 3.67 to 4.04 bit as the amplitude moves by one
+       LSB.
      - moderate
-     - Not fixed. ``make conversion-mismatch`` reports every comparator's
-       threshold and instant against the nominal run, from the same run.
-     - open, in the design failures (ENOB under mismatch at slow)
+     - Not fixed. The LV unit change raised the bandwidth at slow from 4.14
+       to 4.37 GHz. More follower current, lower preamplifier loads, emitter
+       peaking of 60 to 200 fF and wider tails were tried on the extracted
+       front end, and each capacitor that raised slow lowered tt.
+       ``make conversion-mismatch`` reports every comparator's threshold and
+       instant against the nominal run, from the same run.
+     - pending (conversion_enob_mismatch), design failures (ENOB under
+       mismatch at slow, Response at 2.42 GHz at slow)
+   * - R10
+     - Ten mismatch samples at slow_cold put the threshold offset's mean
+       less three sigma at -13.06 mV (sigma 4.09 mV), past the 12.5 mV of
+       threshold_offset, which is judged at tt. A run with mismatch in the
+       LV NMOS alone gave a sigma of 0.12 mV, and one with every other
+       device 3.73 mV.
+     - moderate
+     - Not fixed. The input followers set most of the offset (design
+       failures, Common input offset from the input follower), and more
+       follower instances were not tried.
+     - pending (threshold_offset_slow_cold), ``make mismatch``
    * - D3
      - Inside the drawn front end node names become flat, and
        benches/stress.py wrote hierarchical probes, so every conversion row

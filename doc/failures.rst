@@ -738,6 +738,18 @@ Fix
    the mean and three sigma of 30 samples within 12.5 mV (half an LSB) either
    way.
 
+   With the LV unit of 20 um by 1.25 um, ten samples at slow_cold (``make
+   mismatch`` on revision a8e4602) gave an offset sigma of 4.09 mV and a mean
+   less three sigma of -13.06 mV, past the row's 12.5 mV, which the row
+   judges at tt. Two copies under the same command, one with mismatch drawn
+   in the LV NMOS alone and one in every other device (``mm_ok=0`` on the
+   rest, in the schematics and the extracted netlist), gave offset sigmas of
+   0.12 and 3.73 mV. The new tails add almost nothing to the offset, so the
+   rise from the 2.97 mV of the earlier ten samples comes from other draws,
+   since the extracted devices now come in another order. More follower
+   instances, which would average the emitter-area spread further, were not
+   tried.
+
 Ripple at the outer thresholds
 ------------------------------
 
@@ -1709,6 +1721,65 @@ Fix
    again, sample 4 in 13.8 minutes, and exited non-zero because sample 3 did
    not start.
 
+   With the LV unit of 20 um by 1.25 um (see Saturation voltage read from the
+   output slope), ``make conversion-mismatch SIM_JOBS="-j 3"`` on revision
+   a8e4602 started and converted all five runs (77 CPU minutes, 33 minutes of
+   wall time). The layout changed with the tails, and Magic lists the
+   extracted devices in another order, so each sample draws its numbers for
+   other devices than before. The samples below are therefore new draws and
+   not the same draws after the change.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run at slow
+        - code error
+        - ENOB
+        - ENOB on 128 phases
+        - effective thresholds against nominal, mean and rms
+        - instants against nominal, mean and rms
+      * - nominal
+        - 1 LSB
+        - 3.687
+        - 3.635
+        -
+        -
+      * - sample 1
+        - 1 LSB
+        - 3.405
+        - 3.424
+        - -0.18 and 4.44 mV
+        - -0.05 and 0.85 ps
+      * - sample 2
+        - 1 LSB
+        - 3.520
+        - 3.492
+        - -13.65 and 14.47 mV
+        - -0.86 and 1.37 ps
+      * - sample 3
+        - 1 LSB
+        - 3.478
+        - 3.623
+        - -7.90 and 8.64 mV
+        - +0.62 and 0.96 ps
+      * - sample 4
+        - 1 LSB
+        - 3.519
+        - 3.545
+        - +4.67 and 6.71 mV
+        - +0.13 and 0.88 ps
+
+   Two draws of four fall below 3.5 bit. About their mean, the effective
+   thresholds spread by 3.5 to 4.8 mV rms, against 4.7 to 7.0 mV in the draws
+   before. Sample 1, the lowest, has no common shift, so its loss is the
+   spread. Sample 2 carries a common shift of -13.65 mV, and the nominal
+   thresholds moved by that shift alone model 3.501 bit against 3.687, so a
+   common offset of half an LSB is not free on this record.
+
+   The levers on the front end's response at 2.42 GHz (Response at 2.42 GHz
+   at slow) did not raise the lowest corner's nominal ENOB either. The margin under
+   mismatch stays open in the pending list (conversion_enob_mismatch).
+
 Bench starts at the crossed corners
 -----------------------------------
 
@@ -1785,8 +1856,8 @@ Fix
    fast above the 3.652 bit that slow now gives. The capacitors that raise
    slow lower tt, and the one tried with wider tails lowered slow.
 
-   Each lever was tried on a copy of the extracted front end (the netlist of
-   ``make layout``) with the matching change in a copy of the schematic,
+   Each lever was tried on a copy of the extracted front end of revision
+   f4b7a66, with the previous LV unit (the netlist of ``make layout``) with the matching change in a copy of the schematic,
    through a scratch configuration that names both, as in Input bandwidth on
    the extracted front end. The response at 2.42 GHz is taken against
    100 MHz at the mid-scale preamplifier output, at slow unless named, with
