@@ -44,7 +44,10 @@ clcn clkoutn 0 50f
 * source stepping fail on the self-heating HBTs. With every latch balanced by
 * the open clock pins, steps of 100 ps stall at fast, so they are held to 50 ps.
 optran 0 0 0 50p 200n 0
-tran 2p 2n 0 5p
+
+* hold the steps to 2 ps, because with 5 ps the clock output driver's HBT
+* stopped the transient at R and C wcs, ff, HBT bcs, 2.625 V and 0 C
+tran 2p 2n 0 2p
 source $ROOT/build/stress/malva
 echo "vce_max_v = $&vce_max"
 echo "lv_vds_max_v = $&lv_vds_max"

@@ -206,14 +206,15 @@ crossed corners, and rows L from drawing the front end.
        quantizer on it scores 3.67 to 4.04 bit as the amplitude moves by one
        LSB.
      - moderate
-     - Not fixed. The LV unit change raised the bandwidth at slow from 4.14
-       to 4.37 GHz. More follower current, lower preamplifier loads, emitter
-       peaking of 60 to 200 fF and wider tails were tried on the extracted
-       front end, and each capacitor that raised slow lowered tt.
-       ``make conversion-mismatch`` reports every comparator's threshold and
-       instant against the nominal run, from the same run.
-     - pending (conversion_enob_mismatch), design failures (ENOB under
-       mismatch at slow, Response at 2.42 GHz at slow)
+     - The input followers as twelve instances a side raised the bandwidth
+       at slow to 5.36 GHz. ``make conversion-mismatch`` then reads 3.885
+       nominal and 3.572, 3.575, 3.694 and 3.695 bit in four draws. More
+       follower current, lower preamplifier loads, emitter peaking of 60 to
+       200 fF and wider tails were tried first on the extracted front end,
+       and each capacitor that raised slow lowered tt. On 128 phases the
+       lowest draw reads 3.476, so the comparators' spread is unchanged.
+     - ``make conversion-mismatch``, design failures (ENOB under mismatch at
+       slow, Response at 2.42 GHz at slow)
    * - R10
      - Ten mismatch samples at slow_cold put the threshold offset's mean
        less three sigma at -13.06 mV (sigma 4.09 mV), past the 12.5 mV of
@@ -221,10 +222,12 @@ crossed corners, and rows L from drawing the front end.
        LV NMOS alone gave a sigma of 0.12 mV, and one with every other
        device 3.73 mV.
      - moderate
-     - Not fixed. The input followers set most of the offset (design
-       failures, Common input offset from the input follower), and more
-       follower instances were not tried.
-     - pending (threshold_offset_slow_cold), ``make mismatch``
+     - Each follower side is twelve instances at 0.5 mA instead of six at
+       1 mA. Ten samples at slow_cold then give a sigma of 2.32 mV and -6.01
+       to 7.90 mV for the mean and three sigma, and the bandwidth at slow
+       rose from 4.37 to 5.36 GHz.
+     - threshold_offset row at tt, ``make mismatch`` (design failures,
+       Common input offset from the input follower)
    * - D3
      - Inside the drawn front end node names become flat, and
        benches/stress.py wrote hierarchical probes, so every conversion row

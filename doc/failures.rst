@@ -746,9 +746,34 @@ Fix
    rest, in the schematics and the extracted netlist), gave offset sigmas of
    0.12 and 3.73 mV. The new tails add almost nothing to the offset, so the
    rise from the 2.97 mV of the earlier ten samples comes from other draws,
-   since the extracted devices now come in another order. More follower
-   instances, which would average the emitter-area spread further, were not
-   tried.
+   since the extracted devices now come in another order.
+
+   Each follower side is now twelve separate Nx = 1 instances at 0.5 mA,
+   which average the emitter-area spread over twelve draws with the same 6 mA
+   a side. Runs on a copy with the circuits and extracted netlist of
+   revision 37c413a, each ``signoff sim
+   signoff/malva.toml BENCH --corner C`` (the first with ``--samples 10
+   -j 3``, the others with ``--samples 0 -j 1``), against the six-instance
+   followers of revision a8e4602:
+
+   ================================== ================ =================
+   figure                             six instances    twelve instances
+   ================================== ================ =================
+   offset sigma, slow_cold, 10 draws  4.09 mV          2.32 mV
+   offset mean and 3 sigma, slow_cold -13.06 to 11.45  -6.01 to 7.90 mV
+   worst INL, slow_cold, 10 draws     0.229 LSB        0.319 LSB
+   INL and DNL, slow_cold             0.083, 0.082     0.066, 0.066 LSB
+   input bandwidth at slow            4.37 GHz         5.36 GHz
+   conversion ENOB, tt                3.723            3.678
+   conversion ENOB, slow              3.687            3.885
+   conversion ENOB, fast              not run          3.702
+   ENOB on 128 phases, tt, slow, fast 3.671, 3.635, -- 3.639, 3.813, 3.872
+   power at tt                        531.7 mW         533.0 mW
+   ================================== ================ =================
+
+   The draws of the two runs fall on other devices, so the worst INL under
+   mismatch, which one draw sets, is not comparable between them. How the
+   smaller instances raise the bandwidth was not analysed.
 
 Ripple at the outer thresholds
 ------------------------------
@@ -1777,8 +1802,58 @@ Fix
    common offset of half an LSB is not free on this record.
 
    The levers on the front end's response at 2.42 GHz (Response at 2.42 GHz
-   at slow) did not raise the lowest corner's nominal ENOB either. The margin under
-   mismatch stays open in the pending list (conversion_enob_mismatch).
+   at slow) did not raise the lowest corner's nominal ENOB either.
+
+   With the input followers as twelve instances a side (see Common input
+   offset from the input follower), ``make conversion-mismatch SIM_JOBS="-j
+   3"`` on revision 37c413a started and converted all five runs:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run at slow
+        - code error
+        - ENOB
+        - ENOB on 128 phases
+        - effective thresholds against nominal, mean and rms
+        - instants against nominal, mean and rms
+      * - nominal
+        - 0 LSB
+        - 3.885
+        - 3.813
+        -
+        -
+      * - sample 1
+        - 1 LSB
+        - 3.572
+        - 3.476
+        - -3.50 and 6.34 mV
+        - +0.45 and 1.25 ps
+      * - sample 2
+        - 1 LSB
+        - 3.575
+        - 3.731
+        - -4.40 and 6.13 mV
+        - +0.15 and 0.83 ps
+      * - sample 3
+        - 1 LSB
+        - 3.694
+        - 3.750
+        - -0.76 and 3.51 mV
+        - +0.28 and 0.63 ps
+      * - sample 4
+        - 1 LSB
+        - 3.695
+        - 3.613
+        - +5.32 and 6.28 mV
+        - -2.12 and 2.18 ps
+
+   Every draw now holds 3.5 bit on the bench's record, the lowest at
+   3.572. The followers raised the bandwidth at slow to 5.36 GHz and with it
+   the sine's amplitude at the comparators, which lifts the nominal run and
+   the draws alike. The 128-phase figure of sample 1 stays at 3.476, so the
+   comparators' own spread is not smaller, and the margin rests partly on
+   where this record's samples fall.
 
 Bench starts at the crossed corners
 -----------------------------------
@@ -1804,6 +1879,23 @@ Fix
    the CI run in the user guide (``make crossed``), every bench started at
    all six crossings and held every row's limit. The design review gives the
    figures.
+
+   With the LV unit of 20 um by 1.25 um and the twelve-instance followers,
+   ``make crossed JOBS=4`` on revision 37c413a (53 CPU minutes, 15 minutes of
+   wall time) failed in two benches:
+
+   - The tree bench did not start at R and C bcs, ss, HBT wcs, 2.375 V and
+     85 C. Newton iteration, gmin and source stepping met a NaN from the HBT
+     temperature limiter, and the transient fallback, which starts from that
+     failed state, stopped with "timestep too small". A 200 ns transient from
+     rest alone (``optran 0 0 0 50p 200n 0``, as in the open-pin bench)
+     started there and gave 0 words wrong, but it did not start at ff, bcs,
+     2.375 V, 85 C nor at ss, wcs, 2.625 V, 0 C, where the operating point
+     does. The tree bench keeps the operating-point start, and the crossing
+     stands in the pending list (crossed_tree_start).
+   - The open-pin bench aborted at R and C wcs, ff, HBT bcs, 2.625 V, 0 C,
+     0.9 ns into its transient, with "timestep too small" in the clock output
+     driver's HBT (xdut.xoc.xqn).
 
 Response at 2.42 GHz at slow
 ----------------------------
