@@ -3,9 +3,10 @@ MALVA datasheet
 
 MALVA is a 4-bit, 5 GS/s flash analog-to-digital converter in IHP SG13G2. It
 converts one differential lane to a 4-bit Gray code, and gives a half-rate
-clock with the data. The figures below are simulated on the schematic, with
-estimated wire loads, in the CI run of ``signoff run signoff/malva.toml``. No
-block is drawn yet.
+clock with the data. The figures below are simulated in the CI run of
+``signoff run signoff/malva.toml``, with the front end (input buffer, ladder
+and preamplifiers) from its extracted layout and the rest from schematics
+with estimated wire loads.
 
 Operating conditions
 --------------------
@@ -41,30 +42,33 @@ run give:
    * - Corner
      - 1 LSB at the pins
    * - tt
-     - 25.41 mV
+     - 25.23 mV
    * - slow
-     - 26.65 mV
+     - 26.53 mV
    * - slow_cold
-     - 25.78 mV
+     - 25.80 mV
    * - fast
-     - 24.11 mV
+     - 23.85 mV
 
-From tt to slow the LSB grows by 4.9%. The ladder's span grows from 200.8 to
+From tt to slow the LSB grows by 5.1% (4.9% with the six-instance followers
+below). The ladder's span grows from 200.8 to
 210.5 mV (4.8%), because its rsil segments rise against the fixed 50 ohm
 sources, and the input follower's gain falls from 0.988 to 0.985 (0.3%). The
 preamplifier's gain does not set the thresholds, which are the zero crossings
 of its two like pairs, and the remaining 0.2% the other way comes from the
 preamplifier and sampler. The span and the follower gain were read from probes
 on the ladder ends and the follower outputs, added to a copy of the bench and
-run on the schematic front end before it was drawn, which gave the same LSB
-at every corner to 0.01 mV.
+run on the schematic front end before it was drawn, with six follower
+instances a side, which gave the same LSB at every corner to 0.01 mV. The
+twelve instances of today carry the same current a side, so the split was not
+measured again.
 
 Performance
 -----------
 
 The front end is simulated from its extracted layout, and the rest of the
 converter from its schematics with estimated wire loads. Every figure comes
-from the CI run of revision f355753 (``make check``), unless a note says
+from the CI run of revision 323b364 (``make check``), unless a note says
 otherwise.
 
 .. list-table::
@@ -75,25 +79,25 @@ otherwise.
    * - Code error, 90% sine at 31/64 fs, 128 samples
      - 1 LSB
    * - ENOB, 90% sine at 31/64 fs, 128 samples
-     - 3.65 bit (slow), 3.83 bit at tt
+     - 3.67 bit (slow_cold), 3.68 bit at tt
    * - Latency
      - 3 clock cycles, from the sampling edge to the output word
    * - Threshold INL, DNL
-     - 0.057 LSB, 0.054 LSB (slow_cold), no missing code
+     - 0.066 LSB, 0.066 LSB (slow_cold), no missing code
    * - Threshold INL, 30 mismatch samples at tt
-     - 0.264 LSB
+     - 0.326 LSB
    * - Threshold INL, 10 mismatch samples at slow
-     - 0.228 LSB
+     - 0.248 LSB in the 8 draws that started (2 found no operating point)
    * - Input offset, 30 mismatch samples at tt
-     - mean 0.6 mV, sigma 2.6 mV, common to all fifteen thresholds
+     - mean 1.1 mV, sigma 2.1 mV, common to all fifteen thresholds
    * - -3 dB bandwidth from a 50 ohm source
-     - 4.14 GHz (slow)
+     - 5.36 GHz (slow)
    * - Mid-scale threshold shift, 20 mVpp at 100 MHz on vcc
-     - 8.3e-5 LSB (slow_cold), 3.5e-4 LSB in 3 mismatch samples at tt
+     - 6.5e-5 LSB (slow), 6.7e-4 LSB in 3 mismatch samples at tt
    * - Power
-     - 510 mW (tt), 553 mW (fast)
+     - 533 mW (tt), 581 mW (fast)
    * - Highest HBT collector-emitter voltage
-     - 1.388 V (slow_cold), 1.130 V with the clock and input pins open (fast)
+     - 1.387 V (slow_cold), 1.161 V with the clock and input pins open (fast)
 
 Output coding and timing
 ------------------------
@@ -153,5 +157,5 @@ QPSK Transmission System", section II. The table lists what changed.
      - the kit's LV and HV NMOS serve as current sources under the HBT stacks
    * - Power
      - 4.3 W
-     - 510 mW
+     - 533 mW
      - fewer comparators, one lower supply and 2.5 V CML

@@ -120,7 +120,9 @@ crossed corners, and rows L from drawing the front end.
        start). A 4 mA vbn line, with and without a series resistor, and
        shorter transient starts were tried and not adopted. The CI run of
        f355753 took 105.1 CPU minutes and 56.0 minutes of wall time with two
-       jobs.
+       jobs. The CI run of 323b364 took 127.2 CPU minutes with other
+       simulations beside it for 18 of its 68 minutes, so it is not a clean
+       figure and the budget stays to be measured again.
      - the CPU time of ``JOBS=2 bash .ci/run``, recorded in the user guide
    * - R2
      - The whole converter did not start under three of four mismatch draws
@@ -228,6 +230,17 @@ crossed corners, and rows L from drawing the front end.
        rose from 4.37 to 5.36 GHz.
      - threshold_offset row at tt, ``make mismatch`` (design failures,
        Common input offset from the input follower)
+   * - R11
+     - In the CI run of revision 323b364, two of the ten mismatch draws of
+       the thresholds bench at slow found no operating point (a NaN from a
+       self-heating HBT in gmin stepping), so threshold_inl_mismatch_slow
+       has no value for them. The eight others gave 0.248 LSB at most.
+     - serious
+     - Not fixed. A start without gmin stepping failed in every draw. A
+       200 ns transient from rest started all ten (worst INL 0.391 LSB) but
+       would add about 22 CPU minutes to CI.
+     - pending (threshold_inl_mismatch_slow), design failures (Start of the
+       thresholds bench under mismatch at slow)
    * - D3
      - Inside the drawn front end node names become flat, and
        benches/stress.py wrote hierarchical probes, so every conversion row
@@ -262,26 +275,48 @@ crossed corners, and rows L from drawing the front end.
      - moderate
      - The 4 mA line and the short start were not adopted. The benches now
        start from a DC operating point (the open-pin bench from the 200 ns
-       transient), and on the revision that CI judges every bench started
-       at all six crossings and held every row's limit (table below).
+       transient). On revision a8d67b8, with the previous LV unit, every
+       bench started at all six crossings and held every row's limit. On
+       the revision that CI judges, one crossing of the tree bench does not
+       start (C3), and every other run holds its limits (table below).
      - ``make crossed``, recorded below
    * - C2
-     - The lowest input bandwidth of any corner tried is 4.05 GHz, at the
-       slow process with 2.625 V and 0 C, below the 4.14 GHz of the locked
-       slow corner at 85 C.
+     - The lowest input bandwidth of any corner tried is 5.18 GHz, at the
+       slow process with 2.625 V and 0 C, below the 5.36 GHz of the locked
+       slow corner at 85 C (4.05 against 4.14 GHz with the six-instance
+       followers).
      - minor
      - None. The specification sets the bandwidth at the slow corner at
        85 C, and the crossing holds 4 GHz.
      - ``make crossed``, recorded below
+   * - C3
+     - With the LV unit of 20 um by 1.25 um the tree bench does not start at
+       R and C bcs, ss, HBT wcs, 2.375 V, 85 C. Its operating point meets a
+       NaN in a self-heating HBT, and the transient fallback starts from that
+       state. A transient start from rest works there but fails at two other
+       crossings.
+     - moderate
+     - Not fixed. The tree bench keeps the operating-point start, which
+       works at the four locked corners and the five other crossings.
+     - pending (crossed_tree_start), ``make crossed``
+   * - C4
+     - The open-pin bench stopped 0.9 ns into its transient at R and C wcs,
+       ff, HBT bcs, 2.625 V, 0 C, with "timestep too small" in the clock
+       output driver's HBT.
+     - minor
+     - Its steps are held to 2 ps instead of 5 ps. It then runs at every
+       crossing, and at fast reads 1.161 V against 1.130 V with 5 ps steps.
+     - open_inputs row at fast, ``make crossed``
 
 Crossed corners
 ---------------
 
 Each block's shortest bench ran once at six crossings of the ranges
 (``make crossed``, which runs ``signoff sim corners/crossed.toml`` on the
-extracted front end), on revision a8d67b8, whose circuits and crossed
-benches are those of the CI run that the user guide names. Process ff or ss applies to both MOS kinds, and corner models that a
-crossing does not name are typical.
+extracted front end), on revision 37c413a, whose circuits are those of the CI
+run that the user guide names. The open-pin bench ran again with its 2 ps
+steps (same command, open_inputs alone). Process ff or ss applies to both MOS
+kinds, and corner models that a crossing does not name are typical.
 
 .. list-table::
    :header-rows: 1
@@ -296,18 +331,18 @@ crossing does not name are typical.
      - R and C bcs, ss, HBT wcs, 2.375 V, 85 C
    * - threshold INL (0.3 LSB)
      - 0.027
-     - 0.012
-     - 0.062
-     - 0.010
-     - 0.011
-     - 0.051
+     - 0.006
+     - 0.069
+     - 0.023
+     - 0.018
+     - 0.053
    * - threshold DNL (0.3 LSB)
-     - 0.024
+     - 0.026
      - 0.007
-     - 0.060
-     - 0.009
-     - 0.008
-     - 0.047
+     - 0.068
+     - 0.023
+     - 0.017
+     - 0.050
    * - missing codes (0)
      - 0
      - 0
@@ -316,44 +351,44 @@ crossing does not name are typical.
      - 0
      - 0
    * - preamplifier tail margin (0.05 V)
-     - 0.304
-     - 0.248
-     - 0.105
-     - 0.359
-     - 0.261
-     - 0.255
+     - 0.508
+     - 0.418
+     - 0.313
+     - 0.528
+     - 0.430
+     - 0.466
    * - input bandwidth, GHz (4 at slow)
-     - 6.30
-     - 4.05
-     - 4.37
-     - 5.94
-     - 5.48
-     - 4.55
+     - 8.38
+     - 5.18
+     - 5.69
+     - 7.98
+     - 7.43
+     - 5.89
    * - ripple shift at thresholds 8, 1, 15 (0.2 LSB)
-     - 5e-5, 8e-4, 1.5e-3
-     - 8e-5, 3e-4, 1.5e-3
-     - 8e-5, 1.2e-3, 1.8e-3
-     - 5e-5, 3e-4, 1.7e-3
-     - 5e-5, 4e-4, 1.1e-3
-     - 8e-5, 8e-4, 2.0e-3
+     - 5e-5, 2.3e-3, 8e-4
+     - 7e-5, 1.4e-3, 8e-4
+     - 6e-5, 3.2e-3, 1.6e-3
+     - 5e-5, 1.2e-3, 1.0e-3
+     - 4e-5, 1.6e-3, 1.4e-3
+     - 7e-5, 2.2e-3, 9e-4
    * - tree words wrong (0), skew (10 ps)
-     - 0, 0.6
-     - 0, 0.8
-     - 0, 1.3
      - 0, 0.5
-     - 0, 0.6
-     - 0, 1.3
+     - 0, 0.9
+     - 0, 1.0
+     - 0, 0.8
+     - 0, 0.9
+     - did not start
    * - tree HBT vce (1.5 V), lowest tail drain (0.3 V)
      - 1.13, 0.69
-     - 1.30, 0.74
-     - 1.25, 0.49
-     - 1.15, 0.94
-     - 1.31, 0.75
-     - 1.15, 0.63
+     - 1.33, 0.74
+     - 1.26, 0.48
+     - 1.19, 0.94
+     - 1.35, 0.73
+     - did not start
    * - open pins: HBT vce (1.5 V), LV vds (1.2 V)
-     - 1.03, 0.80
-     - 1.19, 0.86
-     - 1.16, 0.70
-     - 1.06, 1.05
-     - 1.19, 0.90
-     - 1.08, 0.78
+     - 1.07, 0.80
+     - 1.22, 0.85
+     - 1.17, 0.70
+     - 1.11, 1.04
+     - 1.22, 0.90
+     - 1.07, 0.78

@@ -1855,6 +1855,44 @@ Fix
    comparators' own spread is not smaller, and the margin rests partly on
    where this record's samples fall.
 
+Start of the thresholds bench under mismatch at slow
+----------------------------------------------------
+
+What failed
+   In the CI run of revision 323b364 (``JOBS=2 bash .ci/run`` on a clean
+   clone), two of the ten mismatch draws of the thresholds bench at slow
+   (samples 4 and 10 of the default seed) found no operating point, so the
+   locked row threshold_inl_mismatch_slow had no value for them and
+   ``signoff run`` failed. The eight draws that ran gave 0.248 LSB at most
+   (sample 8) and an offset sigma of 2.49 mV. Before the LV unit change and
+   the twelve-instance followers, all ten draws of that row started (CI run
+   of f355753). Those draws fell on other devices, because the layout change
+   reorders the extracted devices.
+
+Cause
+   As in Start of the whole converter under mismatch: Newton iteration from
+   the nodesets fails, dynamic gmin stepping meets a NaN from the HBT
+   temperature limiter, true gmin and source stepping fail, and the
+   transient fallback, which starts from that failed state, stops with
+   "timestep too small" (sample 4's log names a base node of an input
+   follower, xfe.x1485, and a preamplifier cascode). Why these two draws
+   meet it was not found.
+
+Fix
+   None yet. Two starts were tried in copies, each with ``signoff sim
+   signoff/malva.toml thresholds --corner slow --samples 10 -j 4``:
+
+   - ``optran 1 0 1`` (no gmin stepping): no run of the eleven started.
+   - ``optran 0 0 0`` (a 200 ns transient from rest alone): the nominal run
+     and all ten draws started, and the worst INL was 0.391 LSB (sample 10,
+     one of the two that had not started). Each run took 65 to 81 s with
+     eight runs side by side, against 43 s a run in CI, so the 44 thresholds
+     runs of CI would cost about 22 CPU minutes more.
+
+   A start that falls back to the transient from rest only when the
+   operating point fails was not built. The row stands in the pending list
+   with its eight measured draws.
+
 Bench starts at the crossed corners
 -----------------------------------
 

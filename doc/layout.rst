@@ -113,33 +113,27 @@ it against the schematic and against Magic's capacitance.
 Results
 -------
 
-The figures below come from the final layout script of this revision. The
-front end's own configuration was run by ``signoff run signoff/frontend.toml``
-(6 min 30 s of wall time and 776 s of CPU on a shared 8-core machine, the
-three corners of the row in parallel). The converter's benches were run by
-``signoff sim signoff/malva.toml BENCH --corner CORNER --samples 0 -j 1``,
-which simulates the extracted front end. CPU times moved by up to 40% between
-repeated runs with the load that other jobs put on the machine.
+The figures below come from the CI run of revision 323b364 (``make check``
+with ``JOBS=2`` on a clean clone), whose front end configuration ran with
+``signoff run -j 2 signoff/frontend.toml``, and from its converter benches,
+which simulate the extracted front end.
 
 ========================================== ======================= ==============================
 figure                                     value                   run
 ========================================== ======================= ==============================
-cell size (bounding box)                   1367 um x 185 um        ``make layout``
-area of the layout's extent                0.253 mm2               frontend.area_um2, lvs
-DRC, kit's KLayout deck with extra rules   no violation, 32 s      drc
-LVS                                        895 devices and 39      lvs, 55 s with the extraction
-                                           ports match
-extracted wiring capacitance               11.2 pF                 frontend.wiring_fF, pex
-wiring on each input line                  0.77 pF (bufp)          extracted netlist
-preamplifier-output INL                    0.015, 0.047, 0.019 LSB frontend_inl at tt, slow, fast
-planted fault (taps r7 and r9 crossed)     caught by LVS, 46 s     faults
-threshold INL, DNL, LSB at tt              0.017 LSB, 0.015 LSB,   thresholds bench, tt, 395 s
-                                           25.48 mV                of CPU
-input bandwidth at slow                    4.14 GHz                bandwidth bench, slow, 518 s
-                                                                   of CPU
+cell size (bounding box)                   1367 um x 205 um        ``make layout``
+area of the layout's extent                0.280 mm2               frontend.area_um2, lvs
+DRC, kit's KLayout deck with extra rules   no violation, 31 s      drc
+LVS                                        match                   lvs, 55 s with the extraction
+extracted wiring capacitance               11.5 pF                 frontend.wiring_fF, pex
+preamplifier-output INL                    0.009, 0.048, 0.029 LSB frontend_inl at tt, slow, fast
+planted fault (taps r7 and r9 crossed)     caught by LVS, 49 s     faults
+threshold INL, DNL, LSB at tt              0.013 LSB, 0.011 LSB,   thresholds bench, tt
+                                           25.23 mV
+input bandwidth at slow                    5.36 GHz                bandwidth bench, slow
 ========================================== ======================= ==============================
 
 The extracted wiring is mostly the two supply nets and the bias line vbn,
-which runs under every tail gate. The mismatch rows of the thresholds bench
-and the other corners of the converter's benches were not run on the
-extracted front end for this revision.
+which runs under every tail gate. The preamplifier tails (180 um by 1.25 um,
+18 fingers) make the cell 20 um taller than with the earlier 90 um by 2.5 um
+tails.

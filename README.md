@@ -34,35 +34,35 @@ capacitance that Magic extracts and the equal MOS fingers merged into m copies
 (layout/merge_fingers.py). The comparators, clock, Gray tree and output
 drivers are still schematics with estimated wire loads. The source column says
 which of the two a figure rests on. Every figure comes from the CI run
-(`JOBS=2 bash .ci/run`, which calls `make check`) of revision f355753 on a clean clone,
+(`JOBS=2 bash .ci/run`, which calls `make check`) of revision 323b364 on a clean clone,
 read from build/signoff/malva/spec/table.md and build/signoff/frontend/spec/table.md,
 unless the run column names another command.
 
 | figure | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
 | code error, 128 codes of a 90% sine at 31/64 fs, 5 GS/s | at most 1 LSB | 1 LSB | all four | extracted front end | conversion bench, CI |
-| ENOB of the same 128 codes | at least 3.5 bit | 3.652 bit (3.826 tt, 3.852 slow_cold, 3.656 fast) | slow | extracted front end | conversion bench, CI |
-| largest distance of a code from the best-fit sine | | 0.698 LSB | fast | extracted front end | conversion bench, CI |
+| ENOB of the same 128 codes | at least 3.5 bit | 3.666 bit (3.678 tt, 3.885 slow, 3.702 fast) | slow_cold | extracted front end | conversion bench, CI |
+| largest distance of a code from the best-fit sine | | 0.720 LSB | tt | extracted front end | conversion bench, CI |
 | latency | 3 cycles | 3 cycles | all four | extracted front end | conversion bench, CI |
 | overrange words wrong (1000 before the step, 0000 after) | 0 | 0 | all four | extracted front end | conversion bench, CI |
-| highest HBT collector-emitter voltage | at most 1.5 V | 1.388 V | slow_cold | extracted front end | conversion bench, CI |
-| highest LV NMOS drain-source voltage | at most 1.2 V | 0.910 V | fast | extracted front end | conversion bench, CI |
-| power at 5 GS/s | at most 800 mW | 510 mW (553 mW at fast) | tt | extracted front end | conversion bench, CI |
-| threshold INL | at most 0.3 LSB | 0.057 LSB | slow_cold | extracted front end | thresholds bench, CI |
-| threshold DNL | at most 0.3 LSB | 0.054 LSB | slow_cold | extracted front end | thresholds bench, CI |
+| highest HBT collector-emitter voltage | at most 1.5 V | 1.387 V | slow_cold | extracted front end | conversion bench, CI |
+| highest LV NMOS drain-source voltage | at most 1.2 V | 0.907 V | fast | extracted front end | conversion bench, CI |
+| power at 5 GS/s | at most 800 mW | 533 mW (581 mW at fast) | tt | extracted front end | conversion bench, CI |
+| threshold INL | at most 0.3 LSB | 0.066 LSB | slow_cold | extracted front end | thresholds bench, CI |
+| threshold DNL | at most 0.3 LSB | 0.066 LSB | slow_cold | extracted front end | thresholds bench, CI |
 | missing codes | 0 | 0 | all four | extracted front end | thresholds bench, CI |
-| threshold INL under mismatch, 30 samples | at most 0.45 LSB | 0.264 LSB | tt, sample 14 | extracted front end | thresholds bench, CI |
-| threshold INL under mismatch, 10 samples | at most 0.45 LSB | 0.228 LSB | slow, sample 4 | extracted front end | thresholds bench, CI |
-| threshold offset at mid-scale, mean and 3 sigma of 30 samples | within 12.5 mV | -7.2 to 8.4 mV (mean 0.58, sigma 2.59 mV) | tt | extracted front end | thresholds bench, CI |
-| preamplifier tail drain less its sized saturation voltage | at least 0.05 V | 0.108 V | slow_cold | extracted front end | thresholds bench, CI |
+| threshold INL under mismatch, 30 samples | at most 0.45 LSB | 0.326 LSB | tt, sample 10 | extracted front end | thresholds bench, CI |
+| threshold INL under mismatch, 10 samples | at most 0.45 LSB | 0.248 LSB in the 8 draws that started; draws 4 and 10 found no operating point | slow, sample 8 | extracted front end | thresholds bench, CI; pending |
+| threshold offset at mid-scale, mean and 3 sigma of 30 samples | within 12.5 mV | -5.3 to 7.5 mV (mean 1.09, sigma 2.14 mV) | tt | extracted front end | thresholds bench, CI |
+| preamplifier tail drain less its sized saturation voltage | at least 0.05 V | 0.315 V | slow_cold | extracted front end | thresholds bench, CI |
 | INL of the preamplifier outputs' zero crossings | at most 0.3 LSB | 0.048 LSB | slow | extracted front end | frontend_inl bench, CI |
-| -3 dB input bandwidth from 50 ohm | at least 4 GHz | 4.14 GHz | slow | extracted front end | bandwidth bench, CI |
-| mid-scale threshold shift, 20 mVpp 100 MHz supply ripple | at most 0.2 LSB | 8.3e-5 LSB | slow_cold | extracted front end | ripple bench, CI |
-| the same, 3 mismatch samples | at most 0.2 LSB | 3.5e-4 LSB | tt | extracted front end | ripple bench, CI |
-| shift at thresholds 1 and 15, no mismatch | | 1.1e-3 LSB (fast) and 2.9e-3 LSB (slow) | | extracted front end | ripple bench, CI |
+| -3 dB input bandwidth from 50 ohm | at least 4 GHz | 5.36 GHz | slow | extracted front end | bandwidth bench, CI |
+| mid-scale threshold shift, 20 mVpp 100 MHz supply ripple | at most 0.2 LSB | 6.5e-5 LSB | slow | extracted front end | ripple bench, CI |
+| the same, 3 mismatch samples | at most 0.2 LSB | 6.7e-4 LSB | tt, sample 1 | extracted front end | ripple bench, CI |
+| shift at thresholds 1 and 15, no mismatch | | 3.0e-3 LSB (threshold 1, slow_cold) and 2.2e-3 LSB (threshold 15, fast) | | extracted front end | ripple bench, CI |
 | Gray tree words wrong (16 codes, overranges, 240 single bubbles) | 0 | 0 | all four | schematic | tree bench, CI |
-| Gray tree output skew | at most 10 ps | 1.0 ps | slow | schematic | tree bench, CI |
-| HBT collector-emitter voltage, clock and input pins open | at most 1.5 V | 1.130 V | fast | extracted front end | open_inputs bench, CI |
+| Gray tree output skew | at most 10 ps | 1.4 ps | slow | schematic | tree bench, CI |
+| HBT collector-emitter voltage, clock and input pins open | at most 1.5 V | 1.161 V | fast | extracted front end | open_inputs bench, CI |
 | front end DRC errors, LVS | 0, match | 0, match | | layout | frontend configuration, CI |
 | model ENOB at 5 GS/s, and the model's thresholds against the transistors | at least 3.4 bit, within 0.1 LSB | not built | slow, every corner | model | see the pending list |
 | monitor logic bench, reset, slack and routing | 0, 0, at least 0 ns, 0 | not built | | | see the pending list |
@@ -73,56 +73,62 @@ run gives:
 
 | corner | 1 LSB at the pins | full scale |
 |---|---|---|
-| tt | 25.41 mV | 406.5 mVpp |
-| slow | 26.65 mV | 426.3 mVpp |
-| slow_cold | 25.78 mV | 412.5 mVpp |
-| fast | 24.12 mV | 385.9 mVpp |
+| tt | 25.23 mV | 403.7 mVpp |
+| slow | 26.53 mV | 424.5 mVpp |
+| slow_cold | 25.80 mV | 412.7 mVpp |
+| fast | 23.85 mV | 381.6 mVpp |
 
-From tt to slow the LSB grows by 4.9%. The ladder's span grows by 4.8%,
-because its rsil segments rise against the 50 ohm sources, and the input
-follower's gain falls by 0.3%. The preamplifier's gain does not set the
-thresholds, which are the zero crossings of its two like pairs. The
-datasheet gives the runs behind that split.
+From tt to slow the LSB grows by 5.1%. With the earlier six-instance
+followers it grew by 4.9%, of which the ladder's span took 4.8%, because its
+rsil segments rise against the 50 ohm sources, and the input follower's gain
+0.3%. The preamplifier's gain does not set the thresholds, which are the zero
+crossings of its two like pairs. The datasheet gives the runs behind that
+split, which was not measured again for the twelve-instance followers.
 
-Ten mismatch samples at slow_cold and at fast, which CI leaves out (`make
-mismatch` on revision f355753, extracted front end, 16.8 CPU minutes), give:
+Ten mismatch samples at slow_cold and at fast, which CI leaves out (the
+thresholds bench with `--samples 10`, as `make mismatch` runs it, on the
+circuits and extracted front end of revision 37c413a; 8.8 CPU minutes at
+fast), give:
 
-| corner | worst INL | offset sigma |
-|---|---|---|
-| slow_cold | 0.189 LSB | 2.97 mV |
-| fast | 0.171 LSB | 2.13 mV |
+| corner | worst INL | offset sigma | offset, mean and 3 sigma |
+|---|---|---|---|
+| slow_cold | 0.319 LSB | 2.32 mV | -6.0 to 7.9 mV |
+| fast | 0.293 LSB | 1.92 mV | -4.9 to 6.7 mV |
 
-The crossed corners (`make crossed`) are recorded in the design review.
-Every bench started and held every row's limit at all six crossings, run on
-revision a8d67b8, whose circuits and crossed benches are those of the CI run.
-The lowest margin was the input bandwidth, 4.05 GHz at the slow process with
-2.625 V and 0 C.
+The crossed corners (`make crossed` on revision 37c413a, with the open-pin
+bench run again with its 2 ps steps) are recorded in the design review. Every
+bench held every row's limit where it ran, but the tree bench did not start
+at R and C bcs, ss, HBT wcs, 2.375 V and 85 C, which stands in the pending
+list (crossed_tree_start). The lowest input bandwidth of a crossing was
+5.18 GHz, at the slow process with 2.625 V and 0 C.
 
 ### Run time
 
-The CPU time of one whole sign-off (`signoff run -j 2` on both configurations,
-with the unit tests, the layout and its extraction, measured by
-`/usr/bin/time` around `make check` in `JOBS=2 bash .ci/run` on a clean clone
-of revision f355753) was 105.1 CPU minutes (6,280 s user and 26 s system),
-within the budget of 120. Its wall time was 56.0 minutes with two jobs, on a
-machine with 8 cores and 23 GiB of memory that ran three other simulations
-beside it for its first 13 minutes. The times of the benches, from the first
-and last file times of each run folder, were:
+The CI run of revision 323b364 (`JOBS=2 bash .ci/run` on a clean clone, with
+`/usr/bin/time` around `make check`) took 127.2 CPU minutes (7,603 s user and
+30 s system) and 67.6 minutes of wall time, on a machine with 8 cores and
+23 GiB of memory. That is over the budget of 120, but it is not a clean
+measurement: two other simulations ran beside it for its first 15 minutes,
+while the four conversion runs were under way, and eight for its last 3
+minutes. The conversion runs took 14.3 minutes each against 10.6 in the CI
+run of revision f355753, which took 105.1 CPU minutes with three simulations
+beside it for 13 minutes. The times of the benches, from the first and last
+file times of each run folder, were:
 
 | bench | runs | minutes, sum | minutes a run, mean |
 |---|---|---|---|
-| conversion | 4 | 42.4 | 10.6 |
-| thresholds | 44 | 28.4 | 0.65 |
-| ripple | 7 | 12.9 | 1.84 |
-| tree | 4 | 9.8 | 2.45 |
-| open_inputs | 1 | 3.5 | 3.5 |
-| bandwidth | 1 | 0.6 | 0.6 |
-| frontend_inl | 3 | 0.4 | 0.13 |
-| tree fault, tree row at tt | 1 | 2.9 | 2.9 |
-| layout fault, frontend LVS | 1 | 0.7 | 0.7 |
+| conversion | 4 | 57.1 | 14.28 |
+| thresholds | 44 | 31.3 | 0.71 |
+| ripple | 7 | 13.7 | 1.96 |
+| tree | 4 | 12.6 | 3.16 |
+| open_inputs | 1 | 3.9 | 3.88 |
+| bandwidth | 1 | 0.5 | 0.45 |
+| frontend_inl | 3 | 0.3 | 0.10 |
 
-The benches add up to 101.6 minutes. The rest (the unit tests, the layout,
-its extraction, DRC and LVS) took about 3.5 minutes.
+The benches add up to 119.4 minutes; the tree fault (175 s), the layout
+fault, the unit tests, the layout, its extraction, DRC and LVS make up the
+rest. A run of the whole sign-off with nothing beside it was not made for
+this revision.
 
 Every bench but the open-pin one starts from a DC operating point, found by
 Newton iteration and gmin stepping from nodesets, with a 200 ns transient from
@@ -131,21 +137,24 @@ transient start) record each trial with its CPU time. The CI run of revision
 274200b, with the transient start on a machine that ran more jobs beside it,
 took 172.6 CPU minutes.
 
-Under mismatch at slow the whole converter now starts in every draw tried.
-`make conversion-mismatch` on revision f355753, with the extracted front end, gave:
+Under mismatch at slow the whole converter starts in every draw tried.
+`make conversion-mismatch` on revision 37c413a, with the extracted front end,
+gave:
 
 | run at slow | code error | ENOB | largest distance from the sine |
 |---|---|---|---|
-| nominal | 1 LSB | 3.652 bit | 0.580 LSB |
-| sample 1 | 1 LSB | 3.469 bit | 0.800 LSB |
-| sample 2 | 1 LSB | 3.578 bit | 0.762 LSB |
-| sample 3 | 1 LSB | 3.611 bit | 0.685 LSB |
-| sample 4 | 1 LSB | 3.527 bit | 0.761 LSB |
+| nominal | 0 LSB | 3.885 bit | 0.471 LSB |
+| sample 1 | 1 LSB | 3.572 bit | 0.755 LSB |
+| sample 2 | 1 LSB | 3.575 bit | 0.887 LSB |
+| sample 3 | 1 LSB | 3.694 bit | 0.796 LSB |
+| sample 4 | 1 LSB | 3.695 bit | 0.600 LSB |
 
-The loss comes mostly from the comparators' thresholds moving one by one
-(5.0 to 7.6 mV rms against nominal), and sample 1 falls below the 3.5 bit
-that conversion_enob sets for the nominal run (design failures, ENOB under
-mismatch at slow).
+Before the input followers were split into twelve instances a side, the
+lowest draw read 3.405 bit (revision a8e4602) and 3.469 bit (revision
+f355753). The draws of those runs fall on other devices, because the
+extracted devices come in another order after each layout change. The design
+failures (ENOB under mismatch at slow) give each comparator's threshold and
+sampling instant in every draw.
 
 ## Getting started
 
