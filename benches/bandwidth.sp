@@ -4,12 +4,30 @@ vd dpos 0 dc 0 ac 1
 .include $ROOT/benches/frontend_track.inc
 
 .control
-* find the operating point by Newton iteration and gmin stepping first, because
-* the AC analysis linearizes a transient operating point wrongly (the gain came
-* out 34 dB low). The transient from rest stays as the last resort.
-optran 1 1 1 100p 200n 0
 * find the -3 dB point of the mid-scale preamplifier
-ac dec 40 100meg 40g
+* The operating point must come from Newton iteration or stepping, because the
+* AC analysis linearizes a transient operating point wrongly (the gain came out
+* 34 dB low), so gain_low_db is printed for every run.
+* start by Newton iteration and stepping from the nodesets, without ngspice's
+* transient fallback, which starts from the failed state and stops
+optran 1 1 1 0 1n 0
+let points = 0
+ac dec 40 100meg 40g >& start.log
+let points = length(frequency) >& start_check.log
+
+* start again from rest where that failed
+* The reset keeps the mismatch draw. The attempt's messages stay in start.log
+* and are printed only when it succeeded.
+if points eq 0
+  echo "start_from_rest = 1"
+  reset
+  optran 0 0 0 100p 200n 0
+  ac dec 40 100meg 40g
+else
+  echo "start_from_rest = 0"
+  shell cat start.log
+end
+
 let gain = db(v(o8p)-v(o8n))
 let gain_low = gain[0]
 meas ac f3db when gain=gain_low-3 fall=1

@@ -64,11 +64,27 @@ clcn clkoutn 0 50f
 .options method=gear reltol=1e-4 klu
 
 .control
-* find the operating point by Newton iteration, then true gmin stepping, from
-* the nodesets. The 200 ns transient from rest stays as the last resort, because
-* the 1 mA bias diode needs that long to charge the tail gates on vbn.
-optran 1 1 1 100p 200n 0
-tran 1p 30n 0 5p
+* convert in steps of up to 5 ps
+* start by Newton iteration and stepping from the nodesets, without ngspice's
+* transient fallback, which starts from the failed state and stops
+optran 1 1 1 0 1n 0
+let points = 0
+tran 1p 30n 0 5p >& start.log
+let points = length(time) >& start_check.log
+
+* start again from rest where that failed
+* The reset keeps the mismatch draw. The attempt's messages stay in start.log
+* and are printed only when it succeeded.
+if points eq 0
+  echo "start_from_rest = 1"
+  reset
+  optran 0 0 0 50p 200n 0
+  tran 1p 30n 0 5p
+else
+  echo "start_from_rest = 0"
+  shell cat start.log
+end
+
 wrdata conversion.txt v(g0p)-v(g0n) v(g1p)-v(g1n) v(g2p)-v(g2n) v(g3p)-v(g3n) v(clkoutp)-v(clkoutn)
 wrdata comparators.txt v(vinp)-v(vinn) v(xdut.c1p)-v(xdut.c1n) v(xdut.c2p)-v(xdut.c2n) v(xdut.o1p)-v(xdut.o1n) v(xdut.o2p)-v(xdut.o2n) v(xdut.o3p)-v(xdut.o3n) v(xdut.o4p)-v(xdut.o4n) v(xdut.o5p)-v(xdut.o5n) v(xdut.o6p)-v(xdut.o6n) v(xdut.o7p)-v(xdut.o7n) v(xdut.o8p)-v(xdut.o8n) v(xdut.o9p)-v(xdut.o9n) v(xdut.o10p)-v(xdut.o10n) v(xdut.o11p)-v(xdut.o11n) v(xdut.o12p)-v(xdut.o12n) v(xdut.o13p)-v(xdut.o13n) v(xdut.o14p)-v(xdut.o14n) v(xdut.o15p)-v(xdut.o15n) v(xdut.t1p)-v(xdut.t1n) v(xdut.t2p)-v(xdut.t2n) v(xdut.t3p)-v(xdut.t3n) v(xdut.t4p)-v(xdut.t4n) v(xdut.t5p)-v(xdut.t5n) v(xdut.t6p)-v(xdut.t6n) v(xdut.t7p)-v(xdut.t7n) v(xdut.t8p)-v(xdut.t8n) v(xdut.t9p)-v(xdut.t9n) v(xdut.t10p)-v(xdut.t10n) v(xdut.t11p)-v(xdut.t11n) v(xdut.t12p)-v(xdut.t12n) v(xdut.t13p)-v(xdut.t13n) v(xdut.t14p)-v(xdut.t14n) v(xdut.t15p)-v(xdut.t15n)
 meas tran supply_ma avg i(vcc) from=3n to=30n

@@ -63,11 +63,27 @@ c15n o15n 0 {cs}
 .save v(vinp) v(vinn) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(o5p) v(o5n) v(o6p) v(o6n) v(o7p) v(o7n) v(o8p) v(o8n) v(o9p) v(o9n) v(o10p) v(o10n) v(o11p) v(o11n) v(o12p) v(o12n) v(o13p) v(o13n) v(o14p) v(o14n) v(o15p) v(o15n)
 
 .control
-* find the operating point as the thresholds bench does
-optran 1 1 1 100p 200n 0
-
 * sweep the input quasi-statically, in steps of up to 200 ps
-tran 20p 22n 0 200p
+* start by Newton iteration and stepping from the nodesets, without ngspice's
+* transient fallback, which starts from the failed state and stops
+optran 1 1 1 0 1n 0
+let points = 0
+tran 20p 22n 0 200p >& start.log
+let points = length(time) >& start_check.log
+
+* start again from rest where that failed
+* The reset keeps the mismatch draw. The attempt's messages stay in start.log
+* and are printed only when it succeeded.
+if points eq 0
+  echo "start_from_rest = 1"
+  reset
+  optran 0 0 0 100p 200n 0
+  tran 20p 22n 0 200p
+else
+  echo "start_from_rest = 0"
+  shell cat start.log
+end
+
 wrdata frontend_inl.txt v(vinp)-v(vinn) v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) v(o4p)-v(o4n) v(o5p)-v(o5n) v(o6p)-v(o6n) v(o7p)-v(o7n) v(o8p)-v(o8n) v(o9p)-v(o9n) v(o10p)-v(o10n) v(o11p)-v(o11n) v(o12p)-v(o12n) v(o13p)-v(o13n) v(o14p)-v(o14n) v(o15p)-v(o15n)
 .endc
 .end

@@ -23,13 +23,27 @@ ven15 en15 0 pwl(0 0 1n 0)
 .save v(vinp) v(vinn) v(xcmp.m8p) v(xcmp.m8n) v(xcmp.m1p) v(xcmp.m1n) v(xcmp.m15p) v(xcmp.m15n)
 
 .control
-* find the operating point by Newton iteration, then true gmin stepping, from
-* the nodesets. The 200 ns transient from rest stays as the last resort, because
-* the 1 mA bias diode needs that long to charge the tail gates on vbn.
-optran 1 1 1 100p 200n 0
-
 * ripple transient, quasi-static at 100 MHz, in steps of up to 100 ps
-tran 10p 14n 0 100p
+* start by Newton iteration and stepping from the nodesets, without ngspice's
+* transient fallback, which starts from the failed state and stops
+optran 1 1 1 0 1n 0
+let points = 0
+tran 10p 14n 0 100p >& start.log
+let points = length(time) >& start_check.log
+
+* start again from rest where that failed
+* The reset keeps the mismatch draw. The attempt's messages stay in start.log
+* and are printed only when it succeeded.
+if points eq 0
+  echo "start_from_rest = 1"
+  reset
+  optran 0 0 0 100p 200n 0
+  tran 10p 14n 0 100p
+else
+  echo "start_from_rest = 0"
+  shell cat start.log
+end
+
 let out = v(xcmp.m8p)-v(xcmp.m8n)
 let pins = v(vinp)-v(vinn)
 meas tran out_up find out at=1.95n
@@ -60,7 +74,27 @@ echo "threshold_shift_lsb = $&threshold_shift_lsb"
 alter @vd[pwl] = [ 0 0 2.3n 0 2.35n 0.01 2.9n 0.01 2.95n -0.01 3.5n -0.01 3.55n 0 16.3n 0 16.35n 0.01 16.9n 0.01 16.95n -0.01 17.5n -0.01 17.55n 0 ]
 alter @ven1[pwl] = [ 0 1 2.2n 1 2.25n 0 ]
 alter @ven15[pwl] = [ 0 0 14n 0 14.05n 1 16.2n 1 16.25n 0 ]
-tran 10p 28.0123n 0 50p
+
+* start the second run as the first
+optran 1 1 1 0 1n 0
+let points = 0
+tran 10p 28.0123n 0 50p >& start2.log
+let points = length(time) >& start2_check.log
+
+* start again from rest where that failed, with the stimulus altered again
+if points eq 0
+  echo "start2_from_rest = 1"
+  reset
+  alter @vd[pwl] = [ 0 0 2.3n 0 2.35n 0.01 2.9n 0.01 2.95n -0.01 3.5n -0.01 3.55n 0 16.3n 0 16.35n 0.01 16.9n 0.01 16.95n -0.01 17.5n -0.01 17.55n 0 ]
+  alter @ven1[pwl] = [ 0 1 2.2n 1 2.25n 0 ]
+  alter @ven15[pwl] = [ 0 0 14n 0 14.05n 1 16.2n 1 16.25n 0 ]
+  optran 0 0 0 100p 200n 0
+  tran 10p 28.0123n 0 50p
+else
+  echo "start2_from_rest = 0"
+  shell cat start2.log
+end
+
 let pins = v(vinp)-v(vinn)
 let out1 = v(xcmp.m1p)-v(xcmp.m1n)
 let out15 = v(xcmp.m15p)-v(xcmp.m15n)

@@ -127,12 +127,27 @@ clorcn orcn 0 50f
 .options method=gear reltol=1e-4 klu
 
 .control
-* find the operating point by Newton iteration, then true gmin stepping, from
-* the nodesets. The 200 ns transient from rest stays as the last resort, because
-* the 1 mA bias diode needs that long to charge the tail gates on vbn.
-optran 1 1 1 100p 200n 0
-set num_threads=1
-tran 2p 53.2n 0 10p
+* run the stimulus in steps of up to 10 ps
+* start by Newton iteration and stepping from the nodesets, without ngspice's
+* transient fallback, which starts from the failed state and stops
+optran 1 1 1 0 1n 0
+let points = 0
+tran 2p 53.2n 0 10p >& start.log
+let points = length(time) >& start_check.log
+
+* start again from rest where that failed
+* The reset keeps the mismatch draw. The attempt's messages stay in start.log
+* and are printed only when it succeeded.
+if points eq 0
+  echo "start_from_rest = 1"
+  reset
+  optran 0 0 0 50p 200n 0
+  tran 2p 53.2n 0 10p
+else
+  echo "start_from_rest = 0"
+  shell cat start.log
+end
+set run_plot = $curplot
 
 * write the differential waves for the checker
 set wr_singlescale
@@ -162,7 +177,7 @@ linearize ck t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 g0 g1 g2 g3 rc
 wrdata tree.dat ck t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 g0 g1 g2 g3 rc
 
 * find the largest collector-emitter voltage of each tree HBT
-setplot tran1
+setplot $run_plot
 let vce = vector(250) * 0
 let vce[0] = vecmax(v(vcc) - v(xdut.b1g0ap))
 let vce[1] = vecmax(v(vcc) - v(xdut.b1g0an))
