@@ -70,11 +70,12 @@ check: setup test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# device tables, lv unit candidates and sizes at tt
+# device tables, lv unit candidates and sizes at tt, and the 50 ohm terminations at tt, slow and fast
 sizing:
 	$(PYTHON) sizing/sweep.py
 	$(PYTHON) sizing/lv_units.py
 	$(PYTHON) sizing/size.py
+	$(PYTHON) sizing/termination.py
 
 # thresholds under mismatch at slow_cold and fast, which CI leaves out
 MISMATCH_CORNERS := slow_cold fast

@@ -17,6 +17,8 @@ SINE = 3.0e-9               # sine starts
 FREQUENCY = 31 / 64
 SAMPLES = 128
 CHECKED = 4                 # overrange words checked on each side of the step
+COMPARATORS = 15
+PIN_VECTORS = ["pins", "c1", "c2"] + [f"o{k}" for k in range(1, COMPARATORS + 1)] + [f"t{k}" for k in range(1, COMPARATORS + 1)]
 
 
 def analyse(instants, codes, end):
@@ -55,6 +57,37 @@ def analyse(instants, codes, end):
     return latency, overrange_errors, record
 
 
+def sine_span():
+    """Clock source edges of the first and the last of the 128 sine samples."""
+    first = FIRST_EDGE + PERIOD * np.ceil((SINE + PERIOD - FIRST_EDGE) / PERIOD + 1e-9)
+    return first, first + (SAMPLES - 1) * PERIOD
+
+
+def pin_swing(time, pins):
+    """Peak-to-peak differential pin voltage over the span of the 128 sine samples, in V."""
+    time = np.asarray(time, dtype=float)
+    pins = np.asarray(pins, dtype=float)
+    start, end = sine_span()
+    if time[0] > start or time[-1] < end:
+        raise ValueError(f"the pin record spans {time[0]:g} to {time[-1]:g} s, not the sine samples' {start:g} to {end:g} s")
+
+    # The peaks are read from the simulator's own points, so refuse steps longer
+    # than a twentieth of a sine period, which could cut a peak by more than 1.2%.
+    inside = (time >= start) & (time <= end)
+    span = np.concatenate([[start], time[inside], [end]])
+    longest = float(np.max(np.diff(span)))
+    if longest > PERIOD / FREQUENCY / 20:
+        raise ValueError(f"the pin record has a {longest * 1e12:.1f} ps step inside the sine span")
+    values = np.concatenate([np.interp([start, end], time, pins), pins[inside]])
+    return float(np.ptp(values))
+
+
+def pin_vpp_mv(folder):
+    """Peak-to-peak pin voltage from the deck's comparators.txt, in mV."""
+    time, waves = read_wrdata(Path(folder) / "comparators.txt", PIN_VECTORS)
+    return 1e3 * pin_swing(time, waves["pins"])
+
+
 def judge(record):
     """Code error and residual in LSB, and ENOB, of the 128 sine codes."""
     return code_error(record, FREQUENCY), max_residual(record, FREQUENCY), enob(record, FREQUENCY)
@@ -72,6 +105,7 @@ def main():
                  for n in range(len(instants))]
         latency, overrange_errors, record = analyse(instants, codes, time[-1])
         error, residual, bits = judge(record)
+        swing = pin_vpp_mv(folder)
     except ValueError as problem:
         sys.exit(f"conversion: {problem}")
 
@@ -82,6 +116,7 @@ def main():
     print(f"code_error_lsb = {error:g}")
     print(f"max_residual_lsb = {residual:.3f}")
     print(f"enob = {bits:.3f}")
+    print(f"pin_vpp_mv = {swing:.1f}")
 
 
 if __name__ == "__main__":

@@ -2,8 +2,8 @@
 .subckt clkin ckp ckn cp cn vbnh vcc vss
 
 * termination and pin bias
-xrtp ckp ctap vss rppd w=6u l=1.02u ; 50 ohm
-xrtn ckn ctap vss rppd w=6u l=1.02u
+xrtp ckp ctap vss rppd w=6u l=0.885u ; 50 ohm at tt, head resistance included
+xrtn ckn ctap vss rppd w=6u l=0.885u
 xrb1 vcc ctap vss rppd w=1u l=2.25u ; 620 ohm and 5.6 kohm hold the pins at vcc - 0.25 V when the source is open
 xrb2 ctap vss vss rppd w=1u l=21.4u
 xct ctap vss cap_cmim w=25u l=25u

@@ -2,8 +2,8 @@
 .subckt inbuf vinp vinn bufp bufn vbnh vcc vss
 
 * termination and centre tap
-xrtp vinp ctap vss rppd w=6u l=1.02u ; 50 ohm, head resistance included
-xrtn vinn ctap vss rppd w=6u l=1.02u
+xrtp vinp ctap vss rppd w=6u l=0.885u ; 50 ohm at tt, head resistance included
+xrtn vinn ctap vss rppd w=6u l=0.885u
 xrb1 vcc ctap vss rppd w=1u l=1.8u ; 500 ohm and 5.7 kohm hold the tap at vcc - 0.2 V when the source is open
 xrb2 ctap vss vss rppd w=1u l=21.8u
 xct ctap vss cap_cmim w=25u l=25u ; 0.94 pF keeps the tap quiet at the clock rate
