@@ -70,8 +70,8 @@ crossed corners, and rows L from drawing the front end.
        clock-held sweeps and the conversion take longer steps, and the tree
        fault aims at a tree row at tt alone, one run. The thresholds bench
        ramps its input instead of solving a DC sweep point by point.
-     - the design failures (Bench run time), which give each bench's CPU time
-       and the count of runs; the measured whole run took 172.6 CPU minutes
+     - the design failures (Bench run time), which give the CPU time that
+       each lever saved; the measured whole run took 172.6 CPU minutes
        (user guide, Run time), so the budget is still open
    * - F8
      - The conversion run overran signoff's default 30-minute limit.
@@ -136,7 +136,7 @@ crossed corners, and rows L from drawing the front end.
        conversion-mismatch`` started and converted the nominal run and all
        four draws.
      - ``make conversion-mismatch``, recorded in the design failures (ENOB
-       under mismatch at slow), with every start trial in Operating point in
+       under mismatch at slow), with the start trials in Operating point in
        place of the transient start
    * - R3
      - Under mismatch the fifteen thresholds moved together with a sigma of

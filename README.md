@@ -85,6 +85,13 @@ rsil segments rise against the 50 ohm sources, and the input follower's gain
 crossings of its two like pairs. The datasheet gives the runs behind that
 split, which was not measured again for the twelve-instance followers.
 
+After the CI run of 323b364 the input, clock and output terminations were
+shortened to 50 ohm at tt (revision 85311f9), which brings the conversion
+bench's sine at the pins from 381.5 to 361.4 mVpp. Its run at tt then read a
+code error of 1 LSB, 3.850 bit, 532.5 mW and 1.308 V. The other rows were not
+run again on the new terminations. The design failures (Terminations above
+50 ohm) give both runs.
+
 Ten mismatch samples at slow_cold and at fast, which CI leaves out (the
 thresholds bench with `--samples 10`, as `make mismatch` runs it, on the
 circuits and extracted front end of revision 37c413a; 8.8 CPU minutes at
@@ -133,7 +140,7 @@ this revision.
 Every bench but the open-pin one starts from a DC operating point, found by
 Newton iteration and gmin stepping from nodesets, with a 200 ns transient from
 rest as the last resort. The design failures (Operating point in place of the
-transient start) record each trial with its CPU time. The CI run of revision
+transient start) give the trials that led to it. The CI run of revision
 274200b, with the transient start on a machine that ran more jobs beside it,
 took 172.6 CPU minutes.
 
@@ -153,8 +160,9 @@ Before the input followers were split into twelve instances a side, the
 lowest draw read 3.405 bit (revision a8e4602) and 3.469 bit (revision
 f355753). The draws of those runs fall on other devices, because the
 extracted devices come in another order after each layout change. The design
-failures (ENOB under mismatch at slow) give each comparator's threshold and
-sampling instant in every draw.
+failures (ENOB under mismatch at slow) give where the ENOB goes, and
+benches/comparator_report.py prints each comparator's threshold and sampling
+instant in every draw.
 
 ## Getting started
 
@@ -187,7 +195,7 @@ Both commands install the Python packages that they import
 | `make mismatch` | ten mismatch samples of the thresholds bench at slow_cold and at fast, with the worst INL and the offset sigma of each (`MISMATCH_JOBS`, 2 by default) |
 | `make crossed` | the thresholds, bandwidth, ripple, tree and open-pin benches at six crossed corners (corners/crossed.toml) |
 | `make layout`, `make plot` | the front end's GDS and its extracted netlist under build/layout, and doc/frontend.png |
-| `make sizing` | the device tables, the LV unit candidates and the sizes |
+| `make sizing` | the device tables, the LV unit candidates, the sizes and the 50 ohm terminations |
 
 ## Ports
 
@@ -211,16 +219,17 @@ An input above full scale reads 1000 (code 15) and one below reads 0000.
 | layout/ | the gdstk script that draws the front end, its kit PCells, the finger merge of its extracted netlist and the plot of doc/frontend.png |
 | benches/ | ngspice testbenches and the scripts that turn their waveforms into figures, and the tree stimulus generator |
 | malva_measure/ | Gray decoding, sine fit, code error, ENOB, threshold extraction, INL, DNL and offset |
-| sizing/ | ngspice sweeps of fT, gm/I, CML delay and LV tail unit candidates, the generated tables, and the sizing script |
+| sizing/ | ngspice sweeps of fT, gm/I, CML delay and LV tail unit candidates, the generated tables, the sizing script and the termination check |
 | signoff/ | the configurations malva and frontend, the locked limits and the pending list |
 | corners/ | the crossed corners, run outside CI by `make crossed` |
 | doc/ | front end layout, design review, design failures and datasheet |
 | tests/ | unit tests, the project's own test records in tests/cases and the planted faults in tests/faults |
 
 `make sizing` sweeps the device tables again, compares LV tail unit
-candidates and prints the sizes, and it passes. The saturation voltage of a
-unit is taken at the knee of its output curve, 95% of the line fitted to the
-saturated part, so the output slope is kept apart. Every LV tail is built
+candidates, prints the sizes and measures the 50 ohm terminations, and it
+passes. The saturation voltage of a unit is taken at the knee of its output
+curve, 95% of the line fitted to the saturated part, so the output slope is
+kept apart. Every LV tail is built
 from a unit of 20 um by 1.25 um (0.162 V at 100 uA, against the 0.20 V rule
 of the plan's 0.15 V and a 0.05 V margin), and the thresholds bench measures
 the preamplifier tails' margin over it (preamp_tail_margin). The design
