@@ -563,9 +563,10 @@ Cause
 Fix
    The six terminations of inbuf, clkin and outdrv are now l = 0.885 um, the
    length on the kit's 5 nm grid nearest 50 ohm at tt and above the kit's
-   minimum rppd length of 0.5 um. The clock loads xrlp and xrln set the clock swing and stay.
-   ``make sizing`` runs sizing/termination.py, which measures the drawn
-   length at tt, slow and fast and fails unless it is the nearest to 50 ohm:
+   minimum rppd length of 0.5 um. The clock loads xrlp and xrln set the clock
+   swing and stay. ``make sizing`` runs sizing/termination.py, which measures
+   the drawn length at tt, slow and fast and fails unless it is the nearest to
+   50 ohm:
 
    ====== ============ ========== ==========
    corner library, C   l 1.02 um  l 0.885 um
