@@ -131,7 +131,7 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
 
     try:
-        # sizes as drawn, one for every termination
+        # read the size of every termination as drawn
         sizes = {cell: terminations((ROOT / "circuits" / f"{cell}.sp").read_text(), cell) for cell in CELLS}
         if len(set(sizes.values())) != 1:
             raise TerminationError(f"the terminations differ between cells: {sizes}")
@@ -159,7 +159,7 @@ def main():
         print(f"termination: FAILED: {error}", file=sys.stderr)
         return 1
 
-    # the drawn length must be the grid length nearest 50 ohm
+    # check that the drawn length is the grid length nearest 50 ohm
     problems = []
     if abs(length - best) > grid / 2:
         problems.append(f"l = {length:g} um gives {measured['tt'][0]:.2f} ohm at tt, {best:g} um comes nearest {TARGET:g} ohm")
