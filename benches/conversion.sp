@@ -1,4 +1,7 @@
 MALVA conversion at 5 GS/s
+* The clock period is a parameter, so the same bench runs at 8 GS/s with
+* --at period=125p.
+.param period=200p
 .include $ROOT/circuits/malva.sp
 .include $ROOT/circuits/frontend.sp
 .include $ROOT/circuits/comparators.sp
@@ -18,19 +21,20 @@ vrbs vrbx 0 1.325
 rrb vrbx vrb 50
 
 * clock, 1 Vpp differential EMF so the terminated pins see 500 mVpp
-vckp ckpx 0 pulse({vdd-0.5} {vdd} 100p 20p 20p 80p 200p)
+vckp ckpx 0 pulse({vdd-0.5} {vdd} {period/2} 20p 20p {period/2-20e-12} {period})
 rckp ckpx ckp 50
-vckn cknx 0 pulse({vdd} {vdd-0.5} 100p 20p 20p 80p 200p)
+vckn cknx 0 pulse({vdd} {vdd-0.5} {period/2} 20p 20p {period/2-20e-12} {period})
 rckn cknx ckn 50
 
-* input: above full scale, a step below it at 1.96 ns, just after a sampling edge so
-* that it settles before the next, then a 90% sine at 31/64 fs from 3 ns
+* input: above full scale, a step below it 50 ps after the tenth sampling edge
+* (1.96 ns at 5 GS/s), so that it settles before the next, then a 90% sine at
+* 31/64 fs from 3 ns
 * The source EMF is twice the pin voltage because the pins are terminated in 50 ohm.
-vsp1 np1 0 pwl(0 {vdd-0.2+0.3} 1.95n {vdd-0.2+0.3} 1.97n {vdd-0.2-0.3} 2.98n {vdd-0.2-0.3} 3.0n {vdd-0.2})
-vsp2 vinpx np1 sin(0 0.18 2.421875g 3.0n)
+vsp1 np1 0 pwl(0 {vdd-0.2+0.3} {9.5*period+50e-12} {vdd-0.2+0.3} {9.5*period+70e-12} {vdd-0.2-0.3} 2.98n {vdd-0.2-0.3} 3.0n {vdd-0.2})
+vsp2 vinpx np1 sin(0 0.18 {31/64/period} 3.0n)
 rsp vinpx vinp 50
-vsn1 nn1 0 pwl(0 {vdd-0.2-0.3} 1.95n {vdd-0.2-0.3} 1.97n {vdd-0.2+0.3} 2.98n {vdd-0.2+0.3} 3.0n {vdd-0.2})
-vsn2 vinnx nn1 sin(0 -0.18 2.421875g 3.0n)
+vsn1 nn1 0 pwl(0 {vdd-0.2-0.3} {9.5*period+50e-12} {vdd-0.2-0.3} {9.5*period+70e-12} {vdd-0.2+0.3} 2.98n {vdd-0.2+0.3} 3.0n {vdd-0.2})
+vsn2 vinnx nn1 sin(0 -0.18 {31/64/period} 3.0n)
 rsn vinnx vinn 50
 
 * converter

@@ -9,11 +9,23 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from malva_measure import code_error, code_from_gray, enob, max_residual, read_wrdata, sample_bits  # noqa: E402
 
+
+
+def run_period():
+    """Clock period of the run: the deck's 200 ps, or the period parameter that signoff sets."""
+    text = os.environ.get("SIGNOFF_PERIOD", "200p").strip().lower()
+    scale = {"p": 1e-12, "n": 1e-9}.get(text[-1:], 1.0)
+    try:
+        return float(text.rstrip("pn")) * scale
+    except ValueError:
+        sys.exit(f"conversion: period parameter '{text}' is not a time")
+
+
 # Bench timing, as set in benches/conversion.sp
-PERIOD = 200e-12
-FIRST_EDGE = 110e-12        # clock source crosses its mid-level here, then every period
-STEP = 1.96e-9              # input steps from above to below full scale
-SINE = 3.0e-9               # sine starts
+PERIOD = run_period()
+FIRST_EDGE = PERIOD / 2 + 10e-12            # clock source crosses its mid-level here, then every period
+STEP = FIRST_EDGE + 9 * PERIOD + 50e-12     # input steps from above to below full scale
+SINE = 3.0e-9                               # sine starts
 FREQUENCY = 31 / 64
 SAMPLES = 128
 CHECKED = 4                 # overrange words checked on each side of the step
