@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CROSSED := fast_hot_low,slow_cold_high,hbt_slow_mos_fast,hbt_fast_mos_slow,passives_slow_fast_devices,passives_fast_slow_devices
 MALVA_PORTS := vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0
 
-.PHONY: all setup build layout plot convert conversion-mismatch test signoff check sizing mismatch crossed clean
+.PHONY: all setup build layout plot convert conversion-mismatch conversion-8g model-compare noise test signoff check sizing mismatch crossed clean
 
 all: build
 
@@ -54,6 +54,23 @@ conversion-mismatch: setup build layout
 	signoff sim $(CONFIG) conversion --corner slow --samples 4 --out build/conversion_mismatch $(SIM_JOBS) || status=1; \
 	$(PYTHON) benches/comparator_report.py build/conversion_mismatch --corner slow || status=1; \
 	exit $$status
+
+# whole converter at 8 GS/s at tt, the transistor counterpart of the model's stretch row
+conversion-8g: setup build layout
+	signoff sim $(CONFIG) conversion --corner tt --at period=125p --out build/conversion_8g
+
+# model against the whole converter on the conversion bench's stimulus, at tt and
+# slow, nominal and in the first mismatch draw
+model-compare: setup build layout
+	status=0; \
+	signoff sim $(CONFIG) conversion --corner tt,slow --samples 1 --out build/model_compare/conversion $(SIM_JOBS) || status=1; \
+	signoff sim $(CONFIG) model --corner tt,slow --samples 1 --out build/model_compare/model $(SIM_JOBS) || status=1; \
+	$(PYTHON) benches/model_compare.py build/model_compare || status=1; \
+	exit $$status
+
+# noise estimate of the comparator from .noise at tt
+noise: setup build layout
+	signoff sim $(CONFIG) noise --corner tt --out build/noise
 
 # unit tests of the measurement code and the checkers
 test: setup

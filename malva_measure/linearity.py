@@ -41,22 +41,23 @@ def extract_thresholds(vin, outputs):
     elif not np.all(steps > 0):
         raise ValueError("input sweep is not strictly monotonic")
 
-    thresholds = np.empty(COMPARATORS)
-    for row, output in enumerate(outputs):
-        comparator = row + 1
-        high = output > 0
-        changes = np.nonzero(high[:-1] != high[1:])[0]
-        if changes.size == 0:
-            raise ValueError(f"comparator {comparator} output never crosses zero")
-        if changes.size > 1:
-            raise ValueError(f"comparator {comparator} output changes sign {changes.size} times")
-        i = changes[0]
-        if high[i]:
-            raise ValueError(f"comparator {comparator} output falls through zero (inverted)")
+    return np.array([rising_crossing(vin, output, f"comparator {row + 1}") for row, output in enumerate(outputs)])
 
-        # Interpolate between the bracketing points
-        thresholds[row] = vin[i] - output[i] * (vin[i + 1] - vin[i]) / (output[i + 1] - output[i])
-    return thresholds
+
+def rising_crossing(vin, output, name):
+    """vin at which output rises through zero, which it must do exactly once over a rising vin."""
+    high = np.asarray(output) > 0
+    changes = np.nonzero(high[:-1] != high[1:])[0]
+    if changes.size == 0:
+        raise ValueError(f"{name} output never crosses zero")
+    if changes.size > 1:
+        raise ValueError(f"{name} output changes sign {changes.size} times")
+    i = changes[0]
+    if high[i]:
+        raise ValueError(f"{name} output falls through zero (inverted)")
+
+    # Interpolate between the bracketing points
+    return vin[i] - output[i] * (vin[i + 1] - vin[i]) / (output[i + 1] - output[i])
 
 
 def threshold_linearity(thresholds):

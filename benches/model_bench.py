@@ -1,0 +1,323 @@
+#!/usr/bin/env python3
+"""Real-number model figures from the front end's own block figures."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from malva_measure import read_wrdata, threshold_linearity  # noqa: E402
+from malva_measure.blocks import apertures, block_figures, rise_time_constant  # noqa: E402
+from malva_measure.linearity import COMPARATORS  # noqa: E402
+from model import simulate  # noqa: E402
+import stress  # noqa: E402
+
+# Stimulus of the front-end deck, EMF in volts behind 2 x 50 ohm
+STEP = (0.3e-9, 0.02)       # small step from mid-scale for the input pole
+STEP_END = 0.8e-9
+FULL = 0.44                 # EMF at the ends of both ramps, about 220 mV at the pins
+RAMP = (2e-9, 42e-9)        # slow ramp, clock held
+FAST_SLOPE = 5.48e9         # 2.74 mV/ps at the pins, the peak slope of the 90% sine
+FAST_RISE = 42.3e-9         # fast ramps through full scale, up and then down, clock held
+FAST_FALL = 42.6e-9
+FAST_TIME = 2 * FULL / FAST_SLOPE
+CLOCK_START = 43.0e-9       # first rising edge of the clock source
+CLOCK_EDGE = 43.8e-9        # the edge whose delay to each sampler is taken, after four cycles
+STOP = 44.0e-9
+PERIOD = 200e-12
+
+# Latch deck
+LATCH_EDGE = 1.0e-9
+LATCH_INPUT = 1e-3
+LATCH_STOP = 1.4e-9
+
+LATENCY = 3                 # cycles, as the tree bench measures and the tree_latency row holds
+EDGE_DELAY = 10e-12         # the clock sources cross mid-level 10 ps into their 20 ps edges
+
+
+def start_block(analysis, step):
+    """Operating point by Newton iteration, or from rest in the same draw where that fails."""
+    return f"""optran 1 1 1 0 1n 0
+let points = 0
+{analysis} >& start.log
+let points = length(time) >& start_check.log
+if points eq 0
+  echo "start_from_rest = 1"
+  reset
+  optran 0 0 0 {step} 200n 0
+  {analysis}
+else
+  echo "start_from_rest = 0"
+  shell cat start.log
+end
+"""
+
+
+def flatten(text, instances):
+    """Names inside a drawn instance as its extracted netlist has them: xfe.xp1.cp becomes xfe.xp1_cp."""
+    for instance in instances:
+        text = re.sub(rf"\b{instance}\.((?:\w+\.)+)(\w+)",
+                      lambda match: f"{instance}.{match[1].replace('.', '_')}{match[2]}", text)
+    return text
+
+
+def drawn_instances(text):
+    """Instances in a deck of the cells that the models configuration draws."""
+    drawn = stress.drawn_cells(ROOT / "signoff" / "malva.toml")
+    return [words[0] for words in (line.split() for line in text.lower().splitlines())
+            if words and words[0].startswith("x") and words[-1] in drawn]
+
+
+def sampler_clock_nets(fixture):
+    """Each sampler's own clock terminals (ckp, ckn) as nets of the fixture."""
+    cells = stress.read_subcircuits(ROOT / "circuits")
+    ports = cells["comparators"]["ports"]
+    line = next(words for words in (line.split() for line in fixture.lower().splitlines())
+                if words and words[0] == "xcmp")
+    nets = dict(zip(ports, line[1:-1]))
+    found = {}
+    for instance, nodes, model in cells["comparators"]["instances"]:
+        if model == "sampler":
+            found[int(instance.removeprefix("xs"))] = (nets[nodes[2]], nets[nodes[3]])
+    if sorted(found) != list(range(1, COMPARATORS + 1)):
+        raise ValueError("the comparator row does not hold samplers xs1 to xs15")
+    return [found[k] for k in range(1, COMPARATORS + 1)]
+
+
+def fixture_text():
+    """The held front end of the thresholds bench, with a clock source that starts at CLOCK_START."""
+    text = (ROOT / "benches" / "frontend_track.inc").read_text()
+    lines = []
+    for line in text.splitlines():
+        if re.match(r"\.include\s+\$ROOT/circuits/frontend\.sp", line):
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    text = "\n".join(lines) + "\n"
+    held = {"vckp ckpx 0 {vdd-0.5}": f"vckp ckpx 0 pulse({{vdd-0.5}} {{vdd}} {CLOCK_START} 20p 20p 80p {PERIOD})",
+            "vckn cknx 0 {vdd}": f"vckn cknx 0 pulse({{vdd}} {{vdd-0.5}} {CLOCK_START} 20p 20p 80p {PERIOD})"}
+    for old, new in held.items():
+        if old not in text:
+            raise ValueError(f"the front-end fixture no longer holds '{old}'")
+        text = text.replace(old, new)
+    return text
+
+
+def front_deck(header, netlist, stop):
+    """The deck that gives every block figure of one draw in one run."""
+    fixture = fixture_text()
+    points = [(0, 0), (STEP[0], 0), (STEP[0] + 1e-12, STEP[1]), (STEP_END, STEP[1]), (STEP_END + 20e-12, -FULL),
+              (RAMP[0], -FULL), (RAMP[1], FULL), (RAMP[1] + 20e-12, -FULL), (FAST_RISE, -FULL),
+              (FAST_RISE + FAST_TIME, FULL), (FAST_FALL, FULL), (FAST_FALL + FAST_TIME, -FULL)]
+    emf = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    outputs = " ".join(f"v(o{k}p)-v(o{k}n)" for k in range(1, COMPARATORS + 1))
+    samplers = " ".join(f"v(xcmp.m{k}p)-v(xcmp.m{k}n)" for k in range(1, COMPARATORS + 1))
+    taps = " ".join(f"v(xfe.r{k})-v(xfe.r{16 - k})" if k != 8 else "v(xfe.r8)-v(xfe.r8)"
+                    for k in range(1, COMPARATORS + 1))
+    clocks = " ".join(f"v({p})-v({n})" for p, n in sampler_clock_nets(fixture))
+    vectors = f"v(dpos) v(vinp)-v(vinn) v(xfe.bufp)-v(xfe.bufn) v(ckp)-v(ckn) {taps} {outputs} {samplers} {clocks}"
+    saved = sorted(set(re.findall(r"v\(([^)]+)\)", vectors)))
+    deck = f"""MALVA front-end block figures
+.include {header}
+.include {netlist}
+vcc vcc 0 {{vdd}}
+vd dpos 0 pwl({emf})
+{fixture}
+.save {' '.join(f'v({node})' for node in saved)}
+
+.control
+{start_block(f"tran 20p {stop} 0 500p", "100p")}
+wrdata front.txt {vectors}
+.endc
+.end
+"""
+    return flatten(deck, drawn_instances(deck))
+
+
+def latch_deck(header, netlist):
+    """A sampler alone, loaded by its slave latch, resolving a 1 mV input after its hold edge."""
+    return f"""MALVA sampler regeneration
+.include {header}
+.include {netlist}
+vcc vcc 0 {{vdd}}
+
+* bias current
+ibs vcc ibx 100u
+rbs ibx ibias 50
+xbias ibias vbn vbnh vcas vcc 0 bias
+
+* input from the preamplifier's level and load, clock at level 1 with 20 ps edges
+vdp dpx 0 {{vdd-0.24+{LATCH_INPUT / 2}}}
+vdn dnx 0 {{vdd-0.24-{LATCH_INPUT / 2}}}
+rdp dpx dp 133
+rdn dnx dn 133
+vckp ckp 0 pwl(0 1.62 {LATCH_EDGE} 1.62 {LATCH_EDGE + 20e-12} 1.29)
+vckn ckn 0 pwl(0 1.29 {LATCH_EDGE} 1.29 {LATCH_EDGE + 20e-12} 1.62)
+xs dp dn ckp ckn qp qn vbn vcc 0 sampler
+xl qp qn ckn ckp tp tn vbn vcc 0 latch
+
+.nodeset v(ibias)=1.07 v(vbn)=0.4 v(vbnh)=0.97 v(vcas)=2.34 v(qp)=2.35 v(qn)=2.35
+.options method=gear reltol=1e-4 klu
+.save v(qp) v(qn)
+
+.control
+{start_block(f"tran 1p {LATCH_STOP} 0 1p", "100p")}
+wrdata latch.txt v(qp)-v(qn)
+.endc
+.end
+"""
+
+
+def simulate_deck(folder, name, text):
+    """Run one deck in ngspice and stop with its log's first error where it failed."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    print(f"model: running {deck.name}", flush=True)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    lines = log.read_text(errors="replace").splitlines()
+    trouble = [line for line in lines if re.match(r"\s*(Error|ERROR)\b", line)
+               or re.search(r"simulation\(s\) aborted|Timestep too small", line)]
+    if done.returncode != 0 or trouble:
+        reason = trouble[0].strip() if trouble else f"exit code {done.returncode}"
+        sys.exit(f"model: {deck.name} failed: {reason}; see {log}")
+    return "\n".join(lines)
+
+
+def start_from_rest(log):
+    found = re.findall(r"(?m)^start_from_rest = ([01])\s*$", log)
+    if len(found) != 1:
+        raise ValueError("the deck did not say how it started")
+    return int(found[0])
+
+
+def front_figures(folder, full):
+    """Block figures, transistor thresholds, input pole and apertures of this draw."""
+    fixture = fixture_text()
+    names = ["emf", "pins", "buffer", "clock"]
+    names += [f"tap{k}" for k in range(1, COMPARATORS + 1)]
+    names += [f"out{k}" for k in range(1, COMPARATORS + 1)]
+    names += [f"sampler{k}" for k in range(1, COMPARATORS + 1)]
+    names += [f"sclock{k}" for k in range(1, COMPARATORS + 1)]
+    time, values = read_wrdata(folder / "front.txt", names)
+    rows = {kind: np.array([values[f"{kind}{k}"] for k in range(1, COMPARATORS + 1)])
+            for kind in ("tap", "out", "sampler", "sclock")}
+
+    # slow ramp, away from its ends
+    ramp = (time > RAMP[0] + 0.2e-9) & (time < RAMP[1] - 0.2e-9)
+    figures = block_figures(values["emf"][ramp], values["pins"][ramp], values["buffer"][ramp],
+                            rows["tap"][:, ramp], rows["out"][:, ramp], rows["sampler"][:, ramp])
+    if not full:
+        return figures, None, None
+
+    # input pole from the small step at mid-scale, seen at the mid-scale preamplifier
+    pole = rise_time_constant(time, rows["out"][7], STEP[0], STEP_END - 20e-12)
+
+    # apertures from the fast ramps, still in track, and the running clock
+    ramps = [(FAST_RISE, FAST_RISE + FAST_TIME + 60e-12, True), (FAST_FALL, FAST_FALL + FAST_TIME + 60e-12, False)]
+    aperture = apertures(time, values["pins"], rows["out"], figures.sampler_offset_v, figures.thresholds_v,
+                         values["clock"], rows["sclock"], CLOCK_EDGE, ramps, pole)
+    return figures, pole, aperture
+
+
+def latch_figures(folder):
+    """Regeneration time constant and settled swing of the sampler."""
+    time, values = read_wrdata(folder / "latch.txt", ["out"])
+    out = np.abs(values["out"])
+    after = time > LATCH_EDGE
+    swing = float(out[-1])
+
+    # Take the growth between 5 and 20% of the swing, above the tracked input
+    # and below the pair's limiting.
+    low = np.nonzero(after & (out > 0.05 * swing))[0]
+    high = np.nonzero(after & (out > 0.2 * swing))[0]
+    if low.size == 0 or high.size == 0:
+        raise ValueError("the sampler output never resolves after its hold edge")
+    tau = (time[high[0]] - time[low[0]]) / np.log(out[high[0]] / out[low[0]])
+    return float(tau), swing
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner, seed = os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", "")
+
+    # Only the slow corner and the nominal runs feed an ENOB row, so the other
+    # draws stop after the held ramp and skip the clocked part and the latch.
+    full = corner == "slow" or not seed
+
+    try:
+        log = simulate_deck(folder, "front", front_deck(header, netlist, STOP if full else RAMP[1]))
+        started_from_rest = start_from_rest(log)
+        figures, pole, aperture = front_figures(folder, full)
+        if full:
+            latch_log = simulate_deck(folder, "latch", latch_deck(header, netlist))
+            started_from_rest = max(started_from_rest, start_from_rest(latch_log))
+            tau, swing = latch_figures(folder)
+        else:
+            # A slow ramp through the model does not depend on the pole, the
+            # apertures or the regeneration, which these runs do not measure,
+            # so round values stand in for them.
+            pole, aperture, tau, swing = 30e-12, np.zeros(COMPARATORS), 5e-12, 0.3
+
+        # model parameters of this draw
+        params = folder / "model.params"
+        simulate.write_params(params, {
+            "termination_ohm": figures.termination_ohm,
+            "buffer_gain": figures.buffer_gain,
+            "buffer_offset_v": figures.buffer_offset_v,
+            "pole_s": pole,
+            "tap_difference_v": list(figures.tap_difference_v),
+            "preamp_offset_v": list(figures.preamp_offset_v),
+            "preamp_gain": list(figures.preamp_gain),
+            "sampler_offset_v": list(figures.sampler_offset_v),
+            "aperture_s": list(aperture),
+            "tau_s": tau,
+            "swing_v": swing,
+            "latency_cycles": LATENCY,
+            "seed": int(seed or 0) + 1,
+        })
+
+        # thresholds through the model against the transistors'
+        print("model: thresholds by a slow ramp through the model", flush=True)
+        model_thresholds = np.asarray(simulate.thresholds(params, folder / "thresholds"))
+        lsb = threshold_linearity(figures.thresholds_v).lsb_mv * 1e-3
+        error = np.abs(model_thresholds - figures.thresholds_v) / lsb
+        if full:
+            print("model: ENOB at 5 and 8 GS/s over 16 phases", flush=True)
+            enob5 = simulate.enob(params, 5e9, folder / "enob5")
+            enob8 = simulate.enob(params, 8e9, folder / "enob8")
+    except ValueError as error_text:
+        sys.exit(f"model: {error_text}")
+
+    # report
+    print(f"start_from_rest = {started_from_rest}")
+    print(f"termination_ohm = {figures.termination_ohm:.3f}")
+    print(f"buffer_gain = {figures.buffer_gain:.5f}")
+    print(f"buffer_offset_mv = {figures.buffer_offset_v * 1e3:.4f}")
+    for k in range(COMPARATORS):
+        print(f"threshold{k + 1}_mv = {figures.thresholds_v[k] * 1e3:.3f}")
+        print(f"threshold{k + 1}_error_lsb = {error[k]:.4f}")
+    print(f"threshold_error_lsb = {error.max():.4f}")
+    if full:
+        print(f"pole_ps = {pole * 1e12:.3f}")
+        print(f"tau_ps = {tau * 1e12:.3f}")
+        print(f"swing_v = {swing:.4f}")
+        print(f"aperture_min_ps = {aperture.min() * 1e12:.3f}")
+        print(f"aperture_max_ps = {aperture.max() * 1e12:.3f}")
+        print(f"enob = {enob5.lowest:.4f}")
+        print(f"enob_mean = {enob5.mean:.4f}")
+        print(f"enob_highest = {enob5.highest:.4f}")
+        print(f"sinad_db = {enob5.sinad_db:.3f}")
+        print(f"enob_8gsps = {enob8.lowest:.4f}")
+        print(f"enob_8gsps_mean = {enob8.mean:.4f}")
+        print(f"enob_8gsps_highest = {enob8.highest:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,161 @@
+# Block figures of the front end for the real-number model
+
+from typing import NamedTuple
+
+import numpy as np
+
+from .linearity import COMPARATORS, extract_thresholds, rising_crossing
+
+SOURCE_OHM = 50.0
+GAIN_SPAN = 0.02            # bufp - bufn either side of a preamplifier crossing for its gain
+
+
+class BlockFigures(NamedTuple):
+    termination_ohm: float
+    buffer_gain: float
+    buffer_offset_v: float
+    tap_difference_v: np.ndarray
+    preamp_offset_v: np.ndarray
+    preamp_gain: np.ndarray
+    sampler_offset_v: np.ndarray
+    thresholds_v: np.ndarray
+
+
+def _finite(name, values):
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds a non-finite value")
+    return values
+
+
+def crossings(time, wave, level=0.0, rising=True):
+    """Times at which wave passes level in the given direction, interpolated linearly."""
+    time, wave = _finite("time", time), _finite("wave", wave) - level
+    if time.shape != wave.shape or time.size < 2:
+        raise ValueError("time and wave need the same length of two or more points")
+    above = wave > 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    return time[index] - wave[index] * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+
+
+def first_crossing(time, wave, level, rising, start, end, what):
+    """The first crossing of level between start and end, or ValueError naming what."""
+    found = crossings(time, wave, level, rising)
+    found = found[(found >= start) & (found <= end)]
+    if found.size == 0:
+        raise ValueError(f"{what} does not cross {level:g} between {start:g} and {end:g} s")
+    return float(found[0])
+
+
+def block_figures(emf, pins, buffer, taps, outputs, samplers):
+    """Input buffer, preamplifier and sampler figures from a slow ramp with the samplers in track.
+
+    emf and pins are the differential source EMF and pin voltage, buffer is
+    bufp - bufn, taps holds r_k - r_(16-k), outputs the preamplifier outputs
+    and samplers the sampler outputs, one row for each comparator, all on
+    the points of one rising ramp. Each preamplifier's offset and gain are
+    taken where its output crosses zero, and each sampler's offset is the
+    preamplifier output where the sampler's own output crosses zero.
+    """
+    emf, pins, buffer = _finite("emf", emf), _finite("pins", pins), _finite("buffer", buffer)
+    taps, outputs, samplers = (_finite(name, rows) for name, rows in
+                               (("taps", taps), ("outputs", outputs), ("samplers", samplers)))
+    shape = (COMPARATORS, pins.size)
+    if emf.shape != pins.shape or buffer.shape != pins.shape:
+        raise ValueError("emf, pins and buffer differ in length")
+    if taps.shape != shape or outputs.shape != shape or samplers.shape != shape:
+        raise ValueError(f"taps, outputs and samplers must have shape {shape}")
+    if not np.all(np.diff(pins) > 0):
+        raise ValueError("pin voltage does not rise strictly over the ramp")
+
+    # termination from the pins against the EMF behind 50 ohm
+    share = np.polyfit(emf, pins, 1)[0]
+    if not 0 < share < 1:
+        raise ValueError(f"pins take {share:g} of the EMF")
+    termination = SOURCE_OHM * share / (1 - share)
+
+    # input buffer line
+    buffer_gain, buffer_offset = np.polyfit(pins, buffer, 1)
+
+    tap_difference = np.empty(COMPARATORS)
+    preamp_offset = np.empty(COMPARATORS)
+    preamp_gain = np.empty(COMPARATORS)
+    sampler_offset = np.empty(COMPARATORS)
+    for row in range(COMPARATORS):
+        comparator = row + 1
+
+        # preamplifier crossing, offset and gain
+        at = rising_crossing(pins, outputs[row], f"preamplifier {comparator}")
+        tap_difference[row] = np.interp(at, pins, taps[row])
+        crossing = np.interp(at, pins, buffer)
+        preamp_offset[row] = crossing - tap_difference[row]
+        near = np.abs(buffer - crossing) <= GAIN_SPAN
+        if np.count_nonzero(near) < 2:
+            raise ValueError(f"preamplifier {comparator} has fewer than two points near its crossing")
+        preamp_gain[row] = np.polyfit(buffer[near], outputs[row][near], 1)[0]
+        if not preamp_gain[row] > 0:
+            raise ValueError(f"preamplifier {comparator} has gain {preamp_gain[row]:g} at its crossing")
+
+    # sampler offsets at the samplers' own crossings
+    thresholds = extract_thresholds(pins, samplers)
+    for row in range(COMPARATORS):
+        sampler_offset[row] = np.interp(thresholds[row], pins, outputs[row])
+
+    return BlockFigures(float(termination), float(buffer_gain), float(buffer_offset), tap_difference,
+                        preamp_offset, preamp_gain, sampler_offset, thresholds)
+
+
+def rise_time_constant(time, wave, start, end):
+    """Time constant of a single pole with the 10 to 90% rise time of a step that starts at start.
+
+    The wave's value just before start is its base and its value at end its
+    final value; a falling step is turned around.
+    """
+    time, wave = _finite("time", time), _finite("wave", wave)
+    if not time[0] < start < end <= time[-1]:
+        raise ValueError(f"step window {start:g} to {end:g} s lies outside the record")
+    base, final = np.interp(start, time, wave), np.interp(end, time, wave)
+    if base == final:
+        raise ValueError("the wave does not move in the step window")
+    fraction = (wave - base) / (final - base)
+    low = first_crossing(time, fraction, 0.1, True, start, end, "the step")
+    high = first_crossing(time, fraction, 0.9, True, start, end, "the step")
+    return (high - low) / np.log(9)
+
+
+def apertures(time, pins, outputs, sampler_offset, thresholds, pin_clock, sampler_clocks, edge, ramps, pole):
+    """Each comparator's sampling instant after the clock edge at the pins, for the model.
+
+    In a fast ramp through full scale, comparator k's input delay is the time
+    from the pins crossing its threshold to its preamplifier output crossing
+    its sampler's offset. ramps holds (start, end, rising) for each ramp, and
+    the delays of a rising and a falling ramp are averaged, because a sine
+    passes every threshold both ways. The sampler holds where its own clock
+    terminals cross (sampler_clocks holds one row of ckp - ckn for each
+    sampler, which falls at the hold), after the rising pin clock edge nearest
+    edge. The model's single pole already delays the input by pole, so
+    aperture = clock delay - input delay + pole.
+    """
+    time, pins, pin_clock = _finite("time", time), _finite("pins", pins), _finite("pin clock", pin_clock)
+    outputs, sampler_clocks = _finite("outputs", outputs), _finite("sampler clocks", sampler_clocks)
+    if not ramps:
+        raise ValueError("no ramp given")
+    edges = crossings(time, pin_clock, 0.0, True)
+    if edges.size == 0:
+        raise ValueError("the pin clock never rises")
+    pin_edge = float(edges[np.argmin(np.abs(edges - edge))])
+
+    result = np.empty(COMPARATORS)
+    for row in range(COMPARATORS):
+        comparator = row + 1
+        delays = []
+        for start, end, rising in ramps:
+            reached = first_crossing(time, pins, thresholds[row], rising, start, end, "the pin ramp")
+            seen = first_crossing(time, outputs[row], sampler_offset[row], rising, reached - 20e-12, end,
+                                  f"preamplifier {comparator} output")
+            delays.append(seen - reached)
+        hold = first_crossing(time, sampler_clocks[row], 0.0, False, pin_edge, pin_edge + 150e-12,
+                              f"sampler {comparator} clock")
+        result[row] = (hold - pin_edge) - np.mean(delays) + pole
+    return result
