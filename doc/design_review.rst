@@ -8,7 +8,8 @@ benches and runs on clean clones (rows R), and the plan for the drawn front end
 and the model was read against the budgets (rows D). Each finding below was
 worked through with a concrete case. The table gives the failing case, its
 severity, the fix, and the test or run that covers it. Rows C come from the
-crossed corners, and rows L from drawing the front end.
+crossed corners, rows L from drawing the front end, and rows E from a reading
+of the model plan against the drawn front end and a CI run of it.
 
 .. list-table::
    :header-rows: 1
@@ -236,10 +237,9 @@ crossed corners, and rows L from drawing the front end.
        self-heating HBT in gmin stepping), so threshold_inl_mismatch_slow
        has no value for them. The eight others gave 0.248 LSB at most.
      - serious
-     - Not fixed. A start without gmin stepping failed in every draw. A
-       200 ns transient from rest started all ten (worst INL 0.391 LSB) but
-       would add about 22 CPU minutes to CI.
-     - pending (threshold_inl_mismatch_slow), design failures (Start of the
+     - Fixed with E1. All ten draws start, samples 4 and 10 from rest, and
+       the worst INL is 0.391 LSB (sample 10).
+     - threshold_inl_mismatch_slow row, design failures (Start of the
        thresholds bench under mismatch at slow)
    * - D3
      - Inside the drawn front end node names become flat, and
@@ -276,9 +276,10 @@ crossed corners, and rows L from drawing the front end.
      - The 4 mA line and the short start were not adopted. The benches now
        start from a DC operating point (the open-pin bench from the 200 ns
        transient). On revision a8d67b8, with the previous LV unit, every
-       bench started at all six crossings and held every row's limit. On
-       the revision that CI judges, one crossing of the tree bench does not
-       start (C3), and every other run holds its limits (table below).
+       bench started at all six crossings and held every row's limit. With
+       the LV unit of 20 um by 1.25 um one crossing of the tree bench did not
+       start (C3) until the start of E1, and every other run held its limits
+       (table below).
      - ``make crossed``, recorded below
    * - C2
      - The lowest input bandwidth of any corner tried is 5.18 GHz, at the
@@ -296,9 +297,11 @@ crossed corners, and rows L from drawing the front end.
        state. A transient start from rest works there but fails at two other
        crossings.
      - moderate
-     - Not fixed. The tree bench keeps the operating-point start, which
-       works at the four locked corners and the five other crossings.
-     - pending (crossed_tree_start), ``make crossed``
+     - Fixed with E1: the operating point first, and a start from rest only
+       where it fails. The crossing starts from rest and holds every tree row
+       (0 words wrong, skew 1 ps, vce 1.146 V, tail drain 0.631 V).
+     - ``signoff sim corners/crossed.toml tree --corner
+       passives_fast_slow_devices``, table below
    * - C4
      - The open-pin bench stopped 0.9 ns into its transient at R and C wcs,
        ff, HBT bcs, 2.625 V, 0 C, with "timestep too small" in the clock
@@ -307,6 +310,67 @@ crossed corners, and rows L from drawing the front end.
      - Its steps are held to 2 ps instead of 5 ps. It then runs at every
        crossing, and at fast reads 1.161 V against 1.130 V with 5 ps steps.
      - open_inputs row at fast, ``make crossed``
+
+   * - E1
+     - The model bench carries the bias, front end, samplers and clock of the
+       thresholds bench, so it meets the same failed starts. At two failures
+       in ten, all ten slow draws of model_enob start with probability 0.11.
+     - serious
+     - Every bench that carries the front end, the model's own deck and the
+       tree bench first find the operating point by Newton iteration and
+       stepping with ngspice's transient fallback off, and only where that
+       fails reset the circuit (same draw) and start from rest. The model's
+       decks write the extracted front end's flat names.
+     - threshold_inl_mismatch_slow and model rows, a test of every name in
+       the model's deck against ``signoff extract``
+   * - E2
+     - 27 model runs by the filed recipe would cost 40 to 56 CPU minutes and
+       put one CI run over 180.
+     - serious
+     - One transient a draw: the held ramp, the fast ramps and 1 ns of clock.
+       Runs that feed only model_thresholds (tt, slow_cold and fast) stop
+       after the held ramp and skip the latch deck and the model's ENOB.
+     - the CPU time of the CI run in the user guide
+   * - E3
+     - At fin = 31/64 fs any record holds 64 phases, so an ideal quantizer
+       reads 3.61 to 3.83 bit by its offset alone, and the model's ENOB would
+       hang on the start phase and on the amplitude convention.
+     - serious
+     - model.enob is the lowest of 16 start phases across one phase step,
+       with the mean and the highest printed. The model takes the conversion
+       bench's 0.36 V of EMF behind 2 x 50 ohm into its corner's own
+       termination.
+     - model_enob, model_enob_8gsps, a test of the lowest ENOB over phases
+   * - E4
+     - A sampler with its clock pair crossed holds through the held ramp, so
+       the model run voids, and no model figure moves.
+     - serious
+     - Each aperture is taken at its own sampler's clock terminals. The
+       planted fault loads clock branch b with 600 fF in place of 60 fF, so
+       samplers 9 to 15 hold late.
+     - model_enob_tt row and its fault
+   * - E5
+     - Dividing the tap difference by the preamplifier's gain puts threshold
+       15 at slow 1.8 LSB off.
+     - moderate
+     - threshold_k = [(r_k - r_16-k) + P_k + S_k/G_k - B_off]/B_gain, in the
+       model's own equations.
+     - model_thresholds, a test with gains of 0.8 and 1.3 in both orders
+   * - E6
+     - The design failures had grown to 2,160 lines of trial logs.
+     - moderate
+     - Each note gives what failed, its cause, its fix and its run in a few
+       lines, and the user guide keeps only the latest CI run.
+     - reading
+   * - E7
+     - The 50 ohm terminations read 55.8 ohm at tt, because the kit puts a
+       head resistance at each end of an rppd, so the conversion bench's
+       90% sine reached the pins as 95% of full scale.
+     - moderate
+     - Every 50 ohm rppd is 0.885 um long (49.94 ohm at tt), checked by
+       ``make sizing``. The pins see 361.4 mVpp at tt.
+     - conversion rows, pin_vpp_mv of the conversion bench, design failures
+       (Terminations above 50 ohm)
 
 Crossed corners
 ---------------
@@ -377,14 +441,14 @@ kinds, and corner models that a crossing does not name are typical.
      - 0, 1.0
      - 0, 0.8
      - 0, 0.9
-     - did not start
+     - 0, 1 (revision 55d01d5, from rest)
    * - tree HBT vce (1.5 V), lowest tail drain (0.3 V)
      - 1.13, 0.69
      - 1.33, 0.74
      - 1.26, 0.48
      - 1.19, 0.94
      - 1.35, 0.73
-     - did not start
+     - 1.15, 0.63 (revision 55d01d5, from rest)
    * - open pins: HBT vce (1.5 V), LV vds (1.2 V)
      - 1.07, 0.80
      - 1.22, 0.85

@@ -474,12 +474,27 @@ Cause
    failed state. Sample 4's log names a base node of an input follower and a
    preamplifier cascode.
 Fix
-   None yet. With ``signoff sim signoff/malva.toml thresholds --corner slow
-   --samples 10 -j 4`` in copies, ``optran 1 0 1`` started no run, and a
-   200 ns transient from rest alone started all eleven (worst INL 0.391 LSB,
-   sample 10) but would add about 22 CPU minutes to CI. A start that falls
-   back to the transient only when the operating point fails was not built.
-   The row stands in the pending list.
+   ngspice's transient fallback cannot start again from rest, and signoff
+   voids a run whose log holds a failed analysis. Each bench that carries the
+   front end, and the tree bench, now runs its analysis first with Newton
+   iteration, gmin and source stepping and the transient fallback off
+   (``optran 1 1 1 0 1n 0``), with that attempt's messages redirected to
+   start.log. Where it leaves no points, the circuit is reset, which keeps
+   the mismatch draw, and the analysis runs again after a 200 ns transient
+   from rest (``optran 0 0 0 100p 200n 0``). The run prints
+   start_from_rest. ``signoff sim signoff/malva.toml thresholds --corner slow
+   --samples 10 -j 4`` (before the terminations were shortened) started all
+   ten draws, samples 4 and 10 from rest, with a worst INL of 0.391 LSB
+   (sample 10). Sample 1 gave the same thresholds to 0.0002 mV when it was
+   forced through the reset and the start from rest, so the draw stays. A
+   draw that needs the start from rest takes about 110 s of CPU against 42 s.
+
+   Tried without success at slow, on the nominal run and sample 4: gmin of
+   1e-10, 1e-9 and 1e-6, rshunt of 1 Gohm and 1,000 Newton iterations (the
+   matrix is singular at the first iteration, at a dummy HBT's internal base),
+   the dummies taken out (singular at a latch HBT's thermal node), spice3 gmin
+   stepping (NaN), and a start from rest at 500 ps or 1 ns steps (timestep too
+   small in sample 4, and at 1 ns in the nominal run too).
 
 Bench starts at the crossed corners
 -----------------------------------
@@ -494,12 +509,15 @@ Cause
    decides. Earlier, the bandwidth bench failed at fast_hot_low in the same
    way.
 Fix
-   A 200 ns transient from rest started the tree bench at that crossing, but
-   not at two others where the operating point does, so the tree bench keeps
-   the operating point and the crossing stands in the pending list
-   (crossed_tree_start). The open-pin bench steps at 2 ps (revision 323b364),
-   and with that it ran at every crossing and held its rows, as the user guide
-   records.
+   A 200 ns transient from rest alone started the tree bench at that
+   crossing, but not at two others where the operating point does. The start
+   of the note above serves both: ``signoff sim corners/crossed.toml tree
+   --corner passives_fast_slow_devices`` (revision 55d01d5) started from rest
+   and gave 0 words wrong, skew 1 ps, vce 1.146 V and a lowest tail drain of
+   0.631 V. The tree bench had selected its run's plot by the name tran1,
+   which the restart renames, so it now keeps the name of its own plot. The
+   open-pin bench steps at 2 ps (revision 323b364), and with that it ran at
+   every crossing and held its rows.
 
 Response at 2.42 GHz at slow
 ----------------------------
