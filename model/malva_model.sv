@@ -31,26 +31,28 @@ module malva_model (
 
     bit ready = 0;
     bit keep_history = 0;
+    real earliest_aperture_s = 1e300;
     int draws;
 
     // Every change of emf touches this state, and Icarus loads a word of a real array several
     // times faster than a real variable, so the state is kept as one array with named words.
     localparam int PIN_RATIO = 0, START_TIME = 1, LAST_TIME = 2, LAST_PIN = 3, FILTERED = 4, STEP = 5,
-                   DECAY = 6, LAG = 7, PENDING = 8, NOW = 9, PIN = 10, STATE_WORDS = 11;
+                   DECAY = 6, LAG = 7, PENDING = 8, NOW = 9, PIN = 10, RECORD_FROM = 11, STATE_WORDS = 12;
     real input_state [STATE_WORDS];
     int changes = 0;
 
-    // input history, kept only when an aperture is negative
+    // Input history for negative apertures. After the first two clock edges it is kept only from
+    // a tenth of a period before the next edge is due, less the earliest aperture, which saves most of its cost.
     real history_time [HISTORY];
     real history_pin [HISTORY];
     real history_filtered [HISTORY];
+    int window_first = 0;
 
     // samples in flight
     real edge_time [PIPELINE];
     real regeneration_s [PIPELINE];
     real sampled [PIPELINE][1:COMPARATORS];
-    bit resolved [PIPELINE][1:COMPARATORS];
-    int waiting [PIPELINE];
+    logic [1:COMPARATORS] resolved [PIPELINE];
     int taken = 0;
     int decided = 0;
 
@@ -187,9 +189,10 @@ module malva_model (
         for (int k = 1; k <= COMPARATORS; k++) begin
             if (!(preamp_gain[k] > 0.0))
                 $fatal(1, "malva_model: preamp_gain of comparator %0d must be positive", k);
-            if (aperture_s[k] < 0.0)
-                keep_history = 1;
+            if (aperture_s[k] < earliest_aperture_s)
+                earliest_aperture_s = aperture_s[k];
         end
+        keep_history = earliest_aperture_s < 0.0;
     endtask
 
     // input pole
@@ -203,10 +206,13 @@ module malva_model (
     function automatic real history_at(real instant);
         int low, high, middle, here, next;
         low = changes > HISTORY ? changes - HISTORY : 0;
+        if (window_first > low)
+            low = window_first;
         high = changes - 1;
         if (instant < history_time[low % HISTORY]) begin
             if (low != 0)
-                $fatal(1, "malva_model: an aperture reaches back beyond the stored input at %g s", instant);
+                $fatal(1, "malva_model: no input stored at %g s for a negative aperture (clk edge early or aperture too long)",
+                       instant);
             return history_pin[0];
         end
 
@@ -233,15 +239,21 @@ module malva_model (
         input_state[LAST_PIN] = pin;
         input_state[FILTERED] = pin;
         input_state[STEP] = -1.0;
-        changes = 1;
-        history_time[0] = now;
-        history_pin[0] = pin;
-        history_filtered[0] = pin;
+        changes = 0;
+        record_history();
+    endtask
+
+    task automatic record_history();
+        int here;
+        here = changes % HISTORY;
+        history_time[here] = input_state[LAST_TIME];
+        history_pin[here] = input_state[LAST_PIN];
+        history_filtered[here] = input_state[FILTERED];
+        changes++;
     endtask
 
     // v_pin = emf R / (R + 50), and v_f integrated exactly over the straight segment since the last change
     task automatic follow_input();
-        int here;
         forever @(emf) begin
             input_state[NOW] = $realtime * 1e-12;
             input_state[PIN] = emf * input_state[PIN_RATIO];
@@ -254,6 +266,10 @@ module malva_model (
             end else begin
                 if (input_state[NOW] >= input_state[PENDING])
                     resolve_pending();
+                if (input_state[NOW] >= input_state[RECORD_FROM] && input_state[LAST_TIME] < input_state[RECORD_FROM]) begin
+                    window_first = changes;
+                    record_history();
+                end
                 if (input_state[NOW] - input_state[LAST_TIME] != input_state[STEP]) begin
                     input_state[STEP] = input_state[NOW] - input_state[LAST_TIME];
                     input_state[DECAY] = $exp(-input_state[STEP] / pole_s);
@@ -265,13 +281,8 @@ module malva_model (
                 input_state[LAST_TIME] = input_state[NOW];
                 input_state[LAST_PIN] = input_state[PIN];
             end
-            if (keep_history) begin
-                here = changes % HISTORY;
-                history_time[here] = input_state[LAST_TIME];
-                history_pin[here] = input_state[LAST_PIN];
-                history_filtered[here] = input_state[FILTERED];
-                changes++;
-            end
+            if (input_state[NOW] >= input_state[RECORD_FROM])
+                record_history();
         end
     endtask
 
@@ -280,20 +291,24 @@ module malva_model (
     // instants passed by the segment from the last change to this one
     task automatic resolve_pending();
         int here;
-        real instant, slope;
+        real instant, slope, last_instant, last_value;
         slope = (input_state[PIN] - input_state[LAST_PIN]) / (input_state[NOW] - input_state[LAST_TIME]);
+        last_instant = -1e300;
         input_state[PENDING] = 1e300;
         for (int sample = decided; sample < taken; sample++) begin
             here = sample % PIPELINE;
-            if (waiting[here] > 0)
+            if (resolved[here] != '1)
                 for (int k = 1; k <= COMPARATORS; k++)
                     if (!resolved[here][k]) begin
                         instant = edge_time[here] + aperture_s[k];
                         if (instant <= input_state[NOW]) begin
-                            sampled[here][k] = pole_response(input_state[FILTERED], input_state[LAST_PIN],
-                                                             slope, instant - input_state[LAST_TIME]);
+                            if (instant != last_instant) begin
+                                last_instant = instant;
+                                last_value = pole_response(input_state[FILTERED], input_state[LAST_PIN], slope,
+                                                           instant - input_state[LAST_TIME]);
+                            end
+                            sampled[here][k] = last_value;
                             resolved[here][k] = 1;
-                            waiting[here]--;
                         end else if (instant < input_state[PENDING])
                             input_state[PENDING] = instant;
                     end
@@ -307,21 +322,24 @@ module malva_model (
         here = taken % PIPELINE;
         edge_time[here] = sampling_edge;
         regeneration_s[here] = -1.0;
-        waiting[here] = 0;
+        resolved[here] = '0;
+        taken++;
+        if (sampling_edge + earliest_aperture_s > input_state[LAST_TIME]) begin
+            if (sampling_edge + earliest_aperture_s < input_state[PENDING])
+                input_state[PENDING] = sampling_edge + earliest_aperture_s;
+            return;
+        end
+
         for (int k = 1; k <= COMPARATORS; k++) begin
             instant = sampling_edge + aperture_s[k];
-            resolved[here][k] = instant <= input_state[LAST_TIME];
             if (instant < input_state[LAST_TIME])
                 sampled[here][k] = history_at(instant);
             else if (instant == input_state[LAST_TIME])
                 sampled[here][k] = input_state[FILTERED];
-            else begin
-                waiting[here]++;
-                if (instant < input_state[PENDING])
-                    input_state[PENDING] = instant;
-            end
+            else if (instant < input_state[PENDING])
+                input_state[PENDING] = instant;
+            resolved[here][k] = instant <= input_state[LAST_TIME];
         end
-        taken++;
     endtask
 
     // preamplifier, sampler and latch
@@ -372,6 +390,11 @@ module malva_model (
                 gray <= word;
             end
             take_sample($realtime * 1e-12);
+
+            // the next edge may come a tenth of a period early
+            if (keep_history && taken >= 2)
+                input_state[RECORD_FROM] = edge_time[(taken - 1) % PIPELINE] + earliest_aperture_s
+                                           + 0.9 * (edge_time[(taken - 1) % PIPELINE] - edge_time[(taken - 2) % PIPELINE]);
         end
 
     // the slave latch takes the decision on the falling edge
@@ -385,6 +408,7 @@ module malva_model (
         draws = seed;
         input_state[PIN_RATIO] = termination_ohm / (termination_ohm + SOURCE_OHM);
         input_state[PENDING] = 1e300;
+        input_state[RECORD_FROM] = keep_history ? -1e300 : 1e300;
         start_at_rest($realtime * 1e-12, emf * input_state[PIN_RATIO]);
         ready = 1;
         follow_input();
