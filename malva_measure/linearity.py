@@ -10,6 +10,12 @@ COMPARATORS = 15
 MID_SCALE = 8
 
 
+class Transition(NamedTuple):
+    threshold: float
+    lowest_high: float
+    highest_low: float
+
+
 class Linearity(NamedTuple):
     inl_lsb: float
     dnl_lsb: float
@@ -57,6 +63,47 @@ def extract_thresholds(vin, outputs):
         # Interpolate between the bracketing points
         thresholds[row] = vin[i] - output[i] * (vin[i + 1] - vin[i]) / (output[i + 1] - output[i])
     return thresholds
+
+
+def ramp_transition(levels, codes, k):
+    """Level at which the codes of a rising ramp reach k.
+
+    levels are the input at each sample (strictly increasing), codes the
+    converter's codes there. The codes must start below k and end at k or
+    above. The threshold is the middle of the range from the lowest level read
+    at k or above to the highest level read below k, which is the midpoint of
+    the two samples around a clean step and the middle of the bouncing range
+    of a metastable one.
+    """
+    levels = np.asarray(levels, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if levels.ndim != 1 or levels.size < 2:
+        raise ValueError("ramp needs two or more samples")
+    if codes.shape != levels.shape:
+        raise ValueError(f"{codes.size} codes for {levels.size} levels")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(codes))):
+        raise ValueError("ramp holds a non-finite value")
+    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() > COMPARATORS:
+        raise ValueError(f"codes must be integers from 0 to {COMPARATORS}")
+    if not np.all(np.diff(levels) > 0):
+        raise ValueError("ramp levels do not rise strictly")
+    if not 1 <= k <= COMPARATORS:
+        raise ValueError(f"no comparator {k}")
+
+    # find the bouncing range
+    high = codes >= k
+    if high[0]:
+        raise ValueError(f"code {k} is reached at the first sample, {levels[0]:g}")
+    if not high[-1]:
+        raise ValueError(f"code {k} is not held at the last sample, {levels[-1]:g}")
+    lowest_high = levels[np.argmax(high)]
+    highest_low = levels[len(high) - 1 - np.argmax(~high[::-1])]
+    return Transition(float((lowest_high + highest_low) / 2), float(lowest_high), float(highest_low))
+
+
+def ramp_thresholds(levels, codes):
+    """The 15 thresholds of a rising ramp through the whole scale, by ramp_transition."""
+    return np.array([ramp_transition(levels, codes, k).threshold for k in range(1, COMPARATORS + 1)])
 
 
 def threshold_linearity(thresholds):

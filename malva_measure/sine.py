@@ -7,6 +7,13 @@ import numpy as np
 TOP_CODE = 15
 
 
+class EnobSpread(NamedTuple):
+    lowest: float
+    mean: float
+    highest: float
+    sinad_db: float
+
+
 class SineFit(NamedTuple):
     amplitude: float
     phase: float
@@ -95,3 +102,29 @@ def sinad_db(codes, frequency):
 
 def enob(codes, frequency):
     return (sinad_db(codes, frequency) - 1.76) / 6.02
+
+
+def enob_spread(records, frequency):
+    """Lowest, mean and highest ENOB of several coherent code records, and the SINAD of the lowest.
+
+    Every record must hold the same number of codes from 0 to 15, as the
+    records of one sine taken at several start phases do.
+    """
+    records = list(records)
+    if not records:
+        raise ValueError("no record given")
+    sinads = []
+    for index, record in enumerate(records):
+        try:
+            codes = _codes(record)
+        except ValueError as problem:
+            raise ValueError(f"record {index}: {problem}") from None
+        if codes.size != np.size(records[0]):
+            raise ValueError(f"record {index} holds {codes.size} codes, record 0 holds {np.size(records[0])}")
+        sinads.append(sinad_db(codes, frequency))
+
+    # pick the worst record
+    sinads = np.array(sinads)
+    bits = (sinads - 1.76) / 6.02
+    worst = int(np.argmin(bits))
+    return EnobSpread(float(bits[worst]), float(np.mean(bits)), float(np.max(bits)), float(sinads[worst]))

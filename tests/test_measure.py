@@ -13,6 +13,7 @@ from malva_measure import (  # noqa: E402
     code_error,
     code_from_gray,
     enob,
+    enob_spread,
     extract_thresholds,
     eye_phase,
     fit_sine,
@@ -20,6 +21,8 @@ from malva_measure import (  # noqa: E402
     linearity_report,
     max_residual,
     read_gray_record,
+    ramp_thresholds,
+    ramp_transition,
     read_wrdata,
     sample_bits,
     sinad_db,
@@ -423,3 +426,114 @@ def test_sweep_rejects_missing_file(tmp_path):
     print("refusing a missing sweep")
     with pytest.raises(ValueError, match="cannot read"):
         sweep_linearity(tmp_path / "absent.txt", 15, 1e-9)
+
+
+# Thresholds from a ramp of codes
+
+RAMP_THRESHOLDS = LADDER + np.array([0.4, -0.3, 1.1, 0.2, -0.8, 0.5, -0.1, 0.7, -1.2, 0.3, 0.9, -0.6, 0.1, -0.4, 1.3]) * 1e-3
+
+
+def ramp_codes(levels, thresholds):
+    return np.count_nonzero(levels[:, None] > thresholds[None, :], axis=1)
+
+
+def test_ramp_thresholds_of_clean_steps():
+    print("reading fifteen thresholds from a ramp of codes")
+    levels = np.arange(-0.22, 0.22, 0.01e-3)
+    found = ramp_thresholds(levels, ramp_codes(levels, RAMP_THRESHOLDS))
+
+    # each threshold lies between the last sample below it and the first above, and is read as their midpoint
+    above = np.searchsorted(levels, RAMP_THRESHOLDS, side="right")
+    assert np.allclose(found, (levels[above - 1] + levels[above]) / 2, rtol=0, atol=1e-12)
+    assert np.allclose(found, RAMP_THRESHOLDS, rtol=0, atol=0.005e-3)
+
+
+@pytest.mark.parametrize("first_high, last_low", [(30, 37), (34, 31)])
+def test_ramp_transition_of_bouncing_code(first_high, last_low):
+    print("taking the middle of a bouncing range")
+    levels = 0.1 + 1e-4 * np.arange(60)
+    codes = np.where(np.arange(60) >= 34, 6, 5)
+    codes[first_high] = 6
+    codes[last_low] = 5
+    transition = ramp_transition(levels, codes, 6)
+    assert transition.lowest_high == pytest.approx(levels[min(first_high, 34)], abs=1e-15)
+    assert transition.highest_low == pytest.approx(levels[max(last_low, 33)], abs=1e-15)
+    assert transition.threshold == pytest.approx((levels[min(first_high, 34)] + levels[max(last_low, 33)]) / 2,
+                                                 abs=1e-15)
+
+
+@pytest.mark.parametrize(
+    "levels, codes, k, message",
+    [
+        (np.arange(10.0), [0, 0, 1, 1, 2, 2, 3, 3, 4, 4], 5, "not held at the last sample"),
+        (np.arange(10.0), [3, 3, 3, 3, 4, 4, 5, 5, 6, 6], 2, "reached at the first sample"),
+        (np.arange(10.0)[::-1], [0, 0, 1, 1, 2, 2, 3, 3, 4, 4], 2, "do not rise"),
+        (np.arange(10.0), [0, 0, 1, 1, 2, 2, 3, 3, 4, 16], 2, "integers from 0 to 15"),
+        (np.arange(10.0), [0, 0, 1, 1, 2, 2, 3, 3, 4], 2, "9 codes for 10 levels"),
+        (np.arange(10.0), [0, 0, 1, 1, np.nan, 2, 3, 3, 4, 4], 2, "non-finite"),
+        (np.arange(10.0), [0, 0, 1, 1, 2, 2, 3, 3, 4, 4], 0, "no comparator 0"),
+    ],
+)
+def test_ramp_transition_rejects_bad_ramp(levels, codes, k, message):
+    print(f"refusing a ramp: {message}")
+    with pytest.raises(ValueError, match=message):
+        ramp_transition(levels, codes, k)
+
+
+# ENOB over several records
+
+def ideal_record(amplitude, phase, samples=128):
+    n = np.arange(samples)
+    return np.clip(np.floor(7.5 + amplitude * np.cos(2 * np.pi * FIN * n + phase) + 0.5), 0, 15)
+
+
+def residual_sinad(codes):
+    # the residual of a time-domain fit holds, by Parseval, the power of the FFT's noise bins
+    n = np.arange(codes.size)
+    angle = 2 * np.pi * FIN * n
+    basis = np.column_stack([np.ones_like(angle), np.cos(angle), np.sin(angle)])
+    weights, *_ = np.linalg.lstsq(basis, codes, rcond=None)
+    signal = (weights[1] ** 2 + weights[2] ** 2) / 2
+    return 10 * np.log10(signal / np.mean((codes - basis @ weights) ** 2))
+
+
+def test_enob_spread_of_ideal_records_over_phases():
+    print("ENOB of an ideal 4-bit quantizer over 16 start phases")
+    phases = 2 * np.pi / 64 * np.arange(16) / 16 + 0.01
+    records = [ideal_record(7.2, phase) for phase in phases]
+    sinads = np.array([residual_sinad(record) for record in records])
+    bits = (sinads - 1.76) / 6.02
+    spread = enob_spread(records, FIN)
+    assert spread.lowest == pytest.approx(bits.min(), abs=1e-9)
+    assert spread.mean == pytest.approx(bits.mean(), abs=1e-9)
+    assert spread.highest == pytest.approx(bits.max(), abs=1e-9)
+    assert spread.sinad_db == pytest.approx(sinads[np.argmin(bits)], abs=1e-9)
+
+    # the phases differ, and a 90% sine lands near 3.8 bit
+    assert spread.highest - spread.lowest > 0.01
+    assert 3.6 < spread.lowest < spread.highest < 4.0
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_enob_spread_picks_the_lowest_in_any_order(order):
+    print(f"ENOB of unequal records in the order {order}")
+    records = [ideal_record(7.2, 0.3), ideal_record(3.1, 0.3), ideal_record(5.0, 0.3)]
+    sinads = [residual_sinad(record) for record in records]
+    spread = enob_spread([records[index] for index in order], FIN)
+    assert spread.lowest == pytest.approx((sinads[1] - 1.76) / 6.02, abs=1e-9)
+    assert spread.highest == pytest.approx((sinads[0] - 1.76) / 6.02, abs=1e-9)
+    assert spread.mean == pytest.approx((np.mean(sinads) - 1.76) / 6.02, abs=1e-9)
+    assert spread.sinad_db == pytest.approx(sinads[1], abs=1e-9)
+
+
+def test_enob_spread_rejects_garbled_records():
+    print("refusing garbled records")
+    good = ideal_record(7.2, 0.3)
+    garbled = good.copy()
+    garbled[40] = 17
+    with pytest.raises(ValueError, match="record 1: codes must be integers"):
+        enob_spread([good, garbled], FIN)
+    with pytest.raises(ValueError, match="record 1 holds 127 codes, record 0 holds 128"):
+        enob_spread([good, good[:127]], FIN)
+    with pytest.raises(ValueError, match="no record"):
+        enob_spread([], FIN)

@@ -1,0 +1,324 @@
+# MALVA model runs in Icarus
+
+import math
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from malva_measure import code_from_gray, enob_spread, ramp_transition  # noqa: E402
+import conversion_check  # noqa: E402
+
+SOURCES = [ROOT / "model" / "malva_model.sv", ROOT / "model" / "model_tb.sv"]
+COMPARATORS = 15
+SOURCE_OHM = 50.0
+PARAMETERS = {
+    "termination_ohm": 1,
+    "buffer_gain": 1,
+    "buffer_offset_v": 1,
+    "pole_s": 1,
+    "tap_difference_v": COMPARATORS,
+    "preamp_offset_v": COMPARATORS,
+    "preamp_gain": COMPARATORS,
+    "sampler_offset_v": COMPARATORS,
+    "aperture_s": COMPARATORS,
+    "tau_s": 1,
+    "swing_v": 1,
+    "latency_cycles": 1,
+    "seed": 1,
+}
+INTEGERS = ("latency_cycles", "seed")
+TIME_LIMIT_S = 600
+
+# thresholds
+THRESHOLD_RATE_HZ = 5e9
+COARSE_EMF_V = 0.6          # the coarse ramp runs from -0.6 to 0.6 V of EMF
+COARSE_STEP_V = 1e-3
+FINE_STEP_V = 0.018e-3      # EMF step between samples of a fine ramp
+FINE_MARGIN_STEPS = 1       # coarse steps added on each side of a fine window
+
+# ENOB
+ENOB_AMPLITUDE_V = 0.36
+ENOB_FREQUENCY = 31 / 64
+ENOB_SAMPLES = 1024
+ENOB_PHASES = 16
+SETTLED_V = 1e-6
+
+# conversion bench stimulus, as set in benches/conversion.sp
+CONVERSION_OVERRANGE = [(0.0, 0.6), (1.95e-9, 0.6), (1.97e-9, -0.6), (2.98e-9, -0.6), (3.0e-9, 0.0)]
+CONVERSION_AMPLITUDE_V = 0.36
+CONVERSION_FREQUENCY_HZ = 2.421875e9
+
+WORD = re.compile(r"^(\d+) ([01xz]{4})$")
+
+
+# parameter files
+
+def _check(values):
+    names = set(values)
+    missing = [name for name in PARAMETERS if name not in names]
+    unknown = sorted(names - set(PARAMETERS))
+    if missing:
+        raise ValueError(f"parameters miss {', '.join(missing)}")
+    if unknown:
+        raise ValueError(f"unknown parameters {', '.join(unknown)}")
+    checked = {}
+    for name, count in PARAMETERS.items():
+        array = np.atleast_1d(np.asarray(values[name], dtype=float))
+        if array.shape != (count,):
+            raise ValueError(f"{name} takes {count} values, {array.size} given")
+        if not np.all(np.isfinite(array)):
+            raise ValueError(f"{name} holds a non-finite value")
+        if name in INTEGERS and array[0] != round(array[0]):
+            raise ValueError(f"{name} must be an integer")
+        checked[name] = float(array[0]) if count == 1 else [float(value) for value in array]
+    return checked
+
+
+def write_params(path, values):
+    """Write a parameter file, one 'name value [value ...]' line a parameter."""
+    checked = _check(values)
+    lines = []
+    for name, value in checked.items():
+        if name in INTEGERS:
+            text = str(int(value))
+        elif isinstance(value, list):
+            text = " ".join(repr(item) for item in value)
+        else:
+            text = repr(value)
+        lines.append(f"{name} {text}\n")
+    Path(path).write_text("".join(lines))
+
+
+def read_params(path):
+    """Parameters of a file as a dict of name to float or list of 15 floats."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read parameter file {path}: {error.strerror}") from error
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("#"):
+            continue
+        name = tokens[0]
+        if name in values:
+            raise ValueError(f"{path.name} line {number}: {name} given twice")
+        try:
+            numbers = [float(token) for token in tokens[1:]]
+        except ValueError:
+            raise ValueError(f"{path.name} line {number}: '{line.strip()}' holds a value that is not a number") from None
+        values[name] = numbers[0] if len(numbers) == 1 else numbers
+    try:
+        return _check(values)
+    except ValueError as problem:
+        raise ValueError(f"{path.name}: {problem}") from None
+
+
+def _parameter_file(params, work):
+    if isinstance(params, dict):
+        path = Path(work) / "params.txt"
+        write_params(path, params)
+        return path, _check(params)
+    return Path(params).resolve(), read_params(params)
+
+
+# Icarus
+
+def _compile(work):
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    program = work / "model.vvp"
+    command = ["iverilog", "-g2012", "-o", str(program)] + [str(source) for source in SOURCES]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TIME_LIMIT_S)
+    except FileNotFoundError:
+        raise ValueError("iverilog is not installed") from None
+    if result.returncode != 0:
+        raise ValueError(f"iverilog failed:\n{result.stderr.strip()}")
+    return program
+
+
+def _run(program, params_path, cycles, arguments):
+    """Gray words of one run, one string of four characters a clock, the first at index 0."""
+    command = ["vvp", "-n", str(program), f"+model_params={params_path}", f"+cycles={cycles}"]
+    command += [f"+{name}={value!r}" if isinstance(value, float) else f"+{name}={value}"
+                for name, value in arguments.items()]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TIME_LIMIT_S,
+                                cwd=program.parent)
+    except FileNotFoundError:
+        raise ValueError("vvp is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise ValueError(f"vvp ran longer than {TIME_LIMIT_S} s") from None
+    if result.returncode != 0:
+        message = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        raise ValueError("the model stopped: " + " ".join(line.strip() for line in message))
+
+    # parse the words
+    words = []
+    for line in result.stdout.splitlines():
+        match = WORD.match(line.strip())
+        if not match or int(match.group(1)) != len(words):
+            raise ValueError(f"unexpected line from the model run: '{line.strip()}'")
+        words.append(match.group(2))
+    if len(words) < cycles:
+        raise ValueError(f"the model run printed {len(words)} words, {cycles} asked for")
+    return words
+
+
+def _codes(words, first, count):
+    """Codes of count words from index first, which must all be known."""
+    chosen = words[first:first + count]
+    if len(chosen) != count:
+        raise ValueError(f"{len(chosen)} words from index {first}, {count} needed")
+    for offset, word in enumerate(chosen):
+        if not set(word) <= {"0", "1"}:
+            raise ValueError(f"word {first + offset} is {word}, not a Gray word")
+    bits = np.array([[int(bit) for bit in word] for word in chosen])
+    return code_from_gray(bits[:, 0], bits[:, 1], bits[:, 2], bits[:, 3])
+
+
+def _settling_cycles(values, period, swing):
+    """Clock cycles after which the pole has forgotten its start and every aperture lies in the run."""
+    settle = values["pole_s"] * math.log(max(swing, SETTLED_V) / SETTLED_V)
+    earliest = min(0.0, min(values["aperture_s"]))
+    return math.ceil((settle - earliest) / period) + 1
+
+
+# thresholds
+
+def _ramp_levels(pwl, instants):
+    times, levels = zip(*pwl)
+    return np.interp(instants, times, levels)
+
+
+def thresholds(params, work):
+    """The fifteen thresholds at the pins in volts, from slow ramps of the EMF at 5 GS/s.
+
+    A coarse ramp over the whole scale finds each comparator's step, then a
+    ramp of FINE_STEP_V a sample crosses a window around each of them.
+    """
+    work = Path(work)
+    params_path, values = _parameter_file(params, work)
+    program = _compile(work)
+    latency = int(values["latency_cycles"])
+    ratio = values["termination_ohm"] / (values["termination_ohm"] + SOURCE_OHM)
+    period = 1 / THRESHOLD_RATE_HZ
+
+    # coarse ramp, first sample at one period
+    samples = round(2 * COARSE_EMF_V / COARSE_STEP_V)
+    duration = (samples + 1) * period
+    words = _run(program, params_path, samples + latency,
+                 {"period": period, "stimulus": "ramp", "from": -COARSE_EMF_V, "to": COARSE_EMF_V,
+                  "duration": duration})
+    instants = period * np.arange(1, samples + 1)
+    emf = -COARSE_EMF_V + 2 * COARSE_EMF_V * instants / duration
+    coarse = [ramp_transition(emf * ratio, _codes(words, latency, samples), k) for k in range(1, COMPARATORS + 1)]
+
+    # fine windows, each after a jump and a hold that lets the pole settle
+    settle = _settling_cycles(values, period, COARSE_EMF_V * ratio)
+    margin = FINE_MARGIN_STEPS * COARSE_STEP_V
+    pwl, windows = [], []
+    now = 0.0
+    for transition in coarse:
+        low = min(transition.lowest_high, transition.highest_low) / ratio - margin
+        high = max(transition.lowest_high, transition.highest_low) / ratio + margin
+        length = math.ceil((high - low) / FINE_STEP_V)
+        start = now + (settle + 1) * period
+        end = start + length * period
+        pwl += [(now + period, low), (start, low), (end, low + length * FINE_STEP_V)]
+        windows.append((start, end))
+        now = end
+    path = work / "fine_ramps.txt"
+    path.write_text("".join(f"{time!r} {level!r}\n" for time, level in pwl))
+
+    # Edges sit half a period off the breakpoints, so that every sample falls inside one segment.
+    edges = period / 2 + period * np.arange(round(now / period) + 1)
+    words = _run(program, params_path, edges.size + latency,
+                 {"period": period, "first_edge": period / 2, "stimulus": "pwl", "pwl": str(path)})
+    codes = _codes(words, latency, edges.size)
+    levels = _ramp_levels(pwl, edges) * ratio
+    result = np.empty(COMPARATORS)
+    for index, (start, end) in enumerate(windows):
+        inside = (edges > start) & (edges < end)
+        try:
+            result[index] = ramp_transition(levels[inside], codes[inside], index + 1).threshold
+        except ValueError as problem:
+            raise ValueError(f"fine ramp of comparator {index + 1}: {problem}") from None
+    return result
+
+
+# ENOB
+
+def _phase_codes(program, params_path, values, rate_hz, phase, cycles, skip):
+    words = _run(program, params_path, cycles,
+                 {"period": 1 / rate_hz, "stimulus": "sine", "amplitude": ENOB_AMPLITUDE_V,
+                  "frequency": ENOB_FREQUENCY * rate_hz, "phase": phase})
+    return _codes(words, skip, ENOB_SAMPLES)
+
+
+def enob(params, rate_hz, work, jobs=1):
+    """Lowest, mean and highest ENOB over 16 start phases, and the SINAD of the lowest.
+
+    The sine of 0.36 V peak EMF at 31/64 of the rate starts at time zero. The
+    start phases at the first sampling edge are spread evenly over 1/64 of
+    the input period, and each record holds 1024 codes taken after the pole
+    has settled and the latency has passed.
+    """
+    work = Path(work)
+    params_path, values = _parameter_file(params, work)
+    program = _compile(work)
+    period = 1 / rate_hz
+    ratio = values["termination_ohm"] / (values["termination_ohm"] + SOURCE_OHM)
+    skip = int(values["latency_cycles"]) + _settling_cycles(values, period, ENOB_AMPLITUDE_V * ratio)
+    cycles = skip + ENOB_SAMPLES
+    phases = 2 * math.pi / 64 * np.arange(ENOB_PHASES) / ENOB_PHASES
+
+    # Threads only wait on their vvp runs, so jobs sets the cores used.
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        records = list(pool.map(
+            lambda phase: _phase_codes(program, params_path, values, rate_hz, float(phase), cycles, skip), phases))
+    return enob_spread(records, ENOB_FREQUENCY)
+
+
+# conversion bench
+
+def conversion_codes(params, work):
+    """The 128 codes after latency that the model gives for the stimulus of benches/conversion.sp.
+
+    The codes are picked by the conversion check's own analysis, so that they
+    compare code by code with the transistor run.
+    """
+    work = Path(work)
+    params_path, values = _parameter_file(params, work)
+    program = _compile(work)
+    latency = int(values["latency_cycles"])
+    period = conversion_check.PERIOD
+    first_edge = conversion_check.FIRST_EDGE
+    sine_start = CONVERSION_OVERRANGE[-1][0]
+
+    path = work / "overrange.txt"
+    path.write_text("".join(f"{time!r} {level!r}\n" for time, level in CONVERSION_OVERRANGE))
+    last_edge = conversion_check.SINE + 2 * period + conversion_check.SAMPLES * period
+    cycles = math.ceil((last_edge - first_edge) / period) + latency
+    phase = 2 * math.pi * CONVERSION_FREQUENCY_HZ * (first_edge - sine_start)
+    words = _run(program, params_path, cycles,
+                 {"period": period, "first_edge": first_edge, "stimulus": "sine",
+                  "amplitude": CONVERSION_AMPLITUDE_V, "frequency": CONVERSION_FREQUENCY_HZ, "phase": phase,
+                  "start": sine_start, "pwl": str(path)})
+
+    # each word comes out latency rising edges after its sampling edge
+    codes = _codes(words, latency, cycles - latency)
+    instants = first_edge + period * np.arange(latency, cycles)
+    found, _, record = conversion_check.analyse(instants, codes, instants[-1])
+    if found != latency:
+        raise ValueError(f"the overrange step shows a latency of {found} cycles, the parameters give {latency}")
+    return record
