@@ -14,6 +14,8 @@ class Transition(NamedTuple):
     threshold: float
     lowest_high: float
     highest_low: float
+    low_run: int
+    high_run: int
 
 
 class Linearity(NamedTuple):
@@ -73,7 +75,9 @@ def ramp_transition(levels, codes, k):
     above. The threshold is the middle of the range from the lowest level read
     at k or above to the highest level read below k, which is the midpoint of
     the two samples around a clean step and the middle of the bouncing range
-    of a metastable one.
+    of a metastable one. low_run and high_run count the samples before that
+    range and after it, so that a caller can tell whether the ramp started
+    and ended clear of it.
     """
     levels = np.asarray(levels, dtype=float)
     codes = np.asarray(codes, dtype=float)
@@ -96,9 +100,11 @@ def ramp_transition(levels, codes, k):
         raise ValueError(f"code {k} is reached at the first sample, {levels[0]:g}")
     if not high[-1]:
         raise ValueError(f"code {k} is not held at the last sample, {levels[-1]:g}")
-    lowest_high = levels[np.argmax(high)]
-    highest_low = levels[len(high) - 1 - np.argmax(~high[::-1])]
-    return Transition(float((lowest_high + highest_low) / 2), float(lowest_high), float(highest_low))
+    first_high = int(np.argmax(high))
+    last_low = len(high) - 1 - int(np.argmax(~high[::-1]))
+    lowest_high, highest_low = levels[first_high], levels[last_low]
+    return Transition(float((lowest_high + highest_low) / 2), float(lowest_high), float(highest_low),
+                      first_high, len(high) - 1 - last_low)
 
 
 def ramp_thresholds(levels, codes):

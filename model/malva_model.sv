@@ -173,7 +173,7 @@ module malva_model (
             if (!present[index])
                 $fatal(1, "malva_model: %s does not give %s", path, parameter_name(index));
 
-        // ranges the equations need
+        // check the ranges the equations need
         if (!(termination_ohm > 0.0))
             $fatal(1, "malva_model: termination_ohm must be positive");
         if (buffer_gain == 0.0)
@@ -211,12 +211,11 @@ module malva_model (
         high = changes - 1;
         if (instant < history_time[low % HISTORY]) begin
             if (low != 0)
-                $fatal(1, "malva_model: no input stored at %g s for a negative aperture (clk edge early or aperture too long)",
-                       instant);
+                $fatal(1, "malva_model: no input stored at %g s for a negative aperture (clk edge early)", instant);
             return history_pin[0];
         end
 
-        // latest change at or before the instant
+        // find the latest change at or before the instant
         while (low < high) begin
             middle = (low + high + 1) / 2;
             if (history_time[middle % HISTORY] <= instant)
@@ -266,7 +265,8 @@ module malva_model (
             end else begin
                 if (input_state[NOW] >= input_state[PENDING])
                     resolve_pending();
-                if (input_state[NOW] >= input_state[RECORD_FROM] && input_state[LAST_TIME] < input_state[RECORD_FROM]) begin
+                if (input_state[NOW] >= input_state[RECORD_FROM]
+                    && input_state[LAST_TIME] < input_state[RECORD_FROM]) begin
                     window_first = changes;
                     record_history();
                 end
@@ -384,6 +384,7 @@ module malva_model (
     always @(posedge clk)
         if (ready) begin
             logic [3:0] word;
+            real period;
             if (taken >= latency_cycles) begin
                 decide(taken - latency_cycles, word);
                 decided = taken - latency_cycles + 1;
@@ -391,10 +392,11 @@ module malva_model (
             end
             take_sample($realtime * 1e-12);
 
-            // the next edge may come a tenth of a period early
-            if (keep_history && taken >= 2)
-                input_state[RECORD_FROM] = edge_time[(taken - 1) % PIPELINE] + earliest_aperture_s
-                                           + 0.9 * (edge_time[(taken - 1) % PIPELINE] - edge_time[(taken - 2) % PIPELINE]);
+            // record the input again from a tenth of a period before the next edge is due
+            if (keep_history && taken >= 2) begin
+                period = edge_time[(taken - 1) % PIPELINE] - edge_time[(taken - 2) % PIPELINE];
+                input_state[RECORD_FROM] = edge_time[(taken - 1) % PIPELINE] + 0.9 * period + earliest_aperture_s;
+            end
         end
 
     // the slave latch takes the decision on the falling edge

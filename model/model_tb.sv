@@ -126,14 +126,14 @@ module model_tb;
         string path, name;
         real omega, peak;
 
-        // run
+        // read the run
         period_s = real_plusarg("period", 0.0, 1);
         first_edge_s = real_plusarg("first_edge", period_s, 0);
         cycles = int'(real_plusarg("cycles", 0.0, 1));
         if (!(period_s > 0.0) || cycles < 1 || first_edge_s < 0.0)
             $fatal(1, "model_tb: period, first_edge or cycles out of range");
 
-        // stimulus
+        // read the stimulus
         if (!$value$plusargs("stimulus=%s", name))
             $fatal(1, "model_tb: +stimulus=sine, ramp or pwl is needed");
         if (name == "sine")
@@ -187,11 +187,12 @@ module model_tb;
         configured = 1;
     end
 
-    // emf on a grid of step_s and at every breakpoint
+    // update emf on a grid of step_s and at every breakpoint
     initial begin
         longint now, step, next, breakpoint;
 
-        // Waiting for the set-up keeps a $fatal at time zero from being followed by $finish, which clears its exit code.
+        // Waiting for the set-up keeps a $fatal at time zero from being followed by $finish,
+        // which would clear its exit code.
         wait (configured);
         list_breakpoints();
         step = femtoseconds(step_s);
@@ -208,7 +209,7 @@ module model_tb;
             end
         end
 
-        // after the last breakpoint a plain loop, which carries most of a sine run
+        // run a plain loop after the last breakpoint, which carries most of a sine run
         sine[STEP_PS] = step * 1e-3;
         if (stimulus == SINE) begin
             sine[PEAK] = node_gain * amplitude_v;
@@ -226,7 +227,7 @@ module model_tb;
             end
     end
 
-    // clock, one word printed on each falling edge
+    // drive the clock and print one word on each falling edge
     initial begin
         wait (configured);
         #(first_edge_s * 1e12);

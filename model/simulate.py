@@ -42,6 +42,8 @@ COARSE_EMF_V = 0.6          # the coarse ramp runs from -0.6 to 0.6 V of EMF
 COARSE_STEP_V = 1e-3
 FINE_STEP_V = 0.018e-3      # EMF step between samples of a fine ramp
 FINE_MARGIN_STEPS = 1       # coarse steps added on each side of a fine window
+FINE_ROUNDS = 4
+CLEAR_SAMPLES = 16          # samples that must read clean before and after a bouncing range
 
 # ENOB
 ENOB_AMPLITUDE_V = 0.36
@@ -114,7 +116,8 @@ def read_params(path):
         try:
             numbers = [float(token) for token in tokens[1:]]
         except ValueError:
-            raise ValueError(f"{path.name} line {number}: '{line.strip()}' holds a value that is not a number") from None
+            message = f"'{line.strip()}' holds a value that is not a number"
+            raise ValueError(f"{path.name} line {number}: {message}") from None
         values[name] = numbers[0] if len(numbers) == 1 else numbers
     try:
         return _check(values)
@@ -124,6 +127,7 @@ def read_params(path):
 
 def _parameter_file(params, work):
     if isinstance(params, dict):
+        Path(work).mkdir(parents=True, exist_ok=True)
         path = Path(work) / "params.txt"
         write_params(path, params)
         return path, _check(params)
@@ -200,42 +204,17 @@ def _ramp_levels(pwl, instants):
     return np.interp(instants, times, levels)
 
 
-def thresholds(params, work):
-    """The fifteen thresholds at the pins in volts, from slow ramps of the EMF at 5 GS/s.
-
-    A coarse ramp over the whole scale finds each comparator's step, then a
-    ramp of FINE_STEP_V a sample crosses a window around each of them.
-    """
-    work = Path(work)
-    params_path, values = _parameter_file(params, work)
-    program = _compile(work)
-    latency = int(values["latency_cycles"])
-    ratio = values["termination_ohm"] / (values["termination_ohm"] + SOURCE_OHM)
+def _fine_ramps(program, params_path, work, latency, ratio, settle, windows):
+    """Levels at the pins and codes of one slow ramp through each (low, high) EMF window."""
     period = 1 / THRESHOLD_RATE_HZ
-
-    # coarse ramp, first sample at one period
-    samples = round(2 * COARSE_EMF_V / COARSE_STEP_V)
-    duration = (samples + 1) * period
-    words = _run(program, params_path, samples + latency,
-                 {"period": period, "stimulus": "ramp", "from": -COARSE_EMF_V, "to": COARSE_EMF_V,
-                  "duration": duration})
-    instants = period * np.arange(1, samples + 1)
-    emf = -COARSE_EMF_V + 2 * COARSE_EMF_V * instants / duration
-    coarse = [ramp_transition(emf * ratio, _codes(words, latency, samples), k) for k in range(1, COMPARATORS + 1)]
-
-    # fine windows, each after a jump and a hold that lets the pole settle
-    settle = _settling_cycles(values, period, COARSE_EMF_V * ratio)
-    margin = FINE_MARGIN_STEPS * COARSE_STEP_V
-    pwl, windows = [], []
+    pwl, spans = [], []
     now = 0.0
-    for transition in coarse:
-        low = min(transition.lowest_high, transition.highest_low) / ratio - margin
-        high = max(transition.lowest_high, transition.highest_low) / ratio + margin
+    for low, high in windows:
         length = math.ceil((high - low) / FINE_STEP_V)
         start = now + (settle + 1) * period
         end = start + length * period
         pwl += [(now + period, low), (start, low), (end, low + length * FINE_STEP_V)]
-        windows.append((start, end))
+        spans.append((start, end))
         now = end
     path = work / "fine_ramps.txt"
     path.write_text("".join(f"{time!r} {level!r}\n" for time, level in pwl))
@@ -246,19 +225,70 @@ def thresholds(params, work):
                  {"period": period, "first_edge": period / 2, "stimulus": "pwl", "pwl": str(path)})
     codes = _codes(words, latency, edges.size)
     levels = _ramp_levels(pwl, edges) * ratio
-    result = np.empty(COMPARATORS)
-    for index, (start, end) in enumerate(windows):
-        inside = (edges > start) & (edges < end)
-        try:
-            result[index] = ramp_transition(levels[inside], codes[inside], index + 1).threshold
-        except ValueError as problem:
-            raise ValueError(f"fine ramp of comparator {index + 1}: {problem}") from None
+    return [(levels[(edges > start) & (edges < end)], codes[(edges > start) & (edges < end)])
+            for start, end in spans]
+
+
+def thresholds(params, work):
+    """The fifteen thresholds at the pins in volts, from slow ramps of the EMF at 5 GS/s.
+
+    A coarse ramp over the whole scale finds each comparator's step, then a
+    ramp of FINE_STEP_V a sample crosses a window around each of them. A
+    window that does not start and end with CLEAR_SAMPLES clean samples is
+    widened and run again, because a metastable comparator draws either bit
+    and may read clean for a few samples inside its bouncing range.
+    """
+    work = Path(work)
+    params_path, values = _parameter_file(params, work)
+    program = _compile(work)
+    latency = int(values["latency_cycles"])
+    ratio = values["termination_ohm"] / (values["termination_ohm"] + SOURCE_OHM)
+    period = 1 / THRESHOLD_RATE_HZ
+
+    # run a coarse ramp, first sample at one period
+    samples = round(2 * COARSE_EMF_V / COARSE_STEP_V)
+    duration = (samples + 1) * period
+    words = _run(program, params_path, samples + latency,
+                 {"period": period, "stimulus": "ramp", "from": -COARSE_EMF_V, "to": COARSE_EMF_V,
+                  "duration": duration})
+    instants = period * np.arange(1, samples + 1)
+    emf = -COARSE_EMF_V + 2 * COARSE_EMF_V * instants / duration
+    coarse = [ramp_transition(emf * ratio, _codes(words, latency, samples), k) for k in range(1, COMPARATORS + 1)]
+
+    # run fine ramps, each after a jump and a hold that lets the pole settle
+    settle = _settling_cycles(values, period, COARSE_EMF_V * ratio)
+    margins = {k: FINE_MARGIN_STEPS * COARSE_STEP_V for k in range(1, COMPARATORS + 1)}
+    result = np.full(COMPARATORS, np.nan)
+    problems = {}
+    for _ in range(FINE_ROUNDS):
+        comparators = [k for k in margins if np.isnan(result[k - 1])]
+        if not comparators:
+            break
+        windows = []
+        for k in comparators:
+            transition = coarse[k - 1]
+            windows.append((min(transition.lowest_high, transition.highest_low) / ratio - margins[k],
+                            max(transition.lowest_high, transition.highest_low) / ratio + margins[k]))
+        ramps = _fine_ramps(program, params_path, work, latency, ratio, settle, windows)
+        for k, (levels, codes) in zip(comparators, ramps):
+            try:
+                transition = ramp_transition(levels, codes, k)
+                if min(transition.low_run, transition.high_run) < CLEAR_SAMPLES:
+                    raise ValueError(f"{min(transition.low_run, transition.high_run)} clean samples at an end "
+                                     f"of the window, {CLEAR_SAMPLES} needed")
+                result[k - 1] = transition.threshold
+            except ValueError as problem:
+                problems[k] = problem
+                margins[k] *= 4
+    missing = [k for k in margins if np.isnan(result[k - 1])]
+    if missing:
+        raise ValueError(f"fine ramp of comparator {missing[0]}: {problems[missing[0]]}")
     return result
 
 
 # ENOB
 
-def _phase_codes(program, params_path, values, rate_hz, phase, cycles, skip):
+def _phase_codes(program, params_path, rate_hz, phase, cycles, skip):
     words = _run(program, params_path, cycles,
                  {"period": 1 / rate_hz, "stimulus": "sine", "amplitude": ENOB_AMPLITUDE_V,
                   "frequency": ENOB_FREQUENCY * rate_hz, "phase": phase})
@@ -285,7 +315,7 @@ def enob(params, rate_hz, work, jobs=1):
     # Threads only wait on their vvp runs, so jobs sets the cores used.
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         records = list(pool.map(
-            lambda phase: _phase_codes(program, params_path, values, rate_hz, float(phase), cycles, skip), phases))
+            lambda phase: _phase_codes(program, params_path, rate_hz, float(phase), cycles, skip), phases))
     return enob_spread(records, ENOB_FREQUENCY)
 
 
@@ -315,7 +345,7 @@ def conversion_codes(params, work):
                   "amplitude": CONVERSION_AMPLITUDE_V, "frequency": CONVERSION_FREQUENCY_HZ, "phase": phase,
                   "start": sine_start, "pwl": str(path)})
 
-    # each word comes out latency rising edges after its sampling edge
+    # date each word at the rising edge that puts it out, latency edges after its sampling edge
     codes = _codes(words, latency, cycles - latency)
     instants = first_edge + period * np.arange(latency, cycles)
     found, _, record = conversion_check.analyse(instants, codes, instants[-1])

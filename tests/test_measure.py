@@ -460,6 +460,8 @@ def test_ramp_transition_of_bouncing_code(first_high, last_low):
     assert transition.highest_low == pytest.approx(levels[max(last_low, 33)], abs=1e-15)
     assert transition.threshold == pytest.approx((levels[min(first_high, 34)] + levels[max(last_low, 33)]) / 2,
                                                  abs=1e-15)
+    assert transition.low_run == min(first_high, 34)
+    assert transition.high_run == 59 - max(last_low, 33)
 
 
 @pytest.mark.parametrize(

@@ -191,6 +191,28 @@ def test_conversion_codes_with_early_and_late_apertures(thresholds_apart, tmp_pa
     assert not np.array_equal(codes, np.count_nonzero(conversion_pins()[:, None] > thresholds_apart[None, :], axis=1))
 
 
+# Metastable decisions
+
+def test_metastable_decisions_follow_the_seed(thresholds_apart, tmp_path):
+    print("a slow latch, which leaves every decision within 10 mV of a threshold to a draw")
+    values = dict(ideal_values(thresholds_apart, [0.0] * 15), tau_s=30e-12)
+    first = simulate.conversion_codes(values, tmp_path / "first")
+    again = simulate.conversion_codes(values, tmp_path / "again")
+    other = simulate.conversion_codes(dict(values, seed=2), tmp_path / "other")
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+def test_thresholds_take_the_middle_of_a_bouncing_range(tmp_path):
+    # A band of 0.3 V exp(-100 ps / 20 ps) = 2 mV in y leaves 2 mV on either side of each threshold to draws.
+    print("thresholds of comparators that stay metastable over 4 mV")
+    values = dict(simulate.read_params(CASES / "model_composition.txt"), tau_s=20e-12)
+    found = simulate.thresholds(values, tmp_path)
+    errors = np.abs(found - static_thresholds(values))
+    print("errors (mV):", " ".join(f"{value * 1e3:.3f}" for value in errors))
+    assert np.max(errors) < 0.05e-3
+
+
 # Parameter files
 
 def test_parameter_file_round_trip(tmp_path):

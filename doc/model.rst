@@ -1,0 +1,287 @@
+MALVA real-number model
+=======================
+
+The real-number model ``malva_model`` (``model/malva_model.sv``) converts a
+differential source EMF to Gray words the way the converter does. The input
+passes one pole, fifteen comparators sample it on each rising clock edge at
+their own instants, each latch regenerates or stays metastable, and the Gray
+tree's XOR equations give the word, which comes out a fixed number of cycles
+later. Every figure of the model comes from a parameter file, so the same
+module stands for any corner or mismatch draw whose parameters have been
+measured on the transistor circuit.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``clk``
+     - input logic
+     - sampling clock, each rising edge samples the input
+   * - ``emf``
+     - input real
+     - differential source EMF in volts, behind 2 × 50 ohm
+   * - ``gray``
+     - output logic [3:0]
+     - ``{g3, g2, g1, g0}``, ``latency_cycles`` rising edges after the
+       sampling edge
+
+The output reads ``xxxx`` until the first sample has passed the latency.
+
+Equations
+---------
+
+The pins see the EMF through the source resistance and the termination::
+
+    v_pin(t) = emf(t) * R / (R + 50 ohm)
+
+The input pole filters the pin voltage, ``dv_f/dt = (v_pin - v_f) / pole_s``.
+The model starts at rest on the first input value and takes ``emf`` as
+straight between two of its changes, over which it integrates the pole
+exactly. At a rising edge t_n comparator k takes ``x_k = v_f(t_n + a_k)``,
+and its preamplifier and sampler give::
+
+    y_k = G_k * (B_gain * x_k + B_off - (r_k - r_(16-k)) - P_k) - S_k
+
+The decision is ``t_k = (y_k > 0)``, except that a decision with
+``|y_k| * exp(t_r / tau_s) < swing_v`` is metastable and takes a bit drawn
+from the seed. t_r is the time from the sampling edge to the next falling
+edge, on which the slave latch takes the decision. The Gray bits are::
+
+    g3 = t8
+    g2 = t4 ^ t12
+    g1 = t2 ^ t6 ^ t10 ^ t14
+    g0 = t1 ^ t3 ^ t5 ^ t7 ^ t9 ^ t11 ^ t13 ^ t15
+
+A bubble in the thermometer code therefore decodes to what the tree puts out.
+The static threshold of comparator k at the pins is::
+
+    V_k = [(r_k - r_(16-k)) + P_k + S_k / G_k - B_off] / B_gain
+
+and at the EMF it is ``V_k * (R + 50 ohm) / R``. The preamplifier's gain
+divides only its sampler's offset, never the tap difference.
+
+Parameters
+----------
+
+The model reads its parameters at time zero from the file that the plusarg
+``+model_params=FILE`` names. Each line holds one parameter as
+``name value [value ...]``, and blank lines and lines starting with ``#`` are
+skipped. Vectors hold 15 values, comparator 1 first. The model stops with
+``$fatal`` on a missing, repeated or unknown name, a wrong number of values, a
+value that is not a number, or a value out of range (a resistance, pole, time
+constant, swing or preamplifier gain that is not positive, a buffer gain of
+zero, a latency outside 1 to 63, a latency or seed that is not an integer).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Values
+     - Block
+     - Meaning
+   * - ``termination_ohm``
+     - 1
+     - input pins
+     - termination R of each pin to the AC-grounded centre tap
+   * - ``buffer_gain``
+     - 1
+     - inbuf
+     - B_gain, d(bufp - bufn)/d(vinp - vinn)
+   * - ``buffer_offset_v``
+     - 1
+     - inbuf
+     - B_off, bufp - bufn at zero input
+   * - ``pole_s``
+     - 1
+     - input pins and inbuf
+     - time constant of the single input pole
+   * - ``tap_difference_v``
+     - 15
+     - ladder
+     - r_k - r_(16-k)
+   * - ``preamp_offset_v``
+     - 15
+     - preamplifiers
+     - P_k, zero crossing of preamplifier k in (bufp - bufn) - (r_k - r_(16-k))
+   * - ``preamp_gain``
+     - 15
+     - preamplifiers
+     - G_k, gain of preamplifier k at that crossing
+   * - ``sampler_offset_v``
+     - 15
+     - samplers
+     - S_k, track-mode offset of sampler k at its own input
+   * - ``aperture_s``
+     - 15
+     - samplers and clock tree
+     - a_k, instant at which comparator k samples, after the rising clk edge
+       (may be negative)
+   * - ``tau_s``
+     - 1
+     - latches
+     - latch regeneration time constant
+   * - ``swing_v``
+     - 1
+     - latches
+     - latch output swing
+   * - ``latency_cycles``
+     - 1
+     - Gray tree
+     - clock cycles from the sampling edge to the Gray output
+   * - ``seed``
+     - 1
+     - model
+     - seed of the draws that resolve metastable decisions
+
+``model/simulate.py`` reads and writes the same format. ``read_params(path)``
+returns a dict of name to float or list of 15 floats and raises
+``ValueError`` on a file that the model would refuse, and
+``write_params(path, values)`` writes such a dict after the same checks.
+
+Running the model
+-----------------
+
+The testbench ``model/model_tb.sv`` is an Icarus top. It drives ``emf`` from
+plusargs, runs a clock of 50% duty, and prints one line per clock, the cycle
+number and the Gray word read on the falling edge. Word n belongs to the
+sample taken ``latency_cycles`` edges earlier. You compile and run it with::
+
+   mkdir -p build
+   iverilog -g2012 -o build/model.vvp model/malva_model.sv model/model_tb.sv
+   vvp -n build/model.vvp +model_params=params.txt +period=200e-12 +cycles=1100 \
+       +stimulus=sine +amplitude=0.36 +frequency=2.421875e9 +phase=0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Meaning
+   * - ``+period=S``
+     - clock period
+   * - ``+first_edge=S``
+     - time of the first rising edge, one period by default
+   * - ``+cycles=N``
+     - clocks to run and words to print
+   * - ``+stimulus=sine``
+     - ``+amplitude=V`` (EMF peak), ``+frequency=HZ``, ``+phase=RAD`` (phase
+       at the first rising edge) and ``+start=S`` (before it the table of
+       ``+pwl``, or zero)
+   * - ``+stimulus=ramp``
+     - ``+from=V``, ``+to=V`` and ``+duration=S``, from time zero, then held
+   * - ``+stimulus=pwl``
+     - the EMF of the table ``+pwl=FILE``, one ``time value`` line a point
+
+The testbench updates ``emf`` at every breakpoint of the stimulus and on a
+grid in between. For a ramp or a table the grid is one period, which is exact
+for straight segments. For the sine it chooses the grid so that the straight
+segments stay within 10 uV of the EMF, 1.385 ps at 5 GS/s and 0.865 ps at
+8 GS/s for a 0.36 V peak. The update values lie a factor
+2 / (1 + cos(w h / 2)) outside the sine, so that the segments of length h
+miss it by at most A tan^2(w h / 4) on either side. Note that the model wakes
+only on a change of ``emf``. A testbench that holds a level and then starts a
+slope must write a change at the corner, and ``model_tb`` writes a repeated
+value 1 fV off for that reason.
+
+From Python, ``model/simulate.py`` compiles the model once into a work folder
+that you give and runs ``vvp`` there. Each function raises ``ValueError``
+when Icarus fails, the model stops, or a run prints fewer words than asked.
+``params`` is the path of a parameter file or a dict as ``write_params``
+takes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Result
+   * - ``thresholds(params, work)``
+     - the fifteen thresholds at the pins in volts, from slow ramps of the EMF
+       at 5 GS/s
+   * - ``enob(params, rate_hz, work, jobs=1)``
+     - lowest, mean and highest ENOB and the SINAD of the lowest, as
+       ``EnobSpread``
+   * - ``conversion_codes(params, work)``
+     - the 128 codes after latency for the stimulus of the conversion bench
+
+``thresholds`` first ramps the EMF from -0.6 to 0.6 V in steps of 1 mV a
+sample. Around each comparator's step it then runs a ramp of 0.018 mV of
+EMF a sample through a window 1 mV wider on each side, after a hold that lets
+the pole settle. The threshold is the pin voltage in the middle of the range
+from the lowest sample that reads the code or above to the highest that reads
+below it (``ramp_transition`` in ``malva_measure``). A window that does not
+start and end with 16 clean samples is widened fourfold and run again, up to
+four times, because a metastable comparator may read clean for a few samples
+inside its bouncing range.
+
+``enob`` drives a sine of 0.36 V peak EMF at 31/64 of the rate from time
+zero, at 16 start phases spread evenly over 1/64 of the input period. Each
+record holds 1024 codes taken after the latency and after the pole has
+settled to 1 uV, and ``enob_spread`` in ``malva_measure`` takes the ENOB of
+each. ``jobs`` sets how many phases run at once.
+
+``conversion_codes`` plays the EMF of ``benches/conversion.sp``: 0.6 V until
+1.95 ns, -0.6 V from 1.97 to 2.98 ns, zero at 3.0 ns, then a sine of 0.36 V
+peak at 2.421875 GHz, with rising edges at 110 ps and every 200 ps after. It
+picks the 128 codes with the conversion check's own ``analyse``, so they
+compare code by code with the transistor run, and it refuses a run whose
+overrange step shows another latency than the parameter.
+
+Run time
+--------
+
+Icarus spends about 13,000 host instructions on each update of ``emf``, and a
+sine within 10 uV needs about 144 updates a clock cycle at any rate, because
+the input is at 31/64 of it. An ENOB run therefore costs 16 phases of about
+1030 cycles each. On the project's 8-core machine, shared with other runs,
+the parameters of ``tests/cases/model_composition.txt`` took these CPU
+times, and the same parameters with an aperture of 12 ps on every
+comparator took the second column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - CPU time
+     - without negative apertures
+   * - ``thresholds``
+     - 0.7 s
+     - 0.7 s
+   * - ``enob`` at 5 GS/s
+     - 9.6 s
+     - 7.5 s
+   * - ``enob`` at 8 GS/s
+     - 10.6 s
+     - 7.9 s
+
+Special cases
+-------------
+
+A negative aperture needs the input before the clock edge. The model keeps
+the input from a tenth of a period before the next edge is due, less the
+earliest aperture, and it stops with ``$fatal`` when an edge comes earlier
+than that. Until the second edge it keeps the whole input.
+
+Metastable draws come from ``$random`` on one state seeded by ``seed``, in
+the order of samples and comparators, so a run repeats exactly with the same
+seed and stimulus.
+
+Tests
+-----
+
+``tests/test_model.py`` runs the model in Icarus, and fails when ``iverilog``
+or ``vvp`` is missing. It checks that the slow-ramp thresholds of two
+parameter files with preamplifier gains of 0.8 and 1.3 on comparators 4 and
+11, in both orders, match the static threshold above within 0.05 mV, and
+that the planted fault ``tests/faults/model_gain_divides_taps.patch``, which
+lets the gain divide the tap difference, misses it by more than 10 mV. It
+compares the ENOB over phases of an ideal model with that of an ideal
+quantizer of the same sine, computed in the test, and does the same with
+comparators 9 to 15 sampling 20 ps late, which must lower the lowest ENOB by
+more than 0.1 bit. It also checks the conversion codes of an ideal model
+with early and late apertures, the seeded draws, the middle of a 4 mV
+bouncing range, and that the model stops with a non-zero exit on a missing
+parameter, a value that is not a number and a short vector.
