@@ -214,7 +214,7 @@ the pole settle. The threshold is the pin voltage in the middle of the range
 from the lowest sample that reads the code or above to the highest that reads
 below it (``ramp_transition`` in ``malva_measure``). A window that does not
 start and end with 16 clean samples is widened fourfold and run again, up to
-four times, because a metastable comparator may read clean for a few samples
+three times, because a metastable comparator may read clean for a few samples
 inside its bouncing range.
 
 ``enob`` drives a sine of 0.36 V peak EMF at 31/64 of the rate from time
@@ -233,7 +233,7 @@ overrange step shows another latency than the parameter.
 Run time
 --------
 
-Icarus spends about 13,000 host instructions on each update of ``emf``, and a
+Icarus spends about 14,000 host instructions on each update of ``emf``, and a
 sine within 10 uV needs about 144 updates a clock cycle at any rate, because
 the input is at 31/64 of it. An ENOB run therefore costs 16 phases of about
 1030 cycles each. On the project's 8-core machine, shared with other runs,
@@ -268,6 +268,11 @@ than that. Until the second edge it keeps the whole input.
 Metastable draws come from ``$random`` on one state seeded by ``seed``, in
 the order of samples and comparators, so a run repeats exactly with the same
 seed and stimulus.
+
+The model reads its parameters and may stop at time zero. In Icarus a
+``$finish`` later in the same time step leaves an exit code of 0, so a
+testbench should start its own processes only after its set-up, as
+``model_tb`` does, and never finish at time zero.
 
 Tests
 -----
