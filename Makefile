@@ -60,11 +60,11 @@ conversion-8g: setup build layout
 	signoff sim $(CONFIG) conversion --corner tt --at period=125p --out build/conversion_8g
 
 # model against the whole converter on the conversion bench's stimulus, at tt and
-# slow, nominal and in the first mismatch draw
+# slow, nominal and in two mismatch draws (signoff takes no single draw)
 model-compare: setup build layout
 	status=0; \
-	signoff sim $(CONFIG) conversion --corner tt,slow --samples 1 --out build/model_compare/conversion $(SIM_JOBS) || status=1; \
-	signoff sim $(CONFIG) model --corner tt,slow --samples 1 --out build/model_compare/model $(SIM_JOBS) || status=1; \
+	signoff sim $(CONFIG) conversion --corner tt,slow --samples 2 --out build/model_compare/conversion $(SIM_JOBS) || status=1; \
+	signoff sim $(CONFIG) model --corner tt,slow --samples 2 --out build/model_compare/model $(SIM_JOBS) || status=1; \
 	$(PYTHON) benches/model_compare.py build/model_compare || status=1; \
 	exit $$status
 

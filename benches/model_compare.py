@@ -33,7 +33,8 @@ def main():
     args = parser.parse_args()
 
     # each run that both benches made
-    runs = sorted(path.name for path in (args.folder / "conversion" / "spec" / "conversion").iterdir() if path.is_dir())
+    found = args.folder / "conversion" / "spec" / "conversion"
+    runs = sorted(path.name for path in found.iterdir() if path.is_dir()) if found.is_dir() else []
     if not runs:
         sys.exit(f"model_compare: no conversion run in {args.folder}")
     lines = ["| run | codes that differ | transistor ENOB | model ENOB |", "|---|---|---|---|"]

@@ -201,9 +201,12 @@ takes it.
    * - ``thresholds(params, work)``
      - the fifteen thresholds at the pins in volts, from slow ramps of the EMF
        at 5 GS/s
-   * - ``enob(params, rate_hz, work, jobs=1)``
-     - lowest, mean and highest ENOB and the SINAD of the lowest, as
-       ``EnobSpread``
+   * - ``records(params, rate_hz, work, jobs=1, frequency=31/64)``
+     - the 16 code records of a sine at ``frequency`` times the rate, one for
+       each start phase
+   * - ``enob(params, rate_hz, work, jobs=1, frequency=31/64)``
+     - lowest, mean and highest ENOB of those records and the SINAD of the
+       lowest, as ``EnobSpread``
    * - ``conversion_codes(params, work)``
      - the 128 codes after latency for the stimulus of the conversion bench
 
@@ -218,7 +221,9 @@ three times, because a metastable comparator may read clean for a few samples
 inside its bouncing range.
 
 ``enob`` drives a sine of 0.36 V peak EMF at 31/64 of the rate from time
-zero, at 16 start phases spread evenly over 1/64 of the input period. Each
+zero, at 16 start phases spread evenly over 1/64 of the input period (one
+phase step of the record; at another coherent frequency, its own phase
+step). Each
 record holds 1024 codes taken after the latency and after the pole has
 settled to 1 uV, and ``enob_spread`` in ``malva_measure`` takes the ENOB of
 each. ``jobs`` sets how many phases run at once.
@@ -229,6 +234,64 @@ peak at 2.421875 GHz, with rising edges at 110 ps and every 200 ps after. It
 picks the 128 codes with the conversion check's own ``analyse``, so they
 compare code by code with the transistor run, and it refuses a run whose
 overrange step shows another latency than the parameter.
+
+Parameters from the transistors
+-------------------------------
+
+The model bench (``benches/model_bench.py``, bench ``model`` of
+``signoff/malva.toml``) measures every parameter on the transistor circuit at
+the corner and in the mismatch draw of its run, and then runs the model. The
+front end (extracted), the samplers, the clock and the bias cell of the
+thresholds bench run one transient, so every block carries the draw of that
+sample. Its decks write the names inside the drawn front end as its
+extracted netlist has them (``xfe.xp1_cp``), because signoff renames nothing
+in a command bench's own decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Stimulus, EMF behind 2 × 50 ohm
+     - Parameters
+   * - 0.3 ns
+     - step of 20 mV from mid-scale, clock held, samplers in track
+     - ``pole_s``, from the 10 to 90% rise time of preamplifier 8's output
+   * - 2 to 42 ns
+     - ramp from -0.44 to 0.44 V, clock held
+     - ``termination_ohm`` (pins against EMF), ``buffer_gain`` and
+       ``buffer_offset_v`` (least-squares line of bufp - bufn against the
+       pins), and for each comparator the tap difference, the preamplifier's
+       offset and gain where its output crosses zero, the sampler's offset
+       (the preamplifier output where the sampler output crosses zero), and
+       the transistor threshold (the pins at that crossing)
+   * - 42.3 and 42.6 ns
+     - ramps up and down through full scale at 2.74 mV/ps at the pins, the
+       peak slope of the 90% sine, clock held
+     - each comparator's input delay, from the pins crossing its threshold to
+       its preamplifier output crossing its sampler's offset, the mean of
+       both directions
+   * - 43 to 44 ns
+     - clock running at 5 GHz
+     - each sampler's clock delay, from the rising clock edge at the pins to
+       the crossing of that sampler's own clock terminals
+
+The aperture of comparator k is its clock delay less its input delay, plus
+``pole_s``, which the model's pole adds back. A sampler alone, loaded by its
+slave latch and fed 1 mV through 133 ohm, gives ``tau_s`` from the growth of
+its output between 5 and 20% of its swing after the hold edge, and
+``swing_v`` from its settled output. The latency is the three cycles that the
+tree bench measures and its tree_latency row holds. The model's fifteen
+thresholds, found by the slow ramp through the model, are compared with the
+transistor thresholds of the same run (model.threshold_error_lsb, in LSB of
+the transistor thresholds' least-squares line).
+
+Runs at tt, slow_cold and fast with a seed feed only model_thresholds, so
+they stop after the held ramp and skip the fast ramps, the clock, the sampler
+deck and the model's ENOB. Their parameter files hold round values for the
+pole, apertures and regeneration, which the slow ramp through the model does
+not depend on. Every deck finds its operating point as the other benches do:
+Newton iteration and stepping first, and a 200 ns start from rest in the same
+draw only where that fails (start_from_rest prints which).
 
 Run time
 --------
