@@ -616,3 +616,52 @@ Fix
    39 ports in LVS and gave a frontend_inl of 0.009, 0.048 and 0.029 LSB at
    tt, slow and fast, as before. Its planted fault still applied and LVS
    still caught it.
+
+Model apertures from one fast ramp
+----------------------------------
+
+Failed
+   The first model bench took each comparator's input delay from one rising
+   fast ramp with the clock running. Comparators 11 to 15 read apertures of
+   12 to 17 ps against 8 to 9 ps for the others, and with the ramp moved into
+   track, comparator 1 read 12.8 ps and comparator 15 read 5.0 ps.
+Cause
+   The ramp crossed the upper thresholds during a hold edge, whose kickback
+   moved the preamplifier outputs. In track, a rising ramp turns one side of
+   each degenerated pair on and the other off, and the delay depends on the
+   direction, while a sine passes every threshold both ways.
+Fix
+   Ramps up and down through full scale with the clock held, the two delays
+   averaged, and the clock started only after them. At slow the apertures are
+   8.0 to 9.0 ps (``signoff sim signoff/malva.toml model --corner slow
+   --samples 0``, revision 7be6f9c with a stand-in for the Icarus part).
+
+Regeneration time constant from the limiting region
+----------------------------------------------------
+
+Failed
+   The sampler's regeneration time constant read 10.4 ps at slow, taken
+   between 10 and 50% of its swing.
+Cause
+   Above about a quarter of the swing the latch pair limits, and its growth
+   slows.
+Fix
+   The growth is taken between 5 and 20% of the swing, 7.4 ps at slow (same
+   run as above).
+
+Model fault that no row caught
+------------------------------
+
+Failed
+   The planted model fault first put 600 fF on one wire of the samplers'
+   clock branch b. Samplers 9 to 15 then held 4.4 ps late, and the model's
+   ENOB at tt read 3.577 bit against its 3.4 bit row (``signoff sim
+   signoff/malva.toml model --corner tt --samples 0`` on a patched copy of
+   revision 54842b6).
+Cause
+   A load on one wire of a differential clock moves its crossing by only
+   part of the delay of the loaded edge.
+Fix
+   The fault takes branch b's wire estimate for 3000 um on both wires. The
+   samplers then hold 15 ps late and the model reads 2.583 bit, below the row
+   (same command on a patched copy).
