@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from malva_measure import read_wrdata, threshold_linearity  # noqa: E402
-from malva_measure.blocks import apertures, block_figures, rise_time_constant  # noqa: E402
+from malva_measure.blocks import apertures, block_figures, crossings, first_crossing, rise_time_constant  # noqa: E402
 from malva_measure.linearity import COMPARATORS  # noqa: E402
 from model import simulate  # noqa: E402
 import stress  # noqa: E402
@@ -33,6 +33,7 @@ PERIOD = 200e-12
 
 # Latch deck
 LATCH_EDGE = 1.0e-9
+SLAVE_HOLD = 0.5e-9
 LATCH_INPUT = 1e-3
 LATCH_STOP = 1.4e-9
 
@@ -140,6 +141,8 @@ wrdata front.txt {vectors}
 
 def latch_deck(header, netlist):
     """A sampler alone, loaded by its slave latch, resolving a 1 mV input after its hold edge."""
+    edge = f"{LATCH_EDGE:.6g} {{0}} {LATCH_EDGE + 20e-12:.6g} {{1}}"
+    slave = f"{SLAVE_HOLD:.6g} {{0}} {SLAVE_HOLD + 20e-12:.6g} {{1}} {edge.format('{1}', '{0}')}"
     return f"""MALVA sampler regeneration
 .include {header}
 .include {netlist}
@@ -155,10 +158,16 @@ vdp dpx 0 {{vdd-0.24+{LATCH_INPUT / 2}}}
 vdn dnx 0 {{vdd-0.24-{LATCH_INPUT / 2}}}
 rdp dpx dp 133
 rdn dnx dn 133
-vckp ckp 0 pwl(0 1.62 {LATCH_EDGE} 1.62 {LATCH_EDGE + 20e-12} 1.29)
-vckn ckn 0 pwl(0 1.29 {LATCH_EDGE} 1.29 {LATCH_EDGE + 20e-12} 1.62)
+vckp ckp 0 pwl(0 1.62 {edge.format(1.62, 1.29)})
+vckn ckn 0 pwl(0 1.29 {edge.format(1.29, 1.62)})
 xs dp dn ckp ckn qp qn vbn vcc 0 sampler
-xl qp qn ckn ckp tp tn vbn vcc 0 latch
+
+* slave latch, transparent while the sampler holds
+* It tracks at the start as well, because a held latch starts balanced and
+* stalls the operating point, and holds from {SLAVE_HOLD * 1e9:g} ns to the sampler's edge.
+vskp skp 0 pwl(0 1.62 {slave.format(1.62, 1.29)})
+vskn skn 0 pwl(0 1.29 {slave.format(1.29, 1.62)})
+xl qp qn skp skn tp tn vbn vcc 0 latch
 
 .nodeset v(ibias)=1.07 v(vbn)=0.4 v(vbnh)=0.97 v(vcas)=2.34 v(qp)=2.35 v(qn)=2.35
 .options method=gear reltol=1e-4 klu
@@ -228,18 +237,18 @@ def front_figures(folder, full):
 def latch_figures(folder):
     """Regeneration time constant and settled swing of the sampler."""
     time, values = read_wrdata(folder / "latch.txt", ["out"])
-    out = np.abs(values["out"])
-    after = time > LATCH_EDGE
-    swing = float(out[-1])
+    swing = float(abs(values["out"][-1]))
 
-    # Take the growth between 5 and 20% of the swing, above the tracked input
-    # and below the pair's limiting.
-    low = np.nonzero(after & (out > 0.05 * swing))[0]
-    high = np.nonzero(after & (out > 0.2 * swing))[0]
-    if low.size == 0 or high.size == 0:
-        raise ValueError("the sampler output never resolves after its hold edge")
-    tau = (time[high[0]] - time[low[0]]) / np.log(out[high[0]] / out[low[0]])
-    return float(tau), swing
+    # Take the growth toward the settled side between 5 and 20% of the swing,
+    # above the tracked input and below the pair's limiting. The sampler's own
+    # offset can start it on the other side, so the last rise through 5% counts.
+    out = np.sign(values["out"][-1]) * values["out"]
+    high = first_crossing(time, out, 0.2 * swing, True, LATCH_EDGE, time[-1], "the sampler output")
+    rises = crossings(time, out, 0.05 * swing, True)
+    rises = rises[(rises > LATCH_EDGE) & (rises < high)]
+    if rises.size == 0:
+        raise ValueError("the sampler output does not rise through 5% of its swing after its hold edge")
+    return float((high - rises[-1]) / np.log(4)), swing
 
 
 def main():
