@@ -665,3 +665,22 @@ Fix
    The fault takes branch b's wire estimate for 3000 um on both wires. The
    samplers then hold 15 ps late and the model reads 2.583 bit, below the row
    (same command on a patched copy).
+
+Sampler deck with a held slave latch
+------------------------------------
+
+Failed
+   In ``signoff sim signoff/malva.toml model --corner slow --samples 10 -j 2``
+   (revision af90cb5) the sampler deck of sample 6 found no operating point,
+   and its start from rest stopped at the first time point. The nine other
+   draws gave model ENOBs of 3.525 to 3.716 bit.
+Cause
+   The slave latch took the sampler's inverted clock, so it started held and
+   balanced, as the slave latches of the held front end would.
+Fix
+   The slave tracks at the start, holds from 0.5 ns and tracks again from the
+   sampler's hold edge, so it loads the sampler as in the converter when the
+   sampler regenerates. Sample 6 then started by gmin stepping (a copy of its
+   deck). Its sampler offset started the output 12 mV on the other side, so
+   the time constant is taken from the last rise through 5% of the swing:
+   10.2 ps in sample 6, 7.4 ps in the nominal run at slow.
