@@ -29,23 +29,23 @@ def compare(conversion, model, work):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("folder", type=Path, help="the out folder of make model-compare")
+    parser.add_argument("conversion", type=Path, help="spec/conversion folder of a conversion run")
+    parser.add_argument("model", type=Path, help="spec/model folder of a model run at the same corners and samples")
+    parser.add_argument("--out", type=Path, required=True, help="report in Markdown")
     args = parser.parse_args()
 
     # each run that both benches made
-    found = args.folder / "conversion" / "spec" / "conversion"
-    runs = sorted(path.name for path in found.iterdir() if path.is_dir()) if found.is_dir() else []
+    runs = sorted(path.name for path in args.conversion.iterdir() if path.is_dir()) if args.conversion.is_dir() else []
     if not runs:
-        sys.exit(f"model_compare: no conversion run in {args.folder}")
-    lines = ["| run | codes that differ | transistor ENOB | model ENOB |", "|---|---|---|---|"]
+        sys.exit(f"model_compare: no conversion run in {args.conversion}")
+    lines = ["| run | codes that differ (transistor against model) | transistor ENOB | model ENOB |",
+             "|---|---|---|---|"]
     status = 0
     for run in runs:
         print(f"model_compare: {run}", flush=True)
         try:
             transistor, modelled, differ, bits, model_bits = compare(
-                args.folder / "conversion" / "spec" / "conversion" / run,
-                args.folder / "model" / "spec" / "model" / run,
-                args.folder / "work" / run)
+                args.conversion / run, args.model / run, args.out.parent / "work" / run)
         except ValueError as problem:
             print(f"model_compare: {run}: {problem}")
             lines.append(f"| {run} | not compared: {problem} | | |")
@@ -56,10 +56,10 @@ def main():
         print(f"  ENOB {bits:.3f} transistors, {model_bits:.3f} model")
         lines.append(f"| {run} | {differ.size}{': ' + shown if shown else ''} | {bits:.3f} | {model_bits:.3f} |")
 
-    # table for the README
-    report = args.folder / "report.md"
-    report.write_text("\n".join(lines) + "\n")
-    print(f"model_compare: wrote {report}")
+    # table for the user guide
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text("\n".join(lines) + "\n")
+    print(f"model_compare: wrote {args.out}")
     sys.exit(status)
 
 
