@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CROSSED := fast_hot_low,slow_cold_high,hbt_slow_mos_fast,hbt_fast_mos_slow,passives_slow_fast_devices,passives_fast_slow_devices
 MALVA_PORTS := vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0
 
-.PHONY: all setup build layout plot convert conversion-mismatch test signoff check sizing mismatch crossed clean
+.PHONY: all setup build layout plot convert conversion-mismatch monitor test signoff check sizing mismatch crossed clean
 
 all: build
 
@@ -54,6 +54,11 @@ conversion-mismatch: setup build layout
 	signoff sim $(CONFIG) conversion --corner slow --samples 4 --out build/conversion_mismatch $(SIM_JOBS) || status=1; \
 	$(PYTHON) benches/comparator_report.py build/conversion_mismatch --corner slow || status=1; \
 	exit $$status
+
+# monitor logic: its testbench around the real-number model, then the OpenROAD flow
+monitor:
+	bash tb/run.sh
+	bash flow/run.sh
 
 # unit tests of the measurement code and the checkers
 test: setup
