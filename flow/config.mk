@@ -32,6 +32,9 @@ export CTS_BUF_DISTANCE = 100
 # Routing tracks on the cells' own grid, which cut the router's time
 export MAKE_TRACKS = $(MONITOR_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(MONITOR_ROOT)/flow/fastroute.tcl
+
+# Antenna diodes before the detailed route, and no jumpers
+export MAX_REPAIR_ANTENNAS_ITER_GRT =
 export POST_GLOBAL_ROUTE_TCL = $(MONITOR_ROOT)/flow/antenna.tcl
 
 # Decap cells break rule M1.b of the kit's DRC, so only fill cells are used.

@@ -93,7 +93,7 @@ module monitor_tb;
         seen_words++;
         if (seen_words > SKIPPED_WORDS) begin
             if ($isunknown(gray)) begin
-                $display("monitor_tb: the model put out an unknown Gray word at %0t ps", $time);
+                $display("monitor_tb: the model put out an unknown Gray word at %0t", $realtime);
                 $fatal(1, "monitor_tb: cannot run without the model's codes");
             end
             if (collected_words == 0) collected_tag = stimulus;
@@ -159,7 +159,7 @@ module monitor_tb;
 
     task automatic fail(input string message);
         failures++;
-        if (shown < SHOWN_FAILURES) $display("monitor_tb: FAIL at %0t ps: %s", $time, message);
+        if (shown < SHOWN_FAILURES) $display("monitor_tb: FAIL at %0t: %s", $realtime, message);
         shown++;
     endtask
 
@@ -299,6 +299,7 @@ module monitor_tb;
         logic [23:0] value;
         logic [63:0] constant;
 
+        $timeformat(-12, 0, " ps", 0);
         reset = 1'bx;
         gray_words = 'x;
         address = 'x;
@@ -316,13 +317,11 @@ module monitor_tb;
         repeat (3) cycle('x, 1'bx, 'x);
         in_reset = 1'b0;
 
-        // Every register reads zero after reset
+        // Every address reads zero after reset
         $display("monitor_tb: registers after reset");
         for (int where = 0; where < 32; where++) begin
-            if (where < 3 || where >= FIRST_BIN) begin
-                read_register(where[4:0], value);
-                if (value !== '0) fail($sformatf("register %h reads %h after reset", where, value));
-            end
+            read_register(where[4:0], value);
+            if (value !== '0) fail($sformatf("address %h reads %h after reset", where, value));
         end
 
         // Length register
@@ -358,7 +357,7 @@ module monitor_tb;
         write_register(LENGTH, 5);
         write_register(CONTROL, START);
         idle(5);
-        finish_run("ramp and hold", 8);
+        finish_run("second run", 8);
 
         // Empty run
         $display("monitor_tb: run of length zero");
@@ -380,7 +379,8 @@ module monitor_tb;
             if (value !== '0) fail($sformatf("bin %0d reads %0d after a clear", bin, value));
         end
 
-        // Saturation, from bins loaded close to full through the hierarchy
+        // Saturation, from two bins loaded close to full through the hierarchy
+        // Counting to full scale through the port would take a million cycles.
         $display("monitor_tb: saturation");
         reference[9] = BIN_FULL - 40;
         reference[3] = BIN_FULL - 100;
