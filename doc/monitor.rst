@@ -140,7 +140,7 @@ bins by the window rule above, with saturation. Run it with::
 It prints its progress and two figures, ``failures`` and
 ``unknown_outputs``, and exits non-zero only when it cannot run (a missing
 tool or file, a model that stops, or no result within 4 us of simulated
-time). It takes about 15 s. The testbench runs these checks:
+time). It takes a few seconds. The testbench runs these checks:
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ decoded as each other. On a copy of the project with the patch applied
 (``patch -p1``), the testbench reports 4266 failures.
 
 Sign-off runs the testbench as the command bench ``monitor_bench`` and the
-flow below as ``monitor_flow``:
+flow below as ``monitor_flow``::
 
     signoff sim signoff/malva.toml monitor_bench monitor_flow
 
@@ -191,7 +191,7 @@ Place and route
 flow for ihp-sg13g2 (``$FLOW_HOME``), with the configuration
 ``flow/config.mk`` and the constraints ``flow/constraint.sdc``. It starts
 from an empty ``build/monitor_flow``, runs the flow to the final GDS, runs the
-kit's KLayout DRC deck on it and times the routed design with its extracted
+kit's KLayout DRC deck (``sg13g2_minimal.lydrc``) on it and times the routed design with its extracted
 parasitics at both corners. It prints each corner's setup and hold slack,
 each kind of violation, and the two figures ``worst_slack_ns`` and
 ``violations``, which ``flow/figures.py`` reads from the reports.
@@ -228,9 +228,9 @@ The flow's main settings are:
 
 The tracks follow the cells' 0.48 um site and 3.78 um row. With the
 platform's own tracks, pin access alone took six times as long. The free
-site beside each cell cut the router's first-pass violations on Metal2 and
-its pin access time. The antenna diodes go in before the detailed route
-because a fault found after it costs a second routing pass.
+site beside each cell cut pin access in global routing from 47 s to 11 s.
+The antenna diodes go in before the detailed route because a fault found
+after it costs a second routing pass.
 
 The DRC deck runs without its density rules. The block carries no fill, so
 its Activ and metal densities are met by the chip's fill at the top level.
@@ -238,7 +238,10 @@ its Activ and metal densities are met by the chip's fill at the top level.
 Results
 -------
 
-The last run of ``bash flow/run.sh`` on this machine gave:
+A run of ``bash flow/run.sh`` on revision 099dedc gave the figures below.
+``signoff sim signoff/malva.toml monitor_bench monitor_flow`` on the same
+revision printed the same slacks and counts, and judged all four logic rows
+met.
 
 .. list-table::
    :header-rows: 1
@@ -271,11 +274,14 @@ The last run of ``bash flow/run.sh`` on this machine gave:
    * - ``violations``
      - 0
    * - cells after synthesis
-     - 6,097 (94,600 um²)
+     - 6,097 (94,560 um²)
+   * - placed area
+     - 109,372 um², 47% of the core
    * - run time
      - 8.9 min wall, 14.4 CPU min (13.6 user, 0.7 system)
 
-The slowest path runs from a registered code through the code comparison
-and the count of one quarter of the group. The count is therefore split into
-four quarters of four words, registered, and added in the next clock. The
-detailed route takes about 60% of the run time.
+The slowest path at the slow corner is the saturating addition within one
+bin. The count of each code in a group is split into four quarters of four
+words, registered, and added in the next clock, because an earlier version
+that counted two halves of eight words missed setup by 0.18 ns after global
+routing. The detailed route takes about 60% of the run time.

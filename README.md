@@ -65,7 +65,9 @@ unless the run column names another command.
 | HBT collector-emitter voltage, clock and input pins open | at most 1.5 V | 1.161 V | fast | extracted front end | open_inputs bench, CI |
 | front end DRC errors, LVS | 0, match | 0, match | | layout | frontend configuration, CI |
 | model ENOB at 5 GS/s, and the model's thresholds against the transistors | at least 3.4 bit, within 0.1 LSB | not built | slow, every corner | model | see the pending list |
-| monitor logic bench, reset, slack and routing | 0, 0, at least 0 ns, 0 | not built | | | see the pending list |
+| monitor testbench failures and output bits unknown after reset | 0, 0 | 0, 0 | | RTL around the model | `signoff sim signoff/malva.toml monitor_bench monitor_flow`, revision 099dedc |
+| monitor worst setup or hold slack, 3.2 ns clock, 5% derate | at least 0 ns | 0.094 ns (setup) | slow standard cells | routed layout | the same |
+| monitor routing, antenna and DRC violations | 0 | 0 | | routed layout | the same |
 
 Because the ladder references are fixed sources behind 50 ohm, 1 LSB at the
 input pins follows the ladder's resistance. The thresholds bench of the same
@@ -196,6 +198,7 @@ Both commands install the Python packages that they import
 | `make crossed` | the thresholds, bandwidth, ripple, tree and open-pin benches at six crossed corners (corners/crossed.toml) |
 | `make layout`, `make plot` | the front end's GDS and its extracted netlist under build/layout, and doc/frontend.png |
 | `make sizing` | the device tables, the LV unit candidates, the sizes and the 50 ohm terminations |
+| `make monitor` | the monitor's testbench around the real-number model, then the monitor through the OpenROAD flow (doc/monitor.rst) |
 
 ## Ports
 
@@ -220,9 +223,12 @@ An input above full scale reads 1000 (code 15) and one below reads 0000.
 | benches/ | ngspice testbenches and the scripts that turn their waveforms into figures, and the tree stimulus generator |
 | malva_measure/ | Gray decoding, sine fit, code error, ENOB, threshold extraction, INL, DNL and offset |
 | sizing/ | ngspice sweeps of fT, gm/I, CML delay and LV tail unit candidates, the generated tables, the sizing script and the termination check |
+| rtl/ | the code monitor for the receiver's DSP |
+| tb/ | the monitor's testbench and the script that runs it |
+| flow/ | the monitor's OpenROAD flow configuration, constraints, run script and report |
 | signoff/ | the configurations malva and frontend, the locked limits and the pending list |
 | corners/ | the crossed corners, run outside CI by `make crossed` |
-| doc/ | front end layout, design review, design failures and datasheet |
+| doc/ | front end layout, design review, design failures, datasheet and the monitor guide |
 | tests/ | unit tests, the project's own test records in tests/cases and the planted faults in tests/faults |
 
 `make sizing` sweeps the device tables again, compares LV tail unit
