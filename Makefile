@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CROSSED := fast_hot_low,slow_cold_high,hbt_slow_mos_fast,hbt_fast_mos_slow,passives_slow_fast_devices,passives_fast_slow_devices
 MALVA_PORTS := vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0
 
-.PHONY: all setup build layout plot convert conversion-mismatch conversion-8g model-compare noise monitor test signoff check sizing mismatch crossed clean
+.PHONY: all setup build layout plot curves convert conversion-mismatch conversion-8g model-compare noise monitor test signoff check sizing mismatch crossed clean
 
 all: build
 
@@ -42,6 +42,10 @@ build/layout/frontend.gds: layout/frontend.py layout/pcells.py circuits/frontend
 # picture of the drawn front end for the documents
 plot: layout
 	$(PYTHON_EXE) layout/plot.py --gds build/layout/frontend.gds --out doc/frontend.png
+
+# datasheet curves from the latest sign-off run of the converter and its model
+curves: setup
+	$(PYTHON) doc/curves.py --runs build/signoff/malva/spec
 
 # whole converter at tt, printing its codes and code error
 convert: setup build layout

@@ -27,8 +27,8 @@ FAST_RISE = 42.3e-9         # fast ramps through full scale, up and then down, c
 FAST_FALL = 42.6e-9
 FAST_TIME = 2 * FULL / FAST_SLOPE
 CLOCK_START = 43.0e-9       # first rising edge of the clock source
-CLOCK_EDGE = 43.8e-9        # the edge whose delay to each sampler is taken, after four cycles
-STOP = 44.0e-9
+CLOCK_EDGE = 43.2e-9        # the edge whose delay to each sampler is taken, the second
+STOP = 43.4e-9
 PERIOD = 200e-12
 
 # Latch deck

@@ -270,7 +270,7 @@ in a command bench's own decks.
      - each comparator's input delay, from the pins crossing its threshold to
        its preamplifier output crossing its sampler's offset, the mean of
        both directions
-   * - 43 to 44 ns
+   * - 43 to 43.4 ns
      - clock running at 5 GHz
      - each sampler's clock delay, from the rising clock edge at the pins to
        the crossing of that sampler's own clock terminals
