@@ -64,12 +64,13 @@ conversion-8g: setup build layout
 	signoff sim $(CONFIG) conversion --corner tt --at period=125p --out build/conversion_8g
 
 # model against the whole converter on the conversion bench's stimulus, at tt and
-# slow, nominal and in two mismatch draws (signoff runs no single draw)
+# slow, nominal and in two mismatch draws (signoff runs no single draw), every
+# model run with its clocked part
 model-compare: setup build layout
 	status=0; \
 	for corner in tt slow; do \
 		signoff sim $(CONFIG) conversion --corner $$corner --samples 2 --out build/model_compare/conversion_$$corner $(SIM_JOBS) || status=1; \
-		signoff sim $(CONFIG) model --corner $$corner --samples 2 --out build/model_compare/model_$$corner $(SIM_JOBS) || status=1; \
+		signoff sim $(CONFIG) model --corner $$corner --samples 2 --at clocked=1 --out build/model_compare/model_$$corner $(SIM_JOBS) || status=1; \
 		$(PYTHON) benches/model_compare.py build/model_compare/conversion_$$corner/spec/conversion \
 			build/model_compare/model_$$corner/spec/model --out build/model_compare/$$corner.md || status=1; \
 	done; \

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from malva_measure import read_wrdata, threshold_linearity  # noqa: E402
-from malva_measure.blocks import apertures, block_figures, crossings, first_crossing, rise_time_constant  # noqa: E402
+from malva_measure.blocks import apertures, block_figures, crossings, first_crossing, pole_at  # noqa: E402
 from malva_measure.linearity import COMPARATORS  # noqa: E402
 from model import simulate  # noqa: E402
 import stress  # noqa: E402
@@ -20,16 +20,23 @@ import stress  # noqa: E402
 # Stimulus of the front-end deck, EMF in volts behind 2 x 50 ohm
 STEP = (0.3e-9, 0.02)       # small step from mid-scale for the input pole
 STEP_END = 0.8e-9
-FULL = 0.44                 # EMF at the ends of both ramps, about 220 mV at the pins
+FULL = 0.44                 # EMF at the ends of the slow ramp, about 220 mV at the pins
 RAMP = (2e-9, 42e-9)        # slow ramp, clock held
-FAST_SLOPE = 5.48e9         # 2.74 mV/ps at the pins, the peak slope of the 90% sine
-FAST_RISE = 42.3e-9         # fast ramps through full scale, up and then down, clock held
-FAST_FALL = 42.6e-9
-FAST_TIME = 2 * FULL / FAST_SLOPE
-CLOCK_START = 43.0e-9       # first rising edge of the clock source
-CLOCK_EDGE = 43.2e-9        # the edge whose delay to each sampler is taken, the second
-STOP = 43.4e-9
+
+# Fast ramps up and down with the clock held, at 2.74 mV/ps at the pins, the
+# peak slope of the 90% sine. They run 350 mV past full scale at the pins, so
+# that every sampler output, which lags about 110 mV at slow, crosses while the
+# ramp still runs.
+FAST_FULL = 0.7
+FAST_SLOPE = 5.48e9
+FAST_TIME = 2 * FAST_FULL / FAST_SLOPE
+FAST_RISE = 42.3e-9
+FAST_FALL = 42.7e-9
+CLOCK_START = 43.1e-9       # first rising edge of the clock source
+CLOCK_EDGE = 43.3e-9        # the edge whose delay to each sampler is taken, the second
+STOP = 43.5e-9
 PERIOD = 200e-12
+INPUT_FREQUENCY = 31 / 64 / PERIOD
 
 # Latch deck
 LATCH_EDGE = 1.0e-9
@@ -112,8 +119,8 @@ def front_deck(header, netlist, stop):
     """The deck that gives every block figure of one draw in one run."""
     fixture = fixture_text()
     points = [(0, 0), (STEP[0], 0), (STEP[0] + 1e-12, STEP[1]), (STEP_END, STEP[1]), (STEP_END + 20e-12, -FULL),
-              (RAMP[0], -FULL), (RAMP[1], FULL), (RAMP[1] + 20e-12, -FULL), (FAST_RISE, -FULL),
-              (FAST_RISE + FAST_TIME, FULL), (FAST_FALL, FULL), (FAST_FALL + FAST_TIME, -FULL)]
+              (RAMP[0], -FULL), (RAMP[1], FULL), (RAMP[1] + 20e-12, -FAST_FULL), (FAST_RISE, -FAST_FULL),
+              (FAST_RISE + FAST_TIME, FAST_FULL), (FAST_FALL, FAST_FULL), (FAST_FALL + FAST_TIME, -FAST_FULL)]
     emf = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
     outputs = " ".join(f"v(o{k}p)-v(o{k}n)" for k in range(1, COMPARATORS + 1))
     samplers = " ".join(f"v(xcmp.m{k}p)-v(xcmp.m{k}n)" for k in range(1, COMPARATORS + 1))
@@ -224,12 +231,14 @@ def front_figures(folder, full):
     if not full:
         return figures, None, None
 
-    # input pole from the small step at mid-scale, seen at the mid-scale preamplifier
-    pole = rise_time_constant(time, rows["out"][7], STEP[0], STEP_END - 20e-12)
+    # input pole from the small step at mid-scale, seen at the output of sampler 8
+    # in track, which a sampler holds and regenerates at its edge: the single pole
+    # with the chain's attenuation at the input frequency of the 5 GS/s rows
+    pole = pole_at(time, rows["sampler"][7], STEP[0], STEP_END - 20e-12, INPUT_FREQUENCY)
 
-    # apertures from the fast ramps, still in track, and the running clock
-    ramps = [(FAST_RISE, FAST_RISE + FAST_TIME + 60e-12, True), (FAST_FALL, FAST_FALL + FAST_TIME + 60e-12, False)]
-    aperture = apertures(time, values["pins"], rows["out"], figures.sampler_offset_v, figures.thresholds_v,
+    # apertures from the fast ramps, still in track, to the sampler outputs, and the running clock
+    ramps = [(FAST_RISE, FAST_RISE + FAST_TIME + 100e-12, True), (FAST_FALL, FAST_FALL + FAST_TIME + 100e-12, False)]
+    aperture = apertures(time, values["pins"], rows["sampler"], np.zeros(COMPARATORS), figures.thresholds_v,
                          values["clock"], rows["sclock"], CLOCK_EDGE, ramps, pole)
     return figures, pole, aperture
 
@@ -257,8 +266,9 @@ def main():
     corner, seed = os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", "")
 
     # Only the slow corner and the nominal runs feed an ENOB row, so the other
-    # draws stop after the held ramp and skip the clocked part and the latch.
-    full = corner == "slow" or not seed
+    # draws stop after the held ramp and skip the clocked part and the latch,
+    # unless the run sets clocked=1 (make model-compare does).
+    full = corner == "slow" or not seed or float(os.environ.get("SIGNOFF_CLOCKED", "0")) == 1
 
     try:
         log = simulate_deck(folder, "front", front_deck(header, netlist, STOP if full else RAMP[1]))

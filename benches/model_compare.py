@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model codes against the whole converter's on the conversion bench's stimulus."""
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -34,18 +35,22 @@ def main():
     parser.add_argument("--out", type=Path, required=True, help="report in Markdown")
     args = parser.parse_args()
 
-    # each run that both benches made
+    # each run that both benches made, the model's run named with its clocked=1 setting
     runs = sorted(path.name for path in args.conversion.iterdir() if path.is_dir()) if args.conversion.is_dir() else []
     if not runs:
         sys.exit(f"model_compare: no conversion run in {args.conversion}")
+    models = {re.sub(r"_clocked_[0-9.]+", "", path.name): path for path in args.model.iterdir() if path.is_dir()} \
+        if args.model.is_dir() else {}
     lines = ["| run | codes that differ (transistor against model) | transistor ENOB | model ENOB |",
              "|---|---|---|---|"]
     status = 0
     for run in runs:
         print(f"model_compare: {run}", flush=True)
         try:
+            if run not in models:
+                raise ValueError(f"no model run matches {run} in {args.model}")
             transistor, modelled, differ, bits, model_bits = compare(
-                args.conversion / run, args.model / run, args.out.parent / "work" / run)
+                args.conversion / run, models[run], args.out.parent / "work" / run)
         except ValueError as problem:
             print(f"model_compare: {run}: {problem}")
             lines.append(f"| {run} | not compared: {problem} | | |")

@@ -255,7 +255,9 @@ in a command bench's own decks.
      - Parameters
    * - 0.3 ns
      - step of 20 mV from mid-scale, clock held, samplers in track
-     - ``pole_s``, from the 10 to 90% rise time of preamplifier 8's output
+     - ``pole_s``, the single pole that attenuates 2.42 GHz as much as the
+       step response of sampler 8's output does (the sampler holds and
+       regenerates its own output, so its tracking bandwidth counts)
    * - 2 to 42 ns
      - ramp from -0.44 to 0.44 V, clock held
      - ``termination_ohm`` (pins against EMF), ``buffer_gain`` and
@@ -264,16 +266,15 @@ in a command bench's own decks.
        offset and gain where its output crosses zero, the sampler's offset
        (the preamplifier output where the sampler output crosses zero), and
        the transistor threshold (the pins at that crossing)
-   * - 42.3 and 42.6 ns
-     - ramps up and down through full scale at 2.74 mV/ps at the pins, the
-       peak slope of the 90% sine, clock held
+   * - 42.3 and 42.7 ns
+     - ramps up and down between -0.7 and 0.7 V at 2.74 mV/ps at the pins,
+       the peak slope of the 90% sine, clock held
      - each comparator's input delay, from the pins crossing its threshold to
-       its preamplifier output crossing its sampler's offset, the mean of
-       both directions
-   * - 43 to 43.4 ns
+       its sampler's output crossing zero, the mean of both directions
+   * - 43.1 to 43.5 ns
      - clock running at 5 GHz
-     - each sampler's clock delay, from the rising clock edge at the pins to
-       the crossing of that sampler's own clock terminals
+     - each sampler's clock delay, from the second rising clock edge at the
+       pins to the crossing of that sampler's own clock terminals
 
 The aperture of comparator k is its clock delay less its input delay, plus
 ``pole_s``, which the model's pole adds back. A sampler alone, loaded by its

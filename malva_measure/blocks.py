@@ -106,11 +106,12 @@ def block_figures(emf, pins, buffer, taps, outputs, samplers):
                         preamp_offset, preamp_gain, sampler_offset, thresholds)
 
 
-def rise_time_constant(time, wave, start, end):
-    """Time constant of a single pole with the 10 to 90% rise time of a step that starts at start.
+def pole_at(time, wave, start, end, frequency, step=0.1e-12):
+    """Time constant of the single pole that attenuates as much as a step response does at frequency.
 
-    The wave's value just before start is its base and its value at end its
-    final value; a falling step is turned around.
+    The step starts at start and has settled by end. Its derivative on a
+    grid of step is the impulse response, whose transform at frequency gives
+    the attenuation |H|, and the pole is sqrt(1/|H|^2 - 1) / (2 pi frequency).
     """
     time, wave = _finite("time", time), _finite("wave", wave)
     if not time[0] < start < end <= time[-1]:
@@ -118,18 +119,21 @@ def rise_time_constant(time, wave, start, end):
     base, final = np.interp(start, time, wave), np.interp(end, time, wave)
     if base == final:
         raise ValueError("the wave does not move in the step window")
-    fraction = (wave - base) / (final - base)
-    low = first_crossing(time, fraction, 0.1, True, start, end, "the step")
-    high = first_crossing(time, fraction, 0.9, True, start, end, "the step")
-    return (high - low) / np.log(9)
+    grid = np.arange(start, end, step)
+    response = np.diff((np.interp(grid, time, wave) - base) / (final - base)) / step
+    gain = abs(np.sum(response * np.exp(-2j * np.pi * frequency * (grid[:-1] - start))) * step)
+    if not 0 < gain < 1:
+        raise ValueError(f"the step response has a gain of {gain:.4f} at {frequency:g} Hz, not one pole's")
+    return float(np.sqrt(1 / gain ** 2 - 1) / (2 * np.pi * frequency))
 
 
-def apertures(time, pins, outputs, sampler_offset, thresholds, pin_clock, sampler_clocks, edge, ramps, pole):
+def apertures(time, pins, outputs, levels, thresholds, pin_clock, sampler_clocks, edge, ramps, pole):
     """Each comparator's sampling instant after the clock edge at the pins, for the model.
 
     In a fast ramp through full scale, comparator k's input delay is the time
-    from the pins crossing its threshold to its preamplifier output crossing
-    its sampler's offset. ramps holds (start, end, rising) for each ramp, and
+    from the pins crossing its threshold to outputs[k] crossing levels[k]
+    (the sampler output in track crossing zero, or the preamplifier output
+    crossing its sampler's offset). ramps holds (start, end, rising) for each ramp, and
     the delays of a rising and a falling ramp are averaged, because a sine
     passes every threshold both ways. The sampler holds where its own clock
     terminals cross (sampler_clocks holds one row of ckp - ckn for each
@@ -152,8 +156,8 @@ def apertures(time, pins, outputs, sampler_offset, thresholds, pin_clock, sample
         delays = []
         for start, end, rising in ramps:
             reached = first_crossing(time, pins, thresholds[row], rising, start, end, "the pin ramp")
-            seen = first_crossing(time, outputs[row], sampler_offset[row], rising, reached - 20e-12, end,
-                                  f"preamplifier {comparator} output")
+            seen = first_crossing(time, outputs[row], levels[row], rising, reached - 20e-12, end,
+                                  f"comparator {comparator} output")
             delays.append(seen - reached)
         hold = first_crossing(time, sampler_clocks[row], 0.0, False, pin_edge, pin_edge + 150e-12,
                               f"sampler {comparator} clock")

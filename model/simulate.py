@@ -137,7 +137,7 @@ def _parameter_file(params, work):
 # Icarus
 
 def _compile(work):
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     program = work / "model.vvp"
     command = ["iverilog", "-g2012", "-o", str(program)] + [str(source) for source in SOURCES]
@@ -238,7 +238,7 @@ def thresholds(params, work):
     widened and run again, because a metastable comparator draws either bit
     and may read clean for a few samples inside its bouncing range.
     """
-    work = Path(work)
+    work = Path(work).resolve()
     params_path, values = _parameter_file(params, work)
     program = _compile(work)
     latency = int(values["latency_cycles"])
@@ -303,7 +303,7 @@ def records(params, rate_hz, work, jobs=1, frequency=ENOB_FREQUENCY):
     input period at 31/64 of the rate), and each record holds 1024 codes
     taken after the pole has settled and the latency has passed.
     """
-    work = Path(work)
+    work = Path(work).resolve()
     params_path, values = _parameter_file(params, work)
     program = _compile(work)
     period = 1 / rate_hz
@@ -333,7 +333,7 @@ def conversion_codes(params, work):
     The codes are picked by the conversion check's own analysis, so that they
     compare code by code with the transistor run.
     """
-    work = Path(work)
+    work = Path(work).resolve()
     params_path, values = _parameter_file(params, work)
     program = _compile(work)
     latency = int(values["latency_cycles"])

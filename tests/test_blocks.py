@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from malva_measure.blocks import apertures, block_figures, crossings, rise_time_constant
+from malva_measure.blocks import apertures, block_figures, crossings, pole_at
 
 COMPARATORS = 15
 
@@ -82,21 +82,25 @@ def test_crossings_both_directions():
     assert crossings(time, wave, 0.5, False) == pytest.approx([5 / 3], abs=1e-3)
 
 
-def test_pole_from_a_step():
-    print("blocks: single pole of 30 ps and of 12 ps")
-    time = np.linspace(0, 500e-12, 5001)
-    for tau in (30e-12, 12e-12):
-        wave = np.where(time > 100e-12, 0.01 * (1 - np.exp(-(time - 100e-12) / tau)), 0.0)
-        assert rise_time_constant(time, wave, 100e-12, 480e-12) == pytest.approx(tau, rel=2e-3)
+def test_pole_at_a_frequency():
+    print("blocks: one pole of 30 ps, then two of 20 ps, at 2.42 GHz")
+    time = np.linspace(0, 1e-9, 20001)
+    after = np.clip(time - 100e-12, 0, None)
+    one = 0.01 * (1 - np.exp(-after / 30e-12))
+    assert pole_at(time, one, 100e-12, 900e-12, 2.421875e9) == pytest.approx(30e-12, rel=3e-3)
 
-    # a falling step is the same pole
-    assert rise_time_constant(time, -wave, 100e-12, 480e-12) == pytest.approx(12e-12, rel=2e-3)
+    # two equal poles attenuate as 1 + (w tau)^2, so the single pole lies between tau and 2 tau
+    two = 0.01 * (1 - np.exp(-after / 20e-12) * (1 + after / 20e-12))
+    w = 2 * np.pi * 2.421875e9
+    expected = np.sqrt((1 + (w * 20e-12) ** 2) ** 2 - 1) / w
+    assert pole_at(time, two, 100e-12, 900e-12, 2.421875e9) == pytest.approx(expected, rel=3e-3)
+    assert pole_at(time, -two, 100e-12, 900e-12, 2.421875e9) == pytest.approx(expected, rel=3e-3)
 
 
 def test_flat_step_fails():
     time = np.linspace(0, 500e-12, 501)
     with pytest.raises(ValueError, match="does not move"):
-        rise_time_constant(time, np.zeros_like(time), 100e-12, 480e-12)
+        pole_at(time, np.zeros_like(time), 100e-12, 480e-12, 2.421875e9)
 
 
 RAMPS = [(300e-12, 500e-12, True), (600e-12, 800e-12, False)]
