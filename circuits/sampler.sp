@@ -29,6 +29,6 @@ xqcn eh ckn tail vss npn13G2 Nx=1
 xmt tail vbn vss vss sg13_lv_nmos w=20u l=1.25u ng=2 m=8 as=10.8e-12 ad=6.0e-12 ps=42.8e-6 pd=21.2e-6 ; 0.8 mA, eight lv units (nmos_lv rows 20-21)
 
 * loads
-xrlp vcc qp vss rppd w=4u l=5.6u ; 375 ohm, 0.3 V swing (cml_delay row 15)
-xrln vcc qn vss rppd w=4u l=5.6u
+xrlp vcc qp vss rppd w=4u l=4.43u ; 300 ohm, 0.24 V swing
+xrln vcc qn vss rppd w=4u l=4.43u
 .ends sampler

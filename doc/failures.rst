@@ -684,3 +684,25 @@ Fix
    deck). Its sampler offset started the output 12 mV on the other side, so
    the time constant is taken from the last rise through 5% of the swing:
    10.2 ps in sample 6, 7.4 ps in the nominal run at slow.
+
+Model ENOB under mismatch at slow
+---------------------------------
+
+Failed
+   With its pole taken at the sampler outputs, the model read 3.358 bit, the
+   lowest of its 16 phases, in mismatch draw 1 at slow, against the 3.4 bit of
+   model_enob (``signoff sim signoff/malva.toml model --corner slow --samples
+   2 --at clocked=1``, revision c1a9f36). The nominal run and draw 2 read
+   3.472 and 3.465 bit. The whole converter read 3.458 bit at the one phase of
+   the conversion bench in draw 1, and the model 3.474 bit on the same
+   stimulus.
+Cause
+   The samplers track through their 375 ohm loads. From the pins to sampler
+   8's output the chain attenuates 2.42 GHz by 0.868 at slow, as one pole of
+   37.5 ps, against 0.918 (28.4 ps) to the preamplifier output. The 90% sine
+   then spans 12.3 LSB at the comparators.
+Fix
+   The sampler loads are 300 ohm (rppd 4 um by 4.43 um, 0.24 V at 0.8 mA),
+   which the slave latch still switches fully. The pole at slow falls to
+   29.5 ps, and the model reads 3.672, 3.556 and 3.708 bit in the same three
+   runs.

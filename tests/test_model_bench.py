@@ -1,14 +1,11 @@
 # Decks of the model bench
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model_bench  # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_flatten_joins_the_levels_inside_a_drawn_instance():
@@ -29,20 +26,10 @@ def test_the_clock_starts_only_after_the_held_ramps():
     assert model_bench.RAMP[1] < model_bench.FAST_RISE
 
 
-def test_every_inner_name_is_an_extracted_net(tmp_path):
-    # build the layout and extract it as the benches will
-    print("model bench: building and extracting the front end", flush=True)
-    subprocess.run(["make", "-s", "layout"], cwd=ROOT, check=True)
-    subprocess.run(["signoff", "extract", "signoff/malva.toml", "frontend", "--to", str(tmp_path)], cwd=ROOT, check=True)
-    nets = set()
-    for line in (tmp_path / "frontend.spice").read_text().lower().splitlines():
-        words = line.split()
-        if words and words[0][0] in "xcrq" and not words[0].startswith("rfloat"):
-            nets.update(word for word in words[1:] if "=" not in word)
-
+def test_every_inner_name_is_an_extracted_net(extracted_nets):
     # every name inside the drawn front end, in probes and nodesets
     deck = model_bench.front_deck("header.spice", "cells.spice", model_bench.STOP)
     written = set(re.findall(r"v\(xfe\.([^)\s]+)\)", deck))
     assert {"bufp", "bufn", "r1", "r15", "xp1_cp", "xp15_cn"} <= written
-    missing = sorted(name for name in written if name not in nets)
+    missing = sorted(name for name in written if name not in extracted_nets)
     assert not missing, f"{len(missing)} names match no extracted net: {missing[:5]}"

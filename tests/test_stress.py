@@ -61,17 +61,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PORTS = "vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0"
 
 
-def test_drawn_cells_get_the_extracted_names(tmp_path):
-    # build the layout and extract it as the benches will
-    print("stress: building and extracting the front end", flush=True)
-    subprocess.run(["make", "-s", "layout"], cwd=ROOT, check=True)
-    subprocess.run(["signoff", "extract", "signoff/malva.toml", "frontend", "--to", str(tmp_path)], cwd=ROOT, check=True)
-    nets = set()
-    for line in (tmp_path / "frontend.spice").read_text().lower().splitlines():
-        words = line.split()
-        if words and words[0][0] in "xcrq" and not words[0].startswith("rfloat"):
-            nets.update(word for word in words[1:] if "=" not in word)
-
+def test_drawn_cells_get_the_extracted_names(tmp_path, extracted_nets):
     # every probe inside the drawn front end names a net of that netlist
     out = tmp_path / "stress" / "malva"
     subprocess.run([sys.executable, str(ROOT / "benches" / "stress.py"), "--top", "malva", "--instance", "xdut",
@@ -80,7 +70,7 @@ def test_drawn_cells_get_the_extracted_names(tmp_path):
     for path in (out, out.with_suffix(".inc")):
         written.update(re.findall(r"v\((xdut\.xfe\.[^)\s]+)\)", path.read_text()))
     assert written, "no probe inside the front end"
-    missing = sorted(name for name in written if name.removeprefix("xdut.xfe.") not in nets)
+    missing = sorted(name for name in written if name.removeprefix("xdut.xfe.") not in extracted_nets)
     assert not missing, f"{len(missing)} probes name no extracted net: {missing[:5]}"
 
 
