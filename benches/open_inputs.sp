@@ -41,13 +41,30 @@ clcn clkoutn 0 50f
 
 .control
 * find the operating point by a 200 ns transient from rest, because gmin and
-* source stepping fail on the self-heating HBTs. With every latch balanced by
-* the open clock pins, steps of 100 ps stall at fast, so they are held to 50 ps.
+* source stepping fail on the self-heating HBTs, and keep the messages of this
+* attempt in start.log
+* With every latch balanced by the open clock pins, steps of 100 ps stall at
+* fast, so they are held to 50 ps. The run itself steps at 2 ps, because with
+* 5 ps the clock output driver's HBT stopped it at R and C wcs, ff, HBT bcs,
+* 2.625 V and 0 C.
 optran 0 0 0 50p 200n 0
+let points = 0
+tran 2p 2n 0 2p >& start.log
+let points = length(time) >& start_check.log
 
-* hold the steps to 2 ps, because with 5 ps the clock output driver's HBT
-* stopped the transient at R and C wcs, ff, HBT bcs, 2.625 V and 0 C
-tran 2p 2n 0 2p
+* start again from rest where that failed, with the supplies ramped up over
+* 100 ns as at power-up
+* Each start fails at its first time point at some corners that the other serves.
+if points eq 0
+  echo "start_ramped = 1"
+  reset
+  optran 0 0 0 50p 300n 100n
+  tran 2p 2n 0 2p
+else
+  echo "start_ramped = 0"
+  shell cat start.log
+end
+
 source $ROOT/build/stress/malva
 echo "vce_max_v = $&vce_max"
 echo "lv_vds_max_v = $&lv_vds_max"

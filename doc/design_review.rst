@@ -311,6 +311,17 @@ of the model plan against the drawn front end and a CI run of it.
        crossing, and at fast reads 1.161 V against 1.130 V with 5 ps steps.
      - open_inputs row at fast, ``make crossed``
 
+   * - C5
+     - With the 50 ohm terminations and the 300 ohm sampler loads the
+       open-pin bench's 200 ns start from rest failed at its first time point
+       at fast and at the two crossings at 0 C with 2.625 V. A start with the
+       supplies ramped over 100 ns served there but failed at the three
+       crossings at 85 C.
+     - moderate
+     - The bench starts from rest, and where that fails, starts again from
+       rest with the ramped supplies (start_ramped = 1 at fast). It reads
+       1.095 V at fast.
+     - open_inputs row at fast, table below
    * - E1
      - The model bench carries the bias, front end, samplers and clock of the
        thresholds bench, so it meets the same failed starts. At two failures
@@ -377,10 +388,12 @@ Crossed corners
 
 Each block's shortest bench ran once at six crossings of the ranges
 (``make crossed``, which runs ``signoff sim corners/crossed.toml`` on the
-extracted front end), on revision 37c413a, whose circuits are those of the CI
-run that the user guide names. The open-pin bench ran again with its 2 ps
-steps (same command, open_inputs alone). Process ff or ss applies to both MOS
-kinds, and corner models that a crossing does not name are typical.
+extracted front end), on revision e8f6852 with the 50 ohm terminations and
+the 300 ohm sampler loads. The open-pin bench did not start at three of them
+with that revision's start, and ran again with the start it now has
+(``signoff sim corners/crossed.toml open_inputs``, C5). Process ff or ss
+applies to both MOS kinds, and corner models that a crossing does not name
+are typical.
 
 .. list-table::
    :header-rows: 1
@@ -394,19 +407,19 @@ kinds, and corner models that a crossing does not name are typical.
      - R and C wcs, ff, HBT bcs, 2.625 V, 0 C
      - R and C bcs, ss, HBT wcs, 2.375 V, 85 C
    * - threshold INL (0.3 LSB)
-     - 0.027
-     - 0.006
+     - 0.029
+     - 0.005
      - 0.069
-     - 0.023
-     - 0.018
-     - 0.053
-   * - threshold DNL (0.3 LSB)
-     - 0.026
-     - 0.007
-     - 0.068
-     - 0.023
+     - 0.021
      - 0.017
-     - 0.050
+     - 0.055
+   * - threshold DNL (0.3 LSB)
+     - 0.027
+     - 0.005
+     - 0.070
+     - 0.022
+     - 0.016
+     - 0.051
    * - missing codes (0)
      - 0
      - 0
@@ -420,39 +433,39 @@ kinds, and corner models that a crossing does not name are typical.
      - 0.313
      - 0.528
      - 0.430
-     - 0.466
+     - 0.467
    * - input bandwidth, GHz (4 at slow)
-     - 8.38
-     - 5.18
-     - 5.69
-     - 7.98
-     - 7.43
+     - 9.08
      - 5.89
+     - 6.34
+     - 8.78
+     - 8.85
+     - 6.31
    * - ripple shift at thresholds 8, 1, 15 (0.2 LSB)
-     - 5e-5, 2.3e-3, 8e-4
-     - 7e-5, 1.4e-3, 8e-4
-     - 6e-5, 3.2e-3, 1.6e-3
-     - 5e-5, 1.2e-3, 1.0e-3
-     - 4e-5, 1.6e-3, 1.4e-3
-     - 7e-5, 2.2e-3, 9e-4
+     - 5e-5, 2.5e-3, 1.0e-3
+     - 6e-5, 1.5e-3, 1.0e-3
+     - 6e-5, 3.3e-3, 1.4e-3
+     - 5e-5, 1.4e-3, 1.2e-3
+     - 4e-5, 1.8e-3, 1.7e-3
+     - 7e-5, 2.4e-3, 8e-4
    * - tree words wrong (0), skew (10 ps)
-     - 0, 0.5
-     - 0, 0.9
-     - 0, 1.0
+     - 0, 0.6
      - 0, 0.8
-     - 0, 0.9
-     - 0, 1 (revision 55d01d5, from rest)
+     - 0, 0.7
+     - 0, 0.7
+     - 0, 0.6
+     - 0, 1.0
    * - tree HBT vce (1.5 V), lowest tail drain (0.3 V)
      - 1.13, 0.69
      - 1.33, 0.74
      - 1.26, 0.48
-     - 1.19, 0.94
-     - 1.35, 0.73
-     - 1.15, 0.63 (revision 55d01d5, from rest)
+     - 1.18, 0.90
+     - 1.35, 0.79
+     - 1.15, 0.63
    * - open pins: HBT vce (1.5 V), LV vds (1.2 V)
      - 1.07, 0.80
-     - 1.22, 0.85
+     - 1.14, 0.87 (ramped start)
      - 1.17, 0.70
      - 1.11, 1.04
-     - 1.22, 0.90
+     - 1.14, 0.91 (ramped start)
      - 1.07, 0.78

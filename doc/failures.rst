@@ -706,3 +706,27 @@ Fix
    which the slave latch still switches fully. The pole at slow falls to
    29.5 ps, and the model reads 3.672, 3.556 and 3.708 bit in the same three
    runs.
+
+Open-pin start after the terminations and sampler loads
+-------------------------------------------------------
+
+Failed
+   ``make crossed JOBS=3`` on revision e8f6852 found no operating point for
+   the open-pin bench at ss, wcs, 2.625 V, 0 C and at R and C wcs, ff, HBT
+   bcs, 2.625 V, 0 C, and ``signoff sim signoff/malva.toml open_inputs
+   --corner fast`` failed in the same way: the 200 ns transient from rest
+   stopped at its first time point (the clock output driver's HBT, or an HBT
+   of the front end). The bench as it stood at revision 2098c4e failed at
+   fast too, so the change came with the circuits.
+Cause
+   With both clock pins open every latch starts balanced, and the first time
+   point of a start from rest is a large Newton step from zero. Which corners
+   it fails at moved with the terminations and sampler loads.
+Fix
+   A start with the supplies ramped over 100 ns (``optran 0 0 0 50p 300n
+   100n``) ran at fast (1.095 V) and at those two crossings but failed at the
+   three crossings at 85 C, where the plain start runs. The bench tries the
+   plain start and, where it fails, resets and takes the ramped one. Every
+   crossing and fast then ran (``signoff sim corners/crossed.toml
+   open_inputs -j 4``). A 20 mV supply ramp of 20 ns failed at fast, and 20 ps
+   steps without a ramp had not finished after five minutes.
