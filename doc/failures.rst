@@ -728,5 +728,5 @@ Fix
    three crossings at 85 C, where the plain start runs. The bench tries the
    plain start and, where it fails, resets and takes the ramped one. Every
    crossing and fast then ran (``signoff sim corners/crossed.toml
-   open_inputs -j 4``). A 20 mV supply ramp of 20 ns failed at fast, and 20 ps
+   open_inputs -j 4``). A supply ramp of 20 ns failed at fast, and 20 ps
    steps without a ramp had not finished after five minutes.
