@@ -45,7 +45,6 @@ LATCH_INPUT = 1e-3
 LATCH_STOP = 1.4e-9
 
 LATENCY = 3                 # cycles, as the tree bench measures and the tree_latency row holds
-EDGE_DELAY = 10e-12         # the clock sources cross mid-level 10 ps into their 20 ps edges
 
 
 def start_block(analysis, step):
@@ -177,7 +176,7 @@ vskn skn 0 pwl(0 1.29 {slave.format(1.29, 1.62)})
 xl qp qn skp skn tp tn vbn vcc 0 latch
 
 .nodeset v(ibias)=1.07 v(vbn)=0.4 v(vbnh)=0.97 v(vcas)=2.34 v(qp)=2.35 v(qn)=2.35
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 klu gminfactor=30
 .save v(qp) v(qn)
 
 .control

@@ -124,7 +124,9 @@ clorcn orcn 0 50f
 .nodeset v(xdut.mrcp)=2.5 v(xdut.mrcn)=2.2
 
 * solve with KLU
-.options method=gear reltol=1e-4 klu
+* A gmin stepping factor of 30 in place of 10 found the operating point in
+* about three quarters of the time at tt, and in a mismatch draw where 10 failed.
+.options method=gear reltol=1e-4 klu gminfactor=30
 
 .control
 * run the stimulus in steps of up to 10 ps

@@ -730,3 +730,29 @@ Fix
    crossing and fast then ran (``signoff sim corners/crossed.toml
    open_inputs -j 4``). A supply ramp of 20 ns failed at fast, and 20 ps
    steps without a ramp had not finished after five minutes.
+
+CPU time with the model and the monitor
+---------------------------------------
+
+Failed
+   The CI run of revision 80e82a7 (``JOBS=2 bash .ci/run`` on a clean clone)
+   was on its way to about 181 CPU minutes against 180: conversion 59.8,
+   thresholds 36.0 (0.82 a run), model about 27, ripple 11.6 and the monitor
+   15.6, from the run folders' file times.
+Cause
+   About 90 runs find their operating point by gmin stepping, 30 to 40 s
+   each, and every ripple run found it twice, once for each of its two
+   transients.
+Fix
+   The ripple bench runs its mid-scale period and both servo periods in one
+   transient of 42 ns at steps of up to 50 ps: 1.30 minutes at tt against 2.06
+   (``signoff sim signoff/malva.toml ripple --corner tt --samples 0``), with
+   the same gain to sampler 8 (6.1618) and shifts of 5.3e-5, 1.2e-3 and
+   2.5e-3 LSB against 5.2e-5, 2.2e-3 and 9.6e-4 (thresholds 8, 1 and 15;
+   the last two read the supply sine at another phase). A gmin stepping factor
+   of 30 in place of 10 took the operating point of the thresholds bench at tt
+   from 38.7 to 27.9 s, and of the conversion bench from 82 to 39 s at tt
+   (96 against 99 s at slow), and it found the one of mismatch draw 5 at tt
+   where 10 failed (op-only copies of the CI run's decks). The thresholds bench
+   at tt gave the same thresholds to 0.001 mV in 0.59 minutes. A maximum step
+   of 20 ps in the tree bench saved nothing (3.07 minutes at tt).
