@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet curves from the sign-off runs and the model."""
 import argparse
+import csv
 import subprocess
 import sys
 from pathlib import Path
@@ -29,6 +30,16 @@ def revision():
     if done.returncode != 0:
         sys.exit("curves: the project is not a git checkout, so the plots cannot name their run")
     return done.stdout.strip()
+
+
+def lowest_draw(runs):
+    """model.params of the slow draw with the lowest model ENOB in the run's values.csv."""
+    with open(runs / "values.csv", newline="") as table:
+        draws = [(float(row["value"]), row["where"]) for row in csv.DictReader(table) if row["row"] == "model_enob"]
+    if not draws:
+        raise ValueError(f"no model_enob row in {runs / 'values.csv'}")
+    where = min(draws)[1]
+    return runs / "model" / where.replace(" ", "_") / "model.params", where
 
 
 def save(figure, path, note):
@@ -108,20 +119,20 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff" / "malva" / "spec",
                         help="the spec folder of a signoff run of signoff/malva.toml")
-    parser.add_argument("--model", type=Path, help="model.params of a model run, default that of slow in --runs")
+    parser.add_argument("--model", type=Path,
+                        help="model.params of a model run, default the slow draw with the lowest model ENOB")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "curves")
     args = parser.parse_args()
-    params = args.model or args.runs / "model" / "slow" / "model.params"
     note = f"signoff run of revision {revision()}"
 
     # draw each curve
     try:
+        params, where = (args.model, args.model.parent.name) if args.model else lowest_draw(args.runs)
         thresholds(args.runs, args.out, f"{note}, thresholds bench")
         codes(args.runs, args.out, f"{note}, conversion bench at tt")
-        spectrum(params, args.out, f"model with the block figures of {params.parent.name}, {note}", args.work)
-        enob_against_frequency(params, args.out, f"model with the block figures of {params.parent.name}, {note}",
-                               args.work)
+        spectrum(params, args.out, f"model with the block figures of {where}, {note}", args.work)
+        enob_against_frequency(params, args.out, f"model with the block figures of {where}, {note}", args.work)
     except (OSError, ValueError) as problem:
         sys.exit(f"curves: {problem}")
 

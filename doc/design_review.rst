@@ -382,6 +382,17 @@ of the model plan against the drawn front end and a CI run of it.
        ``make sizing``. The pins see 361.4 mVpp at tt.
      - conversion rows, pin_vpp_mv of the conversion bench, design failures
        (Terminations above 50 ohm)
+   * - E8
+     - With the 50 ohm terminations the sine at the pins peaks at 187 mV at
+       slow, against outer thresholds at about ±186 mV, so two of four
+       mismatch draws of the whole converter at slow read 3.425 and 3.460
+       bit, under the 3.5 bit that conversion_enob sets for nominal runs.
+     - minor
+     - None. The specification judges the converter under mismatch by its
+       model, which reads 3.505 bit in the lowest of ten draws at slow. The
+       datasheet tells the user how to hold the full scale over corners.
+     - ``make conversion-mismatch``, design failures (ENOB under mismatch at
+       slow after the terminations)
 
 Crossed corners
 ---------------

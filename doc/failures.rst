@@ -756,3 +756,25 @@ Fix
    where 10 failed (op-only copies of the CI run's decks). The thresholds bench
    at tt gave the same thresholds to 0.001 mV in 0.59 minutes. A maximum step
    of 20 ps in the tree bench saved nothing (3.07 minutes at tt).
+
+ENOB under mismatch at slow after the terminations
+--------------------------------------------------
+
+Failed
+   ``make conversion-mismatch`` on revision 894f946 read 3.726 bit nominal
+   and 3.425, 3.460, 3.627 and 3.606 bit in draws 1 to 4 at slow, against
+   3.885 and 3.572 to 3.695 on revision 37c413a. Every run kept a code error
+   of 1 LSB and started from its operating point.
+Cause
+   The 50 ohm terminations brought the sine at the pins down to 374.7 mVpp at
+   slow (187 mV peak), and the LSB of 26.5 mV there puts thresholds 1 and 15
+   at about ±186 mV.
+   benches/comparator_report.py finds comparators 1, 2 and 15 never changing
+   in draw 1, whose thresholds move by −3.95 mV on average, and the model
+   with that draw's thresholds and nominal instants reads 3.439 bit against
+   3.788 with nominal thresholds and the draw's instants.
+Fix
+   None. No limit applies to the transistors under mismatch, and the model
+   row that the specification sets there holds (3.505 bit). A full scale
+   that tracks the ladder at every corner would need references from a
+   replica of the ladder, which the datasheet suggests to the user.

@@ -26,155 +26,205 @@ ckp,ckn ─► clkin ─► 5 × clkbuf ──────┼──────�
 ibias ─► bias ─► vbn (LV NMOS tails), vbnh (HV NMOS pull-downs), vcas (cascodes)
 ```
 
+
 ## Results
 
 The front end (inbuf, the ladder and the fifteen preamplifiers) is drawn, and
 every bench that includes it simulates its extracted netlist, with the wiring
 capacitance that Magic extracts and the equal MOS fingers merged into m copies
 (layout/merge_fingers.py). The comparators, clock, Gray tree and output
-drivers are still schematics with estimated wire loads. The source column says
-which of the two a figure rests on. Every figure comes from the CI run
-(`JOBS=2 bash .ci/run`, which calls `make check`) of revision 323b364 on a clean clone,
-read from build/signoff/malva/spec/table.md and build/signoff/frontend/spec/table.md,
-unless the run column names another command.
+drivers are schematics with estimated wire loads. The real-number model takes
+its parameters from the transistors of the same corner and mismatch draw
+(doc/model.rst), and the code monitor is RTL, routed through the kit's stock
+OpenROAD flow (doc/monitor.rst). The source column says which of these a
+figure rests on. Every figure comes from the CI run of revision 894f946
+(`JOBS=2 bash .ci/run` on a clean clone with an empty HOME, which calls
+`make check`), read from build/signoff/malva/spec/table.md,
+build/signoff/frontend/spec/table.md and the run folders beside them, unless
+the run column names another command. Both configurations ended in SIGNOFF
+PASS.
 
 | figure | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| code error, 128 codes of a 90% sine at 31/64 fs, 5 GS/s | at most 1 LSB | 1 LSB | all four | extracted front end | conversion bench, CI |
-| ENOB of the same 128 codes | at least 3.5 bit | 3.666 bit (3.678 tt, 3.885 slow, 3.702 fast) | slow_cold | extracted front end | conversion bench, CI |
-| largest distance of a code from the best-fit sine | | 0.720 LSB | tt | extracted front end | conversion bench, CI |
+| code error, 128 codes of a 90% sine at 31/64 fs, 5 GS/s | at most 1 LSB | 1 LSB (0 at slow_cold) | tt, slow, fast | extracted front end | conversion bench, CI |
+| ENOB of the same 128 codes | at least 3.5 bit | 3.681 bit (3.726 slow, 3.885 slow_cold, 3.690 fast) | tt | extracted front end | conversion bench, CI |
+| largest distance of a code from the best-fit sine | | 0.651 LSB | tt | extracted front end | conversion bench, CI |
 | latency | 3 cycles | 3 cycles | all four | extracted front end | conversion bench, CI |
 | overrange words wrong (1000 before the step, 0000 after) | 0 | 0 | all four | extracted front end | conversion bench, CI |
-| highest HBT collector-emitter voltage | at most 1.5 V | 1.387 V | slow_cold | extracted front end | conversion bench, CI |
+| the bench's sine at the pins (0.36 V peak of EMF behind 2 × 50 ohm) | | 361.4 mVpp (374.7 slow, 375.4 slow_cold, 347.2 fast) | tt | extracted front end | conversion bench, CI |
+| highest HBT collector-emitter voltage | at most 1.5 V | 1.389 V | slow_cold | extracted front end | conversion bench, CI |
 | highest LV NMOS drain-source voltage | at most 1.2 V | 0.907 V | fast | extracted front end | conversion bench, CI |
-| power at 5 GS/s | at most 800 mW | 533 mW (581 mW at fast) | tt | extracted front end | conversion bench, CI |
-| threshold INL | at most 0.3 LSB | 0.066 LSB | slow_cold | extracted front end | thresholds bench, CI |
-| threshold DNL | at most 0.3 LSB | 0.066 LSB | slow_cold | extracted front end | thresholds bench, CI |
+| power at 5 GS/s | at most 800 mW | 533.0 mW (581.3 mW at fast) | tt | extracted front end | conversion bench, CI |
+| threshold INL | at most 0.3 LSB | 0.067 LSB | slow_cold | extracted front end | thresholds bench, CI |
+| threshold DNL | at most 0.3 LSB | 0.068 LSB | slow_cold | extracted front end | thresholds bench, CI |
 | missing codes | 0 | 0 | all four | extracted front end | thresholds bench, CI |
-| threshold INL under mismatch, 30 samples | at most 0.45 LSB | 0.326 LSB | tt, sample 10 | extracted front end | thresholds bench, CI |
-| threshold INL under mismatch, 10 samples | at most 0.45 LSB | 0.248 LSB in the 8 draws that started; draws 4 and 10 found no operating point | slow, sample 8 | extracted front end | thresholds bench, CI; pending |
-| threshold offset at mid-scale, mean and 3 sigma of 30 samples | within 12.5 mV | -5.3 to 7.5 mV (mean 1.09, sigma 2.14 mV) | tt | extracted front end | thresholds bench, CI |
+| threshold INL under mismatch, 30 samples | at most 0.45 LSB | 0.272 LSB (sample 10) | tt | extracted front end | thresholds bench, CI |
+| threshold INL under mismatch, 10 samples | at most 0.45 LSB | 0.335 LSB (sample 10) | slow | extracted front end | thresholds bench, CI |
+| threshold offset at mid-scale, mean and 3 sigma of 30 samples | within 12.5 mV | −5.44 to 7.61 mV (mean 1.08, sigma 2.17 mV) | tt | extracted front end | thresholds bench, CI |
 | preamplifier tail drain less its sized saturation voltage | at least 0.05 V | 0.315 V | slow_cold | extracted front end | thresholds bench, CI |
 | INL of the preamplifier outputs' zero crossings | at most 0.3 LSB | 0.048 LSB | slow | extracted front end | frontend_inl bench, CI |
-| -3 dB input bandwidth from 50 ohm | at least 4 GHz | 5.36 GHz | slow | extracted front end | bandwidth bench, CI |
-| mid-scale threshold shift, 20 mVpp 100 MHz supply ripple | at most 0.2 LSB | 6.5e-5 LSB | slow | extracted front end | ripple bench, CI |
-| the same, 3 mismatch samples | at most 0.2 LSB | 6.7e-4 LSB | tt, sample 1 | extracted front end | ripple bench, CI |
-| shift at thresholds 1 and 15, no mismatch | | 3.0e-3 LSB (threshold 1, slow_cold) and 2.2e-3 LSB (threshold 15, fast) | | extracted front end | ripple bench, CI |
+| -3 dB input bandwidth from 50 ohm | at least 4 GHz | 5.88 GHz | slow | extracted front end | bandwidth bench, CI |
+| mid-scale threshold shift, 20 mVpp 100 MHz supply ripple | at most 0.2 LSB | 6.1e-5 LSB | slow | extracted front end | ripple bench, CI |
+| the same, 3 mismatch samples | at most 0.2 LSB | 4.0e-4 LSB (sample 1) | tt | extracted front end | ripple bench, CI |
+| shift at thresholds 1 and 15, no mismatch | | 2.3e-3 LSB (threshold 1, fast) and 4.5e-3 LSB (threshold 15, slow_cold) | | extracted front end | ripple bench, CI |
 | Gray tree words wrong (16 codes, overranges, 240 single bubbles) | 0 | 0 | all four | schematic | tree bench, CI |
-| Gray tree output skew | at most 10 ps | 1.4 ps | slow | schematic | tree bench, CI |
-| HBT collector-emitter voltage, clock and input pins open | at most 1.5 V | 1.161 V | fast | extracted front end | open_inputs bench, CI |
+| Gray tree output skew, latency | at most 10 ps, 3 cycles | 1.3 ps, 3 cycles | slow | schematic | tree bench, CI |
+| Gray tree HBT collector-emitter voltage, lowest LV tail drain | at most 1.5 V, at least 0.3 V | 1.283 V, 0.497 V | slow_cold | schematic | tree bench, CI |
+| HBT collector-emitter voltage, clock and input pins open | at most 1.5 V | 1.095 V | fast | extracted front end | open_inputs bench, CI |
 | front end DRC errors, LVS | 0, match | 0, match | | layout | frontend configuration, CI |
-| model ENOB at 5 GS/s, and the model's thresholds against the transistors | at least 3.4 bit, within 0.1 LSB | not built | slow, every corner | model | see the pending list |
-| monitor testbench failures and output bits unknown after reset | 0, 0 | 0, 0 | | RTL around the model | `signoff sim signoff/malva.toml monitor_bench monitor_flow`, revision 099dedc |
-| monitor worst setup or hold slack, 3.2 ns clock, 5% derate | at least 0 ns | 0.094 ns (setup) | slow standard cells | routed layout | the same |
-| monitor routing, antenna and DRC violations | 0 | 0 | | routed layout | the same |
+| model ENOB at 5 GS/s, lowest of 16 phases, 10 mismatch draws | at least 3.4 bit | 3.505 bit (mean of the phases 3.547) | slow, draw 7 | model | model bench, CI |
+| the same at the typical corner, no mismatch | at least 3.4 bit | 3.754 bit (mean 3.841, highest 3.885) | tt | model | model bench, CI |
+| model ENOB at 8 GS/s, stretch | at least 3.4 bit | 2.481 bit (3.218 to 3.506 in the nine other draws) | slow, draw 7 | model | model bench, CI |
+| model thresholds against the transistors', 5 draws at each corner | at most 0.1 LSB | 0.0078 LSB | slow and fast | model and extracted front end | model bench, CI |
+| monitor testbench failures, output bits unknown after reset | 0, 0 | 0, 0 | | RTL around the model | monitor_bench, CI |
+| monitor worst setup or hold slack, 3.2 ns clock, 5% derate | at least 0 ns | 0.094 ns (setup) | slow standard cells | routed layout | monitor_flow, CI |
+| monitor routing, antenna and DRC violations | 0 | 0 | | routed layout | monitor_flow, CI |
+| planted faults caught (two taps crossed in the layout, a tree XOR pair swapped, a clock branch loaded tenfold, a Gray bit decoded out of order) | all | all four | | | CI |
+
+The model's ENOB at 8 GS/s is the specification's stretch goal, printed and
+not gating. In draw 7 the sampler alone regenerates with a time constant of
+20 ps at slow, so at 62.5 ps of regeneration many decisions are left
+metastable. The monitor's DRC count leaves out the kit deck's density rules,
+which the chip's fill meets at the top level (doc/monitor.rst).
+
+Every transistor bench but the open-pin one first looks for its operating
+point by Newton iteration and gmin stepping from its nodesets, and only where
+that fails starts again from rest in the same draw, printing
+start_from_rest = 1. In the CI run of 894f946 all 86 such runs of the malva
+configuration (the model bench's latch decks included) and the 3 of the
+frontend configuration found their operating point, so no run needed the
+start from rest. The open-pin bench, whose pins are left open, always starts
+from rest, and at fast it took the start with ramped supplies
+(start_ramped = 1). The CI run of 80e82a7 had started tt draws 5, 18 and 22
+of the thresholds bench from rest. Since then gmin stepping takes a factor of
+30 (design failures, CPU time with the model and the monitor), and those
+draws found their operating point too.
+
+### Full scale at each corner
 
 Because the ladder references are fixed sources behind 50 ohm, 1 LSB at the
-input pins follows the ladder's resistance. The thresholds bench of the same
-run gives:
+input pins follows the ladder's resistance. The thresholds bench and the
+conversion bench of the same run give:
 
-| corner | 1 LSB at the pins | full scale |
-|---|---|---|
-| tt | 25.23 mV | 403.7 mVpp |
-| slow | 26.53 mV | 424.5 mVpp |
-| slow_cold | 25.80 mV | 412.7 mVpp |
-| fast | 23.85 mV | 381.6 mVpp |
-
-From tt to slow the LSB grows by 5.1%. With the earlier six-instance
-followers it grew by 4.9%, of which the ladder's span took 4.8%, because its
-rsil segments rise against the 50 ohm sources, and the input follower's gain
-0.3%. The preamplifier's gain does not set the thresholds, which are the zero
-crossings of its two like pairs. The datasheet gives the runs behind that
-split, which was not measured again for the twelve-instance followers.
-
-After the CI run of 323b364 the input, clock and output terminations were
-shortened to 50 ohm at tt (revision 85311f9), which brings the conversion
-bench's sine at the pins from 381.5 to 361.4 mVpp. Its run at tt then read a
-code error of 1 LSB, 3.850 bit, 532.5 mW and 1.308 V. The other rows were not
-run again on the new terminations. The design failures (Terminations above
-50 ohm) give both runs.
-
-Ten mismatch samples at slow_cold and at fast, which CI leaves out (the
-thresholds bench with `--samples 10`, as `make mismatch` runs it, on the
-circuits and extracted front end of revision 37c413a; 8.8 CPU minutes at
-fast), give:
-
-| corner | worst INL | offset sigma | offset, mean and 3 sigma |
+| corner | 1 LSB at the pins | full scale | the conversion bench's sine at the pins |
 |---|---|---|---|
-| slow_cold | 0.319 LSB | 2.32 mV | -6.0 to 7.9 mV |
-| fast | 0.293 LSB | 1.92 mV | -4.9 to 6.7 mV |
+| tt | 25.23 mV | 403.7 mVpp | 361.4 mVpp |
+| slow | 26.53 mV | 424.5 mVpp | 374.7 mVpp |
+| slow_cold | 25.80 mV | 412.7 mVpp | 375.4 mVpp |
+| fast | 23.85 mV | 381.6 mVpp | 347.2 mVpp |
 
-The crossed corners (`make crossed` on revision 37c413a, with the open-pin
-bench run again with its 2 ps steps) are recorded in the design review. Every
-bench held every row's limit where it ran, but the tree bench did not start
-at R and C bcs, ss, HBT wcs, 2.375 V and 85 C, which stands in the pending
-list (crossed_tree_start). The lowest input bandwidth of a crossing was
-5.18 GHz, at the slow process with 2.625 V and 0 C.
+From tt to slow the LSB grows by 5.1%, most of it from the ladder's span,
+because its rsil segments rise against the fixed 50 ohm sources. The input
+follower's gain falls by about 0.2% (0.9946 at tt, 0.9924 at slow, from the
+model bench). The preamplifier's gain does not set the thresholds, which are
+the zero crossings of its two like pairs. The 50 ohm input termination rises
+to 53.6 ohm at slow and falls to 46.3 ohm at fast (`make sizing`), which moves
+the sine at the pins the same way.
 
-### Run time
+### Model against the transistors
 
-The CI run of revision 323b364 (`JOBS=2 bash .ci/run` on a clean clone, with
-`/usr/bin/time` around `make check`) took 127.2 CPU minutes (7,603 s user and
-30 s system) and 67.6 minutes of wall time, on a machine with 8 cores and
-23 GiB of memory. That is over the budget of 120, but it is not a clean
-measurement: two other simulations ran beside it for its first 15 minutes,
-while the four conversion runs were under way, and eight for its last 3
-minutes. The conversion runs took 14.3 minutes each against 10.6 in the CI
-run of revision f355753, which took 105.1 CPU minutes with three simulations
-beside it for 13 minutes. The times of the benches, from the first and last
-file times of each run folder, were:
+`make model-compare` (revision e8f6852) runs the whole converter and the
+model bench at tt and at slow, nominal and in mismatch draws 1 and 2, and
+plays the conversion bench's stimulus through the model with each run's
+parameters. The benches instantiate the bias cell, front end, comparators and
+clock in the same order, so a draw number gives those devices the same draw
+in both.
 
-| bench | runs | minutes, sum | minutes a run, mean |
+| run | codes that differ, of 128 | transistor ENOB | model ENOB |
 |---|---|---|---|
-| conversion | 4 | 57.1 | 14.28 |
-| thresholds | 44 | 31.3 | 0.71 |
-| ripple | 7 | 13.7 | 1.96 |
-| tree | 4 | 12.6 | 3.16 |
-| open_inputs | 1 | 3.9 | 3.88 |
-| bandwidth | 1 | 0.5 | 0.45 |
-| frontend_inl | 3 | 0.3 | 0.10 |
+| tt | 23 | 3.681 | 3.861 |
+| tt, draw 1 | 17 | 3.620 | 3.785 |
+| tt, draw 2 | 20 | 3.773 | 3.780 |
+| slow | 19 | 3.726 | 3.697 |
+| slow, draw 1 | 34 | 3.425 | 3.589 |
+| slow, draw 2 | 38 | 3.460 | 3.731 |
 
-The benches add up to 119.4 minutes; the tree fault (175 s), the layout
-fault, the unit tests, the layout, its extraction, DRC and LVS make up the
-rest. A run of the whole sign-off with nothing beside it was not made for
-this revision.
+Every code that differs does so by one. The ENOB of one 128-code record
+hangs on its phase and offset (an ideal quantizer reads 3.61 to 3.83 bit on
+it), so the model rows take the lowest of 16 phases. Under mismatch the
+model reads 0.16 to 0.27 bit above the transistors at slow. It leaves out
+the comparators' offsets in clocked operation: in the two draws at slow, each
+comparator's threshold as the whole converter samples it (fitted from its
+preamplifier output and latched decisions by benches/comparator_report.py)
+moved from the nominal run by 2.2 and 2.7 mV rms more or less than its static
+threshold in track, against a static spread of about 4 mV between draws.
+Those dynamic offsets come from the samplers' hold and clock pairs, which
+sit still in track, and the fits of 128 codes resolve them only to a few mV.
+The model's pole is the samplers' tracking bandwidth, taken at 2.42 GHz: with
+a pole taken at the preamplifier outputs, 107 of the 128 codes at slow
+differed, and the model read 3.83 bit against 3.57 (design failures, Model
+ENOB under mismatch at slow).
 
-Every bench but the open-pin one starts from a DC operating point, found by
-Newton iteration and gmin stepping from nodesets, with a 200 ns transient from
-rest as the last resort. The design failures (Operating point in place of the
-transient start) give the trials that led to it. The CI run of revision
-274200b, with the transient start on a machine that ran more jobs beside it,
-took 172.6 CPU minutes.
+### The whole converter under mismatch at slow
 
-Under mismatch at slow the whole converter starts in every draw tried.
-`make conversion-mismatch` on revision 37c413a, with the extracted front end,
-gave:
+`make conversion-mismatch` on revision 894f946 started every run from its
+operating point and gave:
 
 | run at slow | code error | ENOB | largest distance from the sine |
 |---|---|---|---|
-| nominal | 0 LSB | 3.885 bit | 0.471 LSB |
-| sample 1 | 1 LSB | 3.572 bit | 0.755 LSB |
-| sample 2 | 1 LSB | 3.575 bit | 0.887 LSB |
-| sample 3 | 1 LSB | 3.694 bit | 0.796 LSB |
-| sample 4 | 1 LSB | 3.695 bit | 0.600 LSB |
+| nominal | 1 LSB | 3.726 bit | 0.591 LSB |
+| draw 1 | 1 LSB | 3.425 bit | 0.749 LSB |
+| draw 2 | 1 LSB | 3.460 bit | 0.766 LSB |
+| draw 3 | 1 LSB | 3.627 bit | 0.794 LSB |
+| draw 4 | 1 LSB | 3.606 bit | 0.648 LSB |
 
-Before the input followers were split into twelve instances a side, the
-lowest draw read 3.405 bit (revision a8e4602) and 3.469 bit (revision
-f355753). The draws of those runs fall on other devices, because the
-extracted devices come in another order after each layout change. The design
-failures (ENOB under mismatch at slow) give where the ENOB goes, and
-benches/comparator_report.py prints each comparator's threshold and sampling
-instant in every draw.
+On revision 37c413a, before the 50 ohm terminations and the 300 ohm sampler
+loads, the same target read 3.885 bit nominal and 3.572 to 3.695 bit in the
+draws. No limit applies to the transistors under mismatch, where the
+specification judges the model (3.505 bit in the lowest of ten draws), but
+two draws now read under the 3.5 bit that conversion_enob sets for the
+nominal corners. At slow the sine at the pins peaks at 187 mV and
+thresholds 1 and 15 sit at about ±186 mV, so a few mV of common shift in a draw
+leaves an outer code unreached (design failures, ENOB under mismatch at slow
+after the terminations).
+
+### Other recorded runs
+
+| target, revision | result |
+|---|---|
+| `signoff sim signoff/malva.toml bandwidth --corner C` for tt, slow_cold and fast, 894f946 | -3 dB input bandwidth from 50 ohm of 7.56 GHz at tt, 6.05 GHz at slow_cold and 9.93 GHz at fast, against 5.88 GHz at slow in CI |
+| `make conversion-8g`, e8f6852 | the whole converter at 8 GS/s at tt: code error 1 LSB, ENOB 3.533 bit, latency 3 cycles, no overrange word wrong, 532.0 mW, 1.306 V, sine at the pins 363.7 mVpp |
+| `make mismatch`, e8f6852 | 10 draws of the thresholds bench: worst INL 0.266 LSB at slow_cold and 0.240 LSB at fast, offset mean 0.89 and 0.91 mV, sigma 2.38 and 1.98 mV; every draw found its operating point by gmin stepping |
+| `make noise`, e8f6852 | the comparator at mid-scale in track at tt, an estimate from .noise: 2.38 mV rms at sampler 8's output, 0.39 mV rms (0.016 LSB) referred to the pins |
+| `make crossed`, e8f6852 | every bench at six crossed corners of the ranges, all rows held; the design review gives the table |
+
+### Run time
+
+The CI run of revision 894f946 (`JOBS=2 bash .ci/run` on a clean clone with an
+empty HOME and nothing else running) passed in 67.1 minutes of wall time.
+`make check`, which holds the unit tests and `signoff run -j 2` of both
+configurations, took 133.6 CPU minutes (7,939 s user and 74 s system, by
+`/usr/bin/time`), against a budget of 180. The machine has 8 cores of AMD
+EPYC and 23 GiB of memory, and with `-j 2` the run takes what a 2-core
+machine would. The benches took, from the first and last file times of each
+run folder:
+
+| bench | runs | minutes, sum | minutes a run, mean |
+|---|---|---|---|
+| conversion | 4 | 42.4 | 10.59 |
+| thresholds | 44 | 28.2 | 0.64 |
+| model | 26 | 21.9 | 0.84 |
+| tree | 4 | 9.9 | 2.48 |
+| monitor_flow | 1 | 7.4 | 7.36 |
+| ripple | 7 | 5.0 | 0.71 |
+| open_inputs | 1 | 4.1 | 4.10 |
+| frontend_inl | 3 | 0.5 | 0.17 |
+| bandwidth | 1 | 0.3 | 0.28 |
+| monitor_bench | 1 | 0.03 | 0.03 |
+
+The faults took 4.6 minutes (the tree XOR pair 2.2, the sampler clock load
+1.5, the crossed ladder taps 0.9), and the unit tests 1.8 minutes. The rest
+is the layout, its extraction, DRC and LVS.
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout's
-Python module in `$PYTHON_EXE`, Magic, Netgen and the `signoff` command, which
-judges every figure against the specification and runs DRC, LVS and
-extraction of the drawn front end. `signoff` is installed on the project's
-machines and is not part of this repository. Only a last line of `SIGNOFF
-PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
-the pending list.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus
+Verilog, KLayout's Python module in `$PYTHON_EXE`, Magic, Netgen,
+OpenROAD-flow-scripts in `$FLOW_HOME` and the `signoff` command, which judges
+every figure against the specification and runs DRC, LVS and extraction of the
+drawn front end. `signoff` is installed on the project's machines and is not
+part of this repository. Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the whole converter at the typical corner. This draws and extracts the
 front end, then prints the 128 output codes of a 90% full-scale sine at 31/64
@@ -193,12 +243,16 @@ Both commands install the Python packages that they import
 
 | target | what it runs |
 |---|---|
-| `make conversion-mismatch` | the whole converter at slow under four mismatch draws, with the nominal run beside them, then each comparator's threshold and sampling instant against the nominal run (`SIM_JOBS="-j 2"` limits the cores) |
+| `make model-compare` | the whole converter and the model on the conversion bench's stimulus at tt and slow, nominal and in two mismatch draws, with the codes that differ (`SIM_JOBS="-j 2"` limits the cores) |
+| `make conversion-8g` | the whole converter at 8 GS/s at tt; it exits non-zero because the 5 GS/s rows, ENOB of 3.5 bit among them, judge this run too |
+| `make conversion-mismatch` | the whole converter at slow under four mismatch draws, then each comparator's threshold and sampling instant against the nominal run |
 | `make mismatch` | ten mismatch samples of the thresholds bench at slow_cold and at fast, with the worst INL and the offset sigma of each (`MISMATCH_JOBS`, 2 by default) |
+| `make noise` | the comparator's noise at mid-scale in track, from .noise |
 | `make crossed` | the thresholds, bandwidth, ripple, tree and open-pin benches at six crossed corners (corners/crossed.toml) |
+| `make monitor` | the monitor's testbench around the real-number model, then the monitor through the OpenROAD flow |
 | `make layout`, `make plot` | the front end's GDS and its extracted netlist under build/layout, and doc/frontend.png |
+| `make curves` | the datasheet's curves, from the latest `make check` |
 | `make sizing` | the device tables, the LV unit candidates, the sizes and the 50 ohm terminations |
-| `make monitor` | the monitor's testbench around the real-number model, then the monitor through the OpenROAD flow (doc/monitor.rst) |
 
 ## Ports
 
@@ -220,15 +274,16 @@ An input above full scale reads 1000 (code 15) and one below reads 0000.
 |---|---|
 | circuits/ | one SPICE subcircuit a leaf cell, and the hierarchy files frontend, comparators, clock, gray_tree and malva; comparators, clock, gray_tree and malva carry wire estimates |
 | layout/ | the gdstk script that draws the front end, its kit PCells, the finger merge of its extracted netlist and the plot of doc/frontend.png |
-| benches/ | ngspice testbenches and the scripts that turn their waveforms into figures, and the tree stimulus generator |
-| malva_measure/ | Gray decoding, sine fit, code error, ENOB, threshold extraction, INL, DNL and offset |
+| benches/ | ngspice testbenches, the model bench, and the scripts that turn their waveforms into figures |
+| model/ | the real-number SystemVerilog model, its Icarus testbench and the Python that runs it |
+| malva_measure/ | Gray decoding, sine fit, code error, ENOB over phases, threshold extraction, INL, DNL, offset and the front end's block figures |
 | sizing/ | ngspice sweeps of fT, gm/I, CML delay and LV tail unit candidates, the generated tables, the sizing script and the termination check |
 | rtl/ | the code monitor for the receiver's DSP |
 | tb/ | the monitor's testbench and the script that runs it |
 | flow/ | the monitor's OpenROAD flow configuration, constraints, run script and report |
 | signoff/ | the configurations malva and frontend, the locked limits and the pending list |
 | corners/ | the crossed corners, run outside CI by `make crossed` |
-| doc/ | front end layout, design review, design failures, datasheet and the monitor guide |
+| doc/ | datasheet, model, monitor, front end layout, design review, design failures, their curves and the script that draws them |
 | tests/ | unit tests, the project's own test records in tests/cases and the planted faults in tests/faults |
 
 `make sizing` sweeps the device tables again, compares LV tail unit
