@@ -65,9 +65,7 @@ clcn clkoutn 0 50f
 .save v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(xdut.t4p) v(xdut.t4n) v(xdut.t5p) v(xdut.t5n) v(xdut.t6p) v(xdut.t6n) v(xdut.t7p) v(xdut.t7n) v(xdut.t8p) v(xdut.t8n) v(xdut.t9p) v(xdut.t9n) v(xdut.t10p) v(xdut.t10n) v(xdut.t11p) v(xdut.t11n) v(xdut.t12p) v(xdut.t12n) v(xdut.t13p) v(xdut.t13n) v(xdut.t14p) v(xdut.t14n) v(xdut.t15p) v(xdut.t15n)
 
 * solve with KLU
-* A gmin stepping factor of 30 in place of 10 found the operating point in
-* about three quarters of the time at tt, and in a mismatch draw where 10 failed.
-.options method=gear reltol=1e-4 klu gminfactor=30
+.include $ROOT/benches/solver.inc
 
 .control
 * convert in steps of up to 5 ps

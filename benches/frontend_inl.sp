@@ -59,7 +59,7 @@ c15p o15p 0 {cs}
 c15n o15n 0 {cs}
 
 .nodeset v(ibias)=1.07 v(vbn)=0.4 v(vbnh)=0.97 v(vcas)=2.34
-.options method=gear reltol=1e-4 klu gminfactor=30
+.include $ROOT/benches/solver.inc
 .save v(vinp) v(vinn) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(o5p) v(o5n) v(o6p) v(o6n) v(o7p) v(o7n) v(o8p) v(o8n) v(o9p) v(o9n) v(o10p) v(o10n) v(o11p) v(o11n) v(o12p) v(o12n) v(o13p) v(o13n) v(o14p) v(o14n) v(o15p) v(o15n)
 
 .control

@@ -58,6 +58,4 @@ xclk ckp ckn c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n vbnh vcc 0 clock
 .nodeset v(xclk.cp)=2.2 v(xclk.cn)=2.5 v(c1p)=1.29 v(c1n)=1.62 v(c2p)=1.29 v(c2n)=1.62 v(c3p)=1.29 v(c3n)=1.62 v(c4p)=1.29 v(c4n)=1.62 v(c5p)=1.29 v(c5n)=1.62
 
 * solve with KLU
-* A gmin stepping factor of 30 in place of 10 found the operating point in
-* about three quarters of the time at tt, and in a mismatch draw where 10 failed.
-.options method=gear reltol=1e-4 klu gminfactor=30
+.include $ROOT/benches/solver.inc

@@ -176,7 +176,7 @@ vskn skn 0 pwl(0 1.29 {slave.format(1.29, 1.62)})
 xl qp qn skp skn tp tn vbn vcc 0 latch
 
 .nodeset v(ibias)=1.07 v(vbn)=0.4 v(vbnh)=0.97 v(vcas)=2.34 v(qp)=2.35 v(qn)=2.35
-.options method=gear reltol=1e-4 klu gminfactor=30
+.include {ROOT / "benches" / "solver.inc"}
 .save v(qp) v(qn)
 
 .control

@@ -124,9 +124,7 @@ clorcn orcn 0 50f
 .nodeset v(xdut.mrcp)=2.5 v(xdut.mrcn)=2.2
 
 * solve with KLU
-* A gmin stepping factor of 30 in place of 10 found the operating point in
-* about three quarters of the time at tt, and in a mismatch draw where 10 failed.
-.options method=gear reltol=1e-4 klu gminfactor=30
+.include $ROOT/benches/solver.inc
 
 .control
 * run the stimulus in steps of up to 10 ps
