@@ -70,16 +70,20 @@ follows the ladder's resistance over process and temperature:
      - 381.6 mVpp
 
 From tt to slow the full scale grows by 5.1%, most of it from the ladder's
-span, because its rsil segments rise against the fixed 50 ohm sources. The
-input follower's gain falls by about 0.2% (0.9946 at tt and 0.9924 at slow,
-from the model bench). The LSB comes from the thresholds bench in the CI run
-of revision 894f946. If your receiver needs the same full scale at every
+span, because its rsil segments rise against the fixed 50 ohm sources. The tap
+difference of thresholds 1 and 15 grows by 4.5% (350.8 to 366.7 mV), and the
+input follower's gain falls by 0.2% (0.9946 to 0.9924), both measured by the
+model bench, at tt in the CI run of 894f946 and at slow without mismatch in
+``make model-compare`` of revision e8f6852, whose circuits are the same. The
+LSB comes from the thresholds bench in the CI run of revision 894f946, on the
+extracted front end. If your receiver needs the same full scale at every
 corner, derive vrt and vrb from a replica of the ladder.
 
-The input, clock and output terminations are rppd resistors of 49.9 ohm at
-tt, 53.6 ohm at slow and 46.3 ohm at fast (``make sizing``). With the
-conversion bench's source, 0.36 V peak of EMF behind 2 × 50 ohm, the pins see
-361.4 mVpp at tt, 374.7 at slow, 375.4 at slow_cold and 347.2 at fast.
+The input, clock and output terminations are rppd resistors of 49.9 ohm at tt,
+53.6 ohm at slow and 46.3 ohm at fast (sizing/termination.py of ``make
+sizing``, run on revision 6c2a0c4). With the conversion bench's source, 0.36 V
+peak of EMF behind 2 × 50 ohm, the pins see 361.4 mVpp at tt, 374.7 at slow,
+375.4 at slow_cold and 347.2 at fast in the same CI run.
 
 Pins
 ----
@@ -105,7 +109,8 @@ Pins
    * - g3p/n, g2p/n, g1p/n, g0p/n
      - output
      - Gray code, g3 the most significant bit, CML back-terminated in 50 ohm
-       to vcc, 175 mV a side into 100 ohm differential
+       to vcc, 175 mV a side into 100 ohm differential by design (7 mA into
+       25 ohm)
    * - clkoutp, clkoutn
      - output
      - half-rate clock, same driver as the data
@@ -364,6 +369,7 @@ QPSK Transmission System", section II.
    * - Process
      - 0.25 um SiGe:C BiCMOS, fT 120 GHz, BVCEO 2.3 V
      - IHP SG13G2 with npn13G2, fT 343 GHz at 2.5 mA an emitter unit
+       (sizing table of ``make sizing``, tt)
      - the process of this design. Its HBTs are three times faster, but their
        collector-emitter voltage must stay at or below 1.5 V.
    * - Supplies

@@ -114,12 +114,15 @@ conversion bench of the same run give:
 | fast | 23.85 mV | 381.6 mVpp | 347.2 mVpp |
 
 From tt to slow the LSB grows by 5.1%, most of it from the ladder's span,
-because its rsil segments rise against the fixed 50 ohm sources. The input
-follower's gain falls by about 0.2% (0.9946 at tt, 0.9924 at slow, from the
-model bench). The preamplifier's gain does not set the thresholds, which are
-the zero crossings of its two like pairs. The 50 ohm input termination rises
-to 53.6 ohm at slow and falls to 46.3 ohm at fast (`make sizing`), which moves
-the sine at the pins the same way.
+because its rsil segments rise against the fixed 50 ohm sources. The tap
+difference of thresholds 1 and 15 grows by 4.5% (350.8 to 366.7 mV), and the
+input follower's gain falls by 0.2% (0.9946 to 0.9924), both measured by the
+model bench, at tt in the CI run of 894f946 and at slow without mismatch in
+`make model-compare` of revision e8f6852, whose circuits are the same. The
+preamplifier's gain does not set the thresholds, which are the zero crossings
+of its two like pairs. The 50 ohm input termination rises to 53.6 ohm at slow
+and falls to 46.3 ohm at fast (sizing/termination.py of `make sizing`, run on
+revision 6c2a0c4), which moves the sine at the pins the same way.
 
 ### Model against the transistors
 
