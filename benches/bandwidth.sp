@@ -5,9 +5,6 @@ vd dpos 0 dc 0 ac 1
 
 .control
 * find the -3 dB point of the mid-scale preamplifier
-* The operating point must come from Newton iteration or stepping, because the
-* AC analysis linearizes a transient operating point wrongly (the gain came out
-* 34 dB low), so gain_low_db is printed for every run.
 * start by Newton iteration and stepping from the nodesets, without ngspice's
 * transient fallback, which starts from the failed state and stops
 optran 1 1 1 0 1n 0
@@ -15,11 +12,13 @@ let points = 0
 ac dec 40 100meg 40g >& start.log
 let points = length(frequency) >& start_check.log
 
-* start again from rest where that failed
-* The reset keeps the mismatch draw. The attempt's messages stay in start.log
-* and are printed only when it succeeded.
+* The AC analysis linearizes a transient operating point wrongly (the gain
+* came out 34 dB low), so a run that needed the start from rest prints its
+* gain but no f3db_ghz, and the bandwidth row fails for want of its figure.
+set from_rest = 0
 if points eq 0
   echo "start_from_rest = 1"
+  set from_rest = 1
   reset
   optran 0 0 0 100p 200n 0
   ac dec 40 100meg 40g
@@ -33,6 +32,10 @@ let gain_low = gain[0]
 meas ac f3db when gain=gain_low-3 fall=1
 let f3db_ghz = f3db/1e9
 echo "gain_low_db = $&gain_low"
-echo "f3db_ghz = $&f3db_ghz"
+if $from_rest eq 0
+  echo "f3db_ghz = $&f3db_ghz"
+else
+  echo "bandwidth: no f3db_ghz, because the operating point came from a transient"
+end
 .endc
 .end

@@ -60,7 +60,7 @@ clcn clkoutn 0 50f
 .save v(g0p) v(g0n) v(g1p) v(g1n) v(g2p) v(g2n) v(g3p) v(g3n) v(clkoutp) v(clkoutn) i(vcc) v(vcc)
 
 * pins, sampler clocks, preamplifier outputs and latch decisions for the comparator analysis
-.save v(vinp) v(vinn) v(xdut.c1p) v(xdut.c1n) v(xdut.c2p) v(xdut.c2n)
+.save v(vinp) v(vinn) v(xdut.c1p) v(xdut.c1n) v(xdut.c2p) v(xdut.c2n) v(xdut.c4p)
 .save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.o4p) v(xdut.o4n) v(xdut.o5p) v(xdut.o5n) v(xdut.o6p) v(xdut.o6n) v(xdut.o7p) v(xdut.o7n) v(xdut.o8p) v(xdut.o8n) v(xdut.o9p) v(xdut.o9n) v(xdut.o10p) v(xdut.o10n) v(xdut.o11p) v(xdut.o11n) v(xdut.o12p) v(xdut.o12n) v(xdut.o13p) v(xdut.o13n) v(xdut.o14p) v(xdut.o14n) v(xdut.o15p) v(xdut.o15n)
 .save v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n) v(xdut.t3p) v(xdut.t3n) v(xdut.t4p) v(xdut.t4n) v(xdut.t5p) v(xdut.t5n) v(xdut.t6p) v(xdut.t6n) v(xdut.t7p) v(xdut.t7n) v(xdut.t8p) v(xdut.t8n) v(xdut.t9p) v(xdut.t9n) v(xdut.t10p) v(xdut.t10n) v(xdut.t11p) v(xdut.t11n) v(xdut.t12p) v(xdut.t12n) v(xdut.t13p) v(xdut.t13n) v(xdut.t14p) v(xdut.t14n) v(xdut.t15p) v(xdut.t15n)
 
@@ -95,6 +95,17 @@ meas tran supply_ma avg i(vcc) from=3n to=30n
 meas tran supply_v avg v(vcc) from=3n to=30n
 let power = -supply_ma*supply_v*1000
 echo "power_mw = $&power"
+
+* fall time of the tree's clock branch c4, the branch with the largest load
+meas tran c4_high max v(xdut.c4p) from=25n to=30n
+meas tran c4_low min v(xdut.c4p) from=25n to=30n
+let c4_upper = c4_low + 0.9*(c4_high-c4_low)
+let c4_lower = c4_low + 0.1*(c4_high-c4_low)
+meas tran c4_fall trig v(xdut.c4p) val=$&c4_upper fall=1 td=25n targ v(xdut.c4p) val=$&c4_lower fall=1 td=25n
+let c4_fall_ps = c4_fall*1e12
+let c4_swing = c4_high-c4_low
+echo "c4_fall_ps = $&c4_fall_ps"
+echo "c4_swing_v = $&c4_swing"
 source $ROOT/build/stress/malva
 echo "vce_max_v = $&vce_max"
 echo "lv_vds_max_v = $&lv_vds_max"

@@ -25,8 +25,14 @@ xmp3 vbnh np vcc vcc sg13_hv_pmos w=40u l=1u ng=4 m=10 as=14.4e-12 ad=12.0e-12 p
 xmh vbnh vbnh vss vss sg13_hv_nmos w=16u l=1u ng=2 m=10 as=8.5e-12 ad=4.8e-12 ps=35.4e-6 pd=17.2e-6 ; ten hv units
 
 * cascode base divider
-xrc1 vcc vcas vss rppd w=4u l=4.3u ; 300 ohm, vcas = vcc - 0.15 V
-xrc2 vcas vss vss rppd w=2u l=35u ; 4.6 kohm, 0.5 mA so the cascode base current moves vcas by about 10 mV
+* The 54 mA of the thirty preamplifier cascodes draw 0.1 to 0.2 mA of base
+* current through xrc1, so vcas sits 0.19 V below vcc at tt, 0.24 V at slow
+* and 0.18 V at fast (operating point of the held front end) rather than at
+* the divider's 0.15 V. The input pairs keep their collector-base junctions
+* within 0.15 V of zero bias at full scale at slow, and the benches measure
+* the tail margins and bandwidth with this drop.
+xrc1 vcc vcas vss rppd w=4u l=4.3u ; 300 ohm, vcc - 0.15 V unloaded
+xrc2 vcas vss vss rppd w=2u l=35u ; 4.6 kohm, 0.5 mA
 
 * gate-line decoupling
 xcn vbn vss cap_cmim w=20u l=20u ; 0.6 pF against clock kickback on vbn
