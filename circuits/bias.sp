@@ -28,9 +28,10 @@ xmh vbnh vbnh vss vss sg13_hv_nmos w=16u l=1u ng=2 m=10 as=8.5e-12 ad=4.8e-12 ps
 * The 54 mA of the thirty preamplifier cascodes draw 0.1 to 0.2 mA of base
 * current through xrc1, so vcas sits 0.19 V below vcc at tt, 0.24 V at slow
 * and 0.18 V at fast (operating point of the held front end) rather than at
-* the divider's 0.15 V. The input pairs keep their collector-base junctions
-* within 0.15 V of zero bias at full scale at slow, and the benches measure
-* the tail margins and bandwidth with this drop.
+* the divider's 0.15 V. That leaves the preamplifier input pairs' collector-base
+* junctions forward-biased by up to 0.33 V at slow (0.25 V at tt) at 220 mV
+* of input (DC sweep of the held front end). The benches measure the tail
+* margins, linearity and bandwidth with this drop.
 xrc1 vcc vcas vss rppd w=4u l=4.3u ; 300 ohm, vcc - 0.15 V unloaded
 xrc2 vcas vss vss rppd w=2u l=35u ; 4.6 kohm, 0.5 mA
 
