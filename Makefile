@@ -59,21 +59,29 @@ conversion-mismatch: setup build layout
 	$(PYTHON) benches/comparator_report.py build/conversion_mismatch --corner slow || status=1; \
 	exit $$status
 
-# whole converter at 8 GS/s at tt, the transistor counterpart of the model's stretch row
+# whole converter at 8 GS/s at slow, nominal and in two mismatch draws, beside the model
+# of the same draws at 8 GS/s, the transistor counterpart of the stretch row
 conversion-8g: setup build layout
-	signoff sim $(CONFIG) conversion --corner tt --at period=125p --out build/conversion_8g
+	status=0; \
+	signoff sim $(CONFIG) conversion --corner slow --samples 2 --at period=125p --out build/conversion_8g/conversion $(SIM_JOBS) || status=1; \
+	signoff sim $(CONFIG) model --corner slow --samples 2 --at clocked=1 --out build/conversion_8g/model $(SIM_JOBS) || status=1; \
+	SIGNOFF_PERIOD=125p $(PYTHON) benches/model_compare.py build/conversion_8g/conversion/spec/conversion \
+		build/conversion_8g/model/spec/model --params model8.params --out build/conversion_8g/slow.md || status=1; \
+	exit $$status
 
-# model against the whole converter on the conversion bench's stimulus, at tt and
-# slow, nominal and in two mismatch draws (signoff runs no single draw), every
+# model against the whole converter on the conversion bench's stimulus, at tt nominal
+# and in two mismatch draws, and at slow on the runs of conversion-mismatch, every
 # model run with its clocked part
 model-compare: setup build layout
 	status=0; \
-	for corner in tt slow; do \
-		signoff sim $(CONFIG) conversion --corner $$corner --samples 2 --out build/model_compare/conversion_$$corner $(SIM_JOBS) || status=1; \
-		signoff sim $(CONFIG) model --corner $$corner --samples 2 --at clocked=1 --out build/model_compare/model_$$corner $(SIM_JOBS) || status=1; \
-		$(PYTHON) benches/model_compare.py build/model_compare/conversion_$$corner/spec/conversion \
-			build/model_compare/model_$$corner/spec/model --out build/model_compare/$$corner.md || status=1; \
-	done; \
+	$(MAKE) conversion-mismatch || status=1; \
+	signoff sim $(CONFIG) conversion --corner tt --samples 2 --out build/model_compare/conversion_tt $(SIM_JOBS) || status=1; \
+	signoff sim $(CONFIG) model --corner tt --samples 2 --at clocked=1 --out build/model_compare/model_tt $(SIM_JOBS) || status=1; \
+	$(PYTHON) benches/model_compare.py build/model_compare/conversion_tt/spec/conversion \
+		build/model_compare/model_tt/spec/model --out build/model_compare/tt.md || status=1; \
+	signoff sim $(CONFIG) model --corner slow --samples 4 --at clocked=1 --out build/model_compare/model_slow $(SIM_JOBS) || status=1; \
+	$(PYTHON) benches/model_compare.py build/conversion_mismatch/spec/conversion \
+		build/model_compare/model_slow/spec/model --out build/model_compare/slow.md || status=1; \
 	exit $$status
 
 # noise estimate of the comparator from .noise at tt

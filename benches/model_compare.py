@@ -15,10 +15,10 @@ from malva_measure import enob  # noqa: E402
 from model import simulate  # noqa: E402
 
 
-def compare(conversion, model, work):
+def compare(conversion, model, work, parameters="model.params"):
     """Transistor and model codes of one run, the codes that differ, and both ENOBs."""
     transistor = converter_record(conversion)
-    params = model / "model.params"
+    params = model / parameters
     if not params.exists():
         raise ValueError(f"{params} is missing")
     modelled = np.asarray(simulate.conversion_codes(params, work))
@@ -32,6 +32,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("conversion", type=Path, help="spec/conversion folder of a conversion run")
     parser.add_argument("model", type=Path, help="spec/model folder of a model run at the same corners and samples")
+    parser.add_argument("--params", default="model.params",
+                        help="parameter file of each model run, model8.params for 8 GS/s")
     parser.add_argument("--out", type=Path, required=True, help="report in Markdown")
     args = parser.parse_args()
 
@@ -50,7 +52,7 @@ def main():
             if run not in models:
                 raise ValueError(f"no model run matches {run} in {args.model}")
             transistor, modelled, differ, bits, model_bits = compare(
-                args.conversion / run, models[run], args.out.parent / "work" / run)
+                args.conversion / run, models[run], args.out.parent / "work" / run, args.params)
         except ValueError as problem:
             print(f"model_compare: {run}: {problem}")
             lines.append(f"| {run} | not compared: {problem} | | |")
