@@ -2,9 +2,11 @@
 """Real-number model figures from the front end's own block figures."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -12,7 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from malva_measure import read_wrdata, threshold_linearity  # noqa: E402
-from malva_measure.blocks import apertures, block_figures, crossings, first_crossing, pole_at  # noqa: E402
+from malva_measure.blocks import (  # noqa: E402
+    ClockedThresholds,
+    apertures,
+    block_figures,
+    clocked_thresholds,
+    crossings,
+    first_crossing,
+    input_delays,
+    pole_at,
+)
 from malva_measure.linearity import COMPARATORS  # noqa: E402
 from model import simulate  # noqa: E402
 import stress  # noqa: E402
@@ -34,8 +45,20 @@ FAST_RISE = 42.3e-9
 FAST_FALL = 42.7e-9
 CLOCK_START = 43.1e-9       # first rising edge of the clock source
 CLOCK_EDGE = 43.3e-9        # the edge whose delay to each sampler is taken, the second
-STOP = 43.5e-9
 PERIOD = 200e-12
+
+# Slow ramps up and down with the clock running, 20 mV of EMF a cycle (about
+# 10 mV at the pins), read at each sampler's own hold edge
+CLOCKED_FULL = 0.44
+CLOCKED_STEP = 0.02
+CLOCKED_CYCLES = round(2 * CLOCKED_FULL / CLOCKED_STEP)
+CLOCKED_RISE = 44.0e-9
+CLOCKED_TOP = CLOCKED_RISE + CLOCKED_CYCLES * PERIOD
+CLOCKED_FALL = CLOCKED_TOP + 0.4e-9
+CLOCKED_END = CLOCKED_FALL + CLOCKED_CYCLES * PERIOD
+STOP = CLOCKED_END + 0.1e-9
+READ_DELAY = 5e-12          # after the hold, while the sampler output still grows with the overdrive
+CLOSED_TAU = 0.1e-12        # regeneration of the model for the clocked thresholds, no metastable band
 INPUT_FREQUENCY = 31 / 64 / PERIOD
 
 # Latch deck
@@ -119,7 +142,10 @@ def front_deck(header, netlist, stop):
     fixture = fixture_text()
     points = [(0, 0), (STEP[0], 0), (STEP[0] + 1e-12, STEP[1]), (STEP_END, STEP[1]), (STEP_END + 20e-12, -FULL),
               (RAMP[0], -FULL), (RAMP[1], FULL), (RAMP[1] + 20e-12, -FAST_FULL), (FAST_RISE, -FAST_FULL),
-              (FAST_RISE + FAST_TIME, FAST_FULL), (FAST_FALL, FAST_FULL), (FAST_FALL + FAST_TIME, -FAST_FULL)]
+              (FAST_RISE + FAST_TIME, FAST_FULL), (FAST_FALL, FAST_FULL), (FAST_FALL + FAST_TIME, -FAST_FULL),
+              (CLOCKED_RISE - 0.5e-9, -FAST_FULL), (CLOCKED_RISE - 0.48e-9, -CLOCKED_FULL),
+              (CLOCKED_RISE, -CLOCKED_FULL), (CLOCKED_TOP, CLOCKED_FULL), (CLOCKED_FALL, CLOCKED_FULL),
+              (CLOCKED_END, -CLOCKED_FULL)]
     emf = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
     outputs = " ".join(f"v(o{k}p)-v(o{k}n)" for k in range(1, COMPARATORS + 1))
     samplers = " ".join(f"v(xcmp.m{k}p)-v(xcmp.m{k}n)" for k in range(1, COMPARATORS + 1))
@@ -211,8 +237,14 @@ def start_from_rest(log):
     return int(found[0])
 
 
+class Clocked(NamedTuple):
+    pins: ClockedThresholds
+    sampler_offsets: ClockedThresholds
+    memory_v: np.ndarray
+
+
 def front_figures(folder, full):
-    """Block figures, transistor thresholds, input pole and apertures of this draw."""
+    """Block figures, transistor thresholds, input pole, apertures and clocked thresholds of this draw."""
     fixture = fixture_text()
     names = ["emf", "pins", "buffer", "clock"]
     names += [f"tap{k}" for k in range(1, COMPARATORS + 1)]
@@ -228,7 +260,7 @@ def front_figures(folder, full):
     figures = block_figures(values["emf"][ramp], values["pins"][ramp], values["buffer"][ramp],
                             rows["tap"][:, ramp], rows["out"][:, ramp], rows["sampler"][:, ramp])
     if not full:
-        return figures, None, None
+        return figures, None, None, None
 
     # input pole from the small step at mid-scale, seen at the output of sampler 8
     # in track, which a sampler holds and regenerates at its edge: the single pole
@@ -239,7 +271,30 @@ def front_figures(folder, full):
     ramps = [(FAST_RISE, FAST_RISE + FAST_TIME + 100e-12, True), (FAST_FALL, FAST_FALL + FAST_TIME + 100e-12, False)]
     aperture = apertures(time, values["pins"], rows["sampler"], np.zeros(COMPARATORS), figures.thresholds_v,
                          values["clock"], rows["sclock"], CLOCK_EDGE, ramps, pole)
-    return figures, pole, aperture
+
+    # clocked thresholds at the pins, and at each sampler's own input
+    # A hold takes the pins as they were one input delay earlier, and the
+    # preamplifier output as it was one sampler delay earlier.
+    to_sampler = input_delays(time, values["pins"], rows["sampler"], np.zeros(COMPARATORS), figures.thresholds_v,
+                              ramps)
+    to_preamplifier = input_delays(time, values["pins"], rows["out"], figures.sampler_offset_v,
+                                   figures.thresholds_v, ramps)
+    slow = [(CLOCKED_RISE, CLOCKED_TOP, True), (CLOCKED_FALL, CLOCKED_END, False)]
+    pins = clocked_thresholds(time, values["pins"], rows["sampler"], rows["sclock"], READ_DELAY, to_sampler, slow)
+    offsets = clocked_thresholds(time, rows["out"], rows["sampler"], rows["sclock"], READ_DELAY,
+                                 to_sampler - to_preamplifier, slow)
+
+    # decision memory at each sampler's input
+    # The last decision kicks back into the preamplifier output as well, so
+    # the hysteresis is taken against the output that the preamplifier's own
+    # line gives for the buffer output, not against the output itself.
+    lines = figures.preamp_gain[:, None] * (values["buffer"][None, :] - figures.tap_difference_v[:, None]
+                                            - figures.preamp_offset_v[:, None])
+    to_buffer = input_delays(time, values["pins"], np.tile(values["buffer"], (COMPARATORS, 1)),
+                             figures.tap_difference_v + figures.preamp_offset_v, figures.thresholds_v, ramps)
+    memory = clocked_thresholds(time, lines, rows["sampler"], rows["sclock"], READ_DELAY, to_sampler - to_buffer,
+                                slow).hysteresis / 2
+    return figures, pole, aperture, Clocked(pins, offsets, memory)
 
 
 def latch_figures(folder):
@@ -264,15 +319,16 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner, seed = os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", "")
 
-    # Only the slow corner and the nominal runs feed an ENOB row, so the other
-    # draws stop after the held ramp and skip the clocked part and the latch,
-    # unless the run sets clocked=1 (make model-compare does).
+    # Only the slow corner and the nominal runs feed an ENOB or clocked
+    # threshold row, so the other draws stop after the held ramp and skip the
+    # clocked part and the latch, unless the run sets clocked=1 (make
+    # model-compare does).
     full = corner == "slow" or not seed or float(os.environ.get("SIGNOFF_CLOCKED", "0")) == 1
 
     try:
         log = simulate_deck(folder, "front", front_deck(header, netlist, STOP if full else RAMP[1]))
         started_from_rest = start_from_rest(log)
-        figures, pole, aperture = front_figures(folder, full)
+        figures, pole, aperture, clocked = front_figures(folder, full)
         if full:
             latch_log = simulate_deck(folder, "latch", latch_deck(header, netlist))
             started_from_rest = max(started_from_rest, start_from_rest(latch_log))
@@ -284,8 +340,9 @@ def main():
             pole, aperture, tau, swing = 30e-12, np.zeros(COMPARATORS), 5e-12, 0.3
 
         # model parameters of this draw
-        params = folder / "model.params"
-        simulate.write_params(params, {
+        # A run with the clock running takes each sampler's offset from its
+        # clocked thresholds, at its own input and in the mean of both ramps.
+        values = {
             "termination_ohm": figures.termination_ohm,
             "buffer_gain": figures.buffer_gain,
             "buffer_offset_v": figures.buffer_offset_v,
@@ -299,14 +356,36 @@ def main():
             "swing_v": swing,
             "latency_cycles": LATENCY,
             "seed": int(seed or 0) + 1,
-        })
+            "memory_v": [0.0] * COMPARATORS,
+        }
+        held = folder / "held.params"
+        simulate.write_params(held, values)
+        params = folder / "model.params"
+        if full:
+            values["sampler_offset_v"] = list((clocked.sampler_offsets.rising + clocked.sampler_offsets.falling) / 2)
+            values["memory_v"] = list(clocked.memory_v)
+        simulate.write_params(params, values)
 
-        # thresholds through the model against the transistors'
+        # thresholds through the model against the transistors' on the held ramp
         print("model: thresholds by a slow ramp through the model", flush=True)
-        model_thresholds = np.asarray(simulate.thresholds(params, folder / "thresholds"))
+        model_thresholds = np.asarray(simulate.thresholds(held, folder / "thresholds"))
         lsb = threshold_linearity(figures.thresholds_v).lsb_mv * 1e-3
         error = np.abs(model_thresholds - figures.thresholds_v) / lsb
         if full:
+            # and with the clock running, each direction
+            # The transistors' clocked thresholds are zero crossings of sampler
+            # outputs read before they resolve, so the model's are taken with
+            # its metastable band closed. A draw inside the band would flip the
+            # memory and move a ramp's step by up to the band (1.9 mV at the
+            # sampler input for a tau of 20 ps).
+            print("model: clocked thresholds through the model", flush=True)
+            closed = folder / "clocked.params"
+            simulate.write_params(closed, dict(values, tau_s=CLOSED_TAU))
+            rising = np.asarray(simulate.thresholds(closed, folder / "clocked_rising"))
+            falling = np.asarray(simulate.thresholds(closed, folder / "clocked_falling", falling=True))
+            clocked_lsb = threshold_linearity((clocked.pins.rising + clocked.pins.falling) / 2).lsb_mv * 1e-3
+            clocked_error = np.maximum(np.abs(rising - clocked.pins.rising),
+                                       np.abs(falling - clocked.pins.falling)) / clocked_lsb
             print("model: ENOB at 5 and 8 GS/s over 16 phases", flush=True)
             enob5 = simulate.enob(params, 5e9, folder / "enob5")
             enob8 = simulate.enob(params, 8e9, folder / "enob8")
@@ -328,6 +407,16 @@ def main():
         print(f"swing_v = {swing:.4f}")
         print(f"aperture_min_ps = {aperture.min() * 1e12:.3f}")
         print(f"aperture_max_ps = {aperture.max() * 1e12:.3f}")
+        hysteresis = clocked.pins.hysteresis
+        for k in range(COMPARATORS):
+            print(f"clocked_threshold{k + 1}_rising_mv = {clocked.pins.rising[k] * 1e3:.3f}")
+            print(f"clocked_threshold{k + 1}_falling_mv = {clocked.pins.falling[k] * 1e3:.3f}")
+            print(f"clocked_threshold{k + 1}_error_lsb = {clocked_error[k]:.4f}")
+        print(f"clocked_threshold_error_lsb = {clocked_error.max():.4f}")
+        shift = (clocked.pins.rising + clocked.pins.falling) / 2 - figures.thresholds_v
+        print(f"clocked_shift_max_mv = {shift[np.argmax(np.abs(shift))] * 1e3:.3f}")
+        print(f"hysteresis_max_mv = {hysteresis[np.argmax(np.abs(hysteresis))] * 1e3:.4f}")
+        print(f"hysteresis_max_lsb = {np.max(np.abs(hysteresis)) / clocked_lsb:.4f}")
         print(f"enob = {enob5.lowest:.4f}")
         print(f"enob_mean = {enob5.mean:.4f}")
         print(f"enob_highest = {enob5.highest:.4f}")
@@ -335,6 +424,8 @@ def main():
         print(f"enob_8gsps = {enob8.lowest:.4f}")
         print(f"enob_8gsps_mean = {enob8.mean:.4f}")
         print(f"enob_8gsps_highest = {enob8.highest:.4f}")
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -45,9 +45,12 @@ straight between two of its changes, over which it integrates the pole
 exactly. At a rising edge t_n comparator k takes ``x_k = v_f(t_n + a_k)``,
 and its preamplifier and sampler give::
 
-    y_k = G_k * (B_gain * x_k + B_off - (r_k - r_(16-k)) - P_k) - S_k
+    y_k = G_k * (B_gain * x_k + B_off - (r_k - r_(16-k)) - P_k) - S_k + M_k * (2 * t_k' - 1)
 
-The decision is ``t_k = (y_k > 0)``, except that a decision with
+t_k' is the comparator's previous decision (0 before the first). A decision
+leaves its sampler's output and its preamplifier's output a little on its own
+side when the next track phase ends, so M_k pulls the next decision the same
+way. The decision is ``t_k = (y_k > 0)``, except that a decision with
 ``|y_k| * exp(t_r / tau_s) < swing_v`` is metastable and takes a bit drawn
 from the seed. t_r is the time from the sampling edge to the next falling
 edge, on which the slave latch takes the decision. The Gray bits are::
@@ -58,12 +61,16 @@ edge, on which the slave latch takes the decision. The Gray bits are::
     g0 = t1 ^ t3 ^ t5 ^ t7 ^ t9 ^ t11 ^ t13 ^ t15
 
 A bubble in the thermometer code therefore decodes to what the tree puts out.
-The static threshold of comparator k at the pins is::
+The threshold of comparator k at the pins is::
 
     V_k = [(r_k - r_(16-k)) + P_k + S_k / G_k - B_off] / B_gain
+    V_k(after 0) = V_k + M_k / (G_k * B_gain)
+    V_k(after 1) = V_k - M_k / (G_k * B_gain)
 
-and at the EMF it is ``V_k * (R + 50 ohm) / R``. The preamplifier's gain
-divides only its sampler's offset, never the tap difference.
+and at the EMF it is ``V_k * (R + 50 ohm) / R``. A slow ramp up meets the
+threshold after a 0 and a slow ramp down after a 1, so the two differ by the
+hysteresis ``2 * M_k / (G_k * B_gain)``. The preamplifier's gain divides only
+its sampler's offset and memory, never the tap difference.
 
 Parameters
 ----------
@@ -115,7 +122,8 @@ zero, a latency outside 1 to 63, a latency or seed that is not an integer).
    * - ``sampler_offset_v``
      - 15
      - samplers
-     - S_k, track-mode offset of sampler k at its own input
+     - S_k, offset of sampler k at its own input, with the clock running
+       (track mode in the runs that skip the clock)
    * - ``aperture_s``
      - 15
      - samplers and clock tree
@@ -137,6 +145,10 @@ zero, a latency outside 1 to 63, a latency or seed that is not an integer).
      - 1
      - model
      - seed of the draws that resolve metastable decisions
+   * - ``memory_v``
+     - 15
+     - samplers and preamplifiers
+     - M_k, pull of the previous decision at the sampler's input
 
 ``model/simulate.py`` reads and writes the same format. ``read_params(path)``
 returns a dict of name to float or list of 15 floats and raises
@@ -198,9 +210,9 @@ takes it.
 
    * - Function
      - Result
-   * - ``thresholds(params, work)``
+   * - ``thresholds(params, work, falling=False)``
      - the fifteen thresholds at the pins in volts, from slow ramps of the EMF
-       at 5 GS/s
+       at 5 GS/s, rising or falling
    * - ``records(params, rate_hz, work, jobs=1, frequency=31/64)``
      - the 16 code records of a sine at ``frequency`` times the rate, one for
        each start phase
@@ -218,7 +230,8 @@ from the lowest sample that reads the code or above to the highest that reads
 below it (``ramp_transition`` in ``malva_measure``). A window that does not
 start and end with 16 clean samples is widened fourfold and run again, up to
 three times, because a metastable comparator may read clean for a few samples
-inside its bouncing range.
+inside its bouncing range. With ``falling=True`` every ramp runs down, so each
+comparator meets its threshold after a 1.
 
 ``enob`` drives a sine of 0.36 V peak EMF at 31/64 of the rate from time
 zero, at 16 start phases spread evenly over 1/64 of the input period (one
@@ -275,9 +288,56 @@ in a command bench's own decks.
      - clock running at 5 GHz
      - each sampler's clock delay, from the second rising clock edge at the
        pins to the crossing of that sampler's own clock terminals
+   * - 44.0 to 62.0 ns
+     - clock running, ramps up and then down between -0.44 and 0.44 V at
+       20 mV a cycle (about 10 mV at the pins), 44 cycles each
+     - the clocked thresholds at the pins in each direction, ``sampler_offset_v``
+       and ``memory_v``
 
 The aperture of comparator k is its clock delay less its input delay, plus
-``pole_s``, which the model's pole adds back. A sampler alone, loaded by its
+``pole_s``, which the model's pole adds back.
+
+In the clocked ramps each sampler's output is read 5 ps after its own hold
+edge, where it still grows in proportion to the overdrive, and set against a
+reference read at the instant that the hold takes. The threshold of each
+direction is the reference at the zero of the readings, through the two holds
+around it and the one before them, which all follow the same previous decision
+(``clocked_thresholds`` in ``malva_measure.blocks``). Three references give
+three figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - Read before the hold by
+     - Figure
+   * - the pins
+     - the input delay to the sampler output
+     - the clocked thresholds at the pins, which check the model
+   * - the preamplifier output
+     - the sampler's own delay (input delay to the sampler output less
+       that to the preamplifier output)
+     - ``sampler_offset_v``, the mean of both directions
+   * - the preamplifier's line, G_k * (bufp - bufn - (r_k - r_(16-k)) - P_k)
+     - the delay from the buffer output to the sampler output
+     - ``memory_v``, half the difference of the directions
+
+The memory is taken against the preamplifier's line, because the sampler's
+regenerated output kicks back into the preamplifier output, and that part of
+the memory is on the preamplifier output itself. The model's thresholds, found
+by slow ramps up and down through the model, are then compared with the
+clocked thresholds at the pins (model.clocked_threshold_error_lsb, the
+largest difference over both directions, in LSB of the least-squares line of
+the clocked thresholds). Those ramps run with ``tau_s`` set to 0.1 ps, which
+closes the metastable band, because the transistor thresholds are zero
+crossings of sampler outputs read before they resolve. With the band open, a
+random draw inside it flips the memory and moves the step of a ramp by up to
+the band (1.9 mV at the sampler input for a tau of 20 ps). The bench also prints each clocked threshold, the
+largest hysteresis (hysteresis_max_mv, hysteresis_max_lsb) and the largest
+move of a clocked threshold from the held one (clocked_shift_max_mv). The
+held-ramp check (model.threshold_error_lsb) runs the model with the track-mode
+sampler offsets and no memory, so it compares like with like. The ENOB runs
+and ``model.params`` take the clocked sampler offsets and the memory. A sampler alone, loaded by its
 slave latch and fed 1 mV through 133 ohm, gives ``tau_s`` from the growth of
 its output between 5 and 20% of its swing after the hold edge, and
 ``swing_v`` from its settled output. The latency is the three cycles that the
@@ -287,10 +347,10 @@ transistor thresholds of the same run (model.threshold_error_lsb, in LSB of
 the transistor thresholds' least-squares line).
 
 Runs at tt, slow_cold and fast with a seed feed only model_thresholds, so
-they stop after the held ramp and skip the fast ramps, the clock, the sampler
-deck and the model's ENOB. Their parameter files hold round values for the
-pole, apertures and regeneration, which the slow ramp through the model does
-not depend on. Every deck finds its operating point as the other benches do:
+they stop after the held ramp and skip the fast ramps, the clock, the clocked
+ramps, the sampler deck and the model's ENOB. Their parameter files hold round
+values for the pole, apertures and regeneration, which the slow ramp through
+the model does not depend on, the track-mode sampler offsets and no memory. Every deck finds its operating point as the other benches do:
 Newton iteration and stepping first, and a 200 ns start from rest in the same
 draw only where that fails (start_from_rest prints which).
 
@@ -320,6 +380,14 @@ comparator took the second column.
    * - ``enob`` at 8 GS/s
      - 10.6 s
      - 7.9 s
+
+The clocked ramps are the longest part of the model bench. At tt without
+mismatch the front-end deck took 10.4 minutes with them against 1.2 minutes
+without (file times of ``signoff sim signoff/malva.toml model --corner tt
+--samples 0`` on the project's machine, with other runs beside it). The ten
+draws and the nominal run of ``signoff sim signoff/malva.toml model --corner
+slow --samples 10 -j 3`` took 137.7 CPU minutes together (``/usr/bin/time``),
+11.7 to 13.1 minutes a run by the bench's own cpu_minutes.
 
 Special cases
 -------------
@@ -353,4 +421,16 @@ comparators 9 to 15 sampling 20 ps late, which must lower the lowest ENOB by
 more than 0.1 bit. It also checks the conversion codes of an ideal model
 with early and late apertures, the seeded draws, the middle of a 4 mV
 bouncing range, and that the model stops with a non-zero exit on a missing
-parameter, a value that is not a number and a short vector.
+parameter, a value that is not a number and a short vector. With a memory of
+0.3 to 2.1 mV along the row, in both orders, the thresholds of ramps up and
+down must lie within 0.05 mV of ``V_k + M_k / (G_k * B_gain)`` and
+``V_k - M_k / (G_k * B_gain)``.
+
+``tests/test_blocks.py`` checks ``clocked_thresholds`` on records of ramps of
+10 mV a cycle up and down, with samplers that hold the pins a known lag before
+their own hold edges and read +1 V in track. Known thresholds with a
+hysteresis of -1 to 2 mV along the row, in both orders, must come back within
+0.02 mV, and within 0.35 mV from samplers that limit at 0.12 V. A reference
+read without its lag, a reading in track, an inverted sampler, a threshold
+beyond the ramp, a record cut short, a missing direction and a non-finite
+point must fail.

@@ -127,29 +127,16 @@ def pole_at(time, wave, start, end, frequency, step=0.1e-12):
     return float(np.sqrt(1 / gain ** 2 - 1) / (2 * np.pi * frequency))
 
 
-def apertures(time, pins, outputs, levels, thresholds, pin_clock, sampler_clocks, edge, ramps, pole):
-    """Each comparator's sampling instant after the clock edge at the pins, for the model.
+def input_delays(time, pins, outputs, levels, thresholds, ramps):
+    """Each comparator's delay from the pins crossing its threshold to outputs[k] crossing levels[k].
 
-    In a fast ramp through full scale, comparator k's input delay is the time
-    from the pins crossing its threshold to outputs[k] crossing levels[k]
-    (the sampler output in track crossing zero, or the preamplifier output
-    crossing its sampler's offset). ramps holds (start, end, rising) for each ramp, and
-    the delays of a rising and a falling ramp are averaged, because a sine
-    passes every threshold both ways. The sampler holds where its own clock
-    terminals cross (sampler_clocks holds one row of ckp - ckn for each
-    sampler, which falls at the hold), after the rising pin clock edge nearest
-    edge. The model's single pole already delays the input by pole, so
-    aperture = clock delay - input delay + pole.
+    ramps holds (start, end, rising) for each fast ramp with the samplers in
+    track, and the delays of all of them are averaged, because a sine passes
+    every threshold both ways.
     """
-    time, pins, pin_clock = _finite("time", time), _finite("pins", pins), _finite("pin clock", pin_clock)
-    outputs, sampler_clocks = _finite("outputs", outputs), _finite("sampler clocks", sampler_clocks)
+    time, pins, outputs = _finite("time", time), _finite("pins", pins), _finite("outputs", outputs)
     if not ramps:
         raise ValueError("no ramp given")
-    edges = crossings(time, pin_clock, 0.0, True)
-    if edges.size == 0:
-        raise ValueError("the pin clock never rises")
-    pin_edge = float(edges[np.argmin(np.abs(edges - edge))])
-
     result = np.empty(COMPARATORS)
     for row in range(COMPARATORS):
         comparator = row + 1
@@ -159,7 +146,112 @@ def apertures(time, pins, outputs, levels, thresholds, pin_clock, sampler_clocks
             seen = first_crossing(time, outputs[row], levels[row], rising, reached - 20e-12, end,
                                   f"comparator {comparator} output")
             delays.append(seen - reached)
-        hold = first_crossing(time, sampler_clocks[row], 0.0, False, pin_edge, pin_edge + 150e-12,
-                              f"sampler {comparator} clock")
-        result[row] = (hold - pin_edge) - np.mean(delays) + pole
+        result[row] = np.mean(delays)
     return result
+
+
+def apertures(time, pins, outputs, levels, thresholds, pin_clock, sampler_clocks, edge, ramps, pole):
+    """Each comparator's sampling instant after the clock edge at the pins, for the model.
+
+    In a fast ramp through full scale, comparator k's input delay is the time
+    from the pins crossing its threshold to outputs[k] crossing levels[k]
+    (the sampler output in track crossing zero, or the preamplifier output
+    crossing its sampler's offset), averaged over the ramps (input_delays).
+    The sampler holds where its own clock terminals cross (sampler_clocks
+    holds one row of ckp - ckn for each sampler, which falls at the hold),
+    after the rising pin clock edge nearest edge. The model's single pole
+    already delays the input by pole, so
+    aperture = clock delay - input delay + pole.
+    """
+    time, pin_clock = _finite("time", time), _finite("pin clock", pin_clock)
+    sampler_clocks = _finite("sampler clocks", sampler_clocks)
+    delays = input_delays(time, pins, outputs, levels, thresholds, ramps)
+    edges = crossings(time, pin_clock, 0.0, True)
+    if edges.size == 0:
+        raise ValueError("the pin clock never rises")
+    pin_edge = float(edges[np.argmin(np.abs(edges - edge))])
+
+    result = np.empty(COMPARATORS)
+    for row in range(COMPARATORS):
+        hold = first_crossing(time, sampler_clocks[row], 0.0, False, pin_edge, pin_edge + 150e-12,
+                              f"sampler {row + 1} clock")
+        result[row] = (hold - pin_edge) - delays[row] + pole
+    return result
+
+
+class ClockedThresholds(NamedTuple):
+    rising: np.ndarray
+    falling: np.ndarray
+
+    @property
+    def hysteresis(self):
+        return self.rising - self.falling
+
+
+def clocked_thresholds(time, reference, samplers, sampler_clocks, read_delay, lags, ramps, minimum_side=3):
+    """Thresholds of the clocked samplers on a slow ramp up and a slow ramp down.
+
+    Each sampler holds where its own clock terminals cross (sampler_clocks,
+    one row of ckp - ckn for each sampler, falling at the hold). Its output
+    (samplers) is read read_delay after each hold, while it is still
+    proportional to the overdrive, and set against the reference, read
+    lags[k] before the same hold. The reference is the pin voltage or one
+    row a comparator (a preamplifier output). ramps holds (start, end,
+    rising). In each ramp the readings must change sign exactly once, with
+    minimum_side holds on each side, and the threshold is the reference
+    interpolated to the zero of the readings through the two holds around it
+    and the one before them.
+    """
+    time = _finite("time", time)
+    samplers, sampler_clocks = _finite("samplers", samplers), _finite("sampler clocks", sampler_clocks)
+    reference, lags = _finite("reference", reference), _finite("lags", lags)
+    shape = (COMPARATORS, time.size)
+    if samplers.shape != shape or sampler_clocks.shape != shape:
+        raise ValueError(f"samplers and sampler clocks must have shape {shape}")
+    if reference.shape not in (time.shape, shape):
+        raise ValueError(f"the reference must have {time.size} points or shape {shape}")
+    if lags.shape != (COMPARATORS,):
+        raise ValueError(f"lags take {COMPARATORS} values")
+    if not read_delay > 0:
+        raise ValueError("the read delay must be positive")
+    rows = np.broadcast_to(reference, shape)
+    directions = [rising for _, _, rising in ramps]
+    if sorted(directions) != [False, True]:
+        raise ValueError("one rising and one falling ramp are needed")
+
+    found = {True: np.empty(COMPARATORS), False: np.empty(COMPARATORS)}
+    for row in range(COMPARATORS):
+        comparator = row + 1
+        holds = crossings(time, sampler_clocks[row], 0.0, False)
+        for start, end, rising in ramps:
+            what = f"sampler {comparator}, {'rising' if rising else 'falling'} ramp"
+
+            # read each hold in the ramp
+            chosen = holds[(holds - lags[row] >= start) & (holds + read_delay <= end)]
+            if chosen.size < 2 * minimum_side:
+                raise ValueError(f"{what}: {chosen.size} holds, {2 * minimum_side} needed")
+            levels = np.interp(chosen - lags[row], time, rows[row])
+            readings = np.interp(chosen + read_delay, time, samplers[row])
+            steps = np.diff(levels)
+            if not (np.all(steps > 0) if rising else np.all(steps < 0)):
+                raise ValueError(f"{what}: the reference does not move one way at the holds")
+
+            # one change of sign, away from the ends
+            high = readings > 0
+            changes = np.nonzero(high[1:] != high[:-1])[0]
+            if changes.size == 0:
+                raise ValueError(f"{what}: the readings never change sign")
+            if changes.size > 1:
+                raise ValueError(f"{what}: the readings change sign {changes.size} times")
+            index = changes[0]
+            if high[index] == rising:
+                raise ValueError(f"{what}: the readings go the wrong way (inverted)")
+            if index + 1 < minimum_side or chosen.size - index - 1 < minimum_side:
+                raise ValueError(f"{what}: the sign changes within {minimum_side} holds of an end")
+
+            # The hold after the change of sign still follows a decision on the
+            # first side, so it and the two before it share one curve, which a
+            # parabola of the reference against the readings passes through.
+            near = slice(index - 1, index + 2)
+            found[rising][row] = np.polyval(np.polyfit(readings[near], levels[near], 2), 0.0)
+    return ClockedThresholds(found[True], found[False])

@@ -9,7 +9,7 @@ module malva_model (
 );
 
     localparam int COMPARATORS = 15;
-    localparam int NAMES = 13;
+    localparam int NAMES = 14;
     localparam real SOURCE_OHM = 50.0;
     localparam int HISTORY = 16384;
     localparam int PIPELINE = 64;
@@ -28,6 +28,7 @@ module malva_model (
     real swing_v;
     int latency_cycles;
     int seed;
+    real memory_v [1:COMPARATORS];
 
     bit ready = 0;
     bit keep_history = 0;
@@ -53,6 +54,7 @@ module malva_model (
     real regeneration_s [PIPELINE];
     real sampled [PIPELINE][1:COMPARATORS];
     logic [1:COMPARATORS] resolved [PIPELINE];
+    logic [1:COMPARATORS] last_decision = '0;
     int taken = 0;
     int decided = 0;
 
@@ -72,7 +74,8 @@ module malva_model (
             9: return "tau_s";
             10: return "swing_v";
             11: return "latency_cycles";
-            default: return "seed";
+            12: return "seed";
+            default: return "memory_v";
         endcase
     endfunction
 
@@ -84,7 +87,7 @@ module malva_model (
     endfunction
 
     function automatic int parameter_count(int index);
-        return index >= 4 && index <= 8 ? COMPARATORS : 1;
+        return index >= 4 && index <= 8 || index == 13 ? COMPARATORS : 1;
     endfunction
 
     // Icarus reads "\r" in a literal as r, so the white space is given by code
@@ -165,6 +168,7 @@ module malva_model (
                 10: swing_v = values[0];
                 11: latency_cycles = int'(values[0]);
                 12: seed = int'(values[0]);
+                13: for (int k = 1; k <= COMPARATORS; k++) memory_v[k] = values[k - 1];
             endcase
         end
         $fclose(file);
@@ -370,12 +374,14 @@ module malva_model (
                 sampled[here][k] = pole_response(input_state[FILTERED], input_state[LAST_PIN], 0.0,
                                                  edge_time[here] + aperture_s[k] - input_state[LAST_TIME]);
             y = preamp_gain[k] * (buffer_gain * sampled[here][k] + buffer_offset_v - tap_difference_v[k]
-                                  - preamp_offset_v[k]) - sampler_offset_v[k];
+                                  - preamp_offset_v[k]) - sampler_offset_v[k]
+                + (last_decision[k] ? memory_v[k] : -memory_v[k]);
             if (y < band && y > -band)
                 t[k] = $random(draws) & 1;
             else
                 t[k] = y > 0.0;
         end
+        last_decision = t;
         word = gray_word(t);
     endtask
 

@@ -32,6 +32,7 @@ PARAMETERS = {
     "swing_v": 1,
     "latency_cycles": 1,
     "seed": 1,
+    "memory_v": COMPARATORS,
 }
 INTEGERS = ("latency_cycles", "seed")
 TIME_LIMIT_S = 600
@@ -204,8 +205,12 @@ def _ramp_levels(pwl, instants):
     return np.interp(instants, times, levels)
 
 
-def _fine_ramps(program, params_path, work, latency, ratio, settle, windows):
-    """Levels at the pins and codes of one slow ramp through each (low, high) EMF window."""
+def _fine_ramps(program, params_path, work, latency, ratio, settle, windows, falling=False):
+    """Levels at the pins and codes of one slow ramp through each (low, high) EMF window.
+
+    A falling ramp runs from high to low, and its levels and codes are
+    returned in rising order of level.
+    """
     period = 1 / THRESHOLD_RATE_HZ
     pwl, spans = [], []
     now = 0.0
@@ -213,7 +218,10 @@ def _fine_ramps(program, params_path, work, latency, ratio, settle, windows):
         length = math.ceil((high - low) / FINE_STEP_V)
         start = now + (settle + 1) * period
         end = start + length * period
-        pwl += [(now + period, low), (start, low), (end, low + length * FINE_STEP_V)]
+        if falling:
+            pwl += [(now + period, high), (start, high), (end, high - length * FINE_STEP_V)]
+        else:
+            pwl += [(now + period, low), (start, low), (end, low + length * FINE_STEP_V)]
         spans.append((start, end))
         now = end
     path = work / "fine_ramps.txt"
@@ -225,15 +233,17 @@ def _fine_ramps(program, params_path, work, latency, ratio, settle, windows):
                  {"period": period, "first_edge": period / 2, "stimulus": "pwl", "pwl": str(path)})
     codes = _codes(words, latency, edges.size)
     levels = _ramp_levels(pwl, edges) * ratio
-    return [(levels[(edges > start) & (edges < end)], codes[(edges > start) & (edges < end)])
+    order = slice(None, None, -1) if falling else slice(None)
+    return [(levels[(edges > start) & (edges < end)][order], codes[(edges > start) & (edges < end)][order])
             for start, end in spans]
 
 
-def thresholds(params, work):
+def thresholds(params, work, falling=False):
     """The fifteen thresholds at the pins in volts, from slow ramps of the EMF at 5 GS/s.
 
     A coarse ramp over the whole scale finds each comparator's step, then a
-    ramp of FINE_STEP_V a sample crosses a window around each of them. A
+    ramp of FINE_STEP_V a sample crosses a window around each of them, all
+    rising or, with falling, all falling. A
     window that does not start and end with CLEAR_SAMPLES clean samples is
     widened and run again, because a metastable comparator draws either bit
     and may read clean for a few samples inside its bouncing range.
@@ -248,12 +258,16 @@ def thresholds(params, work):
     # run a coarse ramp, first sample at one period
     samples = round(2 * COARSE_EMF_V / COARSE_STEP_V)
     duration = (samples + 1) * period
+    sign = -1 if falling else 1
     words = _run(program, params_path, samples + latency,
-                 {"period": period, "stimulus": "ramp", "from": -COARSE_EMF_V, "to": COARSE_EMF_V,
+                 {"period": period, "stimulus": "ramp", "from": -sign * COARSE_EMF_V, "to": sign * COARSE_EMF_V,
                   "duration": duration})
     instants = period * np.arange(1, samples + 1)
-    emf = -COARSE_EMF_V + 2 * COARSE_EMF_V * instants / duration
-    coarse = [ramp_transition(emf * ratio, _codes(words, latency, samples), k) for k in range(1, COMPARATORS + 1)]
+    emf = sign * (-COARSE_EMF_V + 2 * COARSE_EMF_V * instants / duration)
+    codes = _codes(words, latency, samples)
+    if falling:
+        emf, codes = emf[::-1], codes[::-1]
+    coarse = [ramp_transition(emf * ratio, codes, k) for k in range(1, COMPARATORS + 1)]
 
     # run fine ramps, each after a jump and a hold that lets the pole settle
     settle = _settling_cycles(values, period, COARSE_EMF_V * ratio)
@@ -269,7 +283,7 @@ def thresholds(params, work):
             transition = coarse[k - 1]
             windows.append((min(transition.lowest_high, transition.highest_low) / ratio - margins[k],
                             max(transition.lowest_high, transition.highest_low) / ratio + margins[k]))
-        ramps = _fine_ramps(program, params_path, work, latency, ratio, settle, windows)
+        ramps = _fine_ramps(program, params_path, work, latency, ratio, settle, windows, falling)
         for k, (levels, codes) in zip(comparators, ramps):
             try:
                 transition = ramp_transition(levels, codes, k)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from malva_measure.blocks import apertures, block_figures, crossings, pole_at
+from malva_measure.blocks import apertures, block_figures, clocked_thresholds, crossings, pole_at
 
 COMPARATORS = 15
 
@@ -148,3 +148,112 @@ def test_a_clock_that_never_falls_fails():
     case[6] = np.ones_like(case[6])
     with pytest.raises(ValueError, match="sampler 1 clock"):
         apertures(*case, edge=0.91e-9, ramps=RAMPS, pole=20e-12)
+
+
+CLOCKED_PERIOD = 200e-12
+CLOCKED_RAMPS = [(0.5e-9, 9.3e-9, True), (9.7e-9, 18.5e-9, False)]
+
+
+def clocked_case(thresholds, hysteresis, lags, gain=3.0, step=0.2e-12, limit=None):
+    """Pins ramping 10 mV a cycle up and down, and samplers that hold them lags[k] before their own hold edges.
+
+    Each sampler output grows from the held overdrive for half a period
+    after its hold edge and reads +1 V in track, so a reading taken in track
+    never changes sign.
+    """
+    time = np.arange(0, 19e-9, step)
+    slope = 0.01 / CLOCKED_PERIOD
+    up = -0.22 + slope * np.clip(time - 0.5e-9, 0, 8.8e-9)
+    pins = np.where(time < 9.5e-9, up, 0.22 - slope * np.clip(time - 9.7e-9, 0, 8.8e-9))
+    delays = np.where(np.arange(COMPARATORS) < 8, 31e-12, 44e-12)
+    sampler_clocks = np.array([-np.sin(2 * np.pi * (time - 0.3e-9 - delay) / CLOCKED_PERIOD) for delay in delays])
+    samplers = np.ones((COMPARATORS, time.size))
+    for row in range(COMPARATORS):
+        for hold in crossings(time, sampler_clocks[row], 0.0, False):
+            held = (time >= hold) & (time < hold + CLOCKED_PERIOD / 2)
+            level = np.interp(hold - lags[row], time, pins)
+            threshold = thresholds[row] + (hysteresis[row] / 2 if hold < 9.5e-9 else -hysteresis[row] / 2)
+            overdrive = gain * (level - threshold)
+            if limit:
+                overdrive = limit * np.tanh(overdrive / limit)
+            samplers[row, held] = overdrive * np.exp((time[held] - hold) / 8e-12)
+    return time, pins, samplers, sampler_clocks
+
+
+def test_clocked_thresholds_known_answer():
+    print("blocks: clocked thresholds with hysteresis of -1 to 2 mV, rising and falling along the row")
+    k = np.arange(1, COMPARATORS + 1)
+    thresholds = (2 * k - 16) * 12.5e-3 + np.linspace(-2e-3, 1.5e-3, COMPARATORS)
+    lags = np.linspace(20e-12, 48e-12, COMPARATORS)
+    rising = np.linspace(-1e-3, 2e-3, COMPARATORS)
+    for hysteresis in (rising, rising[::-1]):
+        time, pins, samplers, clocks = clocked_case(thresholds, hysteresis, lags)
+        found = clocked_thresholds(time, pins, samplers, clocks, 5e-12, lags, CLOCKED_RAMPS)
+        assert found.rising == pytest.approx(thresholds + hysteresis / 2, abs=0.02e-3)
+        assert found.falling == pytest.approx(thresholds - hysteresis / 2, abs=0.02e-3)
+        assert found.hysteresis == pytest.approx(hysteresis, abs=0.03e-3)
+
+    # the reference read without its lag is off by the ramp's slope times the lag
+    found = clocked_thresholds(time, pins, samplers, clocks, 5e-12, np.zeros(COMPARATORS), CLOCKED_RAMPS)
+    assert np.all(np.abs(found.rising - (thresholds + hysteresis / 2)) > 0.9e-3)
+
+
+def test_clocked_thresholds_of_a_limiting_sampler():
+    print("blocks: clocked thresholds of samplers that limit at 0.12 V, 10 mV a hold")
+    k = np.arange(1, COMPARATORS + 1)
+    thresholds = (2 * k - 16) * 12.5e-3 + np.linspace(-4e-3, 4e-3, COMPARATORS)
+    hysteresis = np.full(COMPARATORS, 3e-3)
+    lags = np.full(COMPARATORS, 38e-12)
+    time, pins, samplers, clocks = clocked_case(thresholds, hysteresis, lags, gain=5.4, limit=0.12)
+    found = clocked_thresholds(time, pins, samplers, clocks, 5e-12, lags, CLOCKED_RAMPS)
+    assert found.rising == pytest.approx(thresholds + 1.5e-3, abs=0.35e-3)
+    assert found.falling == pytest.approx(thresholds - 1.5e-3, abs=0.35e-3)
+
+
+def test_clocked_thresholds_against_a_row_of_references():
+    print("blocks: clocked thresholds against one reference a comparator")
+    thresholds = np.linspace(-5e-3, 5e-3, COMPARATORS)
+    lags = np.full(COMPARATORS, 12e-12)
+    time, pins, samplers, clocks = clocked_case(thresholds, np.zeros(COMPARATORS), lags)
+    scale = np.linspace(2.0, 4.0, COMPARATORS)[:, None]
+    found = clocked_thresholds(time, scale * pins[None, :], samplers, clocks, 5e-12, lags, CLOCKED_RAMPS)
+    assert found.rising == pytest.approx(scale[:, 0] * thresholds, abs=0.05e-3)
+    assert found.falling == pytest.approx(scale[:, 0] * thresholds, abs=0.05e-3)
+
+
+def test_clocked_thresholds_refuse_a_bad_record():
+    print("blocks: clocked records that never cross, read in track, cut short or garbled")
+    k = np.arange(1, COMPARATORS + 1)
+    thresholds = (2 * k - 16) * 12.5e-3
+    lags = np.full(COMPARATORS, 30e-12)
+    time, pins, samplers, clocks = clocked_case(thresholds, np.zeros(COMPARATORS), lags)
+
+    # a threshold beyond the ramp
+    beyond = thresholds.copy()
+    beyond[14] = 0.3
+    with pytest.raises(ValueError, match="sampler 15.*never change sign"):
+        clocked_thresholds(*clocked_case(beyond, np.zeros(COMPARATORS), lags), 5e-12, lags, CLOCKED_RAMPS)
+
+    # read on the other clock edge, in track
+    with pytest.raises(ValueError, match="never change sign"):
+        clocked_thresholds(time, pins, samplers, -clocks, 5e-12, lags, CLOCKED_RAMPS)
+
+    # an inverted sampler
+    flipped = samplers.copy()
+    flipped[3] = -flipped[3]
+    with pytest.raises(ValueError, match="sampler 4.*wrong way"):
+        clocked_thresholds(time, pins, flipped, clocks, 5e-12, lags, CLOCKED_RAMPS)
+
+    # a record cut short, a missing direction, a non-finite point, a wrong shape
+    short = time < 1.2e-9
+    with pytest.raises(ValueError, match="holds"):
+        clocked_thresholds(time[short], pins[short], samplers[:, short], clocks[:, short], 5e-12, lags,
+                           CLOCKED_RAMPS)
+    with pytest.raises(ValueError, match="one rising and one falling"):
+        clocked_thresholds(time, pins, samplers, clocks, 5e-12, lags, CLOCKED_RAMPS[:1])
+    garbled = pins.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        clocked_thresholds(time, garbled, samplers, clocks, 5e-12, lags, CLOCKED_RAMPS)
+    with pytest.raises(ValueError, match="shape"):
+        clocked_thresholds(time, pins, samplers[:14], clocks, 5e-12, lags, CLOCKED_RAMPS)

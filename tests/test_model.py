@@ -53,6 +53,21 @@ def test_thresholds_compose_gain_and_offsets(case, tmp_path):
     assert moved[3] > 1e-3 and moved[10] > 0.9e-3
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_memory_splits_rising_and_falling_thresholds(order, tmp_path):
+    print(f"slow ramps up and down through the model with a decision memory of 0.3 to 2.1 mV, order {order}")
+    values = simulate.read_params(CASES / "model_composition.txt")
+    memory = np.linspace(0.3e-3, 2.1e-3, 15)[::order]
+    values["memory_v"] = list(memory)
+    rising = simulate.thresholds(values, tmp_path / "rising")
+    falling = simulate.thresholds(values, tmp_path / "falling", falling=True)
+
+    # the last decision moves the threshold by the memory at the sampler's input
+    shift = memory / np.array(values["preamp_gain"]) / values["buffer_gain"]
+    assert rising == pytest.approx(static_thresholds(values) + shift, abs=0.05e-3)
+    assert falling == pytest.approx(static_thresholds(values) - shift, abs=0.05e-3)
+
+
 def load_faulty_simulate(tmp_path, patch):
     """simulate.py from a copy of model/ with a planted fault applied."""
     copy = tmp_path / "copy"
@@ -113,7 +128,7 @@ def ideal_values(thresholds, aperture):
         "termination_ohm": 50.0, "buffer_gain": 1.0, "buffer_offset_v": 0.0, "pole_s": 1e-15,
         "tap_difference_v": list(thresholds), "preamp_offset_v": [0.0] * 15, "preamp_gain": [1.0] * 15,
         "sampler_offset_v": [0.0] * 15, "aperture_s": list(aperture), "tau_s": 1e-12, "swing_v": 0.3,
-        "latency_cycles": 3, "seed": 1,
+        "latency_cycles": 3, "seed": 1, "memory_v": [0.0] * 15,
     }
 
 

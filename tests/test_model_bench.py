@@ -4,6 +4,9 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model_bench  # noqa: E402
 
@@ -33,3 +36,17 @@ def test_every_inner_name_is_an_extracted_net(extracted_nets):
     assert {"bufp", "bufn", "r1", "r15", "xp1_cp", "xp15_cn"} <= written
     missing = sorted(name for name in written if name not in extracted_nets)
     assert not missing, f"{len(missing)} names match no extracted net: {missing[:5]}"
+
+
+def test_the_clocked_ramps_cross_full_scale_both_ways():
+    print("model bench: clocked ramps of 20 mV a cycle from -0.44 to 0.44 V and back, after the clock edge")
+    deck = model_bench.front_deck("header.spice", "cells.spice", model_bench.STOP)
+    numbers = [float(value) for value in re.search(r"vd dpos 0 pwl\(([^)]*)\)", deck)[1].split()]
+    times, levels = np.array(numbers[::2]), np.array(numbers[1::2])
+    at = lambda instant: levels[np.argmin(np.abs(times - instant))]
+    assert at(model_bench.CLOCKED_RISE) == -0.44 and at(model_bench.CLOCKED_TOP) == 0.44
+    assert at(model_bench.CLOCKED_FALL) == 0.44 and at(model_bench.CLOCKED_END) == -0.44
+    step = 0.88 / (model_bench.CLOCKED_TOP - model_bench.CLOCKED_RISE) * model_bench.PERIOD
+    assert step == pytest.approx(0.02, rel=1e-6)
+    assert model_bench.CLOCK_EDGE < model_bench.CLOCKED_RISE - 0.5e-9
+    assert model_bench.CLOCKED_END < model_bench.STOP
