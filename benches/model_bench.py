@@ -47,10 +47,14 @@ CLOCK_START = 43.1e-9       # first rising edge of the clock source
 CLOCK_EDGE = 43.3e-9        # the edge whose delay to each sampler is taken, the second
 PERIOD = 200e-12
 
-# Slow ramps up and down with the clock running, 20 mV of EMF a cycle (about
-# 10 mV at the pins), read at each sampler's own hold edge
-CLOCKED_FULL = 0.44
-CLOCKED_STEP = 0.02
+# Slow ramps up and down with the clock running, 40 mV of EMF a cycle (about
+# 20 mV at the pins), read at each sampler's own hold edge. Ramps of 10 mV a
+# cycle at the pins cost about 9 CPU minutes a run; reading every other hold
+# of such ramps moved the thresholds by 1.1 mV at most and the memory by 0.8 mV
+# (tt nominal and slow draw 7).
+CLOCKED_FULL = 0.48
+CLOCKED_STEP = 0.04
+CLOCKED_SIDE = 2            # holds needed on each side of a crossing
 CLOCKED_CYCLES = round(2 * CLOCKED_FULL / CLOCKED_STEP)
 CLOCKED_RISE = 44.0e-9
 CLOCKED_TOP = CLOCKED_RISE + CLOCKED_CYCLES * PERIOD
@@ -280,9 +284,10 @@ def front_figures(folder, full):
     to_preamplifier = input_delays(time, values["pins"], rows["out"], figures.sampler_offset_v,
                                    figures.thresholds_v, ramps)
     slow = [(CLOCKED_RISE, CLOCKED_TOP, True), (CLOCKED_FALL, CLOCKED_END, False)]
-    pins = clocked_thresholds(time, values["pins"], rows["sampler"], rows["sclock"], READ_DELAY, to_sampler, slow)
+    pins = clocked_thresholds(time, values["pins"], rows["sampler"], rows["sclock"], READ_DELAY, to_sampler, slow,
+                              CLOCKED_SIDE)
     offsets = clocked_thresholds(time, rows["out"], rows["sampler"], rows["sclock"], READ_DELAY,
-                                 to_sampler - to_preamplifier, slow)
+                                 to_sampler - to_preamplifier, slow, CLOCKED_SIDE)
 
     # decision memory at each sampler's input
     # The last decision kicks back into the preamplifier output as well, so
@@ -293,7 +298,7 @@ def front_figures(folder, full):
     to_buffer = input_delays(time, values["pins"], np.tile(values["buffer"], (COMPARATORS, 1)),
                              figures.tap_difference_v + figures.preamp_offset_v, figures.thresholds_v, ramps)
     memory = clocked_thresholds(time, lines, rows["sampler"], rows["sclock"], READ_DELAY, to_sampler - to_buffer,
-                                slow).hysteresis / 2
+                                slow, CLOCKED_SIDE).hysteresis / 2
     return figures, pole, aperture, Clocked(pins, offsets, memory)
 
 
