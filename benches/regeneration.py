@@ -8,20 +8,26 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from malva_measure import read_wrdata  # noqa: E402
+from malva_measure.regeneration import decision_level, decision_time, hold_edge, regeneration  # noqa: E402
 
 PERIOD = 200e-12
-EDGE = 0.05e-9              # rising edge at the clock pins, the sampler's hold edge
-FALL = EDGE + PERIOD / 2    # the slave's hold edge
-STOP = EDGE + PERIOD + 30e-12    # past the latch's decision
+EDGE = 50e-12               # first rising edge at the clock pins, on which the sampler and xm hold
+HELD = 300e-12              # first high phase of the clock in the model bench's deck
+SIGN_AT = EDGE + 100e-12    # instant at which a search run reads each output
+STOP = EDGE + 250e-12       # end of a record, still in the first high phase
 SPAN_V = 0.016              # the balance point is sought within this much of zero, either way
 START = 6e-9                # transient from rest ahead of every run
-STEPS = 9                   # bisection steps of the model bench
-OVERDRIVES_V = (3e-3, 6e-3, 12e-3)
-FRACTION = 0.5              # share of the settled swing that counts as decided
+STEPS = 10
+GUESS_V = 0.25              # output taken for the ends of the span before they are simulated
+CONVERGED_V = 1e-3          # largest output at the balance point that the search may leave
+OVERDRIVES_V = {"sampler": (0.02e-3, 0.05e-3, 0.12e-3, 0.3e-3), "latch": (0.02e-3, 0.05e-3, 0.12e-3, 0.3e-3)}
+FRACTION = 0.25             # share of the largest overdrive's swing that counts as decided
 SAMPLER_LEVEL = "{vdd-0.24}"    # preamplifier output level
-LATCH_LEVEL = "{vdd-0.12}"      # sampler output level at balance
+LATCH_LEVEL = "{vdd-0.15}"      # slave output level at balance
 SAMPLER_SOURCE_OHM = 133
-LATCH_SOURCE_OHM = 300
+LATCH_SOURCE_OHM = 375
 
 # Samplers 1 to 8 take branch 1 and samplers 9 to 15 branch 2, the fifteen
 # slaves take branch 3, the 26 latches of the Gray tree branch 4 (16 of them
@@ -85,24 +91,27 @@ cwup up 0 4f
 cwun un 0 4f
 xu up un c4p c4n wp wn vbn vcc 0 latch
 
-* latch under test in a slave's place, fed from the sampler's level and load
-vlc lc 0 {latch_level}
-vlp lpx lc dc 0
-vln lc lnx dc 0
+* latch under test, a slave clocked the other way round so that it tracks
+* from the operating point and holds with the sampler, fed from a slave's
+* level and load resistance and loaded as a slave
+vmc mc 0 {latch_level}
+vlp lpx mc dc 0
+vln mc lnx dc 0
 rlp lpx lp {latch_ohm}
 rln lnx ln {latch_ohm}
-xm lp ln c3p c3n mp mn vbn vcc 0 latch
+xm lp ln c3n c3p mp mn vbn vcc 0 latch
 cwmp mp 0 50f
 cwmn mn 0 50f
-xmt mp mn c4n c4p mtp mtn vbn vcc 0 latch
+xmt mp mn c3p c3n mtp mtn vbn vcc 0 latch
 
 * the rest of each branch, as the clock input of nx cells
+vlc lc 0 {{vdd-0.12}}
 xk1 c1n c1p sc vbn vcc 0 clockload nx=7
 xk2 c2n c2p sc vbn vcc 0 clockload nx=7
 xk3a c3p c3n lc vbn vcc 0 clockload nx=10
-xk3b c3p c3n lc vbn vcc 0 clockload nx=3
+xk3b c3p c3n lc vbn vcc 0 clockload nx=2
 xk4a c4n c4p lc vbn vcc 0 clockload nx=10
-xk4b c4n c4p lc vbn vcc 0 clockload nx=4
+xk4b c4n c4p lc vbn vcc 0 clockload nx=5
 xk4c c4p c4n lc vbn vcc 0 clockload nx=9
 xk5a c5p c5n lc vbn vcc 0 clockload nx=1
 xk5b c5n c5p lc vbn vcc 0 clockload nx=1
@@ -112,131 +121,150 @@ xk5b c5n c5p lc vbn vcc 0 clockload nx=1
 .nodeset v(ibias)=1.07 v(vbn)=0.4 v(vbnh)=0.97 v(vcas)=2.34 v(cp)={{vdd-0.3}} v(cn)={{vdd}}
 .nodeset v(c1p)={{vdd-1.2}} v(c1n)={{vdd-0.85}} v(c2p)={{vdd-1.2}} v(c2n)={{vdd-0.85}} v(c3p)={{vdd-1.2}} v(c3n)={{vdd-0.85}}
 .nodeset v(c4p)={{vdd-1.2}} v(c4n)={{vdd-0.85}} v(c5p)={{vdd-1.2}} v(c5n)={{vdd-0.85}} v(qp)={{vdd-0.14}} v(qn)={{vdd-0.14}}
-.nodeset v(tp)={{vdd}} v(tn)={{vdd-0.3}} v(mp)={{vdd}} v(mn)={{vdd-0.3}} v(wp)={{vdd}} v(wn)={{vdd-0.3}}
+.nodeset v(tp)={{vdd}} v(tn)={{vdd-0.3}} v(mtp)={{vdd}} v(mtn)={{vdd-0.3}} v(wp)={{vdd}} v(wn)={{vdd-0.3}}
 """
 
-VECTORS = ("time", "sampler", "slave", "tree", "latch", "sclock", "lclock", "tclock")
-WRITTEN = "v(qp)-v(qn) v(tp)-v(tn) v(up)-v(un) v(mp)-v(mn) v(c1p)-v(c1n) v(c3p)-v(c3n) v(c4n)-v(c4p)"
+VECTORS = ("sampler", "slave", "tree", "latch", "sclock", "lclock", "tclock")
+WRITTEN = "v(qp)-v(qn) v(tp)-v(tn) v(up)-v(un) v(mp)-v(mn) v(c1p)-v(c1n) v(c3p)-v(c3n) v(c4p)-v(c4n)"
+SAVED = "v(qp) v(qn) v(tp) v(tn) v(up) v(un) v(mp) v(mn) v(c1p) v(c1n) v(c3p) v(c3n) v(c4p) v(c4n)"
+CELLS = {"sampler": ("s", "q", "vsp", "vsn"), "latch": ("l", "m", "vlp", "vln")}
 
 
-def circuit():
-    return CIRCUIT.format(edge=f"{EDGE:.6g}", width=f"{PERIOD / 2 - 20e-12:.6g}", period=f"{PERIOD:.6g}",
+def circuit(width):
+    return CIRCUIT.format(edge=f"{EDGE:.6g}", width=f"{width:.6g}", period=f"{PERIOD:.6g}",
                           sampler_level=SAMPLER_LEVEL, latch_level=LATCH_LEVEL,
                           sampler_ohm=SAMPLER_SOURCE_OHM, latch_ohm=LATCH_SOURCE_OHM)
 
 
-def _set_inputs(sampler, latch):
-    """alter lines that put the given differential inputs on both cells under test."""
-    return (f"let half = {sampler} / 2\nalter vsp dc = half\nalter vsn dc = half\n"
-            f"let half = {latch} / 2\nalter vlp dc = half\nalter vln dc = half")
+def _apply(name, value):
+    _, _, plus, minus = CELLS[name]
+    return [f"let half = {value} / 2", f"alter {plus} dc = half", f"alter {minus} dc = half"]
 
 
-def _decide(name, probe, at):
-    """Narrow one bisection interval on the sign of a cell's output at an instant."""
-    return f"""meas tran {name}_p find v({probe}p) at={at:.6g}
-meas tran {name}_n find v({probe}n) at={at:.6g}
-if {name}_p > {name}_n
-  let {name}_high = {name}_mid
-else
-  let {name}_low = {name}_mid
-end"""
+def _search_step(name):
+    """One step of false position with the Illinois rule on the output at SIGN_AT.
 
-
-def control(steps, overdrives, start, tran, span):
-    """Bisection of both balance points on their decisions, then one record a side and overdrive.
-
-    Every run starts from rest by a transient, because Newton iteration and
-    gmin stepping failed on the held latches in some runs of one deck.
+    Far from balance the output is limited and the step halves the span; near
+    it the output is linear in the input and the step converges much faster
+    than halving.
     """
-    sampler_at = FALL + 10e-12
-    latch_at = EDGE + PERIOD + 10e-12
-    step = "\n".join(["let s_mid = (s_low + s_high) / 2", "let l_mid = (l_low + l_high) / 2",
-                      _set_inputs("s_mid", "l_mid")])
-    decide = "\n".join([_decide("s", "q", sampler_at), _decide("l", "m", latch_at), "destroy all"])
-    lines = [f"let s_low = {-span}", f"let s_high = {span}", f"let l_low = {-span}", f"let l_high = {span}",
-             step, start, decide, f"repeat {steps - 1}", step, tran, decide, "end",
-             "let s_balance = (s_low + s_high) / 2", "let l_balance = (l_low + l_high) / 2",
-             'echo "sampler_balance_v = $&s_balance"', 'echo "latch_balance_v = $&l_balance"']
+    v, probe, _, _ = CELLS[name]
+    return [f"meas tran {v}_p find v({probe}p) at={SIGN_AT:.6g}",
+            f"meas tran {v}_n find v({probe}n) at={SIGN_AT:.6g}",
+            f"let {v}_f = {v}_p - {v}_n",
+            f'echo "{name}_step $&{v}_mid $&{v}_f"',
+            f"if {v}_f > 0",
+            f"  let {v}_high = {v}_mid", f"  let {v}_fhigh = {v}_f",
+            f"  if {v}_last > 0", f"    let {v}_flow = {v}_flow / 2", "  end",
+            f"  let {v}_last = 1",
+            "else",
+            f"  let {v}_low = {v}_mid", f"  let {v}_flow = {v}_f",
+            f"  if {v}_last < 0", f"    let {v}_fhigh = {v}_fhigh / 2", "  end",
+            f"  let {v}_last = -1",
+            "end",
+            f"let {v}_mid = ({v}_low * {v}_fhigh - {v}_high * {v}_flow) / ({v}_fhigh - {v}_flow)"]
+
+
+def control(steps, overdrives, search, record, span):
+    """Search both balance points, each on its own cell's output, then record each overdrive a side."""
+    lines = []
+    for name in CELLS:
+        v = CELLS[name][0]
+        lines += [f"let {v}_low = {-span}", f"let {v}_high = {span}", f"let {v}_flow = {-GUESS_V}",
+                  f"let {v}_fhigh = {GUESS_V}", f"let {v}_last = 0", f"let {v}_mid = 0"]
+    lines += [f"repeat {steps}", *_apply("sampler", "s_mid"), *_apply("latch", "l_mid"), search,
+              *_search_step("sampler"), *_search_step("latch"), "destroy all", "end",
+              'echo "sampler_balance_v = $&s_mid"', 'echo "latch_balance_v = $&l_mid"']
 
     # records at each overdrive on both sides
-    for index, overdrive in enumerate(overdrives):
+    for index, (sampler, latch) in enumerate(zip(overdrives["sampler"], overdrives["latch"])):
         for side, sign in (("above", 1), ("below", -1)):
-            lines += [f"let s_in = s_balance + {sign * overdrive:.6g}", f"let l_in = l_balance + {sign * overdrive:.6g}",
-                      _set_inputs("s_in", "l_in"), tran, f"wrdata {side}{index}.txt {WRITTEN}", "destroy all"]
+            lines += [f"let s_in = s_mid + {sign * sampler:.6g}", f"let l_in = l_mid + {sign * latch:.6g}",
+                      *_apply("sampler", "s_in"), *_apply("latch", "l_in"), record,
+                      f"wrdata {side}{index}.txt {WRITTEN}", "destroy all"]
     return "\n".join(lines)
 
 
-def deck(header, netlist, steps=STEPS, overdrives=OVERDRIVES_V, stop=STOP, step=1e-12, span=SPAN_V,
-         options=None):
+def deck(header, netlist, steps=STEPS, overdrives=OVERDRIVES_V, stop=STOP, width=HELD, step=1e-12,
+         span=SPAN_V, options=None, start=f"optran 0 0 0 20p {START:.6g} 0", title="MALVA sampler and latch regeneration"):
     """The regeneration deck of one draw."""
-    tran = f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"
+    search = f"tran {step:.6g} {SIGN_AT + 2e-12:.6g} 0 {step:.6g}"
+    record = f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"
     solver = f".include {ROOT / 'benches' / 'solver.inc'}"
     if options:
         solver += f"\n.options {options}"
-    return f"""MALVA sampler and latch regeneration
+    return f"""{title}
 .include {header}
 .include {netlist}
 vcc vcc 0 {{vdd}}
 
-{circuit()}
+{circuit(width)}
 {solver}
-.save v(qp) v(qn) v(tp) v(tn) v(up) v(un) v(mp) v(mn) v(c1p) v(c1n) v(c3p) v(c3n) v(c4p) v(c4n)
+.save {SAVED}
 
 .control
 set num_threads=1
-optran 0 0 0 20p {START:.6g} 0
-{control(steps, overdrives, tran, tran, span)}
+{start}
+{control(steps, overdrives, search, record, span)}
 .endc
 .end
 """
 
 
-def balances(log):
-    """Balance points of the sampler and the latch that the deck's bisection printed."""
+def balances(log, span=SPAN_V):
+    """Balance points of the sampler and the latch that the deck's search printed."""
     found = {}
-    for name in ("sampler_balance_v", "latch_balance_v"):
-        values = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
+    for name in CELLS:
+        values = re.findall(rf"(?m)^{name}_balance_v = (\S+)\s*$", log)
         if len(values) != 1:
-            raise ValueError(f"the regeneration deck did not print {name} once")
+            raise ValueError(f"the regeneration deck did not print {name}_balance_v once")
         found[name] = float(values[0])
-        if abs(found[name]) > SPAN_V * (1 - 2.0 ** (1 - STEPS)):
-            raise ValueError(f"{name} lies at the end of the span searched, {SPAN_V * 1e3:g} mV")
-    return found["sampler_balance_v"], found["latch_balance_v"]
+        if not abs(found[name]) < span:
+            raise ValueError(f"the {name} balance point lies outside the span searched, {span * 1e3:g} mV")
+        steps = re.findall(rf"(?m)^{name}_step (\S+) (\S+)\s*$", log)
+        if not steps or not abs(float(steps[-1][1])) < CONVERGED_V:
+            raise ValueError(f"the {name} balance search did not converge")
+    return found["sampler"], found["latch"]
 
 
-def figures(folder, overdrives=OVERDRIVES_V):
-    """Regeneration of the sampler and of the latch, each side of its balance point, and their swings."""
-    sys.path.insert(0, str(ROOT))
-    from malva_measure import read_wrdata
-    from malva_measure.regeneration import decision_time, hold_edge, regeneration
+def read_records(folder, count):
+    """{side: [(time, values) of each overdrive]} of the records in folder."""
+    return {side: [read_wrdata(Path(folder) / f"{side}{index}.txt", VECTORS) for index in range(count)]
+            for side in ("above", "below")}
 
-    # The sampler holds on the rising edge, the latch half a period later.
-    cells = {"sampler": ("sclock", True, EDGE, FALL), "latch": ("lclock", False, FALL, EDGE + PERIOD)}
-    times = {cell: {"above": {}, "below": {}} for cell in cells}
-    swings = {cell: [] for cell in cells}
-    for index, overdrive in enumerate(overdrives):
+
+def figures(folder, overdrives=OVERDRIVES_V, cells=("sampler", "latch")):
+    """Regeneration of each cell on both sides of its balance point, its swing and the decision times.
+
+    Both cells hold on the first rising edge and stay held to the end of the
+    record, and the decision level is a fixed share of the largest
+    overdrive's swing on that side.
+    """
+    records = read_records(folder, len(overdrives["sampler"]))
+    clocks = {"sampler": "sclock", "latch": "lclock"}
+    found, swings, times = {}, {}, {}
+    for cell in cells:
+        times[cell], ends = {}, []
         for side, sign in (("above", 1), ("below", -1)):
-            time, values = read_wrdata(Path(folder) / f"{side}{index}.txt", VECTORS[1:])
-            for cell, (clock, rising, start, end) in cells.items():
-                edge, settled = hold_edge(time, values[clock], rising, start, end + 10e-12)
-                decided, swing, decision = decision_time(time, values[cell], edge, settled,
-                                                         edge + PERIOD / 2 - 15e-12, FRACTION)
-                if decision != sign:
-                    raise ValueError(f"the {cell} decides {decision:+d} at {sign * overdrive * 1e3:+g} mV "
-                                     "from its balance point")
-                times[cell][side][overdrive] = decided
-                swings[cell].append(swing)
-    return ({cell: regeneration(times[cell]["above"], times[cell]["below"]) for cell in cells},
-            {cell: float(np.median(swings[cell])) for cell in cells}, times)
+            time, values = records[side][int(np.argmax(overdrives[cell]))]
+            level = decision_level(time, values[cell], EDGE, time[-1], sign, FRACTION)
+            ends.append(sign * values[cell][-1])
+            times[cell][side] = {}
+            for overdrive, (time, values) in zip(overdrives[cell], records[side]):
+                edge, settled = hold_edge(time, values[clocks[cell]], True, EDGE, EDGE + PERIOD / 2)
+                times[cell][side][overdrive] = decision_time(time, values[cell], edge, settled, time[-1], level, sign)
+        found[cell] = regeneration(times[cell]["above"], times[cell]["below"])
+        swings[cell] = float(np.mean(ends))
+    return found, swings, times
 
 
-def run(folder, header, netlist):
-    """Run the deck in folder and return (regenerations, swings, decision times, balances)."""
+def run_deck(folder, text, name="regeneration"):
+    """Run a deck in folder and return its log, or raise with its first error."""
     folder = Path(folder)
-    deck_path = folder / "regeneration.sp"
-    deck_path.write_text(deck(header, netlist))
-    log_path = folder / "regeneration.log"
-    print("model: running regeneration.sp", flush=True)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(text)
+    log_path = folder / f"{name}.log"
+    print(f"regeneration: running {deck_path.name}", flush=True)
     with open(log_path, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     log = log_path.read_text(errors="replace")
@@ -244,6 +272,17 @@ def run(folder, header, netlist):
                or re.search(r"simulation\(s\) aborted|Timestep too small|failed!", line)]
     if done.returncode != 0 or trouble:
         reason = trouble[0].strip() if trouble else f"exit code {done.returncode}"
-        raise ValueError(f"regeneration.sp failed: {reason}; see {log_path}")
+        raise ValueError(f"{deck_path.name} failed: {reason}; see {log_path}")
+    return log
+
+
+def run(folder, header, netlist):
+    """Run the deck in folder and return (regenerations, swings, balance points) of the sampler and the latch."""
+    log = run_deck(folder, deck(header, netlist))
+    balance = balances(log)
     found, swings, times = figures(folder)
-    return found, swings, times, balances(log)
+    for cell, sides in times.items():
+        for side, decided in sides.items():
+            listed = ", ".join(f"{overdrive * 1e3:g} mV {delay * 1e12:.2f} ps" for overdrive, delay in decided.items())
+            print(f"regeneration: {cell} {side}: {listed}", flush=True)
+    return found, swings, balance

@@ -37,27 +37,50 @@ def hold_edge(time, clock, rising, start, stop):
     return edge, float(late[0])
 
 
-def decision_time(time, out, edge, settled, stop, fraction):
-    """Time from the hold edge until the output, on its final side, passes fraction of its swing.
-
-    The swing is the output's magnitude at stop. A crossing before the clock
-    edge has settled would put the edge into the decision, so it is refused.
-    """
+def _record(time, out):
     time, out = np.asarray(time, dtype=float), np.asarray(out, dtype=float)
-    if time.shape != out.shape or time.size < 4 or not np.all(np.isfinite(out)):
+    if time.shape != out.shape or time.size < 4 or not np.all(np.isfinite(out)) or np.any(np.diff(time) < 0):
         raise ValueError("the output record is short or garbled")
-    if not time[0] <= edge < stop <= time[-1]:
+    return time, out
+
+
+def decision_level(time, out, start, stop, sign, fraction):
+    """fraction of the output's peak on the side sign between start and stop."""
+    time, out = _record(time, out)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise ValueError("the record does not reach the window of the swing")
+    peak = float(np.max(sign * out[window]))
+    if not peak > 0:
+        raise ValueError(f"the output never lies on the {sign:+d} side in the window of its swing")
+    return fraction * peak
+
+
+def decision_time(time, out, edge, settled, last, level, sign):
+    """Time from the hold edge until the output passes level on the side sign for the last time.
+
+    The level is the same for every overdrive of a cell, because at a small
+    overdrive the output has not settled when the next stage holds. The
+    crossing must fall between the instant the hold edge has settled and the
+    last instant at which the clock is still held, so that neither clock edge
+    enters the decision.
+    """
+    time, out = _record(time, out)
+    if not time[0] <= edge < settled < last <= time[-1]:
         raise ValueError("the record does not span the hold")
-    final = float(np.interp(stop, time, out))
-    window = (time >= edge) & (time <= stop)
-    side = np.sign(final) * out[window]
-    found = crossings(time[window], side, fraction * abs(final), True)
+    if not level > 0:
+        raise ValueError("the decision level must be positive")
+    window = (time >= edge) & (time <= last)
+    if not float(np.interp(last, time, sign * out)) > level:
+        raise ValueError(f"the output does not reach its decision level on the {sign:+d} side while the clock "
+                         "is held; the overdrive is too small")
+    found = crossings(time[window], sign * out[window], level, True)
     if found.size == 0:
-        raise ValueError("the output does not pass its decision level after the hold edge")
+        raise ValueError("the output passes its decision level ahead of the hold edge")
     crossing = float(found[-1])
     if crossing < settled:
         raise ValueError("the output decides before its clock edge has settled; the overdrive is too large")
-    return crossing - edge, abs(final), int(np.sign(final))
+    return crossing - edge
 
 
 def slope(overdrives, times):

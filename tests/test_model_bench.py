@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model_bench  # noqa: E402
+import regeneration  # noqa: E402
 
 
 def test_flatten_joins_the_levels_inside_a_drawn_instance():
@@ -33,3 +34,36 @@ def test_every_inner_name_is_an_extracted_net(extracted_nets):
     assert {"bufp", "bufn", "r1", "r15", "xp1_cp", "xp15_cn"} <= written
     missing = sorted(name for name in written if name not in extracted_nets)
     assert not missing, f"{len(missing)} names match no extracted net: {missing[:5]}"
+
+
+def test_regeneration_deck_loads_each_clock_branch_as_the_row_does():
+    print("cells of the regeneration deck and the clock pairs on each branch")
+    deck = regeneration.deck("header.spice", "cells.spice")
+    cells = set(model_bench_cells())
+    pairs = {}
+    for words in (line.split() for line in deck.splitlines()):
+        if not words or not words[0].startswith("x") or {"npn13G2", "sg13_lv_nmos"} & set(words):
+            continue
+        model, count = words[-1], 1
+        if words[-2] == "clockload":
+            count = int(words[-1].removeprefix("nx="))
+        elif model in ("sampler", "latch"):
+            assert model in cells
+            key = (words[3], words[4])
+            pairs[key] = pairs.get(key, 0) + count
+            continue
+        else:
+            assert model in cells, f"{words[0]} is a {model}, which the model bench does not list"
+            continue
+        key = (words[1], words[2])
+        pairs[key] = pairs.get(key, 0) + count
+    assert pairs[("c1n", "c1p")] == 8 and pairs[("c2n", "c2p")] == 7
+    assert pairs.get(("c3p", "c3n"), 0) + pairs.get(("c3n", "c3p"), 0) == 15
+    assert pairs[("c4n", "c4p")] == 16 and pairs[("c4p", "c4n")] == 10
+    assert pairs[("c5p", "c5n")] + pairs[("c5n", "c5p")] == 2
+
+
+def model_bench_cells():
+    import tomllib
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "malva.toml").read_text())
+    return next(bench["cell"] for bench in config["bench"] if bench["name"] == "model")
