@@ -9,7 +9,7 @@ module malva_model (
 );
 
     localparam int COMPARATORS = 15;
-    localparam int NAMES = 13;
+    localparam int NAMES = 14;
     localparam real SOURCE_OHM = 50.0;
     localparam int HISTORY = 16384;
     localparam int PIPELINE = 64;
@@ -25,6 +25,7 @@ module malva_model (
     real sampler_offset_v [1:COMPARATORS];
     real aperture_s [1:COMPARATORS];
     real tau_s;
+    real tau_latch_s;
     real swing_v;
     int latency_cycles;
     int seed;
@@ -72,7 +73,8 @@ module malva_model (
             9: return "tau_s";
             10: return "swing_v";
             11: return "latency_cycles";
-            default: return "seed";
+            12: return "seed";
+            default: return "tau_latch_s";
         endcase
     endfunction
 
@@ -165,6 +167,7 @@ module malva_model (
                 10: swing_v = values[0];
                 11: latency_cycles = int'(values[0]);
                 12: seed = int'(values[0]);
+                13: tau_latch_s = values[0];
             endcase
         end
         $fclose(file);
@@ -182,6 +185,8 @@ module malva_model (
             $fatal(1, "malva_model: pole_s must be positive");
         if (!(tau_s > 0.0))
             $fatal(1, "malva_model: tau_s must be positive");
+        if (!(tau_latch_s > 0.0))
+            $fatal(1, "malva_model: tau_latch_s must be positive");
         if (!(swing_v > 0.0))
             $fatal(1, "malva_model: swing_v must be positive");
         if (latency_cycles < 1 || latency_cycles >= PIPELINE)
@@ -356,13 +361,22 @@ module malva_model (
     task automatic decide(int sample, output logic [3:0] word);
         int here;
         logic [1:COMPARATORS] t;
-        real y, band;
+        int next;
+        real y, band, slave_s, tree_s;
         here = sample % PIPELINE;
+        next = (sample + 1) % PIPELINE;
         if (regeneration_s[here] < 0.0)
             $fatal(1, "malva_model: no falling clk edge after the sampling edge at %g s", edge_time[here]);
 
-        // |y| exp(t_r / tau) < swing is metastable, written so that exp cannot overflow
-        band = swing_v * $exp(-regeneration_s[here] / tau_s);
+        // hold times of the slave and of the first tree latch
+        // The tree latch holds from the next sampling edge to the falling edge after it, which is
+        // known only once that edge has passed, so this sample's own high time stands in until then.
+        slave_s = (sample + 1 < taken ? edge_time[next] : $realtime * 1e-12) - edge_time[here] - regeneration_s[here];
+        tree_s = sample + 1 < taken && regeneration_s[next] >= 0.0 ? regeneration_s[next] : regeneration_s[here];
+
+        // |y| exp(t_r / tau_s + (t_slave + t_tree) / tau_latch) < swing is metastable, written so
+        // that exp cannot overflow
+        band = swing_v * $exp(-regeneration_s[here] / tau_s - (slave_s + tree_s) / tau_latch_s);
 
         for (int k = 1; k <= COMPARATORS; k++) begin
             // an instant after the last change of emf sees emf held

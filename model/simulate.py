@@ -32,6 +32,7 @@ PARAMETERS = {
     "swing_v": 1,
     "latency_cycles": 1,
     "seed": 1,
+    "tau_latch_s": 1,
 }
 INTEGERS = ("latency_cycles", "seed")
 TIME_LIMIT_S = 600

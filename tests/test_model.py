@@ -113,7 +113,7 @@ def ideal_values(thresholds, aperture):
         "termination_ohm": 50.0, "buffer_gain": 1.0, "buffer_offset_v": 0.0, "pole_s": 1e-15,
         "tap_difference_v": list(thresholds), "preamp_offset_v": [0.0] * 15, "preamp_gain": [1.0] * 15,
         "sampler_offset_v": [0.0] * 15, "aperture_s": list(aperture), "tau_s": 1e-12, "swing_v": 0.3,
-        "latency_cycles": 3, "seed": 1,
+        "latency_cycles": 3, "seed": 1, "tau_latch_s": 1e-12,
     }
 
 
@@ -194,8 +194,9 @@ def test_conversion_codes_with_early_and_late_apertures(thresholds_apart, tmp_pa
 # Metastable decisions
 
 def test_metastable_decisions_follow_the_seed(thresholds_apart, tmp_path):
-    print("a slow latch, which leaves every decision within 10 mV of a threshold to a draw")
-    values = dict(ideal_values(thresholds_apart, [0.0] * 15), tau_s=30e-12)
+    # A band of 0.3 V exp(-100 ps / 30 ps - 200 ps / 200 ps) = 3.9 mV in y
+    print("a slow sampler and slow latches, which leave every decision within 3.9 mV of a threshold to a draw")
+    values = dict(ideal_values(thresholds_apart, [0.0] * 15), tau_s=30e-12, tau_latch_s=200e-12)
     first = simulate.conversion_codes(values, tmp_path / "first")
     again = simulate.conversion_codes(values, tmp_path / "again")
     other = simulate.conversion_codes(dict(values, seed=2), tmp_path / "other")
@@ -203,9 +204,20 @@ def test_metastable_decisions_follow_the_seed(thresholds_apart, tmp_path):
     assert not np.array_equal(first, other)
 
 
+def test_latches_resolve_what_the_sampler_leaves(thresholds_apart, tmp_path):
+    # The same sampler with latches of 5 ps leaves a band of 0.3 V exp(-3.3 - 40) = 5e-20 V.
+    print("a slow sampler followed by fast latches decides every sample as the ideal quantizer")
+    values = dict(ideal_values(thresholds_apart, [0.0] * 15), tau_s=30e-12, tau_latch_s=5e-12)
+    first = simulate.conversion_codes(values, tmp_path / "first")
+    other = simulate.conversion_codes(dict(values, seed=2), tmp_path / "other")
+    assert np.array_equal(first, other)
+    assert np.array_equal(first, np.count_nonzero(conversion_pins()[:, None] > thresholds_apart[None, :], axis=1))
+
+
 def test_thresholds_take_the_middle_of_a_bouncing_range(tmp_path):
-    # A band of 0.3 V exp(-100 ps / 20 ps) = 2 mV in y leaves 2 mV on either side of each threshold to draws.
-    print("thresholds of comparators that stay metastable over 4 mV")
+    # A band of 0.3 V exp(-100 ps / 20 ps - 200 ps / 100 ps) = 0.27 mV in y leaves 0.27 mV on
+    # either side of each threshold to draws.
+    print("thresholds of comparators that stay metastable over 0.55 mV")
     values = dict(simulate.read_params(CASES / "model_composition.txt"), tau_s=20e-12)
     found = simulate.thresholds(values, tmp_path)
     errors = np.abs(found - static_thresholds(values))
