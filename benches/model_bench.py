@@ -15,6 +15,7 @@ from malva_measure import read_wrdata, threshold_linearity  # noqa: E402
 from malva_measure.blocks import apertures, block_figures, crossings, first_crossing, pole_at  # noqa: E402
 from malva_measure.linearity import COMPARATORS  # noqa: E402
 from model import simulate  # noqa: E402
+import regeneration  # noqa: E402
 import stress  # noqa: E402
 
 # Stimulus of the front-end deck, EMF in volts behind 2 x 50 ohm
@@ -37,12 +38,6 @@ CLOCK_EDGE = 43.3e-9        # the edge whose delay to each sampler is taken, the
 STOP = 43.5e-9
 PERIOD = 200e-12
 INPUT_FREQUENCY = 31 / 64 / PERIOD
-
-# Latch deck
-LATCH_EDGE = 1.0e-9
-SLAVE_HOLD = 0.5e-9
-LATCH_INPUT = 1e-3
-LATCH_STOP = 1.4e-9
 
 LATENCY = 3                 # cycles, as the tree bench measures and the tree_latency row holds
 
@@ -145,48 +140,6 @@ wrdata front.txt {vectors}
     return flatten(deck, drawn_instances(deck))
 
 
-def latch_deck(header, netlist):
-    """A sampler alone, loaded by its slave latch, resolving a 1 mV input after its hold edge."""
-    edge = f"{LATCH_EDGE:.6g} {{0}} {LATCH_EDGE + 20e-12:.6g} {{1}}"
-    slave = f"{SLAVE_HOLD:.6g} {{0}} {SLAVE_HOLD + 20e-12:.6g} {{1}} {edge.format('{1}', '{0}')}"
-    return f"""MALVA sampler regeneration
-.include {header}
-.include {netlist}
-vcc vcc 0 {{vdd}}
-
-* bias current
-ibs vcc ibx 100u
-rbs ibx ibias 50
-xbias ibias vbn vbnh vcas vcc 0 bias
-
-* input from the preamplifier's level and load, clock at level 1 with 20 ps edges
-vdp dpx 0 {{vdd-0.24+{LATCH_INPUT / 2}}}
-vdn dnx 0 {{vdd-0.24-{LATCH_INPUT / 2}}}
-rdp dpx dp 133
-rdn dnx dn 133
-vckp ckp 0 pwl(0 1.62 {edge.format(1.62, 1.29)})
-vckn ckn 0 pwl(0 1.29 {edge.format(1.29, 1.62)})
-xs dp dn ckp ckn qp qn vbn vcc 0 sampler
-
-* slave latch, transparent while the sampler holds
-* It tracks at the start as well, because a held latch starts balanced and
-* stalls the operating point, and holds from {SLAVE_HOLD * 1e9:g} ns to the sampler's edge.
-vskp skp 0 pwl(0 1.62 {slave.format(1.62, 1.29)})
-vskn skn 0 pwl(0 1.29 {slave.format(1.29, 1.62)})
-xl qp qn skp skn tp tn vbn vcc 0 latch
-
-.nodeset v(ibias)=1.07 v(vbn)=0.4 v(vbnh)=0.97 v(vcas)=2.34 v(qp)=2.35 v(qn)=2.35
-.include {ROOT / "benches" / "solver.inc"}
-.save v(qp) v(qn)
-
-.control
-{start_block(f"tran 1p {LATCH_STOP} 0 1p", "100p")}
-wrdata latch.txt v(qp)-v(qn)
-.endc
-.end
-"""
-
-
 def simulate_deck(folder, name, text):
     """Run one deck in ngspice and stop with its log's first error where it failed."""
     deck = folder / f"{name}.sp"
@@ -242,31 +195,14 @@ def front_figures(folder, full):
     return figures, pole, aperture
 
 
-def latch_figures(folder):
-    """Regeneration time constant and settled swing of the sampler."""
-    time, values = read_wrdata(folder / "latch.txt", ["out"])
-    swing = float(abs(values["out"][-1]))
-
-    # Take the growth toward the settled side between 5 and 20% of the swing,
-    # above the tracked input and below the pair's limiting. The sampler's own
-    # offset can start it on the other side, so the last rise through 5% counts.
-    out = np.sign(values["out"][-1]) * values["out"]
-    high = first_crossing(time, out, 0.2 * swing, True, LATCH_EDGE, time[-1], "the sampler output")
-    rises = crossings(time, out, 0.05 * swing, True)
-    rises = rises[(rises > LATCH_EDGE) & (rises < high)]
-    if rises.size == 0:
-        raise ValueError("the sampler output does not rise through 5% of its swing after its hold edge")
-    return float((high - rises[-1]) / np.log(4)), swing
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner, seed = os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", "")
 
     # Only the slow corner and the nominal runs feed an ENOB row, so the other
-    # draws stop after the held ramp and skip the clocked part and the latch,
-    # unless the run sets clocked=1 (make model-compare does).
+    # draws stop after the held ramp and skip the clocked part and the
+    # regeneration, unless the run sets clocked=1 (make model-compare does).
     full = corner == "slow" or not seed or float(os.environ.get("SIGNOFF_CLOCKED", "0")) == 1
 
     try:
@@ -274,14 +210,14 @@ def main():
         started_from_rest = start_from_rest(log)
         figures, pole, aperture = front_figures(folder, full)
         if full:
-            latch_log = simulate_deck(folder, "latch", latch_deck(header, netlist))
-            started_from_rest = max(started_from_rest, start_from_rest(latch_log))
-            tau, swing = latch_figures(folder)
+            regenerations, swings, balance = regeneration.run(folder, header, netlist)
+            sampler, latch = regenerations["sampler"], regenerations["latch"]
+            tau, tau_latch, swing = sampler.tau_s, latch.tau_s, swings["sampler"]
         else:
             # A slow ramp through the model does not depend on the pole, the
             # apertures or the regeneration, which these runs do not measure,
             # so round values stand in for them.
-            pole, aperture, tau, swing = 30e-12, np.zeros(COMPARATORS), 5e-12, 0.3
+            pole, aperture, tau, tau_latch, swing = 30e-12, np.zeros(COMPARATORS), 5e-12, 5e-12, 0.3
 
         # model parameters of this draw
         params = folder / "model.params"
@@ -299,6 +235,7 @@ def main():
             "swing_v": swing,
             "latency_cycles": LATENCY,
             "seed": int(seed or 0) + 1,
+            "tau_latch_s": tau_latch,
         })
 
         # thresholds through the model against the transistors'
@@ -325,6 +262,15 @@ def main():
     if full:
         print(f"pole_ps = {pole * 1e12:.3f}")
         print(f"tau_ps = {tau * 1e12:.3f}")
+        print(f"tau_above_ps = {sampler.tau_above_s * 1e12:.3f}")
+        print(f"tau_below_ps = {sampler.tau_below_s * 1e12:.3f}")
+        print(f"tau_side_difference = {sampler.difference:.4f}")
+        print(f"sampler_balance_mv = {balance[0] * 1e3:.4f}")
+        print(f"tau_latch_ps = {tau_latch * 1e12:.3f}")
+        print(f"tau_latch_above_ps = {latch.tau_above_s * 1e12:.3f}")
+        print(f"tau_latch_below_ps = {latch.tau_below_s * 1e12:.3f}")
+        print(f"tau_latch_side_difference = {latch.difference:.4f}")
+        print(f"latch_balance_mv = {balance[1] * 1e3:.4f}")
         print(f"swing_v = {swing:.4f}")
         print(f"aperture_min_ps = {aperture.min() * 1e12:.3f}")
         print(f"aperture_max_ps = {aperture.max() * 1e12:.3f}")

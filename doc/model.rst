@@ -47,10 +47,18 @@ and its preamplifier and sampler give::
 
     y_k = G_k * (B_gain * x_k + B_off - (r_k - r_(16-k)) - P_k) - S_k
 
-The decision is ``t_k = (y_k > 0)``, except that a decision with
-``|y_k| * exp(t_r / tau_s) < swing_v`` is metastable and takes a bit drawn
-from the seed. t_r is the time from the sampling edge to the next falling
-edge, on which the slave latch takes the decision. The Gray bits are::
+The decision is ``t_k = (y_k > 0)``, except that a decision that three
+regenerating stages cannot carry to the swing before the stage after them
+holds is metastable and takes a bit drawn from the seed::
+
+    |y_k| * exp(t_r / tau_s + (t_slave + t_tree) / tau_latch_s) < swing_v
+
+The sampler regenerates for t_r, the time from the sampling edge to the next
+falling edge, on which the slave latch holds. The slave then regenerates for
+t_slave, until the next rising edge, on which the first latch of the Gray
+tree holds, and that latch for t_tree, until the falling edge after it. With
+the testbench's clock of 50% duty each of the three is half a period. The
+Gray bits are::
 
     g3 = t8
     g2 = t4 ^ t12
@@ -123,12 +131,12 @@ zero, a latency outside 1 to 63, a latency or seed that is not an integer).
        (may be negative)
    * - ``tau_s``
      - 1
-     - latches
-     - latch regeneration time constant
+     - samplers
+     - sampler regeneration time constant
    * - ``swing_v``
      - 1
-     - latches
-     - latch output swing
+     - samplers
+     - sampler output swing
    * - ``latency_cycles``
      - 1
      - Gray tree
@@ -137,6 +145,10 @@ zero, a latency outside 1 to 63, a latency or seed that is not an integer).
      - 1
      - model
      - seed of the draws that resolve metastable decisions
+   * - ``tau_latch_s``
+     - 1
+     - latches
+     - regeneration time constant of the slave and the Gray tree's latches
 
 ``model/simulate.py`` reads and writes the same format. ``read_params(path)``
 returns a dict of name to float or list of 15 floats and raises
@@ -277,22 +289,46 @@ in a command bench's own decks.
        pins to the crossing of that sampler's own clock terminals
 
 The aperture of comparator k is its clock delay less its input delay, plus
-``pole_s``, which the model's pole adds back. A sampler alone, loaded by its
-slave latch and fed 1 mV through 133 ohm, gives ``tau_s`` from the growth of
-its output between 5 and 20% of its swing after the hold edge, and
-``swing_v`` from its settled output. The latency is the three cycles that the
+``pole_s``, which the model's pole adds back.
+
+A second deck (benches/regeneration.py) gives ``tau_s``, ``tau_latch_s`` and
+``swing_v``. The clock comes from a 1 Vpp source behind 50 ohm with 20 ps
+edges through clkin and the five clock buffers, each loaded with the wire
+estimate and the clock pairs of its branch. A sampler fed through 133 ohm
+drives its slave latch and the first tree latch, and a latch fed from a
+slave's level through 375 ohm, with a slave's load, is clocked the other way
+round, so that it tracks from the operating point as the sampler does. The
+first high phase of the clock lasts 300 ps, so both cells hold for 250 ps
+after their hold edge with nothing left from an earlier cycle. The deck
+first finds each cell's balance point, the input at which its output is zero
+100 ps after the first edge, by false position over ±16 mV in ten runs. It
+then records each cell at 0.02, 0.05, 0.12 and 0.3 mV above and below its
+balance point. A decision time runs from the crossing of the cell's own
+clock to the last crossing of a quarter of the swing that the largest
+overdrive reaches on that side, and it must fall after the clock edge has
+reached 90% of its level. The time constant of each side is the slope of the
+decision time against ln(overdrive), fitted by least squares, and the
+parameter is the mean of both sides. The model bench prints the sides
+(tau_above_ps, tau_below_ps), their relative difference
+(tau_side_difference, which the model_tau_sides row holds) and the balance
+points. ``swing_v`` is the sampler's output at the end of the record at the
+largest overdrive, the mean of both sides. Every run of the deck starts from
+rest by a 6 ns transient, because Newton iteration failed on its held
+latches in some runs.
+
+The latency is the three cycles that the
 tree bench measures and its tree_latency row holds. The model's fifteen
 thresholds, found by the slow ramp through the model, are compared with the
 transistor thresholds of the same run (model.threshold_error_lsb, in LSB of
 the transistor thresholds' least-squares line).
 
 Runs at tt, slow_cold and fast with a seed feed only model_thresholds, so
-they stop after the held ramp and skip the fast ramps, the clock, the sampler
-deck and the model's ENOB. Their parameter files hold round values for the
-pole, apertures and regeneration, which the slow ramp through the model does
-not depend on. Every deck finds its operating point as the other benches do:
-Newton iteration and stepping first, and a 200 ns start from rest in the same
-draw only where that fails (start_from_rest prints which).
+they stop after the held ramp and skip the fast ramps, the clock, the
+regeneration deck and the model's ENOB. Their parameter files hold round
+values for the pole, apertures and regeneration, which the slow ramp through the model does
+not depend on. The front-end deck finds its operating point as the other
+benches do: Newton iteration and stepping first, and a 200 ns start from rest
+in the same draw only where that fails (start_from_rest prints which).
 
 Run time
 --------
