@@ -24,6 +24,7 @@ GUESS_V = 0.25              # output taken for the ends of the span before they 
 CONVERGED_V = 1e-3          # largest output at the balance point that the search may leave
 OVERDRIVES_V = {"sampler": (0.02e-3, 0.05e-3, 0.12e-3, 0.3e-3), "latch": (0.02e-3, 0.05e-3, 0.12e-3, 0.3e-3)}
 FRACTION = 0.25             # share of the largest overdrive's swing that counts as decided
+LEAST_SWING_V = 0.1         # a cell that swings less than this at its largest overdrive has not regenerated
 SAMPLER_LEVEL = "{vdd-0.24}"    # preamplifier output level
 LATCH_LEVEL = "{vdd-0.15}"      # slave output level at balance
 SAMPLER_SOURCE_OHM = 133
@@ -248,6 +249,9 @@ def figures(folder, overdrives=OVERDRIVES_V, cells=("sampler", "latch")):
         for side, sign in (("above", 1), ("below", -1)):
             time, values = records[side][int(np.argmax(overdrives[cell]))]
             level = decision_level(time, values[cell], EDGE, time[-1], sign, FRACTION)
+            if level < FRACTION * LEAST_SWING_V:
+                raise ValueError(f"the {cell} swings only {level / FRACTION:.3g} V at its largest overdrive {side} "
+                                 "its balance point")
             ends.append(sign * values[cell][-1])
             times[cell][side] = {}
             for overdrive, (time, values) in zip(overdrives[cell], records[side]):

@@ -121,7 +121,7 @@ TAUS = {("sampler", "above"): 12e-12, ("sampler", "below"): 13e-12,
         ("latch", "above"): 18e-12, ("latch", "below"): 17e-12}
 
 
-def write_records(folder, taus, garble=None):
+def write_records(folder, taus, garble=None, swing=SWING):
     """Records of the deck with cells that hold at CELL_EDGE and grow with the given time constants."""
     time = np.arange(0, bench.STOP, 0.25e-12)
     clock = 0.8 * np.clip((time - CELL_EDGE + EDGE_LENGTH / 2) / EDGE_LENGTH, 0, 1) - 0.4
@@ -132,7 +132,7 @@ def write_records(folder, taus, garble=None):
             for cell in ("sampler", "latch"):
                 overdrive = bench.OVERDRIVES_V[cell][index]
                 grown = GAIN * overdrive * np.exp(np.clip(time - CELL_EDGE, 0, None) / taus[cell, side])
-                waves[cell] = sign * SWING * np.tanh(grown / SWING)
+                waves[cell] = sign * swing * np.tanh(grown / swing)
             columns = np.column_stack([column for name in bench.VECTORS for column in (time, waves[name])])
             lines = [" ".join(f"{value:.9e}" for value in row) for row in columns]
             if garble == (side, index):
@@ -163,6 +163,13 @@ def test_garbled_or_missing_records_fail(tmp_path):
     write_records(tmp_path, TAUS)
     (tmp_path / "above3.txt").unlink()
     with pytest.raises(ValueError, match="cannot read"):
+        bench.figures(tmp_path)
+
+
+def test_a_cell_that_does_not_regenerate_fails(tmp_path):
+    print("records of a cell stuck near balance")
+    write_records(tmp_path, TAUS, swing=0.01)
+    with pytest.raises(ValueError, match="swings only"):
         bench.figures(tmp_path)
 
 
