@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CROSSED := fast_hot_low,slow_cold_high,hbt_slow_mos_fast,hbt_fast_mos_slow,passives_slow_fast_devices,passives_fast_slow_devices
 MALVA_PORTS := vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0
 
-.PHONY: all setup build layout plot curves convert conversion-mismatch conversion-8g model-compare noise monitor test signoff check sizing mismatch crossed clean
+.PHONY: all setup build layout plot curves convert conversion-mismatch conversion-8g model-compare noise metastability monitor test signoff check sizing mismatch crossed clean
 
 all: build
 
@@ -79,6 +79,10 @@ model-compare: setup build layout
 # noise estimate of the comparator from .noise at tt
 noise: setup build layout
 	signoff sim $(CONFIG) noise --corner tt --out build/noise
+
+# sampler, slave and first tree latch down to 10 uV from balance, against the model's metastability band
+metastability: setup build layout
+	signoff sim $(CONFIG) metastability --corner slow --out build/metastability
 
 # monitor logic: its testbench around the real-number model, then the OpenROAD flow
 monitor:
