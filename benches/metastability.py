@@ -36,7 +36,11 @@ def edge_of(time, values, clock, rising, halves):
 
 
 def stage_decision(time, out, edge, deadline, level, sign):
-    """Time from the hold edge to the last crossing of level before the deadline, or None if it is not past level then."""
+    """Time from the hold edge to the last crossing of level before the deadline.
+
+    None if the output is not past level at the deadline, and 0 if it was
+    past level all along, having been decided while the stage tracked.
+    """
     if not float(np.interp(deadline, time, sign * out)) > level:
         return None
     window = (time >= edge) & (time <= deadline)
@@ -66,15 +70,41 @@ def chain(folder, overdrives):
     return timing, times
 
 
-def limit(decided, settle, window):
-    """Overdrive at which a stage's decision time reaches its deadline, from its smallest resolved overdrives."""
+def extrapolated(decided, settle, window):
+    """Overdrive at which a stage's decision time reaches its deadline, from its smallest resolved overdrives.
+
+    None where fewer than FIT_POINTS overdrives leave the stage undecided at
+    its own hold edge.
+    """
     points = sorted((overdrive, delay) for overdrive, delay in decided.items() if delay is not None and delay > settle)
     if len(points) < FIT_POINTS:
-        raise ValueError("too few overdrives decided after the clock edge settled to fit")
+        return None
     points = points[:FIT_POINTS]
     tau = slope([point[0] for point in points], [point[1] for point in points])
     intercept = np.mean([delay + tau * math.log(overdrive) for overdrive, delay in points])
     return tau, math.exp((intercept - window) / tau)
+
+
+def report(timing, times, taus, swing):
+    """Print each stage's band by the model's equation beside the transistors' decisions."""
+    exponent = 0.0
+    for name, _, _ in STAGES:
+        edge, settled, deadline = timing[name]
+        exponent += (deadline - edge) / taus[name]
+        print(f"{name}_hold_ps = {(deadline - edge) * 1e12:.2f}")
+        print(f"{name}_band_uv = {swing * math.exp(-exponent) * 1e6:.4g}")
+        for side in ("above", "below"):
+            decided = times[name][side]
+            late = [overdrive for overdrive, delay in decided.items() if delay is None]
+            resolved = [overdrive for overdrive, delay in decided.items() if delay is not None]
+            if not resolved:
+                raise ValueError(f"the {name} misses its deadline {side} its balance point at every overdrive")
+            print(f"{name}_{side}_missed_uv = {max(late) * 1e6 if late else 0:.4g}")
+            print(f"{name}_{side}_resolved_uv = {min(resolved) * 1e6:.4g}")
+            fit = extrapolated(decided, settled - edge, deadline - edge)
+            if fit:
+                print(f"{name}_{side}_slope_ps = {fit[0] * 1e12:.3f}")
+                print(f"{name}_{side}_extrapolated_uv = {fit[1] * 1e6:.4g}")
 
 
 def main():
@@ -104,7 +134,8 @@ def main():
     for side in ("above", "below"):
         for overdrive in OVERDRIVES_V:
             delays = [times[name][side][overdrive] for name, _, _ in STAGES]
-            text = " ".join("late" if delay is None else f"{delay * 1e12:.3f}" for delay in delays)
+            text = " ".join("late" if delay is None else "held" if delay == 0 else f"{delay * 1e12:.3f}"
+                            for delay in delays)
             lines.append(f"{overdrive:.3e} {math.log(overdrive):.4f} {side} {text}")
     (folder / "decisions.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -115,27 +146,10 @@ def main():
     print(f"tau_ps = {tau_s * 1e12:.3f}")
     print(f"tau_latch_ps = {tau_latch * 1e12:.3f}")
     print(f"swing_v = {swing:.4f}")
-    exponent = 0.0
-    taus = {"sampler": tau_s, "slave": tau_latch, "tree": tau_latch}
-    status = 0
-    for name, _, _ in STAGES:
-        edge, settled, deadline = timing[name]
-        exponent += (deadline - edge) / taus[name]
-        print(f"{name}_hold_ps = {(deadline - edge) * 1e12:.2f}")
-        print(f"{name}_band_uv = {swing * math.exp(-exponent) * 1e6:.4g}")
-        for side in ("above", "below"):
-            decided = times[name][side]
-            late = [overdrive for overdrive, delay in decided.items() if delay is None]
-            print(f"{name}_{side}_missed_uv = {max(late) * 1e6 if late else 0:.4g}")
-            try:
-                tau, overdrive = limit(decided, settled - edge, deadline - edge)
-            except ValueError as error:
-                print(f"metastability: {name} {side}: {error}")
-                status = 1
-                continue
-            print(f"{name}_{side}_slope_ps = {tau * 1e12:.3f}")
-            print(f"{name}_{side}_limit_uv = {overdrive * 1e6:.4g}")
-    sys.exit(status)
+    try:
+        report(timing, times, {"sampler": tau_s, "slave": tau_latch, "tree": tau_latch}, swing)
+    except ValueError as error:
+        sys.exit(f"metastability: {error}")
 
 
 if __name__ == "__main__":

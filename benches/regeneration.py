@@ -15,7 +15,8 @@ from malva_measure.regeneration import decision_level, decision_time, hold_edge,
 PERIOD = 200e-12
 EDGE = 50e-12               # first rising edge at the clock pins, on which the sampler and xm hold
 HELD = 300e-12              # first high phase of the clock in the model bench's deck
-SIGN_AT = EDGE + 100e-12    # instant at which a search run reads each output
+SIGN_AT = EDGE + 100e-12    # instants between which a search run takes each output's growth
+SIGN_FROM = EDGE + 70e-12
 STOP = EDGE + 250e-12       # end of a record, still in the first high phase
 SPAN_V = 0.016              # the balance point is sought within this much of zero, either way
 START = 6e-9                # transient from rest ahead of every run
@@ -132,7 +133,7 @@ CELLS = {"sampler": ("s", "q", "vsp", "vsn"), "latch": ("l", "m", "vlp", "vln")}
 
 
 def circuit(width):
-    return CIRCUIT.format(edge=f"{EDGE:.6g}", width=f"{width:.6g}", period=f"{PERIOD:.6g}",
+    return CIRCUIT.format(edge=f"{EDGE:.6g}", width=f"{width:.6g}", period=f"{max(PERIOD, width + PERIOD / 2):.6g}",
                           sampler_level=SAMPLER_LEVEL, latch_level=LATCH_LEVEL,
                           sampler_ohm=SAMPLER_SOURCE_OHM, latch_ohm=LATCH_SOURCE_OHM)
 
@@ -143,16 +144,20 @@ def _apply(name, value):
 
 
 def _search_step(name):
-    """One step of false position with the Illinois rule on the output at SIGN_AT.
+    """One step of false position with the Illinois rule on the output's growth from SIGN_FROM to SIGN_AT.
 
-    Far from balance the output is limited and the step halves the span; near
-    it the output is linear in the input and the step converges much faster
-    than halving.
+    The growth, not the output, because a cell with offsets balances at a
+    differential output of several mV, which the output at one instant would
+    take for a decision. Far from balance the growth is limited and the step
+    halves the span, and near it the growth is linear in the input and the
+    step converges much faster than halving.
     """
     v, probe, _, _ = CELLS[name]
     return [f"meas tran {v}_p find v({probe}p) at={SIGN_AT:.6g}",
             f"meas tran {v}_n find v({probe}n) at={SIGN_AT:.6g}",
-            f"let {v}_f = {v}_p - {v}_n",
+            f"meas tran {v}_p0 find v({probe}p) at={SIGN_FROM:.6g}",
+            f"meas tran {v}_n0 find v({probe}n) at={SIGN_FROM:.6g}",
+            f"let {v}_f = {v}_p - {v}_n - {v}_p0 + {v}_n0",
             f'echo "{name}_step $&{v}_mid $&{v}_f"',
             f"if {v}_f > 0",
             f"  let {v}_high = {v}_mid", f"  let {v}_fhigh = {v}_f",
