@@ -18,7 +18,9 @@ HELD = 300e-12              # first high phase of the clock in the model bench's
 SIGN_AT = EDGE + 100e-12    # instants between which a search run takes each output's growth
 SIGN_FROM = EDGE + 70e-12
 STOP = EDGE + 250e-12       # end of a record, still in the first high phase
-SPAN_V = 0.016              # the balance point is sought within this much of zero, either way
+# Balance points are sought within this much of zero either way. The latch
+# has one pair a side, and its balance point lay beyond 16 mV in draw 4 at slow.
+SPAN_V = {"sampler": 0.016, "latch": 0.05}
 START = 6e-9                # transient from rest ahead of every run
 STEPS = 10
 GUESS_V = 0.25              # output taken for the ends of the span before they are simulated
@@ -176,7 +178,7 @@ def control(steps, overdrives, search, record, span):
     lines = []
     for name in CELLS:
         v = CELLS[name][0]
-        lines += [f"let {v}_low = {-span}", f"let {v}_high = {span}", f"let {v}_flow = {-GUESS_V}",
+        lines += [f"let {v}_low = {-span[name]}", f"let {v}_high = {span[name]}", f"let {v}_flow = {-GUESS_V}",
                   f"let {v}_fhigh = {GUESS_V}", f"let {v}_last = 0", f"let {v}_mid = 0"]
     lines += [f"repeat {steps}", *_apply("sampler", "s_mid"), *_apply("latch", "l_mid"), search,
               *_search_step("sampler"), *_search_step("latch"), "destroy all", "end",
@@ -225,8 +227,8 @@ def balances(log, span=SPAN_V):
         if len(values) != 1:
             raise ValueError(f"the regeneration deck did not print {name}_balance_v once")
         found[name] = float(values[0])
-        if not abs(found[name]) < span:
-            raise ValueError(f"the {name} balance point lies outside the span searched, {span * 1e3:g} mV")
+        if not abs(found[name]) < span[name]:
+            raise ValueError(f"the {name} balance point lies outside the span searched, {span[name] * 1e3:g} mV")
         steps = re.findall(rf"(?m)^{name}_step (\S+) (\S+)\s*$", log)
         if not steps or not abs(float(steps[-1][1])) < CONVERGED_V:
             raise ValueError(f"the {name} balance search did not converge")
