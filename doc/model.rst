@@ -300,9 +300,13 @@ slave's level through 375 ohm, with a slave's load, is clocked the other way
 round, so that it tracks from the operating point as the sampler does. The
 first high phase of the clock lasts 300 ps, so both cells hold for 250 ps
 after their hold edge with nothing left from an earlier cycle. The deck
-first finds each cell's balance point, the input at which its output is zero
-100 ps after the first edge, by false position over ±16 mV in ten runs. It
-then records each cell at 0.02, 0.05, 0.12 and 0.3 mV above and below its
+first finds each cell's balance point, the input at which its output neither
+grows nor shrinks from 70 to 100 ps after the first edge at the pins, by
+false position over ±16 mV for the sampler and ±50 mV for the latch in ten
+runs. The growth is taken rather than the
+output because a cell with offsets balances at a differential output of
+several mV. It
+then records each cell at 0.06, 0.15, 0.4 and 1 mV above and below its
 balance point. A decision time runs from the crossing of the cell's own
 clock to the last crossing of a quarter of the swing that the largest
 overdrive reaches on that side, and it must fall after the clock edge has
@@ -329,6 +333,55 @@ values for the pole, apertures and regeneration, which the slow ramp through the
 not depend on. The front-end deck finds its operating point as the other
 benches do: Newton iteration and stepping first, and a 200 ns start from rest
 in the same draw only where that fails (start_from_rest prints which).
+
+Metastability against the transistors
+-------------------------------------
+
+``make metastability`` runs benches/metastability.py at slow without
+mismatch. It first runs the regeneration deck for ``tau_s``,
+``tau_latch_s`` and ``swing_v``, then the same circuit on a clock of 50%
+duty with reltol=1e-5, abstol=1e-15 and vntol=1e-9, in which the sampler
+feeds its slave and the slave the first tree latch. It finds the sampler's
+balance point in 14 runs and records the chain at 10 uV to 2 mV above and
+below it. A stage has decided when its output has passed a quarter of its
+swing at the largest overdrive by the hold edge of the next stage. The
+script writes each stage's decision time against ln(overdrive) to
+decisions.txt and prints, for each stage, the band that the equation gives
+up to that stage beside the overdrives at which the transistors missed and
+met that stage's deadline. The transient from rest failed on its first time
+point with reltol at 1e-6, 2e-6 and 3e-6, so reltol stays at 1e-5.
+
+On revision af2b66f the run gave ``tau_s`` = 12.91 ps, ``tau_latch_s`` =
+17.96 ps and ``swing_v`` = 0.263 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Hold until the next stage holds
+     - Band by the equation, up to this stage
+     - Transistors, both sides
+   * - sampler
+     - 101.5 ps
+     - 100.7 uV
+     - missed at 20 uV, met at 50 uV
+   * - slave
+     - 104.6 ps
+     - 0.30 uV
+     - met at every overdrive from 10 uV
+   * - first tree latch
+     - 100.4 ps
+     - 1.1 nV
+     - met at every overdrive from 10 uV
+
+The sampler alone misses the slave's hold below 20 to 50 uV, where the
+equation's first term puts 100.7 uV, because the equation leaves out the
+sampler's gain in track and counts the swing rather than a quarter of it.
+The chain resolves every overdrive down to 10 uV, so the transistors bound
+its limit only from above. At 10 uV the slave decided 20.7 ps after its hold
+above the balance point and 42.8 ps below it, so near the limit the slave's
+own offset acts on what the sampler hands over, which the equation leaves
+out as well.
 
 Run time
 --------

@@ -190,6 +190,8 @@ after the terminations).
 | `make mismatch`, e8f6852 | 10 draws of the thresholds bench: worst INL 0.266 LSB at slow_cold and 0.240 LSB at fast, offset mean 0.89 and 0.91 mV, sigma 2.38 and 1.98 mV; every draw found its operating point by gmin stepping |
 | `make noise`, e8f6852 | the comparator at mid-scale in track at tt, an estimate from .noise: 2.38 mV rms at sampler 8's output, 0.39 mV rms (0.016 LSB) referred to the pins |
 | `make crossed`, e8f6852 | every bench at six crossed corners of the ranges, all rows held; the design review gives the table |
+| `signoff sim signoff/malva.toml model --corner slow --samples 10 -j 2`, fa8fb1b (draws 1 to 6) and b456c8f (draws 7 to 10 and nominal) | sampler regeneration time constant 12.94 ps nominal (12.97 above and 12.91 below the balance point at -1.926 mV), 11.95 to 13.38 ps in nine draws with both sides within 2.0%, latch 17.30 to 18.71 ps; model ENOB 3.505 to 3.708 bit (3.672 nominal) and 3.219 to 3.483 bit at 8 GS/s (3.579 nominal); draw 4 stopped because its latch balanced beyond the 16 mV then searched |
+| `make metastability` (`signoff sim signoff/malva.toml metastability --corner slow`), af2b66f | the sampler alone misses its slave's hold below 20 to 50 uV, the chain of sampler, slave and first tree latch resolves every overdrive from 10 uV, and the model's equation gives 100.7 uV for the sampler, 0.30 uV with the slave and 1.1 nV with the tree latch (doc/model.rst) |
 
 ### Run time
 
@@ -255,6 +257,7 @@ Both commands install the Python packages that they import
 | `make conversion-mismatch` | the whole converter at slow under four mismatch draws, then each comparator's threshold and sampling instant against the nominal run |
 | `make mismatch` | ten mismatch samples of the thresholds bench at slow_cold and at fast, with the worst INL and the offset sigma of each (`MISMATCH_JOBS`, 2 by default) |
 | `make noise` | the comparator's noise at mid-scale in track, from .noise |
+| `make metastability` | the sampler, its slave and the first tree latch at slow from 10 uV to 2 mV beyond the sampler's balance point, with each stage's decision time and the overdrive at which it misses its next stage's hold, against the model's metastability band |
 | `make crossed` | the thresholds, bandwidth, ripple, tree and open-pin benches at six crossed corners (corners/crossed.toml) |
 | `make monitor` | the monitor's testbench around the real-number model, then the monitor through the OpenROAD flow |
 | `make layout`, `make plot` | the front end's GDS and its extracted netlist under build/layout, and doc/frontend.png |
