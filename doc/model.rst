@@ -50,10 +50,18 @@ and its preamplifier and sampler give::
 t_k' is the comparator's previous decision (0 before the first). A decision
 leaves its sampler's output and its preamplifier's output a little on its own
 side when the next track phase ends, so M_k pulls the next decision the same
-way. The decision is ``t_k = (y_k > 0)``, except that a decision with
-``|y_k| * exp(t_r / tau_s) < swing_v`` is metastable and takes a bit drawn
-from the seed. t_r is the time from the sampling edge to the next falling
-edge, on which the slave latch takes the decision. The Gray bits are::
+way. The decision is ``t_k = (y_k > 0)``, except that a decision that three
+regenerating stages cannot carry to the swing before the stage after them
+holds is metastable and takes a bit drawn from the seed::
+
+    |y_k| * exp(t_r / tau_s + (t_slave + t_tree) / tau_latch_s) < swing_v
+
+The sampler regenerates for t_r, the time from the sampling edge to the next
+falling edge, on which the slave latch holds. The slave then regenerates for
+t_slave, until the next rising edge, on which the first latch of the Gray
+tree holds, and that latch for t_tree, until the falling edge after it. With
+the testbench's clock of 50% duty each of the three is half a period. The
+Gray bits are::
 
     g3 = t8
     g2 = t4 ^ t12
@@ -131,12 +139,12 @@ zero, a latency outside 1 to 63, a latency or seed that is not an integer).
        (may be negative)
    * - ``tau_s``
      - 1
-     - latches
-     - latch regeneration time constant
+     - samplers
+     - sampler regeneration time constant
    * - ``swing_v``
      - 1
-     - latches
-     - latch output swing
+     - samplers
+     - sampler output swing
    * - ``latency_cycles``
      - 1
      - Gray tree
@@ -149,6 +157,10 @@ zero, a latency outside 1 to 63, a latency or seed that is not an integer).
      - 15
      - samplers and preamplifiers
      - M_k, pull of the previous decision at the sampler's input
+   * - ``tau_latch_s``
+     - 1
+     - latches
+     - regeneration time constant of the slave and the Gray tree's latches
 
 ``model/simulate.py`` reads and writes the same format. ``read_params(path)``
 returns a dict of name to float or list of 15 floats and raises
@@ -288,9 +300,9 @@ in a command bench's own decks.
      - clock running at 5 GHz
      - each sampler's clock delay, from the second rising clock edge at the
        pins to the crossing of that sampler's own clock terminals
-   * - 44.0 to 62.0 ns
-     - clock running, ramps up and then down between -0.44 and 0.44 V at
-       20 mV a cycle (about 10 mV at the pins), 44 cycles each
+   * - 44.0 to 54.0 ns
+     - clock running, ramps up and then down between -0.48 and 0.48 V at
+       40 mV a cycle (about 20 mV at the pins), 24 cycles each
      - the clocked thresholds at the pins in each direction, ``sampler_offset_v``
        and ``memory_v``
 
@@ -337,10 +349,38 @@ largest hysteresis (hysteresis_max_mv, hysteresis_max_lsb) and the largest
 move of a clocked threshold from the held one (clocked_shift_max_mv). The
 held-ramp check (model.threshold_error_lsb) runs the model with the track-mode
 sampler offsets and no memory, so it compares like with like. The ENOB runs
-and ``model.params`` take the clocked sampler offsets and the memory. A sampler alone, loaded by its
-slave latch and fed 1 mV through 133 ohm, gives ``tau_s`` from the growth of
-its output between 5 and 20% of its swing after the hold edge, and
-``swing_v`` from its settled output. The latency is the three cycles that the
+and ``model.params`` take the clocked sampler offsets and the memory.
+
+A second deck (benches/regeneration.py) gives ``tau_s``, ``tau_latch_s`` and
+``swing_v``. The clock comes from a 1 Vpp source behind 50 ohm with 20 ps
+edges through clkin and the five clock buffers, each loaded with the wire
+estimate and the clock pairs of its branch. A sampler fed through 133 ohm
+drives its slave latch and the first tree latch, and a latch fed from a
+slave's level through 375 ohm, with a slave's load, is clocked the other way
+round, so that it tracks from the operating point as the sampler does. The
+first high phase of the clock lasts 300 ps, so both cells hold for 250 ps
+after their hold edge with nothing left from an earlier cycle. The deck
+first finds each cell's balance point, the input at which its output neither
+grows nor shrinks from 70 to 100 ps after the first edge at the pins, by
+false position over ±16 mV for the sampler and ±50 mV for the latch in ten
+runs. The growth is taken rather than the
+output because a cell with offsets balances at a differential output of
+several mV. It
+then records each cell at 0.06, 0.15, 0.4 and 1 mV above and below its
+balance point. A decision time runs from the crossing of the cell's own
+clock to the last crossing of a quarter of the swing that the largest
+overdrive reaches on that side, and it must fall after the clock edge has
+reached 90% of its level. The time constant of each side is the slope of the
+decision time against ln(overdrive), fitted by least squares, and the
+parameter is the mean of both sides. The model bench prints the sides
+(tau_above_ps, tau_below_ps), their relative difference
+(tau_side_difference, which the model_tau_sides row holds) and the balance
+points. ``swing_v`` is the sampler's output at the end of the record at the
+largest overdrive, the mean of both sides. Every run of the deck starts from
+rest by a 6 ns transient, because Newton iteration failed on its held
+latches in some runs.
+
+The latency is the three cycles that the
 tree bench measures and its tree_latency row holds. The model's fifteen
 thresholds, found by the slow ramp through the model, are compared with the
 transistor thresholds of the same run (model.threshold_error_lsb, in LSB of
@@ -348,11 +388,60 @@ the transistor thresholds' least-squares line).
 
 Runs at tt, slow_cold and fast with a seed feed only model_thresholds, so
 they stop after the held ramp and skip the fast ramps, the clock, the clocked
-ramps, the sampler deck and the model's ENOB. Their parameter files hold round
+ramps, the regeneration deck and the model's ENOB. Their parameter files hold round
 values for the pole, apertures and regeneration, which the slow ramp through
 the model does not depend on, the track-mode sampler offsets and no memory. Every deck finds its operating point as the other benches do:
 Newton iteration and stepping first, and a 200 ns start from rest in the same
 draw only where that fails (start_from_rest prints which).
+
+Metastability against the transistors
+-------------------------------------
+
+``make metastability`` runs benches/metastability.py at slow without
+mismatch. It first runs the regeneration deck for ``tau_s``,
+``tau_latch_s`` and ``swing_v``, then the same circuit on a clock of 50%
+duty with reltol=1e-5, abstol=1e-15 and vntol=1e-9, in which the sampler
+feeds its slave and the slave the first tree latch. It finds the sampler's
+balance point in 14 runs and records the chain at 10 uV to 2 mV above and
+below it. A stage has decided when its output has passed a quarter of its
+swing at the largest overdrive by the hold edge of the next stage. The
+script writes each stage's decision time against ln(overdrive) to
+decisions.txt and prints, for each stage, the band that the equation gives
+up to that stage beside the overdrives at which the transistors missed and
+met that stage's deadline. The transient from rest failed on its first time
+point with reltol at 1e-6, 2e-6 and 3e-6, so reltol stays at 1e-5.
+
+On revision af2b66f the run gave ``tau_s`` = 12.91 ps, ``tau_latch_s`` =
+17.96 ps and ``swing_v`` = 0.263 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Hold until the next stage holds
+     - Band by the equation, up to this stage
+     - Transistors, both sides
+   * - sampler
+     - 101.5 ps
+     - 100.7 uV
+     - missed at 20 uV, met at 50 uV
+   * - slave
+     - 104.6 ps
+     - 0.30 uV
+     - met at every overdrive from 10 uV
+   * - first tree latch
+     - 100.4 ps
+     - 1.1 nV
+     - met at every overdrive from 10 uV
+
+The sampler alone misses the slave's hold below 20 to 50 uV, where the
+equation's first term puts 100.7 uV, because the equation leaves out the
+sampler's gain in track and counts the swing rather than a quarter of it.
+The chain resolves every overdrive down to 10 uV, so the transistors bound
+its limit only from above. At 10 uV the slave decided 20.7 ps after its hold
+above the balance point and 42.8 ps below it, so near the limit the slave's
+own offset acts on what the sampler hands over, which the equation leaves
+out as well.
 
 Run time
 --------

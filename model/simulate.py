@@ -33,6 +33,7 @@ PARAMETERS = {
     "latency_cycles": 1,
     "seed": 1,
     "memory_v": COMPARATORS,
+    "tau_latch_s": 1,
 }
 INTEGERS = ("latency_cycles", "seed")
 TIME_LIMIT_S = 600

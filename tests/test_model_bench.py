@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model_bench  # noqa: E402
+import regeneration  # noqa: E402
 
 
 def test_flatten_joins_the_levels_inside_a_drawn_instance():
@@ -39,14 +40,47 @@ def test_every_inner_name_is_an_extracted_net(extracted_nets):
 
 
 def test_the_clocked_ramps_cross_full_scale_both_ways():
-    print("model bench: clocked ramps of 20 mV a cycle from -0.44 to 0.44 V and back, after the clock edge")
+    print("model bench: clocked ramps of 40 mV of EMF a cycle from -0.48 to 0.48 V and back, after the clock edge")
     deck = model_bench.front_deck("header.spice", "cells.spice", model_bench.STOP)
     numbers = [float(value) for value in re.search(r"vd dpos 0 pwl\(([^)]*)\)", deck)[1].split()]
     times, levels = np.array(numbers[::2]), np.array(numbers[1::2])
     at = lambda instant: levels[np.argmin(np.abs(times - instant))]
-    assert at(model_bench.CLOCKED_RISE) == -0.44 and at(model_bench.CLOCKED_TOP) == 0.44
-    assert at(model_bench.CLOCKED_FALL) == 0.44 and at(model_bench.CLOCKED_END) == -0.44
-    step = 0.88 / (model_bench.CLOCKED_TOP - model_bench.CLOCKED_RISE) * model_bench.PERIOD
-    assert step == pytest.approx(0.02, rel=1e-6)
+    assert at(model_bench.CLOCKED_RISE) == -0.48 and at(model_bench.CLOCKED_TOP) == 0.48
+    assert at(model_bench.CLOCKED_FALL) == 0.48 and at(model_bench.CLOCKED_END) == -0.48
+    step = 0.96 / (model_bench.CLOCKED_TOP - model_bench.CLOCKED_RISE) * model_bench.PERIOD
+    assert step == pytest.approx(0.04, rel=1e-6)
     assert model_bench.CLOCK_EDGE < model_bench.CLOCKED_RISE - 0.5e-9
     assert model_bench.CLOCKED_END < model_bench.STOP
+
+
+def test_regeneration_deck_loads_each_clock_branch_as_the_row_does():
+    print("cells of the regeneration deck and the clock pairs on each branch")
+    deck = regeneration.deck("header.spice", "cells.spice")
+    cells = set(model_bench_cells())
+    pairs = {}
+    for words in (line.split() for line in deck.splitlines()):
+        if not words or not words[0].startswith("x") or {"npn13G2", "sg13_lv_nmos"} & set(words):
+            continue
+        model, count = words[-1], 1
+        if words[-2] == "clockload":
+            count = int(words[-1].removeprefix("nx="))
+        elif model in ("sampler", "latch"):
+            assert model in cells
+            key = (words[3], words[4])
+            pairs[key] = pairs.get(key, 0) + count
+            continue
+        else:
+            assert model in cells, f"{words[0]} is a {model}, which the model bench does not list"
+            continue
+        key = (words[1], words[2])
+        pairs[key] = pairs.get(key, 0) + count
+    assert pairs[("c1n", "c1p")] == 8 and pairs[("c2n", "c2p")] == 7
+    assert pairs.get(("c3p", "c3n"), 0) + pairs.get(("c3n", "c3p"), 0) == 15
+    assert pairs[("c4n", "c4p")] == 16 and pairs[("c4p", "c4n")] == 10
+    assert pairs[("c5p", "c5n")] + pairs[("c5n", "c5p")] == 2
+
+
+def model_bench_cells():
+    import tomllib
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "malva.toml").read_text())
+    return next(bench["cell"] for bench in config["bench"] if bench["name"] == "model")
