@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Real-number model figures from the front end's own block figures."""
+import math
 import os
 import re
 import resource
@@ -25,6 +26,7 @@ from malva_measure.blocks import (  # noqa: E402
     pole_at,
 )
 from malva_measure.linearity import COMPARATORS  # noqa: E402
+from malva_measure.slopes import delays_at, sine_slopes  # noqa: E402
 from model import simulate  # noqa: E402
 import regeneration  # noqa: E402
 import stress  # noqa: E402
@@ -35,18 +37,33 @@ STEP_END = 0.8e-9
 FULL = 0.44                 # EMF at the ends of the slow ramp, about 220 mV at the pins
 RAMP = (2e-9, 42e-9)        # slow ramp, clock held
 
-# Fast ramps up and down with the clock held, at 2.74 mV/ps at the pins, the
-# peak slope of the 90% sine. They run 350 mV past full scale at the pins, so
-# that every sampler output, which lags about 110 mV at slow, crosses while the
-# ramp still runs.
+# Fast ramps up and down with the clock held, at three slopes of EMF: a fifth
+# of the 5 GS/s sine's peak slope, that peak (2.74 mV/ps at the pins) and the
+# 8 GS/s sine's peak. Each comparator's input delay is then taken at the slope
+# that the sine has at its own threshold. The ramps run 350 mV past full scale
+# at the pins, so that every sampler output, which lags about 110 mV at slow at
+# the middle slope, crosses while the ramp still runs or soon after.
 FAST_FULL = 0.7
-FAST_SLOPE = 5.48e9
-FAST_TIME = 2 * FAST_FULL / FAST_SLOPE
-FAST_RISE = 42.3e-9
-FAST_FALL = 42.7e-9
-CLOCK_START = 43.1e-9       # first rising edge of the clock source
-CLOCK_EDGE = 43.3e-9        # the edge whose delay to each sampler is taken, the second
+FAST_SLOPES = (1.096e9, 5.48e9, 8.77e9)
+FAST_GAP = 0.2e-9
+FAST_START = 42.3e-9
+
+
+def fast_ramps():
+    """Start, end and direction of each fast ramp, slope by slope, and the instant after them."""
+    schedule, now = [], FAST_START
+    for slope in FAST_SLOPES:
+        length = 2 * FAST_FULL / slope
+        schedule.append([(now, now + length, True), (now + length + FAST_GAP, now + 2 * length + FAST_GAP, False)])
+        now += 2 * (length + FAST_GAP)
+    return schedule, now
+
+
+FAST_RAMPS, FAST_END = fast_ramps()
+CLOCK_START = math.ceil((FAST_END + 0.1e-9) / 0.1e-9 - 1e-6) * 0.1e-9   # first rising edge of the clock source
+CLOCK_EDGE = CLOCK_START + 0.2e-9   # the edge whose delay to each sampler is taken, the second
 PERIOD = 200e-12
+RATES = (5e9, 8e9)
 
 # Slow ramps up and down with the clock running, 40 mV of EMF a cycle (about
 # 20 mV at the pins), read at each sampler's own hold edge. Ramps of 10 mV a
@@ -57,14 +74,13 @@ CLOCKED_FULL = 0.48
 CLOCKED_STEP = 0.04
 CLOCKED_SIDE = 2            # holds needed on each side of a crossing
 CLOCKED_CYCLES = round(2 * CLOCKED_FULL / CLOCKED_STEP)
-CLOCKED_RISE = 44.0e-9
+CLOCKED_RISE = CLOCK_EDGE + 0.7e-9
 CLOCKED_TOP = CLOCKED_RISE + CLOCKED_CYCLES * PERIOD
 CLOCKED_FALL = CLOCKED_TOP + 0.4e-9
 CLOCKED_END = CLOCKED_FALL + CLOCKED_CYCLES * PERIOD
 STOP = CLOCKED_END + 0.1e-9
 READ_DELAY = 5e-12          # after the hold, while the sampler output still grows with the overdrive
 CLOSED_TAU = 0.1e-12        # regeneration of the model for the clocked thresholds, no metastable band
-INPUT_FREQUENCY = 31 / 64 / PERIOD
 
 LATENCY = 3                 # cycles, as the tree bench measures and the tree_latency row holds
 
@@ -140,12 +156,13 @@ def front_deck(header, netlist, stop):
     """The deck that gives every block figure of one draw in one run."""
     fixture = fixture_text()
     points = [(0, 0), (STEP[0], 0), (STEP[0] + 1e-12, STEP[1]), (STEP_END, STEP[1]), (STEP_END + 20e-12, -FULL),
-              (RAMP[0], -FULL), (RAMP[1], FULL), (RAMP[1] + 20e-12, -FAST_FULL), (FAST_RISE, -FAST_FULL),
-              (FAST_RISE + FAST_TIME, FAST_FULL), (FAST_FALL, FAST_FULL), (FAST_FALL + FAST_TIME, -FAST_FULL),
-              (CLOCKED_RISE - 0.5e-9, -FAST_FULL), (CLOCKED_RISE - 0.48e-9, -CLOCKED_FULL),
-              (CLOCKED_RISE, -CLOCKED_FULL), (CLOCKED_TOP, CLOCKED_FULL), (CLOCKED_FALL, CLOCKED_FULL),
-              (CLOCKED_END, -CLOCKED_FULL)]
-    emf = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+              (RAMP[0], -FULL), (RAMP[1], FULL), (RAMP[1] + 20e-12, -FAST_FULL)]
+    for rise, fall in FAST_RAMPS:
+        points += [(rise[0], -FAST_FULL), (rise[1], FAST_FULL), (fall[0], FAST_FULL), (fall[1], -FAST_FULL)]
+    points += [(CLOCKED_RISE - 0.5e-9, -FAST_FULL), (CLOCKED_RISE - 0.48e-9, -CLOCKED_FULL),
+               (CLOCKED_RISE, -CLOCKED_FULL), (CLOCKED_TOP, CLOCKED_FULL), (CLOCKED_FALL, CLOCKED_FULL),
+               (CLOCKED_END, -CLOCKED_FULL)]
+    emf = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
     outputs = " ".join(f"v(o{k}p)-v(o{k}n)" for k in range(1, COMPARATORS + 1))
     samplers = " ".join(f"v(xcmp.m{k}p)-v(xcmp.m{k}n)" for k in range(1, COMPARATORS + 1))
     taps = " ".join(f"v(xfe.r{k})-v(xfe.r{16 - k})" if k != 8 else "v(xfe.r8)-v(xfe.r8)"
@@ -220,14 +237,28 @@ def front_figures(folder, full):
         return figures, None, None, None
 
     # input pole from the small step at mid-scale, seen at the output of sampler 8
-    # in track, which a sampler holds and regenerates at its edge: the single pole
-    # with the chain's attenuation at the input frequency of the 5 GS/s rows
-    pole = pole_at(time, rows["sampler"][7], STEP[0], STEP_END - 20e-12, INPUT_FREQUENCY)
+    # in track, which a sampler holds and regenerates at its edge: for each rate
+    # the single pole with the chain's attenuation at that rate's input frequency
+    poles = [pole_at(time, rows["sampler"][7], STEP[0], STEP_END - 20e-12, 31 / 64 * rate) for rate in RATES]
 
-    # apertures from the fast ramps, still in track, to the sampler outputs, and the running clock
-    ramps = [(FAST_RISE, FAST_RISE + FAST_TIME + 100e-12, True), (FAST_FALL, FAST_FALL + FAST_TIME + 100e-12, False)]
-    aperture = apertures(time, values["pins"], rows["sampler"], np.zeros(COMPARATORS), figures.thresholds_v,
-                         values["clock"], rows["sclock"], CLOCK_EDGE, ramps, pole)
+    # input delays from the fast ramps of each slope, still in track, to the sampler outputs
+    windows = [[(start, end + 100e-12, rising) for start, end, rising in pair] for pair in FAST_RAMPS]
+    delays = np.array([input_delays(time, values["pins"], rows["sampler"], np.zeros(COMPARATORS),
+                                    figures.thresholds_v, pair) for pair in windows])
+    ramps = windows[1]
+
+    # apertures of each rate at the slope of the sine at each threshold
+    # The clock delay to each sampler is the aperture at the middle slope with its input delay and pole taken out.
+    ratio = figures.termination_ohm / (figures.termination_ohm + simulate.SOURCE_OHM)
+    middle = apertures(time, values["pins"], rows["sampler"], np.zeros(COMPARATORS), figures.thresholds_v,
+                       values["clock"], rows["sclock"], CLOCK_EDGE, ramps, 0.0)
+    clock_delays = middle + delays[1]
+    aperture = []
+    for rate, pole in zip(RATES, poles):
+        frequency = 31 / 64 * rate
+        amplitude = simulate.ENOB_AMPLITUDE_V * ratio / np.sqrt(1 + (2 * np.pi * frequency * pole) ** 2)
+        slopes = sine_slopes(figures.thresholds_v, amplitude, frequency)
+        aperture.append(clock_delays - delays_at(np.array(FAST_SLOPES) * ratio, delays, slopes) + pole)
 
     # clocked thresholds at the pins, and at each sampler's own input
     # A hold takes the pins as they were one input delay earlier, and the
@@ -252,7 +283,7 @@ def front_figures(folder, full):
                              figures.tap_difference_v + figures.preamp_offset_v, figures.thresholds_v, ramps)
     memory = clocked_thresholds(time, lines, rows["sampler"], rows["sclock"], READ_DELAY, to_sampler - to_buffer,
                                 slow, CLOCKED_SIDE).hysteresis / 2
-    return figures, pole, aperture, Clocked(pins, offsets, memory)
+    return figures, poles, aperture, Clocked(pins, offsets, memory)
 
 
 def main():
@@ -269,7 +300,7 @@ def main():
     try:
         log = simulate_deck(folder, "front", front_deck(header, netlist, STOP if full else RAMP[1]))
         started_from_rest = start_from_rest(log)
-        figures, pole, aperture, clocked = front_figures(folder, full)
+        figures, poles, apertures_of_rate, clocked = front_figures(folder, full)
         if full:
             regenerations, swings, balance = regeneration.run(folder, header, netlist)
             sampler, latch = regenerations["sampler"], regenerations["latch"]
@@ -278,7 +309,8 @@ def main():
             # A slow ramp through the model does not depend on the pole, the
             # apertures or the regeneration, which these runs do not measure,
             # so round values stand in for them.
-            pole, aperture, tau, tau_latch, swing = 30e-12, np.zeros(COMPARATORS), 5e-12, 5e-12, 0.3
+            poles, apertures_of_rate = [30e-12] * len(RATES), [np.zeros(COMPARATORS)] * len(RATES)
+            tau, tau_latch, swing = 5e-12, 5e-12, 0.3
 
         # model parameters of this draw
         # A run with the clock running takes each sampler's offset from its
@@ -287,12 +319,12 @@ def main():
             "termination_ohm": figures.termination_ohm,
             "buffer_gain": figures.buffer_gain,
             "buffer_offset_v": figures.buffer_offset_v,
-            "pole_s": pole,
+            "pole_s": poles[0],
             "tap_difference_v": list(figures.tap_difference_v),
             "preamp_offset_v": list(figures.preamp_offset_v),
             "preamp_gain": list(figures.preamp_gain),
             "sampler_offset_v": list(figures.sampler_offset_v),
-            "aperture_s": list(aperture),
+            "aperture_s": list(apertures_of_rate[0]),
             "tau_s": tau,
             "swing_v": swing,
             "latency_cycles": LATENCY,
@@ -307,6 +339,8 @@ def main():
             values["sampler_offset_v"] = list((clocked.sampler_offsets.rising + clocked.sampler_offsets.falling) / 2)
             values["memory_v"] = list(clocked.memory_v)
         simulate.write_params(params, values)
+        params8 = folder / "model8.params"
+        simulate.write_params(params8, dict(values, pole_s=poles[1], aperture_s=list(apertures_of_rate[1])))
 
         # thresholds through the model against the transistors' on the held ramp
         print("model: thresholds by a slow ramp through the model", flush=True)
@@ -330,7 +364,7 @@ def main():
                                        np.abs(falling - clocked.pins.falling)) / clocked_lsb
             print("model: ENOB at 5 and 8 GS/s over 16 phases", flush=True)
             enob5 = simulate.enob(params, 5e9, folder / "enob5")
-            enob8 = simulate.enob(params, 8e9, folder / "enob8")
+            enob8 = simulate.enob(params8, 8e9, folder / "enob8")
     except ValueError as error_text:
         sys.exit(f"model: {error_text}")
 
@@ -344,7 +378,8 @@ def main():
         print(f"threshold{k + 1}_error_lsb = {error[k]:.4f}")
     print(f"threshold_error_lsb = {error.max():.4f}")
     if full:
-        print(f"pole_ps = {pole * 1e12:.3f}")
+        print(f"pole_ps = {poles[0] * 1e12:.3f}")
+        print(f"pole_8gsps_ps = {poles[1] * 1e12:.3f}")
         print(f"tau_ps = {tau * 1e12:.3f}")
         print(f"tau_above_ps = {sampler.tau_above_s * 1e12:.3f}")
         print(f"tau_below_ps = {sampler.tau_below_s * 1e12:.3f}")
@@ -356,8 +391,10 @@ def main():
         print(f"tau_latch_side_difference = {latch.difference:.4f}")
         print(f"latch_balance_mv = {balance[1] * 1e3:.4f}")
         print(f"swing_v = {swing:.4f}")
-        print(f"aperture_min_ps = {aperture.min() * 1e12:.3f}")
-        print(f"aperture_max_ps = {aperture.max() * 1e12:.3f}")
+        print(f"aperture_min_ps = {apertures_of_rate[0].min() * 1e12:.3f}")
+        print(f"aperture_max_ps = {apertures_of_rate[0].max() * 1e12:.3f}")
+        print(f"aperture_8gsps_min_ps = {apertures_of_rate[1].min() * 1e12:.3f}")
+        print(f"aperture_8gsps_max_ps = {apertures_of_rate[1].max() * 1e12:.3f}")
         hysteresis = clocked.pins.hysteresis
         for k in range(COMPARATORS):
             print(f"clocked_threshold{k + 1}_rising_mv = {clocked.pins.rising[k] * 1e3:.3f}")

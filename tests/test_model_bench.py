@@ -26,8 +26,8 @@ def test_each_sampler_takes_its_own_branch():
 def test_the_clock_starts_only_after_the_held_ramps():
     text = model_bench.fixture_text()
     start = float(re.search(r"vckp ckpx 0 pulse\(\S+ \S+ (\S+)", text)[1])
-    assert model_bench.FAST_FALL + model_bench.FAST_TIME < start < model_bench.CLOCK_EDGE < model_bench.STOP
-    assert model_bench.RAMP[1] < model_bench.FAST_RISE
+    assert model_bench.FAST_RAMPS[-1][1][1] < start < model_bench.CLOCK_EDGE < model_bench.STOP
+    assert model_bench.RAMP[1] < model_bench.FAST_RAMPS[0][0][0]
 
 
 def test_every_inner_name_is_an_extracted_net(extracted_nets):
@@ -84,3 +84,18 @@ def model_bench_cells():
     import tomllib
     config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "malva.toml").read_text())
     return next(bench["cell"] for bench in config["bench"] if bench["name"] == "model")
+
+
+def test_the_fast_ramps_run_at_three_rising_slopes_before_the_clock():
+    print("model bench: fast ramps up and down at three slopes, all before the clock starts")
+    deck = model_bench.front_deck("header.spice", "cells.spice", model_bench.STOP)
+    numbers = [float(value) for value in re.search(r"vd dpos 0 pwl\(([^)]*)\)", deck)[1].split()]
+    times, levels = np.array(numbers[::2]), np.array(numbers[1::2])
+    assert np.all(np.diff(times) > 0)
+    assert list(model_bench.FAST_SLOPES) == sorted(model_bench.FAST_SLOPES)
+    for slope, (rise, fall) in zip(model_bench.FAST_SLOPES, model_bench.FAST_RAMPS):
+        for (start, end, rising) in (rise, fall):
+            first, last = np.interp([start, end], times, levels)
+            assert (first, last) == pytest.approx((-0.7, 0.7) if rising else (0.7, -0.7), abs=1e-6)
+            assert abs(last - first) / (end - start) == pytest.approx(slope, rel=1e-6)
+    assert model_bench.FAST_RAMPS[-1][1][1] + 100e-12 < model_bench.CLOCK_START
