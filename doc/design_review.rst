@@ -9,7 +9,9 @@ and the model was read against the budgets (rows D). Each finding below was
 worked through with a concrete case. The table gives the failing case, its
 severity, the fix, and the test or run that covers it. Rows C come from the
 crossed corners, rows L from drawing the front end, and rows E from a reading
-of the model plan against the drawn front end and a CI run of it.
+of the model plan against the drawn front end and a CI run of it. Rows G come
+from a review of the built specification, and rows H from a review of the
+plan that goes beyond it.
 
 .. list-table::
    :header-rows: 1
@@ -393,6 +395,87 @@ of the model plan against the drawn front end and a CI run of it.
        datasheet tells the user how to hold the full scale over corners.
      - ``make conversion-mismatch``, design failures (ENOB under mismatch at
        slow after the terminations)
+   * - G1
+     - The model's thresholds were checked only against the held ramp that
+       its offsets come from (0.0078 LSB), so no effect of the running clock
+       could reach the check. On the conversion bench's stimulus 17 to 38 of
+       128 codes differed, and the model read 0.16 to 0.27 bit above the
+       transistors under mismatch at slow.
+     - serious
+     - The model bench ramps the pins up and down with the clock running and
+       reads each sampler a few ps after its own hold edge. The clocked
+       effect is a memory of the last decision (a hysteresis of about 7 mV
+       at the pins at slow), which the model carries as memory_v. The model
+       takes each sampler's clocked offset at its own input and is checked
+       against the clocked thresholds at the pins.
+     - model_clocked_thresholds (slow, 10 draws) and
+       model_clocked_thresholds_tt with the planted clock coupling fault,
+       ``make model-compare`` (Recorded runs)
+   * - G2
+     - The bandwidth bench printed f3db_ghz after a start from rest, whose
+       AC linearization it calls wrong.
+     - serious, latent
+     - A run that needed the start from rest prints its gain but no
+       f3db_ghz, so the bandwidth row fails for want of its figure. A copy
+       forced onto that start printed gain_low_db = -7.2 and no figure.
+     - input_bandwidth row, reading of the deck
+   * - G3
+     - The sampler's regeneration constant read 6.0 to 20.2 ps over ten
+       draws at slow, because the growth was taken inside the clock edge
+       with the sampler's offset against a 1 mV input.
+     - serious
+     - The regeneration deck clocks the sampler through clkin and a clkbuf,
+       finds its balance point by false position and fits decision time
+       against ln(overdrive) on each side. The metastability criterion counts
+       the sampler, the slave and the first tree latch, with the latch's own
+       constant, and ``make metastability`` checks it down to 10 uV.
+     - model_tau_sides (slow, 10 draws), tau_ps in every draw,
+       ``make metastability`` (model user guide)
+   * - G4
+     - The whole converter read 3.425 and 3.460 bit in two of four draws at
+       slow, codes 0 and 15 were never reached, and the apertures spread by
+       3.1 to 5.7 ps.
+     - serious
+     - An ENOB budget at slow under mismatch (datasheet), and a zero in the
+       preamplifier's emitter degeneration that flattens the input path to
+       the samplers at 2.42 GHz.
+     - model_enob on the corrected model, ``make conversion-mismatch``
+       (Recorded runs)
+   * - G5
+     - The 8 GS/s model took the pole matched at 2.42 GHz and apertures at
+       the 5 GS/s sine's peak slope.
+     - moderate
+     - The pole is matched at each rate's own input frequency, and each
+       comparator's input delay is interpolated from ramps at three slopes
+       at the slope that the sine has at its threshold.
+     - model_enob_8gsps (stretch), ``make conversion-8g`` at slow beside the
+       model (Recorded runs)
+   * - G6
+     - Smaller faults: the datasheet said the stretch was missed in every
+       draw; the clocked ripple run was no make target; the vcas comment
+       gave 10 mV of base-current drop; the c4 branch was unchecked at
+       8 GS/s; the user guide cited five revisions; the INL rows' LSB was
+       not stated.
+     - minor
+     - Each repaired: ``make ripple-clocked``, the measured vcas drop in the
+       bias cell, the c4 fall time printed by the conversion bench, one CI
+       run behind the README, the LSB stated in the datasheet.
+     - reading, the conversion bench's c4_fall_ps
+   * - H1
+     - Clocked thresholds from decisions to 0.5 mV would need about 1,500
+       cycles a draw, some 95 CPU minutes.
+     - serious
+     - Each sampler's analog output is read 5 ps after its hold edge on ramps
+       of about 20 mV a cycle at the pins, 48 cycles in all, and each zero
+       crossing is interpolated.
+     - the CPU time of the model bench in the README
+   * - H2
+     - tau from overdrives set by another device's offset reads up to 1.63
+       times the truth.
+     - serious
+     - The balance point is found in the regeneration deck itself, and the
+       fit takes four overdrives on each side of it, both sides within 10%.
+     - model_tau_sides
 
 Crossed corners
 ---------------

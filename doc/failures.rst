@@ -778,3 +778,85 @@ Fix
    row that the specification sets there holds (3.505 bit). A full scale
    that tracks the ladder at every corner would need references from a
    replica of the ladder, which the datasheet suggests to the user.
+
+Regeneration constant read inside the clock edge
+------------------------------------------------
+
+Failed
+   The model bench's sampler deck read tau_s from 6.0 to 20.2 ps over the ten
+   mismatch draws at slow of the CI run of a114451 (7.9 ps nominal in
+   ``signoff sim ... model --corner slow --samples 0`` on the same revision),
+   and draw 7, at 20.2 ps, set the lowest model ENOB.
+Cause
+   tau_s was the growth between 5 and 20% of the swing right after a 20 ps
+   clock edge at the typical corner's clock levels, driven with 1 mV. The
+   sampler's own offset against that 1 mV set how much of the edge fell in
+   the window.
+Fix
+   The regeneration deck (benches/regeneration.py) clocks the sampler through
+   clkin and a loaded clkbuf, finds its balance point in its own deck and
+   takes tau_s as the slope of decision time against ln(overdrive) on both
+   sides of it. On the corner's own clock the edge at the sampler takes about
+   27 ps to settle at slow, and at 8 mV of overdrive the decision came 2 ps
+   after that, so the overdrives are 0.06 to 1 mV rather than several mV.
+   Ten draws at slow then read 11.9 to 13.4 ps against 12.9 ps nominal, both
+   sides within 2% (``signoff sim ... model --corner slow --samples 10`` in a
+   working copy of the merged branch).
+
+Regeneration deck, steps that failed on the way
+-----------------------------------------------
+
+Failed, cause and fix, each from runs of the regeneration deck at slow in a
+working copy:
+
+- ``m=7`` on a sampler instance, meant as the clock branch's other samplers,
+  scaled every sampler in the deck, and the sampler under test's loads fell
+  to about 43 ohm. The branch loads are now a load cell scaled by emitter
+  count.
+- Newton iteration failed in some bisection steps with held latches and the
+  clock path in the deck (singular matrix, a NaN in the temperature limiter).
+  Every step starts by a 6 ns transient from rest.
+- The sampler and the latch under test read the same balance point, because
+  the latch held from rest and tracked for only 100 ps with a 25 to 30 ps
+  time constant. It is now clocked the other way round, so that it tracks
+  from the operating point.
+- Searching the balance on the output's value put it 20 uV off in a draw
+  whose sampler balances at about 7 mV of differential output, and the
+  +20 uV record decided the wrong way. The search now uses the output's
+  growth.
+- The clock source's period was shorter than its 300 ps first pulse, so the
+  clock dropped 250 ps after the first edge. Fixed in the source.
+- The latch's balance point lay beyond the ±16 mV searched in one draw. The
+  latch is searched over ±50 mV.
+- The metastability deck did not start with reltol at 1e-6 to 3e-6, so it
+  runs at 1e-5 with abstol 1e-15 and vntol 1e-9.
+
+Trials that led nowhere: load followers for the branch loads left their
+emitters open when the clock turned them off; ``stop when`` with ``resume``
+did not resume in batch mode.
+
+Clocked thresholds against the model
+------------------------------------
+
+Failed
+   The first ten draws at slow of the clocked-threshold row read 0.1005 LSB
+   in draw 7, over the 0.1 LSB limit, while the other draws read 0.022 to
+   0.033 (``signoff sim ... model --corner slow --samples 10`` in a working
+   copy before the merge).
+Cause
+   The model's clocked thresholds were taken with the metastable band open.
+   With tau_s at 20 ps a random draw inside the band flipped the memory of
+   the last decision and moved a ramp's step by up to the band.
+Fix
+   The model's clocked thresholds run with tau_s at 0.1 ps. The same
+   waveforms then read 0.0257 LSB.
+
+A straight line between the two holds around a crossing made the clocked
+thresholds zig-zag along the row, because the sampler output limits over a
+10 mV step. A parabola through those two holds and the one before them fixed
+it (tt nominal, working copy). Ramps of about 10 mV a cycle at the pins cost
+9 to 11 CPU minutes a run, so they take 20 mV a cycle. Reading every other
+hold of the 10 mV ramps moved the thresholds by 1.1 mV at most and the memory
+by 0.8 mV (tt nominal and slow draw 7). Trial that led nowhere: a common
+sampling delay of -2 to +6 ps on top of the memory never brought the codes
+that differ from the transistors at tt below 19 of 128.

@@ -282,7 +282,8 @@ in a command bench's own decks.
      - step of 20 mV from mid-scale, clock held, samplers in track
      - ``pole_s``, the single pole that attenuates 2.42 GHz as much as the
        step response of sampler 8's output does (the sampler holds and
-       regenerates its own output, so its tracking bandwidth counts)
+       regenerates its own output, so its tracking bandwidth counts), and
+       the same at 3.875 GHz for the 8 GS/s parameters
    * - 2 to 42 ns
      - ramp from -0.44 to 0.44 V, clock held
      - ``termination_ohm`` (pins against EMF), ``buffer_gain`` and
@@ -291,23 +292,33 @@ in a command bench's own decks.
        offset and gain where its output crosses zero, the sampler's offset
        (the preamplifier output where the sampler output crosses zero), and
        the transistor threshold (the pins at that crossing)
-   * - 42.3 and 42.7 ns
-     - ramps up and down between -0.7 and 0.7 V at 2.74 mV/ps at the pins,
-       the peak slope of the 90% sine, clock held
-     - each comparator's input delay, from the pins crossing its threshold to
-       its sampler's output crossing zero, the mean of both directions
-   * - 43.1 to 43.5 ns
+   * - 42.3 to 46.7 ns
+     - ramps up and down between -0.7 and 0.7 V at 1.10, 5.48 and 8.77 V/ns
+       (0.55, 2.74 and 4.38 mV/ps at the pins at tt: a fifth of the 90%
+       sine's peak slope at 5 GS/s, that peak, and the peak at 8 GS/s),
+       clock held
+     - each comparator's input delay at each slope, from the pins crossing
+       its threshold to its sampler's output crossing zero, the mean of both
+       directions
+   * - 47.0 to 47.4 ns
      - clock running at 5 GHz
      - each sampler's clock delay, from the second rising clock edge at the
        pins to the crossing of that sampler's own clock terminals
-   * - 44.0 to 54.0 ns
+   * - 47.9 to 57.9 ns
      - clock running, ramps up and then down between -0.48 and 0.48 V at
        40 mV a cycle (about 20 mV at the pins), 24 cycles each
      - the clocked thresholds at the pins in each direction, ``sampler_offset_v``
        and ``memory_v``
 
 The aperture of comparator k is its clock delay less its input delay, plus
-``pole_s``, which the model's pole adds back.
+``pole_s``, which the model's pole adds back. The input delay is taken at the
+slope that the model's sine has where it passes the comparator's threshold,
+``2 pi f A sqrt(1 - (V_k / A)^2)``, with A the sine's amplitude at the pins
+after the rate's own pole, interpolated between the three measured slopes and
+held at the nearest one outside them (``malva_measure.slopes``). The outer
+comparators, which the sine passes near its peak, therefore take the delay of
+a slow ramp. ``model.params`` holds the 5 GS/s pole and apertures and
+``model8.params`` the 8 GS/s ones, and each ENOB row runs its own file.
 
 In the clocked ramps each sampler's output is read 5 ps after its own hold
 edge, where it still grows in proportion to the overdrive, and set against a
