@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CROSSED := fast_hot_low,slow_cold_high,hbt_slow_mos_fast,hbt_fast_mos_slow,passives_slow_fast_devices,passives_fast_slow_devices
 MALVA_PORTS := vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0
 
-.PHONY: all setup build layout plot curves convert conversion-mismatch conversion-8g model-compare noise metastability monitor test signoff check sizing mismatch crossed clean
+.PHONY: all setup build layout plot curves convert conversion-mismatch conversion-8g model-compare enob-budget noise metastability monitor test signoff check sizing mismatch crossed clean
 
 all: build
 
@@ -83,6 +83,11 @@ model-compare: setup build layout
 	$(PYTHON) benches/model_compare.py build/conversion_mismatch/spec/conversion \
 		build/model_compare/model_slow/spec/model --out build/model_compare/slow.md || status=1; \
 	exit $$status
+
+# where the model's ENOB goes at slow, one term taken out at a time, on the model runs of the latest make check
+enob-budget: setup
+	$(PYTHON) benches/enob_budget.py build/signoff/malva/spec/model/slow build/signoff/malva/spec/model/slow_sample_* \
+		--jobs $(JOBS) --out build/enob_budget/slow.md
 
 # noise estimate of the comparator from .noise at tt
 noise: setup build layout
