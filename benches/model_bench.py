@@ -26,7 +26,7 @@ from malva_measure.blocks import (  # noqa: E402
     pole_at,
 )
 from malva_measure.linearity import COMPARATORS  # noqa: E402
-from malva_measure.slopes import delays_at, sine_slopes  # noqa: E402
+from malva_measure.slopes import fit_ramp_delays  # noqa: E402
 from model import simulate  # noqa: E402
 import regeneration  # noqa: E402
 import stress  # noqa: E402
@@ -39,8 +39,8 @@ RAMP = (2e-9, 42e-9)        # slow ramp, clock held
 
 # Fast ramps up and down with the clock held, at three slopes of EMF: a fifth
 # of the 5 GS/s sine's peak slope, that peak (2.74 mV/ps at the pins) and the
-# 8 GS/s sine's peak. Each comparator's input delay is then taken at the slope
-# that the sine has at its own threshold. The ramps run 350 mV past full scale
+# 8 GS/s sine's peak. Each comparator's input delay is fitted against the
+# slope to take out the lag that a ramp carries. The ramps run 350 mV past full scale
 # at the pins, so that every sampler output, which lags about 110 mV at slow at
 # the middle slope, crosses while the ramp still runs or soon after.
 FAST_FULL = 0.7
@@ -234,7 +234,7 @@ def front_figures(folder, full):
     figures = block_figures(values["emf"][ramp], values["pins"][ramp], values["buffer"][ramp],
                             rows["tap"][:, ramp], rows["out"][:, ramp], rows["sampler"][:, ramp])
     if not full:
-        return figures, None, None, None
+        return figures, None, None, None, None
 
     # input pole from the small step at mid-scale, seen at the output of sampler 8
     # in track, which a sampler holds and regenerates at its edge: for each rate
@@ -247,18 +247,18 @@ def front_figures(folder, full):
                                     figures.thresholds_v, pair) for pair in windows])
     ramps = windows[1]
 
-    # apertures of each rate at the slope of the sine at each threshold
-    # The clock delay to each sampler is the aperture at the middle slope with its input delay and pole taken out.
+    # apertures of each rate from the delay that a ramp of unbounded slope would show
+    # The delays of every comparator grow as 1/slope, by a lag of 3 to 5 mV that a
+    # ramp carries from the level it started at and a sine at 31/64 fs does not:
+    # with that lag taken out, 31 of 128 codes differed from the transistors at
+    # slow, against 39 with the delays of the peak-slope ramps and 51 with each
+    # comparator's delay at the sine's slope at its threshold.
     ratio = figures.termination_ohm / (figures.termination_ohm + simulate.SOURCE_OHM)
     middle = apertures(time, values["pins"], rows["sampler"], np.zeros(COMPARATORS), figures.thresholds_v,
                        values["clock"], rows["sclock"], CLOCK_EDGE, ramps, 0.0)
     clock_delays = middle + delays[1]
-    aperture = []
-    for rate, pole in zip(RATES, poles):
-        frequency = 31 / 64 * rate
-        amplitude = simulate.ENOB_AMPLITUDE_V * ratio / np.sqrt(1 + (2 * np.pi * frequency * pole) ** 2)
-        slopes = sine_slopes(figures.thresholds_v, amplitude, frequency)
-        aperture.append(clock_delays - delays_at(np.array(FAST_SLOPES) * ratio, delays, slopes) + pole)
+    fit = fit_ramp_delays(np.array(FAST_SLOPES) * ratio, delays)
+    aperture = [clock_delays - fit.intrinsic + pole for pole in poles]
 
     # clocked thresholds at the pins, and at each sampler's own input
     # A hold takes the pins as they were one input delay earlier, and the
@@ -283,7 +283,7 @@ def front_figures(folder, full):
                              figures.tap_difference_v + figures.preamp_offset_v, figures.thresholds_v, ramps)
     memory = clocked_thresholds(time, lines, rows["sampler"], rows["sclock"], READ_DELAY, to_sampler - to_buffer,
                                 slow, CLOCKED_SIDE).hysteresis / 2
-    return figures, poles, aperture, Clocked(pins, offsets, memory)
+    return figures, poles, aperture, Clocked(pins, offsets, memory), fit.history
 
 
 def main():
@@ -300,7 +300,7 @@ def main():
     try:
         log = simulate_deck(folder, "front", front_deck(header, netlist, STOP if full else RAMP[1]))
         started_from_rest = start_from_rest(log)
-        figures, poles, apertures_of_rate, clocked = front_figures(folder, full)
+        figures, poles, apertures_of_rate, clocked, ramp_lag = front_figures(folder, full)
         if full:
             regenerations, swings, balance = regeneration.run(folder, header, netlist)
             sampler, latch = regenerations["sampler"], regenerations["latch"]
@@ -394,6 +394,7 @@ def main():
         print(f"aperture_min_ps = {apertures_of_rate[0].min() * 1e12:.3f}")
         print(f"aperture_max_ps = {apertures_of_rate[0].max() * 1e12:.3f}")
         print(f"aperture_8gsps_min_ps = {apertures_of_rate[1].min() * 1e12:.3f}")
+        print(f"ramp_lag_max_mv = {ramp_lag.max() * 1e3:.3f}")
         print(f"aperture_8gsps_max_ps = {apertures_of_rate[1].max() * 1e12:.3f}")
         hysteresis = clocked.pins.hysteresis
         for k in range(COMPARATORS):

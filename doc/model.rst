@@ -311,13 +311,18 @@ in a command bench's own decks.
        and ``memory_v``
 
 The aperture of comparator k is its clock delay less its input delay, plus
-``pole_s``, which the model's pole adds back. The input delay is taken at the
-slope that the model's sine has where it passes the comparator's threshold,
-``2 pi f A sqrt(1 - (V_k / A)^2)``, with A the sine's amplitude at the pins
-after the rate's own pole, interpolated between the three measured slopes and
-held at the nearest one outside them (``malva_measure.slopes``). The outer
-comparators, which the sine passes near its peak, therefore take the delay of
-a slow ramp. ``model.params`` holds the 5 GS/s pole and apertures and
+``pole_s``, which the model's pole adds back. The input delays of every
+comparator grow as 1/slope: a ramp that starts from a level held beyond full
+scale carries a threshold lag of 3 to 5 mV into its crossing, which a sine at
+31/64 fs does not. The bench therefore fits ``delay = d0 + h / s`` over the
+three slopes (``fit_ramp_delays`` in ``malva_measure.slopes``) and takes d0,
+the delay of a ramp of unbounded slope, for every rate. It prints the largest
+lag h as ramp_lag_max_mv. On a conversion record at slow, 31 of 128 codes
+differed from the transistors with d0, 39 with the delays of the peak-slope
+ramps alone, and 51 with each comparator's delay interpolated at the slope
+that the sine has at its threshold (the slow run of a working copy with
+200 ohm sampler loads, model and conversion benches of the same circuit).
+``model.params`` holds the 5 GS/s pole and apertures and
 ``model8.params`` the 8 GS/s ones, and each ENOB row runs its own file.
 
 In the clocked ramps each sampler's output is read 5 ps after its own hold

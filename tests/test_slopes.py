@@ -1,59 +1,46 @@
-# Input slope at each threshold
+# Input delay against ramp slope
 
 import numpy as np
 import pytest
 
-from malva_measure.slopes import delays_at, sine_slopes
+from malva_measure.slopes import fit_ramp_delays
 
 
-def test_sine_slope_known_values():
-    print("slopes: a 0.2 V sine at 1 GHz at zero, half and beyond its amplitude")
-    slopes = sine_slopes([0.0, 0.1, -0.1, 0.2, 0.25], 0.2, 1e9)
-    peak = 2 * np.pi * 1e9 * 0.2
-    assert slopes[0] == pytest.approx(peak)
-    assert slopes[1] == pytest.approx(peak * np.sqrt(0.75))
-    assert slopes[2] == pytest.approx(slopes[1])
-    assert slopes[3] == 0.0 and slopes[4] == 0.0
+def test_known_delays_and_lags_come_back():
+    print("slopes: d0 of 5 and 9 ps and lags of 2 and 4 mV over three slopes")
+    slopes = np.array([0.5e9, 2.5e9, 4e9])
+    d0, h = np.array([5e-12, 9e-12]), np.array([2e-3, 4e-3])
+    delays = d0[None, :] + h[None, :] / slopes[:, None]
+    fit = fit_ramp_delays(slopes, delays)
+    assert fit.intrinsic == pytest.approx(d0, abs=1e-16)
+    assert fit.history == pytest.approx(h, rel=1e-9)
 
 
-def test_sine_slope_scales_with_frequency():
-    print("slopes: twice the frequency gives twice the slope")
-    assert sine_slopes([0.05], 0.2, 2e9)[0] == pytest.approx(2 * sine_slopes([0.05], 0.2, 1e9)[0])
+def test_slopes_in_both_orders():
+    print("slopes: the same ramps given fastest first")
+    slopes = np.array([0.5e9, 2.5e9, 4e9])
+    delays = 6e-12 + 3e-3 / slopes[:, None] * np.array([[1.0, 0.5]])
+    forward = fit_ramp_delays(slopes, delays)
+    backward = fit_ramp_delays(slopes[::-1], delays[::-1])
+    assert forward.intrinsic == pytest.approx(backward.intrinsic)
+    assert forward.history == pytest.approx([3e-3, 1.5e-3], rel=1e-9)
 
 
-def test_delays_interpolate_and_hold():
-    print("slopes: delays between, below and above the measured slopes")
-    slopes = [1e9, 3e9]
-    delays = [[10e-12, 20e-12, 30e-12], [14e-12, 20e-12, 26e-12]]
-    found = delays_at(slopes, delays, [2e9, 0.5e9, 5e9])
-    assert found == pytest.approx([12e-12, 20e-12, 26e-12])
-
-
-def test_delays_in_both_orders_of_comparators():
-    print("slopes: unequal delays, comparators given in both orders")
-    slopes = [1e9, 2e9]
-    delays = np.array([[5e-12, 9e-12], [7e-12, 5e-12]])
-    forward = delays_at(slopes, delays, [1.5e9, 1.5e9])
-    backward = delays_at(slopes, delays[:, ::-1], [1.5e9, 1.5e9])
-    assert forward == pytest.approx([6e-12, 7e-12])
-    assert backward == pytest.approx(forward[::-1])
+def test_a_delay_without_lag_is_the_mean():
+    print("slopes: equal delays at every slope give no lag")
+    fit = fit_ramp_delays([1e9, 2e9, 3e9], np.full((3, 15), 7e-12))
+    assert fit.intrinsic == pytest.approx(np.full(15, 7e-12))
+    assert fit.history == pytest.approx(np.zeros(15), abs=1e-18)
 
 
 @pytest.mark.parametrize("slopes, delays", [
-    ([1e9], [[1e-12, 2e-12]]),
-    ([2e9, 1e9], [[1e-12, 2e-12], [1e-12, 2e-12]]),
-    ([1e9, 2e9], [[1e-12, 2e-12]]),
-    ([1e9, 2e9], [[1e-12, np.nan], [1e-12, 2e-12]]),
+    ([1e9, 2e9], [[1e-12], [2e-12]]),
+    ([1e9, 2e9, 2e9], [[1e-12], [2e-12], [3e-12]]),
+    ([1e9, -2e9, 3e9], [[1e-12], [2e-12], [3e-12]]),
+    ([1e9, 2e9, 3e9], [[1e-12], [np.nan], [3e-12]]),
+    ([1e9, 2e9, 3e9], [[1e-12], [2e-12]]),
 ])
 def test_bad_inputs_are_refused(slopes, delays):
-    print("slopes: too few, falling, misshapen or non-finite inputs")
+    print("slopes: too few, repeated, negative, non-finite or misshapen inputs")
     with pytest.raises(ValueError):
-        delays_at(slopes, delays, [1e9, 1e9])
-
-
-def test_bad_sine_is_refused():
-    print("slopes: a sine of no amplitude or a threshold that is not a number")
-    with pytest.raises(ValueError):
-        sine_slopes([0.0], 0.0, 1e9)
-    with pytest.raises(ValueError):
-        sine_slopes([np.nan], 0.2, 1e9)
+        fit_ramp_delays(slopes, delays)
