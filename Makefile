@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CROSSED := fast_hot_low,slow_cold_high,hbt_slow_mos_fast,hbt_fast_mos_slow,passives_slow_fast_devices,passives_fast_slow_devices
 MALVA_PORTS := vinp vinn vrt vrb ckp ckn ibias g0p g0n g1p g1n g2p g2n g3p g3n clkoutp clkoutn vcc 0
 
-.PHONY: all setup build layout plot curves convert conversion-mismatch conversion-8g model-compare noise metastability monitor test signoff check sizing mismatch crossed clean
+.PHONY: all setup build layout plot curves convert conversion-mismatch conversion-8g model-compare noise metastability ripple-clocked monitor test signoff check sizing mismatch crossed clean
 
 all: build
 
@@ -91,6 +91,10 @@ noise: setup build layout
 # sampler, slave and first tree latch down to 10 uV from balance, against the model's metastability band
 metastability: setup build layout
 	signoff sim $(CONFIG) metastability --corner slow --out build/metastability
+
+# supply ripple with the clock running, at tt and slow, outside CI
+ripple-clocked: setup build layout
+	signoff sim $(CONFIG) ripple_clocked --corner tt,slow --out build/ripple_clocked -j 2
 
 # monitor logic: its testbench around the real-number model, then the OpenROAD flow
 monitor:
