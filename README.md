@@ -191,7 +191,30 @@ after the terminations).
 | `make noise`, e8f6852 | the comparator at mid-scale in track at tt, an estimate from .noise: 2.38 mV rms at sampler 8's output, 0.39 mV rms (0.016 LSB) referred to the pins |
 | `make crossed`, e8f6852 | every bench at six crossed corners of the ranges, all rows held; the design review gives the table |
 | `signoff sim signoff/malva.toml model --corner slow --samples 10 -j 2`, fa8fb1b (draws 1 to 6) and b456c8f (draws 7 to 10 and nominal) | sampler regeneration time constant 12.94 ps nominal (12.97 above and 12.91 below the balance point at -1.926 mV), 11.95 to 13.38 ps in nine draws with both sides within 2.0%, latch 17.30 to 18.71 ps; model ENOB 3.505 to 3.708 bit (3.672 nominal) and 3.219 to 3.483 bit at 8 GS/s (3.579 nominal); draw 4 stopped because its latch balanced beyond the 16 mV then searched |
+| `make ripple-clocked`, d429d9d | threshold 8 moved by at most 0.105 mV (0.0042 LSB) at tt and 0.044 mV (0.0017 LSB) at slow over one ripple period with the clock running, against 6.1e-5 LSB held at slow in CI; 7.8 and 8.6 CPU minutes a run |
 | `make metastability` (`signoff sim signoff/malva.toml metastability --corner slow`), af2b66f | the sampler alone misses its slave's hold below 20 to 50 uV, the chain of sampler, slave and first tree latch resolves every overdrive from 10 uV, and the model's equation gives 100.7 uV for the sampler, 0.30 uV with the slave and 1.1 nV with the tree latch (doc/model.rst) |
+
+The clocked ripple bench (benches/ripple_clocked.py) puts the ripple bench's
+20 mVpp at 100 MHz on vcc while the clock runs at 5 GHz. A first deck with the
+clock held finds the threshold of comparator 8 from input steps in track, and
+takes 1 LSB from the ladder taps of thresholds 1 and 15 and the input buffer's
+gain. The second deck starts the clock and holds the input 10 mV and then
+6 mV above that threshold for eight cycles each, so that every decision has
+the same sign and the sampler's memory of its last decision does not change.
+The sampler output is read 5 ps after each of its own holds, and the two
+levels give the gain from the pins to that reading. The ripple then runs for
+one period (50 cycles) at the lower level, and each reading is referred to the
+pins by that gain. The figure is the peak movement from the threshold before
+the ripple, less a straight drift through the first and last holds of the
+period, which fall at the same phase. A change of the sampler's gain with the
+supply counts as movement too, scaled by the 6 mV of overdrive. The bench's
+own readings scatter from hold to hold: at tt the peak comes from one hold
+that sits about 0.15 mV off its neighbours, while the movement at slow follows
+the ripple smoothly, lowest when vcc is highest. Thresholds 1 and 15 each add
+a clocked segment of the same length, so they run only with `--at outer=1`
+and were not run. The ladder's LSB of these runs (25.15 mV at tt and
+26.36 mV at slow) is 0.3% and 0.7% below the thresholds bench's, which fits a
+line through all fifteen thresholds.
 
 ### Run time
 
@@ -258,6 +281,7 @@ Both commands install the Python packages that they import
 | `make mismatch` | ten mismatch samples of the thresholds bench at slow_cold and at fast, with the worst INL and the offset sigma of each (`MISMATCH_JOBS`, 2 by default) |
 | `make noise` | the comparator's noise at mid-scale in track, from .noise |
 | `make metastability` | the sampler, its slave and the first tree latch at slow from 10 uV to 2 mV beyond the sampler's balance point, with each stage's decision time and the overdrive at which it misses its next stage's hold, against the model's metastability band |
+| `make ripple-clocked` | the ripple bench's 20 mVpp at 100 MHz on vcc with the clock running, at tt and slow: how far threshold 8 moves over one ripple period (`--at outer=1` on the `signoff sim` line adds thresholds 1 and 15) |
 | `make crossed` | the thresholds, bandwidth, ripple, tree and open-pin benches at six crossed corners (corners/crossed.toml) |
 | `make monitor` | the monitor's testbench around the real-number model, then the monitor through the OpenROAD flow |
 | `make layout`, `make plot` | the front end's GDS and its extracted netlist under build/layout, and doc/frontend.png |
