@@ -192,6 +192,7 @@ after the terminations).
 | `make crossed`, e8f6852 | every bench at six crossed corners of the ranges, all rows held; the design review gives the table |
 | `signoff sim signoff/malva.toml model --corner slow --samples 10 -j 2`, fa8fb1b (draws 1 to 6) and b456c8f (draws 7 to 10 and nominal) | sampler regeneration time constant 12.94 ps nominal (12.97 above and 12.91 below the balance point at -1.926 mV), 11.95 to 13.38 ps in nine draws with both sides within 2.0%, latch 17.30 to 18.71 ps; model ENOB 3.505 to 3.708 bit (3.672 nominal) and 3.219 to 3.483 bit at 8 GS/s (3.579 nominal); draw 4 stopped because its latch balanced beyond the 16 mV then searched |
 | `make ripple-clocked`, d429d9d | threshold 8 moved by at most 0.105 mV (0.0042 LSB) at tt and 0.044 mV (0.0017 LSB) at slow over one ripple period with the clock running, against 6.1e-5 LSB held at slow in CI; 7.8 and 8.6 CPU minutes a run |
+| `signoff sim signoff/malva.toml ripple_clocked --corner tt,slow --at outer=1 -j 2`, d429d9d | thresholds 1 and 15 moved by at most 0.0031 and 0.0102 LSB at tt and 0.0021 and 0.0029 LSB at slow, and threshold 8 by the same as above; 20.3 and 22.4 CPU minutes a run |
 | `make metastability` (`signoff sim signoff/malva.toml metastability --corner slow`), af2b66f | the sampler alone misses its slave's hold below 20 to 50 uV, the chain of sampler, slave and first tree latch resolves every overdrive from 10 uV, and the model's equation gives 100.7 uV for the sampler, 0.30 uV with the slave and 1.1 nV with the tree latch (doc/model.rst) |
 
 The clocked ripple bench (benches/ripple_clocked.py) puts the ripple bench's
@@ -211,8 +212,7 @@ supply counts as movement too, scaled by the 6 mV of overdrive. The bench's
 own readings scatter from hold to hold: at tt the peak comes from one hold
 that sits about 0.15 mV off its neighbours, while the movement at slow follows
 the ripple smoothly, lowest when vcc is highest. Thresholds 1 and 15 each add
-a clocked segment of the same length, so they run only with `--at outer=1`
-and were not run. The ladder's LSB of these runs (25.15 mV at tt and
+a clocked segment of the same length, so they run only with `--at outer=1`. The ladder's LSB of these runs (25.15 mV at tt and
 26.36 mV at slow) is 0.3% and 0.7% below the thresholds bench's, which fits a
 line through all fifteen thresholds.
 
