@@ -330,18 +330,16 @@ Real-number model
 
 model/malva_model.sv converts a source EMF to Gray words as the converter
 does: one input pole, fifteen thresholds composed from the input buffer's
-gain and offset and each preamplifier's and sampler's own offset, an aperture
-delay a comparator, and latch regeneration with a seeded draw for a
-metastable decision. The model bench measures these on the transistors at
-the same corner and in the same mismatch draw. Use it for records too long
-for the transistor simulation. doc/model.rst gives its equations,
-parameters and run time, and the README compares its codes with the
+gain and offset, each preamplifier's offset and each sampler's offset with
+the clock running, a memory of each comparator's last decision, an aperture
+delay a comparator, and regeneration over the sampler, the slave latch and
+the first tree latch with a seeded draw for a metastable decision. The model
+bench measures these on the transistors at the same corner and in the same
+mismatch draw, and checks the model's thresholds against the transistors'
+with the clock held and with it running. Use it for records too long for the
+transistor simulation. doc/model.rst gives its equations, parameters and run
+time, and the recorded runs (doc/runs.rst) compare its codes with the
 transistors'.
-
-At 8 GS/s the model misses the stretch goal of 3.4 bit in every draw at slow
-(3.218 to 3.506 bit in nine draws, 2.481 in draw 7). The comparators have
-62.5 ps to regenerate, and in draw 7 the sampler regenerates with a time
-constant of 20 ps, so many decisions are left metastable.
 
 Code monitor
 ------------
