@@ -860,3 +860,50 @@ hold of the 10 mV ramps moved the thresholds by 1.1 mV at most and the memory
 by 0.8 mV (tt nominal and slow draw 7). Trial that led nowhere: a common
 sampling delay of -2 to +6 ps on top of the memory never brought the codes
 that differ from the transistors at tt below 19 of 128.
+
+ENOB margin at slow under mismatch
+----------------------------------
+
+Failed
+   The whole converter read 3.425 and 3.460 bit in draws 1 and 2 at slow
+   (``make conversion-mismatch``), under a goal of 3.5 bit in every draw, and
+   its sine never reached codes 0 and 15 at any corner.
+Cause
+   The best-fit amplitude at 31/64 fs is 91.2% of the pin amplitude at slow,
+   so thresholds 1 and 15 at about ±186 mV sit at the sine's peak, and a few
+   mV of common shift in a draw leaves an outer code unreached. The model's
+   ENOB budget at slow nominal (``benches/enob_budget.py`` on the model bench's
+   slow run of a working copy of revision 053f1a9) gives the input path's
+   roll-off 0.157 bit, the decision memory 0.117 bit and the aperture spread
+   0.100 bit.
+Fix
+   None kept. Three attempts, each on the conversion bench at slow nominal
+   and in draws 1 and 2 of the default seed (working copies):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Slow nominal, draw 1, draw 2
+        - Other corners
+        - Outcome
+      * - 0.2 pF cmim across each preamplifier's input degeneration resistor,
+          drawn (DRC clean, LVS match)
+        - 3.736, 3.477, 3.401 bit; amplitude at fin 107.5% of the pins,
+          codes 0 and 15 reached
+        - tt 3.850, slow_cold 3.499 (under the 3.5 bit row), fast 3.824
+        - dropped. The zero is weaker where an input pair is steered, so
+          the thresholds bend by about 0.23 LSB rms.
+      * - 0.15 pF in the same place, extracted netlist edited
+        - 3.515 bit, draw 2 3.156 bit; amplitude 100.6%
+        - slow_cold 3.604
+        - dropped, the same bend
+      * - sampler loads of 200 ohm at 1.2 mA in place of 300 ohm at 0.8 mA
+        - 3.689, 3.290, 3.313 bit
+        - tt 3.885, slow_cold 3.760; power 549.7 mW at tt
+        - dropped. The model read 3.662 bit against 3.452 for the same
+          change at slow nominal, the transistors lower in both draws.
+
+   Screens of the input path's response at the sampler outputs in track
+   (AC from the 50 ohm source) gave 0.883 at 2.42 GHz at slow without the
+   capacitor and 1.004, 1.031, 1.061 and 1.122 with 150, 175, 200 and 250 fF.
