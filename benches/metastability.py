@@ -15,7 +15,10 @@ from malva_measure.regeneration import decision_level, hold_edge, slope  # noqa:
 from malva_measure.blocks import crossings  # noqa: E402
 
 OVERDRIVES_V = (0.01e-3, 0.02e-3, 0.05e-3, 0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3)
-STEPS = 14
+STEPS = 26
+# The clock of 50% duty holds each cell for 100 ps, so the search takes the
+# growth within the hold, where it still has the sign of the input at slow.
+SIGN_AT = regeneration.EDGE + 100e-12
 STOP = regeneration.EDGE + 370e-12
 # The transient from rest failed on its first time point with reltol at 1e-6,
 # 2e-6 and 3e-6, and Newton iteration from the nodesets at 1e-6 left the
@@ -122,7 +125,8 @@ def main():
         text = regeneration.deck(header, netlist, steps=STEPS,
                                  overdrives={"sampler": OVERDRIVES_V, "latch": OVERDRIVES_V}, stop=STOP,
                                  width=regeneration.PERIOD / 2 - 20e-12, options=TOLERANCES,
-                                 title="MALVA sampler, slave and tree latch metastability")
+                                 title="MALVA sampler, slave and tree latch metastability",
+                                 sign_at=SIGN_AT)
         log = regeneration.run_deck(folder, text, "metastability")
         chain_balance, _ = regeneration.balances(log)
         timing, times = chain(folder, OVERDRIVES_V)

@@ -15,17 +15,21 @@ from malva_measure.regeneration import decision_level, decision_time, hold_edge,
 PERIOD = 200e-12
 EDGE = 50e-12               # first rising edge at the clock pins, on which the sampler and xm hold
 HELD = 300e-12              # first high phase of the clock in the model bench's deck
-SIGN_AT = EDGE + 100e-12    # instants between which a search run takes each output's growth
+SIGN_AT = EDGE + 240e-12    # instants between which a search run takes each output's growth
 SIGN_FROM = EDGE + 70e-12
 STOP = EDGE + 250e-12       # end of a record, still in the first high phase
 # Balance points are sought within this much of zero either way. The latch
 # has one pair a side, and its balance point lay beyond 16 mV in draw 4 at slow.
 SPAN_V = {"sampler": 0.016, "latch": 0.05}
 START = 6e-9                # transient from rest ahead of every run
-STEPS = 10
-GUESS_V = 0.25              # output taken for the ends of the span before they are simulated
-CONVERGED_V = 1e-3          # largest output at the balance point that the search may leave
-OVERDRIVES_V = {"sampler": (0.06e-3, 0.15e-3, 0.4e-3, 1e-3), "latch": (0.06e-3, 0.15e-3, 0.4e-3, 1e-3)}
+STEPS = 18
+RESOLVED_V = 1e-6           # widest bracket around a balance point that the search may leave
+# A decision must come after the cell's clock edge has settled. The sampler
+# regenerates with about 6 ps at tt and 13 ps at slow, so the larger overdrives
+# decide inside the edge at tt and are left out of the fit there, and the
+# smaller ones keep three or more a side at every corner.
+OVERDRIVES_V = {"sampler": (0.01e-3, 0.025e-3, 0.06e-3, 0.15e-3, 0.4e-3, 1e-3),
+                "latch": (0.01e-3, 0.025e-3, 0.06e-3, 0.15e-3, 0.4e-3, 1e-3)}
 FRACTION = 0.25             # share of the largest overdrive's swing that counts as decided
 LEAST_SWING_V = 0.1         # a cell that swings less than this at its largest overdrive has not regenerated
 SAMPLER_LEVEL = "{vdd-0.24}"    # preamplifier output level
@@ -145,44 +149,42 @@ def _apply(name, value):
     return [f"let half = {value} / 2", f"alter {plus} dc = half", f"alter {minus} dc = half"]
 
 
-def _search_step(name):
-    """One step of false position with the Illinois rule on the output's growth from SIGN_FROM to SIGN_AT.
+def _search_step(name, sign_at):
+    """One bisection step on the sign of the output's growth from SIGN_FROM to SIGN_AT.
 
     The growth, not the output, because a cell with offsets balances at a
-    differential output of several mV, which the output at one instant would
-    take for a decision. Far from balance the growth is limited and the step
-    halves the span, and near it the growth is linear in the input and the
-    step converges much faster than halving.
+    differential output of several mV. By SIGN_AT a cell has regenerated for
+    more than 150 ps, so every input further than about a microvolt from its
+    balance point has decided. False position on the growth of a shorter
+    window failed to converge at tt, where the sampler regenerates with about
+    6 ps and saturates inside the window for inputs 30 uV from balance.
     """
     v, probe, _, _ = CELLS[name]
-    return [f"meas tran {v}_p find v({probe}p) at={SIGN_AT:.6g}",
-            f"meas tran {v}_n find v({probe}n) at={SIGN_AT:.6g}",
+    return [f"meas tran {v}_p find v({probe}p) at={sign_at:.6g}",
+            f"meas tran {v}_n find v({probe}n) at={sign_at:.6g}",
             f"meas tran {v}_p0 find v({probe}p) at={SIGN_FROM:.6g}",
             f"meas tran {v}_n0 find v({probe}n) at={SIGN_FROM:.6g}",
             f"let {v}_f = {v}_p - {v}_n - {v}_p0 + {v}_n0",
             f'echo "{name}_step $&{v}_mid $&{v}_f"',
             f"if {v}_f > 0",
-            f"  let {v}_high = {v}_mid", f"  let {v}_fhigh = {v}_f",
-            f"  if {v}_last > 0", f"    let {v}_flow = {v}_flow / 2", "  end",
-            f"  let {v}_last = 1",
+            f"  let {v}_high = {v}_mid",
             "else",
-            f"  let {v}_low = {v}_mid", f"  let {v}_flow = {v}_f",
-            f"  if {v}_last < 0", f"    let {v}_fhigh = {v}_fhigh / 2", "  end",
-            f"  let {v}_last = -1",
+            f"  let {v}_low = {v}_mid",
             "end",
-            f"let {v}_mid = ({v}_low * {v}_fhigh - {v}_high * {v}_flow) / ({v}_fhigh - {v}_flow)"]
+            f"let {v}_mid = ({v}_low + {v}_high) / 2"]
 
 
-def control(steps, overdrives, search, record, span):
+def control(steps, overdrives, search, record, span, sign_at=SIGN_AT):
     """Search both balance points, each on its own cell's output, then record each overdrive a side."""
     lines = []
     for name in CELLS:
         v = CELLS[name][0]
-        lines += [f"let {v}_low = {-span[name]}", f"let {v}_high = {span[name]}", f"let {v}_flow = {-GUESS_V}",
-                  f"let {v}_fhigh = {GUESS_V}", f"let {v}_last = 0", f"let {v}_mid = 0"]
+        lines += [f"let {v}_low = {-span[name]}", f"let {v}_high = {span[name]}", f"let {v}_mid = 0"]
     lines += [f"repeat {steps}", *_apply("sampler", "s_mid"), *_apply("latch", "l_mid"), search,
-              *_search_step("sampler"), *_search_step("latch"), "destroy all", "end",
-              'echo "sampler_balance_v = $&s_mid"', 'echo "latch_balance_v = $&l_mid"']
+              *_search_step("sampler", sign_at), *_search_step("latch", sign_at), "destroy all", "end",
+              'echo "sampler_balance_v = $&s_mid"', 'echo "latch_balance_v = $&l_mid"',
+              "let s_width = s_high - s_low", "let l_width = l_high - l_low",
+              'echo "sampler_bracket_v = $&s_width"', 'echo "latch_bracket_v = $&l_width"']
 
     # records at each overdrive on both sides
     for index, (sampler, latch) in enumerate(zip(overdrives["sampler"], overdrives["latch"])):
@@ -194,9 +196,10 @@ def control(steps, overdrives, search, record, span):
 
 
 def deck(header, netlist, steps=STEPS, overdrives=OVERDRIVES_V, stop=STOP, width=HELD, step=1e-12,
-         span=SPAN_V, options=None, start=f"optran 0 0 0 20p {START:.6g} 0", title="MALVA sampler and latch regeneration"):
+         span=SPAN_V, options=None, start=f"optran 0 0 0 20p {START:.6g} 0", title="MALVA sampler and latch regeneration",
+         sign_at=SIGN_AT):
     """The regeneration deck of one draw."""
-    search = f"tran {step:.6g} {SIGN_AT + 2e-12:.6g} 0 {step:.6g}"
+    search = f"tran {step:.6g} {sign_at + 2e-12:.6g} 0 {step:.6g}"
     record = f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"
     solver = f".include {ROOT / 'benches' / 'solver.inc'}"
     if options:
@@ -213,7 +216,7 @@ vcc vcc 0 {{vdd}}
 .control
 set num_threads=1
 {start}
-{control(steps, overdrives, search, record, span)}
+{control(steps, overdrives, search, record, span, sign_at)}
 .endc
 .end
 """
@@ -229,9 +232,9 @@ def balances(log, span=SPAN_V):
         found[name] = float(values[0])
         if not abs(found[name]) < span[name]:
             raise ValueError(f"the {name} balance point lies outside the span searched, {span[name] * 1e3:g} mV")
-        steps = re.findall(rf"(?m)^{name}_step (\S+) (\S+)\s*$", log)
-        if not steps or not abs(float(steps[-1][1])) < CONVERGED_V:
-            raise ValueError(f"the {name} balance search did not converge")
+        brackets = re.findall(rf"(?m)^{name}_bracket_v = (\S+)\s*$", log)
+        if len(brackets) != 1 or not 0 < float(brackets[0]) < RESOLVED_V:
+            raise ValueError(f"the {name} balance search did not narrow to {RESOLVED_V * 1e6:g} uV")
     return found["sampler"], found["latch"]
 
 
@@ -239,6 +242,11 @@ def read_records(folder, count):
     """{side: [(time, values) of each overdrive]} of the records in folder."""
     return {side: [read_wrdata(Path(folder) / f"{side}{index}.txt", VECTORS) for index in range(count)]
             for side in ("above", "below")}
+
+
+def early(time, wave, settled, level, sign):
+    """Whether the output has already passed the decision level when its clock edge settles."""
+    return bool(sign * np.interp(settled, time, wave) >= level)
 
 
 def figures(folder, overdrives=OVERDRIVES_V, cells=("sampler", "latch")):
@@ -263,6 +271,8 @@ def figures(folder, overdrives=OVERDRIVES_V, cells=("sampler", "latch")):
             times[cell][side] = {}
             for overdrive, (time, values) in zip(overdrives[cell], records[side]):
                 edge, settled = hold_edge(time, values[clocks[cell]], True, EDGE, EDGE + PERIOD / 2)
+                if early(time, values[cell], settled, level, sign):
+                    continue
                 times[cell][side][overdrive] = decision_time(time, values[cell], edge, settled, time[-1], level, sign)
         found[cell] = regeneration(times[cell]["above"], times[cell]["below"])
         swings[cell] = float(np.mean(ends))

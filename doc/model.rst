@@ -376,17 +376,19 @@ slave's level through 375 ohm, with a slave's load, is clocked the other way
 round, so that it tracks from the operating point as the sampler does. The
 first high phase of the clock lasts 300 ps, so both cells hold for 250 ps
 after their hold edge with nothing left from an earlier cycle. The deck
-first finds each cell's balance point, the input at which its output neither
-grows nor shrinks from 70 to 100 ps after the first edge at the pins, by
-false position over ±16 mV for the sampler and ±50 mV for the latch in ten
-runs. The growth is taken rather than the
-output because a cell with offsets balances at a differential output of
-several mV. It
-then records each cell at 0.06, 0.15, 0.4 and 1 mV above and below its
-balance point. A decision time runs from the crossing of the cell's own
-clock to the last crossing of a quarter of the swing that the largest
-overdrive reaches on that side, and it must fall after the clock edge has
-reached 90% of its level. The time constant of each side is the slope of the
+first finds each cell's balance point by bisection in 18 runs over ±16 mV
+for the sampler and ±50 mV for the latch, on the sign of the output's growth
+from 70 to 240 ps after the first edge at the pins. The growth is taken
+rather than the output because a cell with offsets balances at a
+differential output of several mV, and by 240 ps every input further than
+about a microvolt from balance has decided. The bracket left must be under
+1 uV. It then records each cell at 0.01, 0.025, 0.06, 0.15, 0.4 and 1 mV
+above and below its balance point. A decision time runs from the crossing of
+the cell's own clock to the last crossing of a quarter of the swing that the
+largest overdrive reaches on that side. An overdrive whose output has passed
+that level before the clock edge has reached 90% of its level is left out,
+which drops the larger ones at tt, where the sampler regenerates with about
+6 ps, and three or more must remain on each side. The time constant of each side is the slope of the
 decision time against ln(overdrive), fitted by least squares, and the
 parameter is the mean of both sides. The model bench prints the sides
 (tau_above_ps, tau_below_ps), their relative difference

@@ -175,12 +175,35 @@ def test_a_cell_that_does_not_regenerate_fails(tmp_path):
 
 def test_balance_points_from_the_log():
     print("balance points of a converged search, and logs that must fail")
-    log = ("sampler_step -0.0019 1e-05\nlatch_step -0.0025 -2e-05\n"
-           "sampler_balance_v = -0.00190677\nlatch_balance_v = -0.00251451\n")
+    log = ("sampler_step -0.0019 0.2\nlatch_step -0.0025 -0.2\n"
+           "sampler_balance_v = -0.00190677\nlatch_balance_v = -0.00251451\n"
+           "sampler_bracket_v = 1.2e-07\nlatch_bracket_v = 3.8e-07\n")
     assert bench.balances(log) == (pytest.approx(-1.90677e-3), pytest.approx(-2.51451e-3))
     with pytest.raises(ValueError, match="did not print latch"):
         bench.balances(log.replace("latch_balance_v", "latch_balance"))
-    with pytest.raises(ValueError, match="did not converge"):
-        bench.balances(log.replace("-2e-05", "0.2"))
+    with pytest.raises(ValueError, match="did not narrow"):
+        bench.balances(log.replace("latch_bracket_v = 3.8e-07", "latch_bracket_v = 3.8e-05"))
+    with pytest.raises(ValueError, match="did not narrow"):
+        bench.balances(log.replace("sampler_bracket_v = 1.2e-07\n", ""))
     with pytest.raises(ValueError, match="outside the span"):
         bench.balances(log.replace("-0.00190677", "-0.0165"))
+
+
+def test_decisions_inside_the_clock_edge_are_left_out(tmp_path):
+    print("fast cells whose larger overdrives decide inside the clock edge")
+    fast = {key: tau / 6 for key, tau in TAUS.items()}
+    write_records(tmp_path, fast)
+    found, _, times = bench.figures(tmp_path)
+    for cell in ("sampler", "latch"):
+        for side in ("above", "below"):
+            kept = sorted(times[cell][side])
+            assert 3 <= len(kept) < len(bench.OVERDRIVES_V[cell])
+            assert kept == sorted(bench.OVERDRIVES_V[cell])[:len(kept)]
+        assert found[cell].tau_above_s == pytest.approx(fast[cell, "above"], rel=0.02)
+
+
+def test_too_few_decisions_after_the_edge_fail(tmp_path):
+    print("cells so fast that fewer than three overdrives decide after the clock edge")
+    write_records(tmp_path, {key: tau / 30 for key, tau in TAUS.items()})
+    with pytest.raises(ValueError):
+        bench.figures(tmp_path)
