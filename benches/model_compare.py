@@ -37,7 +37,7 @@ def main():
     parser.add_argument("--out", type=Path, required=True, help="report in Markdown")
     args = parser.parse_args()
 
-    # each run that both benches made, the model's run named with its clocked=1 setting
+    # each run that both benches made, named without the settings given with --at
     runs = sorted(path.name for path in args.conversion.iterdir() if path.is_dir()) if args.conversion.is_dir() else []
     if not runs:
         sys.exit(f"model_compare: no conversion run in {args.conversion}")
@@ -48,11 +48,12 @@ def main():
     status = 0
     for run in runs:
         print(f"model_compare: {run}", flush=True)
+        name = re.sub(r"_period_[0-9.]+p", "", run)
         try:
-            if run not in models:
+            if name not in models:
                 raise ValueError(f"no model run matches {run} in {args.model}")
             transistor, modelled, differ, bits, model_bits = compare(
-                args.conversion / run, models[run], args.out.parent / "work" / run, args.params)
+                args.conversion / run, models[name], args.out.parent / "work" / run, args.params)
         except ValueError as problem:
             print(f"model_compare: {run}: {problem}")
             lines.append(f"| {run} | not compared: {problem} | | |")

@@ -142,7 +142,7 @@ of each other at slow (tree bench).
 Performance
 -----------
 
-Every figure comes from the CI run of revision 894f946 (``make check``), with
+Every figure comes from the CI run of revision b6a85a7 (``make check``), with
 the conditions of the specification and the locked limits, unless the run
 column names another command. The source column says what the figure rests
 on: the extracted front end with the rest as schematic, the schematic alone,
@@ -269,22 +269,50 @@ tt, slow, slow_cold and fast unless a corner is named.
      - tree bench
    * - Model ENOB at 5 GS/s, lowest of 16 phases, 10 mismatch draws
      - at least 3.4 bit
-     - 3.505 bit
-     - slow, draw 7
+     - 3.378 bit (3.386 in draw 7, 3.395 in draw 5), not met and in
+       signoff/pending
+     - slow, draw 1
      - model
      - model bench
-   * - Model ENOB at 8 GS/s (stretch goal, not met)
+   * - The same at the typical corner, no mismatch
      - at least 3.4 bit
-     - 2.481 bit
-     - slow, draw 7
+     - 3.785 bit (mean of the phases 3.817)
+     - tt
      - model
      - model bench
-   * - Model thresholds against the transistors', 5 draws a corner
+   * - Model ENOB at 8 GS/s (stretch goal)
+     - at least 3.4 bit
+     - 3.106 bit (3.106 to 3.310 in the ten draws), not met
+     - slow
+     - model
+     - model bench
+   * - Model thresholds against the transistors' on the held ramp, 5 draws a
+       corner
      - at most 0.1 LSB
      - 0.0078 LSB
-     - fast
+     - 
      - model and extracted front end
      - model bench
+   * - Model thresholds against the transistors' with the clock running, both
+       directions, 10 draws
+     - at most 0.1 LSB
+     - 0.032 LSB
+     - slow
+     - model and extracted front end
+     - model bench
+   * - Sampler regeneration time constant, 10 draws, and its two sides'
+       difference
+     - within 20% of nominal; at most 0.1
+     - 11.98 to 13.33 ps against 12.90 ps nominal; sides within 0.9%
+     - slow
+     - schematic
+     - model bench
+   * - Fall time of the Gray tree's clock branch c4, 10 to 90%
+     - 
+     - 66.9 ps of a 0.33 V swing (58.5 ps at fast)
+     - slow
+     - schematic clock on the extracted front end
+     - conversion bench
    * - Comparator noise at mid-scale, referred to the pins
      - 
      - 0.39 mV rms (0.016 LSB), an estimate from .noise
@@ -296,6 +324,60 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise figure is the comparator's .noise in track, held at
 mid-scale. It says that noise is small against the threshold errors, and
 nothing about the regeneration.
+
+The INL and DNL rows measure each threshold's distance from the
+least-squares line through the fifteen, in LSB of that line's own step
+(25.22 mV at tt, 26.50 mV at slow and 25.80 mV at slow_cold in the worst
+draws and corners above). Expressed in LSB of 25 mV, the step of a 400 mVpp
+full scale, the same distances read 0.069 LSB (INL) and 0.070 LSB (DNL) at
+slow_cold, and under mismatch 0.275 LSB at tt and 0.355 LSB at slow.
+
+Where the ENOB goes at slow
+---------------------------
+
+The table gives, for the slow corner without mismatch and in draws 1 and 2,
+what the model gains in its lowest ENOB of 16 phases when one term is taken
+out (``make enob-budget`` run by hand on the model runs of ``make
+model-compare``, revision 208e0c0), beside what the transistors show on the
+same draws (benches/comparator_report.py on ``make conversion-mismatch`` of
+the same revision, one phase of 128 codes). The model's ENOB with every term
+is 3.552, 3.378 and 3.557 bit, and the transistors read 3.726, 3.425 and
+3.460 bit at their one phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Model gain without it: nominal, draw 1, draw 2
+     - Transistors
+   * - amplitude at fin (input path roll-off, a flat path in its place)
+     - +0.220, +0.166, +0.057 bit
+     - best-fit amplitude 91.2% of the pin amplitude, codes 0 and 15 never
+       reached
+   * - decision memory (the last decision's pull on the next)
+     - +0.119, +0.146, +0.136 bit
+     - hysteresis of 7.7 to 8.4 mV at the pins between ramps up and down
+       with the clock running (model bench)
+   * - clocked sampler offsets, beyond the memory
+     - +0.015, +0.013, -0.019 bit
+     - clocked thresholds 1.4 to 2.2 mV from the held ones at most (model
+       bench)
+   * - static offsets (buffer, taps, preamplifiers, samplers)
+     - +0.010, +0.130, +0.040 bit
+     - thresholds moved by -3.95 and -4.05 mV on average from nominal
+       (4.6 and 5.2 mV rms)
+   * - aperture spread
+     - -0.001, +0.099, +0.003 bit
+     - sampling instants 2.0 and 2.9 ps rms from nominal
+   * - metastability
+     - 0, 0, 0 bit
+     - no latched code unlike the output code
+
+The roll-off and the memory are the largest terms in every run, and a
+draw's common shift of its thresholds comes next. Three circuit changes
+aimed at them (a zero in the preamplifier's degeneration, and faster sampler
+loads) did not raise the transistors' lowest draw and were dropped, as the
+design failures record under "ENOB margin at slow under mismatch".
 
 Curves
 ------
@@ -311,14 +393,13 @@ over their best-fit sine, from the conversion bench:
 .. image:: codes.png
 
 The model's spectrum at 5 GS/s at the phase that gives the lowest ENOB, with
-the block figures of slow mismatch draw 7, the lowest model ENOB of the CI
-run:
+the block figures of the slow mismatch draw that gives the lowest model ENOB
+of the CI run (the plot names the draw):
 
 .. image:: spectrum.png
 
 The model's ENOB against input frequency at 5 GS/s in the same draw, lowest
-and mean of 16 phases. It stays between 3.50 and 3.69 bit from 150 MHz to
-2.42 GHz, lowest at 31/64 fs:
+and mean of 16 phases:
 
 .. image:: enob_frequency.png
 

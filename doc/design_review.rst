@@ -436,18 +436,25 @@ plan that goes beyond it.
        slow, codes 0 and 15 were never reached, and the apertures spread by
        3.1 to 5.7 ps.
      - serious
-     - An ENOB budget at slow under mismatch (datasheet), and a zero in the
-       preamplifier's emitter degeneration that flattens the input path to
-       the samplers at 2.42 GHz.
+     - An ENOB budget at slow on the model and the transistors (datasheet),
+       whose largest terms are the input path's roll-off and the decision
+       memory. Three circuit changes aimed at them (a zero in the
+       preamplifier's degeneration of 0.2 and 0.15 pF, sampler loads of
+       200 ohm) did not raise the lowest draw and were dropped. The goals
+       and model_enob stand in signoff/pending.
      - model_enob on the corrected model, ``make conversion-mismatch``
-       (Recorded runs)
+       (Recorded runs), design failures (ENOB margin at slow under mismatch)
    * - G5
      - The 8 GS/s model took the pole matched at 2.42 GHz and apertures at
        the 5 GS/s sine's peak slope.
      - moderate
-     - The pole is matched at each rate's own input frequency, and each
-       comparator's input delay is interpolated from ramps at three slopes
-       at the slope that the sine has at its threshold.
+     - The pole is matched at each rate's own input frequency. Ramps at
+       three slopes showed every comparator's delay growing as 1/slope, a
+       lag of 3 to 7 mV that a ramp carries from its start and a sine does
+       not, so each aperture takes the delay of a ramp of unbounded slope,
+       fitted over the three. Delays taken at the sine's slope at each
+       threshold made 51 of 128 codes differ from the transistors at slow,
+       against 31 with the fit.
      - model_enob_8gsps (stretch), ``make conversion-8g`` at slow beside the
        model (Recorded runs)
    * - G6

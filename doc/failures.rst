@@ -872,10 +872,8 @@ Cause
    The best-fit amplitude at 31/64 fs is 91.2% of the pin amplitude at slow,
    so thresholds 1 and 15 at about ±186 mV sit at the sine's peak, and a few
    mV of common shift in a draw leaves an outer code unreached. The model's
-   ENOB budget at slow nominal (``benches/enob_budget.py`` on the model bench's
-   slow run of a working copy of revision 053f1a9) gives the input path's
-   roll-off 0.157 bit, the decision memory 0.117 bit and the aperture spread
-   0.100 bit.
+   ENOB budget at slow (datasheet, Where the ENOB goes at slow) puts the
+   input path's roll-off and the decision memory first.
 Fix
    None kept. Three attempts, each on the conversion bench at slow nominal
    and in draws 1 and 2 of the default seed (working copies):
@@ -907,3 +905,44 @@ Fix
    Screens of the input path's response at the sampler outputs in track
    (AC from the 50 ohm source) gave 0.883 at 2.42 GHz at slow without the
    capacitor and 1.004, 1.031, 1.061 and 1.122 with 150, 175, 200 and 250 fF.
+
+Apertures at the sine's slope at each threshold
+-----------------------------------------------
+
+Failed
+   With each comparator's input delay interpolated from fast ramps at three
+   slopes at the slope that the sine has at its threshold, the model read
+   3.452 bit at slow nominal against 3.552 with the fix below, and on the
+   slow record of a working copy with 200 ohm sampler loads 51 of 128 codes
+   differed from the transistors, against 39 with the peak-slope ramps
+   alone.
+Cause
+   Every comparator's delay grows as 1/slope, by a lag of 3 to 7 mV that a
+   ramp carries from the level it started at beyond full scale. A sine at
+   31/64 fs carries none, so the slow ramps gave the outer comparators
+   apertures 6 ps too early.
+Fix
+   The delays are fitted as d0 + h/slope over the three slopes, and every
+   aperture takes d0. The same record then had 31 codes that differ, and
+   moving every aperture 3 ps later took it to 11, which leaves a common
+   sampling delay unmeasured.
+
+Regeneration search at tt
+-------------------------
+
+Failed
+   The model bench stopped at tt, nominal and in draw 1, with "the sampler
+   balance search did not converge" (``signoff sim ... model --corner tt
+   --samples 2 --at clocked=1`` on revision 208e0c0).
+Cause
+   False position on the output's growth from 70 to 100 ps after the edge
+   suits slow, where the sampler regenerates with 13 ps. At tt it
+   regenerates with about 6 ps, so inputs 30 uV from balance saturate inside
+   the window and the growth loses its sign.
+Fix
+   Bisection on the sign of the growth to 240 ps, where every input more than
+   about a microvolt from balance has decided, in 18 runs, and overdrives from
+   10 uV with those that decide inside the clock edge left out. The deck then
+   read 6.34 and 6.54 ps at tt (nominal and draw 1, sides 0.2% and 1.1%
+   apart) and 12.90 ps at slow (0.4%), by the bench's own regeneration
+   function on those runs' netlists.

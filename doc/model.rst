@@ -420,8 +420,8 @@ mismatch. It first runs the regeneration deck for ``tau_s``,
 ``tau_latch_s`` and ``swing_v``, then the same circuit on a clock of 50%
 duty with reltol=1e-5, abstol=1e-15 and vntol=1e-9, in which the sampler
 feeds its slave and the slave the first tree latch. It finds the sampler's
-balance point in 14 runs and records the chain at 10 uV to 2 mV above and
-below it. A stage has decided when its output has passed a quarter of its
+balance point by bisection in 26 runs, on the growth within the 100 ps hold,
+and records the chain at 10 uV to 2 mV above and below it. A stage has decided when its output has passed a quarter of its
 swing at the largest overdrive by the hold edge of the next stage. The
 script writes each stage's decision time against ln(overdrive) to
 decisions.txt and prints, for each stage, the band that the equation gives
@@ -429,37 +429,8 @@ up to that stage beside the overdrives at which the transistors missed and
 met that stage's deadline. The transient from rest failed on its first time
 point with reltol at 1e-6, 2e-6 and 3e-6, so reltol stays at 1e-5.
 
-On revision af2b66f the run gave ``tau_s`` = 12.91 ps, ``tau_latch_s`` =
-17.96 ps and ``swing_v`` = 0.263 V:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Stage
-     - Hold until the next stage holds
-     - Band by the equation, up to this stage
-     - Transistors, both sides
-   * - sampler
-     - 101.5 ps
-     - 100.7 uV
-     - missed at 20 uV, met at 50 uV
-   * - slave
-     - 104.6 ps
-     - 0.30 uV
-     - met at every overdrive from 10 uV
-   * - first tree latch
-     - 100.4 ps
-     - 1.1 nV
-     - met at every overdrive from 10 uV
-
-The sampler alone misses the slave's hold below 20 to 50 uV, where the
-equation's first term puts 100.7 uV, because the equation leaves out the
-sampler's gain in track and counts the swing rather than a quarter of it.
-The chain resolves every overdrive down to 10 uV, so the transistors bound
-its limit only from above. At 10 uV the slave decided 20.7 ps after its hold
-above the balance point and 42.8 ps below it, so near the limit the slave's
-own offset acts on what the sampler hands over, which the equation leaves
-out as well.
+The recorded runs (doc/runs.rst, Metastability) give the figures of the
+latest run.
 
 Run time
 --------
@@ -488,13 +459,15 @@ comparator took the second column.
      - 10.6 s
      - 7.9 s
 
-The clocked ramps are the longest part of the model bench. At tt without
-mismatch the front-end deck took 10.4 minutes with them against 1.2 minutes
-without (file times of ``signoff sim signoff/malva.toml model --corner tt
---samples 0`` on the project's machine, with other runs beside it). The ten
-draws and the nominal run of ``signoff sim signoff/malva.toml model --corner
-slow --samples 10 -j 3`` took 137.7 CPU minutes together (``/usr/bin/time``),
-11.7 to 13.1 minutes a run by the bench's own cpu_minutes.
+The clocked ramps are the longest part of the model bench. With ramps of
+about 10 mV a cycle at the pins, the ten draws and the nominal run at slow
+took 11.7 to 13.1 CPU minutes a run by the bench's own cpu_minutes (a working
+copy of 81aa214, three runs side by side). With 20 mV a cycle the five runs
+of ``make model-compare`` at slow took 9.2 to 10.6 CPU minutes a run
+(revision 208e0c0, about twelve runs side by side on eight cores), of which
+the front-end deck took about 7 minutes, the regeneration deck 1 to 2 and the
+model's own runs about 1.5. Runs that stop after the held ramp take about
+1 minute.
 
 Special cases
 -------------
