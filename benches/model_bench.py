@@ -20,8 +20,6 @@ from malva_measure.blocks import (  # noqa: E402
     apertures,
     block_figures,
     clocked_thresholds,
-    crossings,
-    first_crossing,
     input_delays,
     pole_at,
 )
@@ -219,7 +217,6 @@ class Clocked(NamedTuple):
 
 def front_figures(folder, full):
     """Block figures, transistor thresholds, input pole, apertures and clocked thresholds of this draw."""
-    fixture = fixture_text()
     names = ["emf", "pins", "buffer", "clock"]
     names += [f"tap{k}" for k in range(1, COMPARATORS + 1)]
     names += [f"out{k}" for k in range(1, COMPARATORS + 1)]
@@ -284,6 +281,12 @@ def front_figures(folder, full):
     memory = clocked_thresholds(time, lines, rows["sampler"], rows["sclock"], READ_DELAY, to_sampler - to_buffer,
                                 slow, CLOCKED_SIDE).hysteresis / 2
     return figures, poles, aperture, Clocked(pins, offsets, memory), fit.history
+
+
+def print_cpu_minutes():
+    """CPU minutes of this process and the simulations it ran."""
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
 
 
 def main():
@@ -413,8 +416,7 @@ def main():
         print(f"enob_8gsps = {enob8.lowest:.4f}")
         print(f"enob_8gsps_mean = {enob8.mean:.4f}")
         print(f"enob_8gsps_highest = {enob8.highest:.4f}")
-    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
+    print_cpu_minutes()
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 """Supply ripple with the clock running."""
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -14,7 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from malva_measure import read_wrdata  # noqa: E402
 from malva_measure.ripple import clocked_ripple_shift  # noqa: E402
 import model_bench  # noqa: E402
-from model_bench import drawn_instances, flatten, sampler_clock_nets, simulate_deck, start_block  # noqa: E402
+from model_bench import (  # noqa: E402
+    drawn_instances, flatten, print_cpu_minutes, sampler_clock_nets, simulate_deck, start_block)
 
 # Comparator 8 alone by default. Each comparator adds a clocked segment of
 # about 14 ns, which costs several CPU minutes, so thresholds 1 and 15 follow
@@ -211,8 +211,7 @@ def main():
         print(f"gain_to_sampler{name} = {result.gain:.4f}")
         print(f"threshold_shift{name}_mv = {result.shift_v * 1e3:.5f}")
         print(f"threshold_shift{name}_lsb = {result.shift_v / lsb:.3e}")
-    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
+    print_cpu_minutes()
 
 
 if __name__ == "__main__":
