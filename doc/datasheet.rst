@@ -236,7 +236,7 @@ tt, slow, slow_cold and fast unless a corner is named.
      - tt
      - extracted front end
      - thresholds bench
-   * - −3 dB input bandwidth from 50 ohm
+   * - −3 dB input bandwidth from 50 ohm, at mid-scale (preamplifier 8)
      - at least 4 GHz
      - 5.88 GHz (7.56 tt, 6.05 slow_cold, 9.93 fast)
      - slow

@@ -483,6 +483,13 @@ plan that goes beyond it.
      - The balance point is found in the regeneration deck itself, and the
        fit takes four overdrives on each side of it, both sides within 10%.
      - model_tau_sides
+   * - G7
+     - The bandwidth rows gave 5.88 GHz with no input level, but the bench
+       holds the input at 0 V and reads preamplifier 8 alone.
+     - minor
+     - The datasheet's Performance table and the README's results name the
+       condition: at mid-scale, preamplifier 8.
+     - reading, the bandwidth bench
 
 Crossed corners
 ---------------

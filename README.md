@@ -57,7 +57,7 @@ SIGNOFF OPEN, because model_enob is missed and stands in signoff/pending.
 | threshold offset at mid-scale, mean and 3 sigma of 30 samples | within 12.5 mV | −5.44 to 7.61 mV | tt | extracted front end | thresholds bench, CI |
 | preamplifier tail drain less its sized saturation voltage | at least 0.05 V | 0.315 V | slow_cold | extracted front end | thresholds bench, CI |
 | INL of the preamplifier outputs' zero crossings | at most 0.3 LSB | 0.048 LSB | slow | extracted front end | frontend_inl bench, CI |
-| -3 dB input bandwidth from 50 ohm | at least 4 GHz | 5.88 GHz | slow | extracted front end | bandwidth bench, CI |
+| -3 dB input bandwidth from 50 ohm, at mid-scale (preamplifier 8) | at least 4 GHz | 5.88 GHz | slow | extracted front end | bandwidth bench, CI |
 | mid-scale threshold shift, 20 mVpp 100 MHz supply ripple | at most 0.2 LSB | 6.1e-5 LSB, 4.0e-4 LSB in 3 samples at tt | slow | extracted front end | ripple bench, CI |
 | Gray tree words wrong (16 codes, overranges, 240 single bubbles) | 0 | 0 | all four | schematic | tree bench, CI |
 | Gray tree output skew, latency | at most 10 ps, 3 cycles | 1.3 ps, 3 cycles | slow | schematic | tree bench, CI |
