@@ -282,11 +282,10 @@ saturation voltage" and the two sections after it.
 Run time
 --------
 
-The CI run of revision b6a85a7 (``bash .ci/run`` on a clean clone, empty
-HOME, default jobs) took 68.4 minutes of wall time and 387.3 CPU minutes for
-``make check``, with eight simulations of the runs above beside it at nice 19
-for most of its length. The benches took, from the first and last file times
-of each run folder:
+The CI run of revision e77e7ec (``bash .ci/run`` on a clean clone, empty
+HOME, default jobs, nothing else running) took 30.9 minutes of wall time and
+180.1 CPU minutes for ``make check``. The benches of the malva configuration
+took, from the first and last file times of each run folder:
 
 .. list-table::
    :header-rows: 1
@@ -297,36 +296,38 @@ of each run folder:
      - Longest
    * - conversion
      - 4
-     - 25.3
-     - 26.7
+     - 11.8
+     - 12.6
    * - model (13 with the clocked ramps)
      - 26
-     - 4.4
-     - 9.9
+     - 2.3
+     - 5.2
    * - thresholds
      - 44
-     - 1.6
-     - 2.6
+     - 0.6
+     - 1.1
    * - tree
      - 4
-     - 6.2
-     - 7.7
+     - 2.3
+     - 2.9
    * - open_inputs
      - 1
-     - 10.1
-     - 10.1
+     - 4.7
+     - 4.7
    * - ripple
      - 7
-     - 2.1
-     - 2.7
+     - 1.0
+     - 1.1
    * - bandwidth
      - 1
-     - 0.7
-     - 0.7
+     - 0.3
+     - 0.3
+   * - monitor_flow
+     - 1
+     - 6.7
+     - 6.7
 
-Each of these took about twice the minutes of the clean run of revision
-a114451, whose whole run took 34.7 minutes of wall time and 181.6 CPU
-minutes, so the load beside it counts for much of the difference. The model
-runs with the clocked ramps took 8.0 to 9.9 minutes each by their own
-cpu_minutes, against about 1 minute before, which adds about 100 CPU minutes
-to a run. A clean run of this revision was not made.
+The model runs with the clocked ramps took 4.05 to 5.15 minutes each by their
+own cpu_minutes (3.76 and 3.86 in the two planted faults that rerun a tt model
+row), against 0.15 to 1.04 for the runs without them, so the ramps add about
+50 CPU minutes to a run.

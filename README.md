@@ -129,17 +129,16 @@ Both commands install the Python packages that they import
 
 ## Run time
 
-`bash .ci/run` on a clean clone of revision b6a85a7 with an empty HOME at the
-default jobs took 68.4 minutes of wall time, and `make check` 387.3 CPU
-minutes (/usr/bin/time). That is over the 40 minutes aimed at, and the
-figure is not a clean one: eight simulations of the recorded runs ran beside
-it at nice 19 for most of its length, and every bench took about twice the
-minutes a run of the clean run of revision a114451 (34.7 minutes of wall
-time, 181.6 CPU minutes). The model bench's clocked ramps add about 7 CPU
-minutes to each of the thirteen runs that carry them (ten draws at slow,
-tt nominal and the two planted faults that rerun a tt model row), and signoff
-starts the model runs after the conversion and thresholds runs, so they form
-the tail. doc/runs.rst gives the minutes of each bench.
+`bash .ci/run` on a clean clone of revision e77e7ec with an empty HOME at the
+default jobs, with nothing else running on the 8-core machine, took 30.9
+minutes of wall time, and `make check` 180.1 CPU minutes (/usr/bin/time).
+That is 0.9 minutes over the 30 minutes that the specification aims at. The
+model bench's clocked ramps add about 4 CPU minutes to each of the thirteen
+runs that carry them (ten draws at slow, tt nominal and the two planted
+faults that rerun a tt model row), and signoff starts the model runs after
+the conversion and thresholds runs, so they form the tail. The run printed
+the same row figures as the CI run of b6a85a7 that the results name.
+doc/runs.rst gives the minutes of each bench.
 
 ## Ports
 
