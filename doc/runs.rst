@@ -298,7 +298,7 @@ took, from the first and last file times of each run folder:
      - 4
      - 11.8
      - 12.6
-   * - model (13 with the clocked ramps)
+   * - model (11 with the clocked ramps)
      - 26
      - 2.3
      - 5.2
@@ -328,6 +328,6 @@ took, from the first and last file times of each run folder:
      - 6.7
 
 The model runs with the clocked ramps took 4.05 to 5.15 minutes each by their
-own cpu_minutes (3.76 and 3.86 in the two planted faults that rerun a tt model
-row), against 0.15 to 1.04 for the runs without them, so the ramps add about
-50 CPU minutes to a run.
+own cpu_minutes, and 3.76 and 3.86 in the two planted faults that rerun a tt
+model row (under faults, not in the table), against 0.15 to 1.04 for the runs
+without them, so the ramps add about 50 CPU minutes to a run.

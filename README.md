@@ -133,11 +133,11 @@ Both commands install the Python packages that they import
 default jobs, with nothing else running on the 8-core machine, took 30.9
 minutes of wall time, and `make check` 180.1 CPU minutes (/usr/bin/time).
 That is 0.9 minutes over the 30 minutes that the specification aims at. The
-model bench's clocked ramps add about 4 CPU minutes to each of the thirteen
+model bench's clocked ramps add 3 to 4.5 CPU minutes to each of the thirteen
 runs that carry them (ten draws at slow, tt nominal and the two planted
 faults that rerun a tt model row), and signoff starts the model runs after
-the conversion and thresholds runs, so they form the tail. The run printed
-the same row figures as the CI run of b6a85a7 that the results name.
+the conversion and thresholds runs, so they form the tail. The row figures in
+its report are those that the results give from the CI run of b6a85a7.
 doc/runs.rst gives the minutes of each bench.
 
 ## Ports
